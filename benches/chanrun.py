@@ -1,0 +1,195 @@
+"""Whole-channel runs for the command benches (trip, and the model's transistor side).
+
+A command bench runs once for each corner and sample. signoff hands it the kit's models and
+the corner in $SIGNOFF_HEADER, the cells in $SIGNOFF_NETLIST and a folder in $SIGNOFF_DIR.
+This module writes one deck for each run of the channel (benches/wake.inc around
+spice/baize_channel.spice), runs ngspice on it, and reads back the figures that the deck
+prints as `name = number`. Every run is checked: a deck that does not finish, or a figure
+that is missing or not a number, raises ChannelRunError, and the bench exits non-zero.
+"""
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class ChannelRunError(RuntimeError):
+    pass
+
+
+def parse_figures(text, names):
+    """The figures `names` from ngspice output lines `name = number`.
+
+    The last line of a name wins (ngspice prints each once). A name that is missing or whose
+    value is not a finite number raises ChannelRunError."""
+    found = {}
+    for line in text.splitlines():
+        m = FIGURE.match(line)
+        if m and m.group(1) in names:
+            found[m.group(1)] = m.group(2)
+    out = {}
+    for name in names:
+        if name not in found:
+            raise ChannelRunError(f"figure {name} missing from the run's output")
+        try:
+            value = float(found[name])
+        except ValueError:
+            raise ChannelRunError(f"figure {name} is not a number: {found[name]!r}")
+        if not math.isfinite(value):
+            raise ChannelRunError(f"figure {name} is not finite: {found[name]!r}")
+        out[name] = value
+    return out
+
+
+def bisect_trip(decide, lo, hi, rel_tol):
+    """Bisect the resistance at which decide(r) turns from False (no bead) to True (bead).
+
+    decide must be False at lo and True at hi; the bracket is halved until its width is at
+    most rel_tol times its middle. Returns (trip, steps, verdict): trip is the middle of the
+    last bracket; verdict is 'inside', or 'below' / 'above' when the trip lies outside [lo, hi]
+    (then trip is that end, a bound and not a measurement)."""
+    if lo <= 0 or hi <= lo:
+        raise ValueError("need 0 < lo < hi")
+    steps = 0
+    at_lo = decide(lo)
+    steps += 1
+    if at_lo:
+        return lo, steps, "below"
+    at_hi = decide(hi)
+    steps += 1
+    if not at_hi:
+        return hi, steps, "above"
+    while (hi - lo) > rel_tol * 0.5 * (hi + lo):
+        mid = 0.5 * (lo + hi)
+        if decide(mid):
+            hi = mid
+        else:
+            lo = mid
+        steps += 1
+    return 0.5 * (lo + hi), steps, "inside"
+
+
+def trip_error_pct(rtrip, rref):
+    """100 * (Rtrip / Rref - 1): positive when the channel trips above the reference."""
+    if rref <= 0:
+        raise ValueError("Rref must be positive")
+    return 100.0 * (rtrip / rref - 1.0)
+
+
+def code_of(bits):
+    """The trim code from its bits, least significant first (tr0..tr4)."""
+    return sum((1 << i) for i, b in enumerate(bits) if b)
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise ChannelRunError(f"${name} is not set: run this bench through signoff")
+    return value
+
+
+def spice_number(text):
+    """A SPICE value with an engineering suffix ('7p', '141k', '2.5meg') as a float."""
+    m = re.fullmatch(r"\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)\s*([a-z]*)\s*", text.lower())
+    if not m:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+             "k": 1e3, "meg": 1e6, "g": 1e9}
+    suffix = m.group(2)
+    if suffix not in scale:
+        raise ValueError(f"unknown suffix in {text!r}")
+    return float(m.group(1)) * scale[suffix]
+
+
+WAKE_DECK = """* {title}
+.include {header}
+.include {netlist}
+.include {root}/spice/baize_logic_cosim.spice
+.include {root}/spice/baize_channel.spice
+.param rsol={rsol} cox={cox} skip={skip} code={code}
+.include {root}/benches/wake.inc
+.option num_threads=1
+.tran 10n {stop}u
+.control
+set num_threads=1
+run
+let vmid = 0.5*v(vdd)[0]
+meas tran t_en    when v(en) = vmid rise=1
+meas tran t_valid when v(valid) = vmid rise=1
+let t_look = t_valid + 0.2u
+meas tran v_bead find v(bead) at=t_look
+meas tran v_t0 find v(tr0) at=t_look
+meas tran v_t1 find v(tr1) at=t_look
+meas tran v_t2 find v(tr2) at=t_look
+meas tran v_t3 find v(tr3) at=t_look
+meas tran v_t4 find v(tr4) at=t_look
+let bead = v_bead gt vmid
+let code = (v_t0 gt vmid) + 2*(v_t1 gt vmid) + 4*(v_t2 gt vmid) + 8*(v_t3 gt vmid) + 16*(v_t4 gt vmid)
+let t_valid_us = (t_valid - t_en)*1e6
+echo "bead = $&bead"
+echo "code = $&code"
+echo "t_valid_us = $&t_valid_us"
+.endc
+.end
+"""
+
+REFZ_DECK = """* the on-chip reference resistor's value at this corner and temperature
+.include {header}
+.include {netlist}
+.option num_threads=1
+* Rref alone: Cref is open at DC. The bias sits at the trip threshold (about 0.35 V) where
+* the calibration uses the resistor.
+vp p 0 0.35
+xr p 0 baize_refz
+.control
+set num_threads=1
+op
+let rref = 0.35 / (-i(vp))
+echo "rref = $&rref"
+.endc
+.end
+"""
+
+
+class Channel:
+    """Runs of the whole channel at the corner that signoff set for this command."""
+
+    def __init__(self, folder=None, timeout_s=3600):
+        self.header = env("SIGNOFF_HEADER")
+        self.netlist = env("SIGNOFF_NETLIST")
+        self.folder = Path(folder or env("SIGNOFF_DIR"))
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.timeout_s = timeout_s
+        self.count = 0
+
+    def _run(self, text, names, tag):
+        self.count += 1
+        deck = self.folder / f"{self.count:02d}_{tag}.sp"
+        deck.write_text(text)
+        log = deck.with_suffix(".log")
+        try:
+            proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder,
+                                  capture_output=True, text=True, timeout=self.timeout_s)
+        except subprocess.TimeoutExpired:
+            raise ChannelRunError(f"{deck.name}: ngspice timed out after {self.timeout_s} s")
+        log.write_text(proc.stdout + proc.stderr)
+        if proc.returncode != 0:
+            raise ChannelRunError(f"{deck.name}: ngspice exit {proc.returncode}; see {log}")
+        return parse_figures(proc.stdout, names)
+
+    def wake(self, rsol, cox, skip=0, code=0, stop_us=58):
+        """One wake-up; returns bead (0/1), code (the trim in use) and t_valid_us."""
+        text = WAKE_DECK.format(title=f"wake rsol={rsol:.6g} skip={skip} code={code}",
+                                header=self.header, netlist=self.netlist, root=ROOT,
+                                rsol=f"{rsol:.6g}", cox=cox, skip=skip, code=code,
+                                stop=stop_us)
+        return self._run(text, ["bead", "code", "t_valid_us"], f"wake_s{skip}")
+
+    def rref(self):
+        text = REFZ_DECK.format(header=self.header, netlist=self.netlist)
+        return self._run(text, ["rref"], "rref")["rref"]

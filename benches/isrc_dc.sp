@@ -1,0 +1,145 @@
+* isrc_dc: baize_isrc fed by baize_bias (ib_chg; ib_ota into baize_core, its consumer).
+* Operating points: output current against code 0..31 into fref held at 0.35 V (LSB, N0, DNL, INL),
+* the half unit, steering (fel while sel=0, fref while sel=1, both with chg=0), the electrode path
+* against the reference path, and compliance (output at vdd-0.5 V against 0.35 V).
+* Transient: isrc supply current at code 12 with the charge dumped, then en=0 (power-down).
+* Controls through 1 kOhm (dc); outputs held by sources that measure the current.
+.option num_threads=1 method=gear
+.param c0=0 c1=0 c2=0 c3=0 c4=0 hf=0 cg=1 sl=0 vf=0.35 ve=0.35
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vmi vdd vddi 0
+Ven en_s 0 pwl(0 {vdd} 20u {vdd} 20.002u 0)
+Ren en_s en 1k
+Vt0 t0_s 0 {c0*vdd}
+Rt0 t0_s t0 1k
+Vt1 t1_s 0 {c1*vdd}
+Rt1 t1_s t1 1k
+Vt2 t2_s 0 {c2*vdd}
+Rt2 t2_s t2 1k
+Vt3 t3_s 0 {c3*vdd}
+Rt3 t3_s t3 1k
+Vt4 t4_s 0 {c4*vdd}
+Rt4 t4_s t4 1k
+Vhf hf_s 0 {hf*vdd}
+Rhf hf_s half 1k
+Vcg cg_s 0 {cg*vdd}
+Rcg cg_s chg 1k
+Vsl sl_s 0 {sl*vdd}
+Rsl sl_s sel 1k
+Vdis dis 0 0
+Vf fref 0 {vf}
+Ve fel 0 {ve}
+Vsmp smp 0 {vdd}
+Xb vdd vss en ibc ibo baize_bias
+Xi vddi vss en ibc t0 t1 t2 t3 t4 half chg dis sel fref fel fref fel sense baize_isrc
+Xc vdd vss en ibo smp sense vout baize_core
+Cl vout vss 20f
+.control
+set num_threads=1
+let ic = vector(32)
+let k = 0
+foreach a4 0 1
+ foreach a3 0 1
+  foreach a2 0 1
+   foreach a1 0 1
+    foreach a0 0 1
+     alterparam c0 = $a0
+     alterparam c1 = $a1
+     alterparam c2 = $a2
+     alterparam c3 = $a3
+     alterparam c4 = $a4
+     reset
+     op
+     let ik = -i(Vf)
+     set s_ik = "$&ik"
+     destroy all
+     let ic[k] = $s_ik
+     let k = k + 1
+    end
+   end
+  end
+ end
+end
+let iu = (ic[31] - ic[0])/31
+let n0 = ic[0]/iu
+let st = ic[1,31] - ic[0,30]
+let dnl = vecmax(abs(st/iu - 1))
+let inl = vecmax(abs((ic - ic[0])/iu - vector(32)))
+set s_iu = "$&iu"
+set s_n0 = "$&n0"
+set s_dnl = "$&dnl"
+set s_inl = "$&inl"
+let i12 = ic[12]
+set s_i12 = "$&i12"
+let i0u = ic[0]*1e6
+let i31u = ic[31]*1e6
+set s_i0 = "$&i0u"
+set s_i31 = "$&i31u"
+* half unit at code 12
+alterparam c0 = 0
+alterparam c1 = 0
+alterparam c2 = 1
+alterparam c3 = 1
+alterparam c4 = 0
+alterparam hf = 1
+reset
+op
+let ih = -i(Vf)
+let lk = -i(Ve)
+set s_ih = "$&ih"
+set s_lk = "$&lk"
+* electrode path: sel=1
+alterparam hf = 0
+alterparam sl = 1
+reset
+op
+let iel = -i(Ve)
+let lkr = -i(Vf)
+set s_iel = "$&iel"
+set s_lkr = "$&lkr"
+* compliance: fel at vdd-0.5 V
+alterparam ve = 1.3
+reset
+op
+let ielh = -i(Ve)
+set s_ielh = "$&ielh"
+* dump: chg=0
+alterparam ve = 0.35
+alterparam sl = 0
+alterparam cg = 0
+reset
+op
+let idr = -i(Vf)
+let ide = -i(Ve)
+set s_idr = "$&idr"
+set s_ide = "$&ide"
+* supply current at code 12, dumped, then en=0: from a transient
+reset
+tran 10n 40u
+meas tran iact avg i(Vmi) from=15u to=19u
+meas tran ipd avg i(Vmi) from=35u to=40u
+let iact_ua = abs(iact)*1e6
+let ipd_na = abs(ipd)*1e9
+* results
+let iu_na = $s_iu*1e9
+let half_lsb = ($s_ih - $s_i12)/$s_iu
+let el_ref_pct = ($s_iel/$s_i12 - 1)*100
+let compl_pct = ($s_ielh/$s_iel - 1)*100
+let leak_pct = max(abs($s_lk), abs($s_lkr))/$s_i12*100
+let dump_na = max(abs($s_idr), abs($s_ide))*1e9
+echo "iu_na = $&iu_na"
+echo "n0_eff = $s_n0"
+echo "i_code0_ua = $s_i0"
+echo "i_code31_ua = $s_i31"
+echo "dnl_lsb = $s_dnl"
+echo "inl_lsb = $s_inl"
+echo "half_lsb = $&half_lsb"
+echo "el_ref_pct = $&el_ref_pct"
+echo "compl_err_pct = $&compl_pct"
+echo "steer_leak_pct = $&leak_pct"
+echo "dump_out_na = $&dump_na"
+echo "i_supply_ua = $&iact_ua"
+echo "i_pd_na = $&ipd_na"
+.endc
+.end

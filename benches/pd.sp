@@ -1,0 +1,72 @@
+* pd: the whole channel powered down with the clock stopped; supply current from a transient.
+* The logic is its synthesised netlist as the kit's transistor-level cells behind the header
+* (spice/baize_logic_cells.spice), so its leakage is simulated. The channel starts awake with
+* the clock running (0 to 3 us: the wake reset releases and the logic leaves reset), then en
+* falls and the clock stops at 3 us; vdd_d collapses to its clamp and the supply current is
+* averaged from 8 to 10 us. Each net that crosses from the gated rail is printed in mV (it must
+* sit at a rail: within 50 mV).
+.include spice/baize_logic_cells.spice
+.include spice/baize_channel.spice
+
+vsup vdd 0 {vdd}
+ven  en_s  0 pwl(0 {vdd} 3u {vdd} 3.002u 0)
+ren  en_s  en 1k
+vclk clk_s 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n 6)
+rclk clk_s clk 1k
+vlo lo_s 0 0
+rlo lo_s lo 1k
+rsol elec 0 141k
+cox  elec 0 7p
+xch vdd 0 en clk elec lo lo lo lo lo lo bead valid tr0 tr1 tr2 tr3 tr4 baize_channel
+cb  bead  0 10f
+cv  valid 0 10f
+
+.tran 10n 10u
+.control
+run
+meas tran i_avg avg i(vsup) from=8u to=10u
+let i_na = -i_avg*1e9
+meas tran vdd_d_v find v(xch.vdd_d) at=10u
+meas tran iso_n_v find v(xch.iso_n) at=10u
+meas tran smp_v find v(xch.c_smp) at=10u
+meas tran strobe_v find v(xch.c_strobe) at=10u
+meas tran chg_v find v(xch.c_chgd) at=10u
+meas tran dis_v find v(xch.c_dis) at=10u
+meas tran sel_v find v(xch.c_sel) at=10u
+meas tran half_v find v(xch.c_half) at=10u
+meas tran valid_v find v(valid) at=10u
+let vdd_d_mv = vdd_d_v*1e3
+let smp_mv = smp_v*1e3
+let strobe_mv = strobe_v*1e3
+let chg_mv = chg_v*1e3
+let dis_mv = dis_v*1e3
+let sel_mv = sel_v*1e3
+let half_mv = half_v*1e3
+let valid_mv = valid_v*1e3
+* distance of each crossing control from its nearest rail, the worst of them
+let vs = v(vdd)[length(v(vdd))-1]
+let nets = vector(9)
+let nets[0] = vdd_d_v
+let nets[1] = iso_n_v
+let nets[2] = smp_v
+let nets[3] = strobe_v
+let nets[4] = chg_v
+let nets[5] = dis_v
+let nets[6] = sel_v
+let nets[7] = half_v
+let nets[8] = valid_v
+let low = nets lt 0.5*vs
+let dist = low*abs(nets) + (1 - low)*abs(vs - nets)
+let off_rail_mv = vecmax(dist)*1e3
+echo "i_na = $&i_na"
+echo "off_rail_mv = $&off_rail_mv"
+echo "vdd_d_mv = $&vdd_d_mv"
+echo "smp_mv = $&smp_mv"
+echo "strobe_mv = $&strobe_mv"
+echo "chg_mv = $&chg_mv"
+echo "dis_mv = $&dis_mv"
+echo "sel_mv = $&sel_mv"
+echo "half_mv = $&half_mv"
+echo "valid_mv = $&valid_mv"
+.endc
+.end

@@ -1,0 +1,28 @@
+* A stand-in for baize_channel with known waveforms, for the tests of the benches' own
+* measurements (tests/test_bench_measures.py). Not a circuit of the product: ideal sources.
+* Parameters: stub_valid_us (valid rises then), stub_bead (0/1), stub_code (0..31),
+* stub_iload (supply current while awake, A), stub_pd_na (supply current powered down, nA),
+* stub_smp_pd (the smp net's level powered down, V).
+.subckt baize_channel vdd vss en clk elec cal_skip ti0 ti1 ti2 ti3 ti4 bead valid tr0 tr1 tr2 tr3 tr4
+* supply current: stub_iload while en is high, stub_pd_na when it is low
+bload vdd vss i = v(en) > 0.5*v(vdd) ? stub_iload : stub_pd_na*1e-9
+vval valid vss pwl(0 0 {stub_valid_us*1u} 0 {stub_valid_us*1u + 2n} {vdd})
+vbd bead vss {stub_bead*vdd}
+vt0 tr0 vss {vdd*floor(stub_code - 2*floor(stub_code/2))}
+vt1 tr1 vss {vdd*floor(floor(stub_code/2) - 2*floor(stub_code/4))}
+vt2 tr2 vss {vdd*floor(floor(stub_code/4) - 2*floor(stub_code/8))}
+vt3 tr3 vss {vdd*floor(floor(stub_code/8) - 2*floor(stub_code/16))}
+vt4 tr4 vss {vdd*floor(floor(stub_code/16) - 2*floor(stub_code/32))}
+* internal nets the benches probe
+vvd vdd_d vss 0
+viso iso_n vss 0
+vsmp c_smp vss {stub_smp_pd}
+vstr c_strobe vss 0
+vchg c_chgd vss 0
+vdis c_dis vss {vdd}
+vsel c_sel vss 0
+vhalf c_half vss 0
+vsen sense vss 0.2
+vvb vbuf vss 0.2
+vvt vth vss 0.35
+.ends baize_channel

@@ -1,0 +1,61 @@
+// Reset test of baize_ctrl (Icarus, four-state): every flip-flop starts unknown, as on a logic
+// rail that has just come up. With the inputs known, rst_n falls with the clock stopped; every
+// output bit must then be 0 or 1. The outputs are checked again with the clock running in
+// reset, and at every edge of a whole wake-up after the release. Prints
+// `unknown_outputs = N`: the output bits that were X or Z at any check.
+`timescale 1ns / 1ps
+module baize_ctrl_reset_tb;
+  localparam real TCLK = 500.0;
+  localparam real TCHK = 20.0;  // after an edge or the reset, for gate netlists' unit delays
+
+  logic clk = 1'b0, rst_n = 1'b1, cmp = 1'b0, cal_skip = 1'b0;
+  logic [4:0] trim_in = 5'd0;
+  logic chg, dis, sel, half, smp, strobe, bead, valid;
+  logic [4:0] trim;
+
+  baize_ctrl dut (.*);
+
+  logic [12:0] outs, bad;  // bad: output bits seen unknown after the reset fell
+  assign outs = {chg, dis, sel, trim, half, smp, strobe, bead, valid};
+
+  task automatic look(input string when);
+    for (int i = 0; i < 13; i++)
+      if (outs[i] === 1'bx || outs[i] === 1'bz) begin
+        if (!bad[i]) $display("unknown output bit %0d (of {chg,dis,sel,trim,half,smp,strobe,bead,valid}, LSB 0) %s", i, when);
+        bad[i] = 1'b1;
+      end
+  endtask
+
+  int n_unknown;
+  int n_before;
+
+  initial begin
+    bad = '0;
+    #(TCHK);
+    // Before the reset, the flip-flops are unknown: the bench must see that, or it proves nothing.
+    n_before = 0;
+    for (int i = 0; i < 13; i++) if (outs[i] === 1'bx) n_before++;
+    if (n_before == 0) begin
+      $display("no output unknown before the reset: flip-flops did not start unknown");
+      $fatal(1, "bench broken");
+    end
+    rst_n = 1'b0;            // asynchronous reset, clock stopped
+    #(TCHK) look("with the reset applied, clock stopped");
+    repeat (4) begin         // clock running, still in reset
+      #(TCLK / 2) clk = 1'b1;
+      #(TCHK) look("in reset with the clock running");
+      #(TCLK / 2 - TCHK) clk = 1'b0;
+    end
+    #(TCLK / 3) rst_n = 1'b1;
+    repeat (120) begin       // a whole wake-up, calibration and decision
+      #(TCLK / 2) clk = 1'b1;
+      #(TCHK) look("after the release");
+      #(TCLK / 2 - TCHK) clk = 1'b0;
+    end
+    n_unknown = 0;
+    for (int i = 0; i < 13; i++) if (bad[i]) n_unknown++;
+    $display("unknown_outputs = %0d", n_unknown);
+    $display("reset tb finished");
+    $finish;
+  end
+endmodule

@@ -1,0 +1,62 @@
+#!/usr/bin/env bash
+# Broken-design tests of the logic benches: each case copies the project's logic sources into
+# build/logic/broken/CASE/, breaks rtl/baize_ctrl.sv there with one substitution (a deliberate
+# test bug, never applied to the design), runs the real bench scripts in that copy, and expects
+# them to catch it: logic_tb failures > 0, logic_reset unknown_outputs > 0, or a non-zero exit
+# with no figure for a design that does not build. Prints one line a case and `broken_missed = N`;
+# exits non-zero when any case is missed or a substitution does not apply.
+set -u
+root=$(cd "$(dirname "$0")/../.." && pwd)
+cd "$root" || exit 1
+work=build/logic/broken
+rm -rf "$work"
+mkdir -p "$work"
+missed=0
+
+# name | bench (tb, reset or build) | sed expression on rtl/baize_ctrl.sv
+cases=(
+  "keep_rule_flipped|tb|s/code_d = cmp ? (code_q \& ~bit_mask(bit_q)) : code_q;/code_d = !cmp ? (code_q \& ~bit_mask(bit_q)) : code_q;/"
+  "no_half_unit|tb|s/half_q   <= (phase_d == DEC);/half_q   <= 1'b0;/"
+  "half_in_calibration|tb|s/half_q   <= (phase_d == DEC);/half_q   <= conv_d;/"
+  "strobe_a_cycle_early|tb|s/strobe_q <= conv_d \&\& (cnt_d == 5'd13);/strobe_q <= conv_d \&\& (cnt_d == 5'd12);/"
+  "wake_count_23|tb|s/WAKE_CYCLES = 24;/WAKE_CYCLES = 23;/"
+  "one_sync_flop|tb|s/else        sync_q <= {sync_q\[0\], 1'b1};/else        sync_q <= 2'b11;/"
+  "stored_code_ignored|tb|s/code_d  = trim_in;/code_d  = '0;/"
+  "dis_polarity|tb|s/assign dis    = ~dis_n_q;/assign dis    = dis_n_q;/"
+  "bead_from_wrong_edge|tb|s/bead_d  = cmp;/bead_d  = ~cmp;/"
+  "bead_not_reset|reset|/bead_q   <= 1'b0;/d"
+  "code_not_reset|reset|/code_q   <= '0;/d"
+  "syntax_error|build|s/endmodule/endmodul/"
+)
+
+for entry in "${cases[@]}"; do
+  IFS='|' read -r name bench expr <<< "$entry"
+  dir=$work/$name
+  mkdir -p "$dir"
+  cp -r Makefile mk rtl tests benches "$dir"/
+  sed -i "$expr" "$dir/rtl/baize_ctrl.sv"
+  if cmp -s rtl/baize_ctrl.sv "$dir/rtl/baize_ctrl.sv"; then
+    echo "$name: the substitution did not apply"
+    missed=$((missed + 1))
+    continue
+  fi
+  case $bench in
+    tb)
+      out=$("$dir/benches/logic_tb.sh" 2> "$dir/stderr.log"); rc=$?
+      n=$(printf '%s\n' "$out" | sed -n 's/^failures = //p')
+      if [ $rc -eq 0 ] && [ -n "$n" ] && [ "$n" -gt 0 ]; then echo "$name: caught, failures = $n"
+      else echo "$name: MISSED (exit $rc, failures = ${n:-none})"; missed=$((missed + 1)); fi ;;
+    reset)
+      out=$("$dir/benches/logic_reset.sh" 2> "$dir/stderr.log"); rc=$?
+      n=$(printf '%s\n' "$out" | sed -n 's/^unknown_outputs = //p')
+      if [ $rc -eq 0 ] && [ -n "$n" ] && [ "$n" -gt 0 ]; then echo "$name: caught, unknown_outputs = $n"
+      else echo "$name: MISSED (exit $rc, unknown_outputs = ${n:-none})"; missed=$((missed + 1)); fi ;;
+    build)
+      out1=$("$dir/benches/logic_tb.sh" 2> "$dir/stderr.log"); rc1=$?
+      out2=$("$dir/benches/logic_reset.sh" 2>> "$dir/stderr.log"); rc2=$?
+      if [ $rc1 -ne 0 ] && [ $rc2 -ne 0 ] && [ -z "$out1$out2" ]; then echo "$name: caught, both benches exit non-zero with no figure"
+      else echo "$name: MISSED (exits $rc1 $rc2, printed '$out1$out2')"; missed=$((missed + 1)); fi ;;
+  esac
+done
+echo "broken_missed = $missed"
+[ $missed -eq 0 ]

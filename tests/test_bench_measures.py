@@ -1,0 +1,77 @@
+"""Known-answer tests of the figures that the decide and pd decks compute in their .control.
+
+Each deck is run by plain ngspice with the channel replaced by tests/cases/stub_channel.spice,
+whose valid time, bead, trim code, supply current and net levels are set here: the deck's
+figures must come back as set, including a wrong decision (ok = 0) and a net off its rail.
+"""
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+STUB = ROOT / "tests" / "cases" / "stub_channel.spice"
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+def run_deck(deck_name, tmp_path, params, drop=()):
+    text = (ROOT / "benches" / deck_name).read_text()
+    text = text.replace(".include spice/baize_logic_cosim.spice", "")
+    text = text.replace(".include spice/baize_logic_cells.spice", "")
+    text = text.replace(".include spice/baize_channel.spice", f".include {STUB}")
+    text = text.replace(".include benches/wake.inc", f".include {ROOT / 'benches' / 'wake.inc'}")
+    for line in drop:
+        text = text.replace(line, "")
+    head = ".param " + " ".join(f"{k}={v}" for k, v in params.items()) + "\n"
+    lines = text.splitlines()
+    deck = tmp_path / deck_name
+    deck.write_text("\n".join([lines[0], head] + lines[1:]) + "\n")
+    proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=120)
+    figs = {}
+    for ln in proc.stdout.splitlines():
+        m = re.match(r"^\s*(\w+) = (\S+)\s*$", ln)
+        if m:
+            try:
+                figs[m.group(1)] = float(m.group(2))
+            except ValueError:
+                pass
+    return proc, figs
+
+
+BASE = dict(vdd=1.8, cox="7p", stub_valid_us=40, stub_code=19, stub_iload=100e-6,
+            stub_pd_na=0, stub_smp_pd=0)
+
+
+@pytest.mark.parametrize("rsol,bead,ok", [("400k", 1, 1), ("50k", 0, 1), ("400k", 0, 0),
+                                          ("50k", 1, 0)])
+def test_decide_figures(tmp_path, rsol, bead, ok):
+    proc, f = run_deck("decide.sp", tmp_path, dict(BASE, rsol=rsol, stub_bead=bead))
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    assert f["ok"] == ok
+    # en crosses 50% at 1.001 us, valid at 40.001 us
+    assert f["t_decide_us"] == pytest.approx(39.0, abs=0.05)
+    # 100 uA from a 1.8 V supply
+    assert f["p_uw"] == pytest.approx(180.0, rel=0.01)
+    assert f["code"] == 19
+
+
+def test_decide_without_valid_fails_the_run(tmp_path):
+    proc, f = run_deck("decide.sp", tmp_path, dict(BASE, rsol="400k", stub_bead=1,
+                                                    stub_valid_us=80))
+    # the measure of t_valid fails (signoff voids such a run) and no figure is printed
+    assert re.search(r"meas tran t_valid .* failed", proc.stdout + proc.stderr)
+    assert "ok" not in f and "t_decide_us" not in f
+
+
+@pytest.mark.parametrize("pd_na,smp,off", [(120, 0.0, 0.0), (35, 0.7, 700.0), (35, 1.75, 50.0)])
+def test_pd_figures(tmp_path, pd_na, smp, off):
+    proc, f = run_deck("pd.sp", tmp_path, dict(BASE, rsol="141k", stub_bead=0, stub_pd_na=pd_na,
+                                                stub_smp_pd=smp))
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    assert f["i_na"] == pytest.approx(pd_na, rel=0.01)
+    assert f["smp_mv"] == pytest.approx(smp * 1e3, abs=0.5)
+    assert f["off_rail_mv"] == pytest.approx(off, abs=0.5)

@@ -3,7 +3,8 @@
 * inp stands for the buffer output (1 kOhm source); clk and en come through 1 kOhm with 2 ns edges;
 * out drives a copy of the kit's sky130_fd_sc_hd__buf_2 transistors (the level above's load).
 * Strobes (500 ns high) at 4, 6, 8, 10 us with inp - vth = +2, -2, -2, +2 mV; en falls at 11 us,
-* a strobe at 12 us with en=0; supply current of the comparator alone over 13 to 15 us.
+* a strobe at 12 us with en=0; supply current of the comparator alone over 13 to 15 us (i_pd_na),
+* of the divider over 6 to 10 us (i_vth_ua) and 22 to 25 us (i_vth_pd_na; Cdec recharges to vdd first, tau about 1 us).
 .option num_threads=1
 .param vt=0.35
 .param dv=2m
@@ -16,7 +17,8 @@ Vclk clk_s 0 pulse(0 {vdd} 4u 2n 2n 500n 2u)
 Rclk clk_s clk 1k
 Vinp inp_s 0 pwl(0 {vt} 3u {vt} 3.002u {vt+dv} 5u {vt+dv} 5.002u {vt-dv} 9u {vt-dv} 9.002u {vt+dv})
 Rinp inp_s inp 1k
-Xvth vdd vss en vth baize_vth
+Vmv vdd vddv 0
+Xvth vddv vss en vth baize_vth
 Xcmp vddc vss en clk inp vth out baize_cmp
 Xload out vss vss vdd vdd outb load_buf2
 * copy of the kit's sky130_fd_sc_hd__buf_2 transistors, as the input load of the level above
@@ -37,7 +39,7 @@ let vtk = vth0
 set vts = "$&vtk"
 alterparam vt = $vts
 reset
-tran 1n 15u
+tran 1n 25u
 meas tran o1 find v(out) at=4.49u
 meas tran o2 find v(out) at=6.49u
 meas tran o3 find v(out) at=8.49u
@@ -65,7 +67,13 @@ meas tran iavg avg i(Vmc) from=13u to=15u
 let i_pd_na = abs(iavg)*1e9
 meas tran iact avg i(Vmc) from=4u to=6u
 let i_act_ua = abs(iact)*1e6
+meas tran ivt avg i(Vmv) from=6u to=10u
+meas tran ivp avg i(Vmv) from=22u to=25u
+let i_vth_ua = abs(ivt)*1e6
+let i_vth_pd_na = abs(ivp)*1e9
 echo "vth_v = $vts"
+echo "i_vth_ua = $&i_vth_ua"
+echo "i_vth_pd_na = $&i_vth_pd_na"
 echo "ok = $&ok"
 echo "out_v_p2mv = $&o1"
 echo "out_v_m2mv = $&o2"

@@ -51,7 +51,7 @@ foreach a4 0 1
      alterparam c4 = $a4
      reset
      op
-     let ik = -i(Vf)
+     let ik = i(Vf)
      set s_ik = "$&ik"
      destroy all
      let ic[k] = $s_ik
@@ -85,8 +85,8 @@ alterparam c4 = 0
 alterparam hf = 1
 reset
 op
-let ih = -i(Vf)
-let lk = -i(Ve)
+let ih = i(Vf)
+let lk = i(Ve)
 set s_ih = "$&ih"
 set s_lk = "$&lk"
 * electrode path: sel=1
@@ -94,24 +94,33 @@ alterparam hf = 0
 alterparam sl = 1
 reset
 op
-let iel = -i(Ve)
-let lkr = -i(Vf)
+let iel = i(Ve)
+let lkr = i(Vf)
 set s_iel = "$&iel"
 set s_lkr = "$&lkr"
-* compliance: fel at vdd-0.5 V
-alterparam ve = 1.3
+* compliance: fel at vdd-0.5 V and at vdd-0.3 V (open electrode)
+let vh5 = v(vdd) - 0.5
+let vh3 = v(vdd) - 0.3
+set s_vh5 = "$&vh5"
+set s_vh3 = "$&vh3"
+alterparam ve = $s_vh5
 reset
 op
-let ielh = -i(Ve)
+let ielh = i(Ve)
 set s_ielh = "$&ielh"
+alterparam ve = $s_vh3
+reset
+op
+let ielh3 = i(Ve)
+set s_ielh3 = "$&ielh3"
 * dump: chg=0
 alterparam ve = 0.35
 alterparam sl = 0
 alterparam cg = 0
 reset
 op
-let idr = -i(Vf)
-let ide = -i(Ve)
+let idr = i(Vf)
+let ide = i(Ve)
 set s_idr = "$&idr"
 set s_ide = "$&ide"
 * supply current at code 12, dumped, then en=0: from a transient
@@ -126,7 +135,9 @@ let iu_na = $s_iu*1e9
 let half_lsb = ($s_ih - $s_i12)/$s_iu
 let el_ref_pct = ($s_iel/$s_i12 - 1)*100
 let compl_pct = ($s_ielh/$s_iel - 1)*100
+let compl3_pct = ($s_ielh3/$s_iel - 1)*100
 let leak_pct = max(abs($s_lk), abs($s_lkr))/$s_i12*100
+let el_ref_ppm = ($s_iel/$s_i12 - 1)*1e6
 let dump_na = max(abs($s_idr), abs($s_ide))*1e9
 echo "iu_na = $&iu_na"
 echo "n0_eff = $s_n0"
@@ -136,7 +147,13 @@ echo "dnl_lsb = $s_dnl"
 echo "inl_lsb = $s_inl"
 echo "half_lsb = $&half_lsb"
 echo "el_ref_pct = $&el_ref_pct"
+echo "el_ref_ppm = $&el_ref_ppm"
+let ielu = $s_iel*1e6
+let irefu = $s_i12*1e6
+echo "i_el_ua = $&ielu"
+echo "i_ref_ua = $&irefu"
 echo "compl_err_pct = $&compl_pct"
+echo "compl_err_open_pct = $&compl3_pct"
 echo "steer_leak_pct = $&leak_pct"
 echo "dump_out_na = $&dump_na"
 echo "i_supply_ua = $&iact_ua"

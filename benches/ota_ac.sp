@@ -2,22 +2,25 @@
 * The loop is opened for AC by a 1 GH inductor from out to inn (closed at DC, so the operating
 * point is the buffer's own) and driven at inn through 1 F: bench instruments, not part of the IP.
 * Loop gain T = -v(out)/v(inn). Levels 0.1, 0.35, 0.6 V on inp, fed through 1 kOhm.
-* Load: the comparator's input. STAND-IN: baize_cmp has no netlist yet, so an ideal 20 fF
-* stands in for its pfet input gate, plus the 5 fF output wire-load estimate of baize_core.
-* Bias: STAND-IN 1 uA current source from vdd into ibn (baize_bias not yet netlisted).
+* Load: the comparator baize_cmp (in reset, clk low through 1 kOhm; inn on baize_vth), plus the
+* 5 fF output wire-load estimate of baize_core. Bias: baize_bias (ib_ota into ibn).
 .option num_threads=1
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en_s 0 {vdd}
 Ren en_s en 1k
-Ib vdd ibn 1u
+* Bias: baize_bias; its ib_chg output loaded by 300 kOhm to vss in place of the charge source's bias diode.
+Xbias vdd vss en ib_chg ibn baize_bias
+Rchg ib_chg vss 300k
 Vlev lev 0 0.35
 Rlev lev inp 1k
 Xota vdd vss en ibn inp inn out baize_ota
 Lbrk out inn 1G
 Cinj inn inj 1
 Vinj inj 0 dc 0 ac 1
-Ccmp out vss 20f
+Xvth vdd vss en vth baize_vth
+Xcmp vdd vss en clk out vth cmpout baize_cmp
+Rclk clk vss 1k
 Cwire out vss 5f
 .control
 set num_threads=1

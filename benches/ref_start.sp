@@ -4,6 +4,8 @@
 * to the dump (chg=0) during wake, as in the channel.
 * Run 1 (en edge): supply on from t=0, en rises at 5 us; charges into refz at en+12 us and
 *   en+50 us (5 us each, dis high between) give the charge current's settling at the first charge.
+* en falls at 62 us: bias and isrc supply currents powered down over 66 to 70 us (i_bias_pd_na,
+*   i_isrc_pd_na); i_bias_ua: bias supply current over 40 to 50 us (outputs loaded).
 * Run 2 (supply ramp): vdd and en ramp together from 0 to vdd in 10 us.
 * t_en_us: last time either bias output is outside +-2% of its final value, from the en edge,
 *   judged before the first charge (en+11.9 us).
@@ -13,10 +15,10 @@
 *   point of the charge at en+50.5 us, in %.
 * Controls come through 1 kOhm with 2 ns edges; code 01100 (12, typical).
 .option num_threads=1 method=gear
-.param tr=1n ten=5u tc1=17u tc2=55u
+.param tr=1n ten=5u tc1=17u tc2=55u tpd=62u
 Vdd vdd 0 pwl(0 0 {tr} {vdd})
 Vss vss 0 0
-Ven en_s 0 pwl(0 0 {ten} 0 {ten+2n} {vdd})
+Ven en_s 0 pwl(0 0 {ten} 0 {ten+2n} {vdd} {tpd} {vdd} {tpd+2n} 0)
 Ren en_s en 1k
 * chg high 5 us from tc1 and from tc2; dis high otherwise (10 ns apart)
 Vchg chg_s 0 pwl(0 0 {tc1} 0 {tc1+2n} {vdd} {tc1+5u} {vdd} {tc1+5u+2n} 0 {tc2} 0 {tc2+2n} {vdd} {tc2+5u} {vdd} {tc2+5u+2n} 0)
@@ -35,10 +37,12 @@ Rt3 hi_s t3 1k
 Vsmp smp_s 0 pwl(0 0 {tr} {vdd})
 Rsmp smp_s smp 1k
 * bias outputs through ammeters into their consumers
-Xb vdd vss en ibc_o ibo_o baize_bias
+Vmb vdd vddb 0
+Xb vddb vss en ibc_o ibo_o baize_bias
 Vmc ibc_o ibc 0
 Vmo ibo_o ibo 0
-Xi vdd vss en ibc t0 t1 t2 t3 t4 half chg dis sel fref_o fel fref fel sense baize_isrc
+Vmi vdd vddi 0
+Xi vddi vss en ibc t0 t1 t2 t3 t4 half chg dis sel fref_o fel fref fel sense baize_isrc
 Vmf fref_o fref 0
 Xr fref vss baize_refz
 Rel fel vss 141k
@@ -48,7 +52,7 @@ Cl vout vss 20f
 .control
 set num_threads=1
 * ---- run 1: en edge
-tran 5n 62u uic
+tran 5n 70u uic
 meas tran ifc find i(Vmc) at=60u
 meas tran ifo find i(Vmo) at=60u
 * judged up to 16.9 us (before the first charge's control edges)
@@ -71,11 +75,21 @@ set s_bmax = "$&bmax"
 let ich2u = ich2*1e6
 set s_ich2 = "$&ich2u"
 set s_vref = "$&vref_end"
+meas tran ib_act avg i(Vmb) from=40u to=50u
+meas tran ib_pd avg i(Vmb) from=66u to=70u
+meas tran ii_pd avg i(Vmi) from=66u to=70u
+let ibu = abs(ib_act)*1e6
+let ibp = abs(ib_pd)*1e9
+let iip = abs(ii_pd)*1e9
+set s_ibu = "$&ibu"
+set s_ibp = "$&ibp"
+set s_iip = "$&iip"
 * ---- run 2: supply and en ramp together, 0 to vdd in 10 us
 alterparam tr = 10u
 alterparam ten = 0
 alterparam tc1 = 1
 alterparam tc2 = 2
+alterparam tpd = 3
 reset
 tran 5n 40u uic
 meas tran gfc find i(Vmc) at=39u
@@ -98,5 +112,8 @@ echo "ib_chg_ua = $s_ifc"
 echo "ichg_ua = $s_ich2"
 echo "vref_5us_v = $s_vref"
 echo "ib_chg_glitch_pct = $s_bmax"
+echo "i_bias_ua = $s_ibu"
+echo "i_bias_pd_na = $s_ibp"
+echo "i_isrc_pd_na = $s_iip"
 .endc
 .end

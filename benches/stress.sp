@@ -8,22 +8,28 @@
 *   10.5 us    input back to 0 V; 11 us track; 11.5 us input to vdd-0.3; 12 us en falls mid-track
 * Prints, for every device of baize_bsw, the largest |Vgs|, |Vgd| or |Vds| over the run
 * (v_<device>_v), and vmax_v, the largest of them (1.98 V wanted), plus vg_max_v and ctop_max_v.
-* Load: STAND-IN ideal 20 fF for the comparator input (baize_cmp not yet netlisted).
-* Bias: STAND-IN 1 uA current source from vdd into ibn (baize_bias not yet netlisted).
+* Load: the comparator baize_cmp (inn on baize_vth), clk held low (reset) through 1 kOhm.
+* Bias: baize_bias (ib_ota into ibn).
 .option num_threads=1 method=gear
 .param vtop={vdd-0.3}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en_s 0 pwl(0 {vdd} 12u {vdd} 12.002u 0)
 Ren en_s en 1k
-Ib vdd ibn 1u
+* Bias: baize_bias; its ib_chg output loaded by 300 kOhm to vss in place of the charge source's bias diode.
+Xbias vdd vss en ib_chg ibn baize_bias
+Rchg ib_chg vss 300k
 Vsmp smp_s 0 pwl(0 0 10n 0 12n {vdd} 6u {vdd} 6.002u 0 8u 0 8.002u {vdd} 9u {vdd} 9.002u 0 11u 0 11.002u {vdd})
 Rsmp smp_s smp 1k
 Vlev lev 0 pwl(0 0 1u 0 1.002u {vtop} 6.5u {vtop} 6.502u 0 9.5u 0 9.502u {vtop} 10.5u {vtop} 10.502u 0 11.5u 0 11.502u {vtop})
 Rsrc lev vin 20k
 Csrc vin vss 5p
 Xcore vdd vss en ibn smp vin vout baize_core
-Ccmp vout vss 20f
+* Next stage: the comparator (baize_cmp) with inn on the threshold divider (baize_vth), as in the channel.
+Xvth vdd vss en vth baize_vth
+Xcmp vdd vss en clk vout vth cmpout baize_cmp
+Vclk clk_s 0 0
+Rclk clk_s clk 1k
 .control
 set num_threads=1
 tran 0.2n 13u 0 0.5n
@@ -496,9 +502,9 @@ echo "v_m6_v = $&m"
 if m > vmax
   let vmax = m
 end
-* M8: d=z g=st s=cbot
+* M8: d=z g=st s=vin
 let m = 0
-let t = vecmax(abs(v(xcore.xx1.st)-v(xcore.xx1.cbot)))
+let t = vecmax(abs(v(xcore.xx1.st)-v(vin)))
 if t > m
   let m = t
 end
@@ -506,7 +512,7 @@ let t = vecmax(abs(v(xcore.xx1.st)-v(xcore.xx1.z)))
 if t > m
   let m = t
 end
-let t = vecmax(abs(v(xcore.xx1.z)-v(xcore.xx1.cbot)))
+let t = vecmax(abs(v(xcore.xx1.z)-v(vin)))
 if t > m
   let m = t
 end

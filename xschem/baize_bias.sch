@@ -181,19 +181,20 @@ C {lab_pin.sym} 1330 1000 0 0 {name=l106 lab=en}
 C {lab_pin.sym} 1370 1030 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 1370 1000 0 0 {name=l108 lab=vss}
 T {enb = NOT en, minimum inverter} 1390 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1000 0 0 {name=MIP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 1000 0 0 {name=MIP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1820 970 0 0 {name=l109 lab=vdd}
 C {lab_pin.sym} 1780 1000 0 0 {name=l110 lab=en}
 C {lab_pin.sym} 1820 1030 0 0 {name=l111 lab=enb}
 C {lab_pin.sym} 1820 1000 0 0 {name=l112 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2250 1000 0 0 {name=MEP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {logic pfets are pfet_01v8_hvt: low off-current at ff, 85 C} 1840 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2250 1000 0 0 {name=MEP L=1 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2270 970 0 0 {name=l113 lab=vdd}
 C {lab_pin.sym} 2230 1000 0 0 {name=l114 lab=en}
 C {lab_pin.sym} 2270 1030 0 0 {name=l115 lab=pg}
 C {lab_pin.sym} 2270 1000 0 0 {name=l116 lab=vdd}
-T {en=0: pg to vdd, every pfet off} 2290 940 0 0 0.2 0.2 {}
+T {en=0: pg to vdd, every pfet off; hvt, L=1 (L=0.5 has a broken hvt model bin at ss): its off-current into pg, a 0.5 uA node, stays in pA at ff, 85 C} 2290 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1250 0 0 {name=MEN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 1220 0 0 {name=l117 lab=n1}

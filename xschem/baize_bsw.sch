@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {baize_bsw: bootstrapped nfet sampling switch. smp=1 track, smp=0 hold; en=0 forces hold (gate at vss), no static path.
-Cb is charged to vdd in hold and put between vin and the gate in track. Stress: every device within 1.98 V for vin 0 to vdd-0.3.} 0 -700 0 0 0.3 0.3 {}
+Cb is charged to vdd in hold and put between vin and the gate in track (gate about vin + 0.75 vdd). Aim: every device within 1.98 V for vin 0 to vdd-0.3 (benches/stress.sp; switching-edge excursions still open).} 0 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -370 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -340 0 0 {name=p3 lab=en}
@@ -158,7 +158,7 @@ C {lab_pin.sym} 120 670 0 0 {name=l81 lab=vin}
 C {lab_pin.sym} 80 700 0 0 {name=l82 lab=vg}
 C {lab_pin.sym} 120 730 0 0 {name=l83 lab=vh}
 C {lab_pin.sym} 120 700 0 0 {name=l84 lab=vss}
-T {sampling switch: Ron about 2 kOhm at 1.3 V boost (tau 5 ns on 2.5 pF), channel charge about 1.5 fC: pedestal under 0.5 mV; L=0.3 cuts the off-current for droop} 140 640 0 0 0.2 0.2 {}
+T {sampling switch: Ron about 2 kOhm at 1.3 V boost (tau 5 ns on 2.5 pF), channel charge about 2.5 fC: pedestal about 0.6 mV (sample_err: 0.57 mV tt, 0.73 mV ff_hot); L=0.3 cuts the off-current for droop} 140 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 700 0 0 {name=Mb L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 670 0 0 {name=l85 lab=cbot}
@@ -198,9 +198,9 @@ C {sky130_fd_pr/nfet_01v8.sym} 1100 900 0 0 {name=M8 L=0.5 W=0.42 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1120 870 0 0 {name=l105 lab=z}
 C {lab_pin.sym} 1080 900 0 0 {name=l106 lab=st}
-C {lab_pin.sym} 1120 930 0 0 {name=l107 lab=cbot}
+C {lab_pin.sym} 1120 930 0 0 {name=l107 lab=vin}
 C {lab_pin.sym} 1120 900 0 0 {name=l108 lab=vss}
-T {Z to cbot in track: Z = min(vin, vdd-Vtn), keeps Mtop Vgs under 1.98 V up to vin = vdd-0.3; L=0.5 slows the gate rise so that Mb and M4 hold cbot as Cb charges vg} 1140 840 0 0 0.2 0.2 {}
+T {Z to vin in track (vin, not cbot: cbot dips below vss as Cb first charges the gate, and Z followed it): Z = min(vin, vdd-Vtn), keeps Mtop Vgs under 1.98 V up to vin = vdd-0.3; L=0.5 slows the gate rise so that Mb and M4 hold cbot as Cb charges vg} 1140 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=Mprot L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 870 0 0 {name=l109 lab=vg}

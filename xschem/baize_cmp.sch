@@ -26,14 +26,14 @@ C {lab_pin.sym} 430 0 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 470 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 470 0 0 0 {name=l8 lab=vss}
 T {en=0 keeps clkb high: held in reset} 490 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MG3 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 0 0 0 {name=MG3 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 -30 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=l10 lab=clk}
 C {lab_pin.sym} 920 30 0 0 {name=l11 lab=clkb}
 C {lab_pin.sym} 920 0 0 0 {name=l12 lab=vdd}
-T {NAND pull-up, 2x for pfet mobility} 940 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1350 0 0 0 {name=MG4 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {NAND pull-up, 2x for pfet mobility. Every logic pfet is pfet_01v8_hvt: a 0.15-long pfet_01v8 leaks about 45 nA/um at ff, 85 C (docs/failures/pd_leak_logic_pfets.md)} 940 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1350 0 0 0 {name=MG4 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1370 -30 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 1330 0 0 0 {name=l14 lab=en}
@@ -128,7 +128,7 @@ C {lab_pin.sym} -20 1200 0 0 {name=l66 lab=op}
 C {lab_pin.sym} 20 1230 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 20 1200 0 0 {name=l68 lab=vss}
 T {equal inverters on op and on: each side sees the same load} 40 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 450 1200 0 0 {name=MI1P L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 450 1200 0 0 {name=MI1P L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 470 1170 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 430 1200 0 0 {name=l70 lab=op}
@@ -140,7 +140,7 @@ C {lab_pin.sym} 920 1170 0 0 {name=l73 lab=onb}
 C {lab_pin.sym} 880 1200 0 0 {name=l74 lab=on}
 C {lab_pin.sym} 920 1230 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 920 1200 0 0 {name=l76 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1350 1200 0 0 {name=MI2P L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1350 1200 0 0 {name=MI2P L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1370 1170 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 1330 1200 0 0 {name=l78 lab=on}
@@ -159,13 +159,13 @@ C {lab_pin.sym} 470 1470 0 0 {name=l85 lab=na}
 C {lab_pin.sym} 430 1500 0 0 {name=l86 lab=qb}
 C {lab_pin.sym} 470 1530 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 470 1500 0 0 {name=l88 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1500 0 0 {name=ML3 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 1500 0 0 {name=ML3 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 1470 0 0 {name=l89 lab=vdd}
 C {lab_pin.sym} 880 1500 0 0 {name=l90 lab=onb}
 C {lab_pin.sym} 920 1530 0 0 {name=l91 lab=q}
 C {lab_pin.sym} 920 1500 0 0 {name=l92 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1350 1500 0 0 {name=ML4 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1350 1500 0 0 {name=ML4 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1370 1470 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 1330 1500 0 0 {name=l94 lab=qb}
@@ -190,19 +190,19 @@ C {lab_pin.sym} 920 1770 0 0 {name=l105 lab=nb2}
 C {lab_pin.sym} 880 1800 0 0 {name=l106 lab=en}
 C {lab_pin.sym} 920 1830 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 920 1800 0 0 {name=l108 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1350 1800 0 0 {name=ML8 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1350 1800 0 0 {name=ML8 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1370 1770 0 0 {name=l109 lab=vdd}
 C {lab_pin.sym} 1330 1800 0 0 {name=l110 lab=opb}
 C {lab_pin.sym} 1370 1830 0 0 {name=l111 lab=qb}
 C {lab_pin.sym} 1370 1800 0 0 {name=l112 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1800 0 0 {name=ML9 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 1800 0 0 {name=ML9 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1820 1770 0 0 {name=l113 lab=vdd}
 C {lab_pin.sym} 1780 1800 0 0 {name=l114 lab=q}
 C {lab_pin.sym} 1820 1830 0 0 {name=l115 lab=qb}
 C {lab_pin.sym} 1820 1800 0 0 {name=l116 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2250 1800 0 0 {name=ML10 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2250 1800 0 0 {name=ML10 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2270 1770 0 0 {name=l117 lab=vdd}
 C {lab_pin.sym} 2230 1800 0 0 {name=l118 lab=en}
@@ -215,7 +215,7 @@ C {lab_pin.sym} -20 2100 0 0 {name=l122 lab=qb}
 C {lab_pin.sym} 20 2130 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 20 2100 0 0 {name=l124 lab=vss}
 T {out = NOT qb, W=1/2 to drive a buf_2 input and its wire in under 1 ns} 40 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 450 2100 0 0 {name=MOP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 450 2100 0 0 {name=MOP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 470 2070 0 0 {name=l125 lab=vdd}
 C {lab_pin.sym} 430 2100 0 0 {name=l126 lab=qb}

@@ -7,5 +7,7 @@ core: 35 nA).
 power-down: Mtop (ctop = vdd against the grounded switch gate) and the pull-up of the first
 inverter (MP3). At ff, 85 C a 1 um, L = 0.15 pfet leaks about 50 nA.
 
-**Fix.** Mtop L = 0.5, MP3 W = 0.84, L = 0.35. Core power-down current at ff_hot, from a
-transient: 4.3 nA.
+**Fix.** MP3 W = 0.84, L = 0.35; Mtop L = 0.25 (L = 0.5 leaked least, 4.3 nA in all, but its
+larger gate-drain capacitance coupled the Z edge onto the floating switch gate and raised the
+stress). Core power-down current at ff_hot, from a scratch transient with en low (the bench's
+1 uA bias stand-in subtracted): 11.6 nA, against 35 nA in the budget.

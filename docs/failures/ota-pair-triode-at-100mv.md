@@ -9,4 +9,5 @@ edge of saturation, and its output conductance (2.7 uS at 1.4 uA) set a first-st
 
 **Fix.** Mirror and output nfets in nfet_01v8_lvt at W/L = 20 a unit (weak inversion,
 Vgs about 0.37 V): the pair keeps about 0.27 V of Vsd at 0.1 V in. Pair lengthened to
-L = 2 (W = 40) for gain. Result at ff_hot, 0.1 V: A0 54.4 dB, sampled error -0.54 mV.
+L = 2 (W = 40) for gain. Result at ff_hot, 0.1 V (real bias and comparator load): A0 53.5 dB,
+sampled error -0.54 mV.

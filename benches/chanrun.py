@@ -108,6 +108,7 @@ def spice_number(text):
 
 WAKE_DECK = """* {title}
 .include {header}
+{overrides}
 .include {netlist}
 .include {root}/spice/baize_logic_cosim.spice
 .include {root}/spice/baize_channel.spice
@@ -140,6 +141,7 @@ echo "t_valid_us = $&t_valid_us"
 
 REFZ_DECK = """* the on-chip reference resistor's value at this corner and temperature
 .include {header}
+{overrides}
 .include {netlist}
 .option num_threads=1
 * Rref alone: Cref is open at DC. The bias sits at the trip threshold (about 0.35 V) where
@@ -154,6 +156,16 @@ echo "rref = $&rref"
 .endc
 .end
 """
+
+
+def overrides(vdd=None, temp=None):
+    """Deck lines that replace the header's supply and temperature (ngspice keeps the last)."""
+    lines = ["* corner's supply and temperature as set by signoff, unless replaced below"]
+    if vdd is not None:
+        lines.append(f".param vdd={vdd:.6g}")
+    if temp is not None:
+        lines.append(f".temp {temp:.6g}")
+    return "\n".join(lines)
 
 
 class Channel:
@@ -182,14 +194,18 @@ class Channel:
             raise ChannelRunError(f"{deck.name}: ngspice exit {proc.returncode}; see {log}")
         return parse_figures(proc.stdout, names)
 
-    def wake(self, rsol, cox, skip=0, code=0, stop_us=58):
-        """One wake-up; returns bead (0/1), code (the trim in use) and t_valid_us."""
+    def wake(self, rsol, cox, skip=0, code=0, stop_us=58, vdd=None, temp=None):
+        """One wake-up; returns bead (0/1), code (the trim in use) and t_valid_us.
+
+        vdd and temp, when given, replace the corner's supply and temperature for this run."""
         text = WAKE_DECK.format(title=f"wake rsol={rsol:.6g} skip={skip} code={code}",
-                                header=self.header, netlist=self.netlist, root=ROOT,
+                                header=self.header, overrides=overrides(vdd, temp),
+                                netlist=self.netlist, root=ROOT,
                                 rsol=f"{rsol:.6g}", cox=cox, skip=skip, code=code,
                                 stop=stop_us)
         return self._run(text, ["bead", "code", "t_valid_us"], f"wake_s{skip}")
 
-    def rref(self):
-        text = REFZ_DECK.format(header=self.header, netlist=self.netlist)
+    def rref(self, temp=None):
+        text = REFZ_DECK.format(header=self.header, overrides=overrides(None, temp),
+                                netlist=self.netlist)
         return self._run(text, ["rref"], "rref")["rref"]

@@ -10,7 +10,7 @@
 * t_en_us: last time either bias output is outside +-2% of its final value, from the en edge,
 *   judged before the first charge (en+11.9 us).
 * t_ramp_us: the same from the end of the supply ramp. t_us: the worse of the two.
-* ib_chg_glitch_pct: the largest deviation of ib_chg once charges run (after 16.9 us), for information.
+* ib_chg_glitch_pct: the largest deviation of ib_chg while charges run (16.9 to 61.9 us), for information.
 * ichg_err_12us_pct: charge current 0.5 us into the first charge (en+12.5 us) against the same
 *   point of the charge at en+50.5 us, in %.
 * Controls come through 1 kOhm with 2 ns edges; code 01100 (12, typical).
@@ -59,7 +59,7 @@ meas tran ifo find i(Vmo) at=60u
 let win = time lt 16.9u
 let bc = (abs(i(Vmc)/ifc - 1) gt 0.02) * win
 let bo = (abs(i(Vmo)/ifo - 1) gt 0.02) * win
-let bmax = vecmax(abs(i(Vmc)/ifc - 1) * (time gt 16.9u))*100
+let bmax = vecmax(abs(i(Vmc)/ifc - 1) * (time gt 16.9u) * (time lt 61.9u))*100
 let tlc = vecmax(time*bc)
 let tlo = vecmax(time*bo)
 let t_en = (max(tlc, tlo) - 5u)*1e6

@@ -71,3 +71,10 @@ def test_channel_needs_signoff_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(ChannelRunError):
         chanrun.Channel()
+
+
+def test_overrides_replace_supply_and_temperature():
+    assert chanrun.overrides() .splitlines()[1:] == []
+    lines = chanrun.overrides(vdd=1.746, temp=37).splitlines()
+    assert ".param vdd=1.746" in lines and ".temp 37" in lines
+    assert ".param vdd" not in chanrun.overrides(temp=10)

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {baize_bias: beta multiplier in weak inversion. MN1 (1 unit) and MN2 (K=8 units) carry equal currents set by the pfet mirror MP1/MP2; MN2 sits on Rb, so I = dVgs/Rb = n kT/q ln(8) / Rb, about 0.5 uA a branch (1 uA core). Rb is drawn as Rref is (4 sections W=0.35 L=35.29), so Rref x I depends on kT/q only. ib_chg and ib_ota: two mirror units each (1 uA). Start-up: while the core is off, n1 is low, MSD is off, MPU pulls s high and MSU pulls the pfet gate pg down; once running, MSD (a 1:1 copy of MN1) holds s low and MSU is off. en=0: pg to vdd, n1 and s to vss, MPU off: no current.} 0 -900 0 0 0.3 0.3 {}
+T {baize_bias: beta multiplier in weak inversion. MN1 (1 unit) and MN2 (K=8 units) carry equal currents set by the pfet mirror MP1/MP2; MN2 sits on Rb, so I = dVgs/Rb = n kT/q ln(8) / Rb: 0.535 uA a branch at tt (1.07 uA core, PTAT). Rb is drawn as Rref is (4 sections W=0.35, L=32.15 against 34.46), so Rref x I depends on kT/q and the fixed ratio Rref/Rb = 1.07 only. ib_chg and ib_ota: two mirror units each (1.07 uA at tt, 0.88 at ss_cold, 1.42 at ff_hot). Supply 3.39 uA at tt with both outputs loaded; 0.31 nA powered down at ff, 85 C, 1.98 V (ref_start, transients). Start-up: while the core is off, n1 is low, MSD is off, MPU pulls s high and MSU pulls the pfet gate pg down; once running, MSD (a 1:1 copy of MN1) holds s low and MSU is off. en=0: pg to vdd, n1 and s to vss, MPU off: no current.} 0 -900 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -800 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -770 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -740 0 0 {name=p3 lab=en}
@@ -16,14 +16,14 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=n1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=n1}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {unit W=8 L=2 (W/L=4): 0.5 uA is IC about 0.3, near weak inversion so dVgs = n kT/q ln K; L=2 for output resistance} 40 -60 0 0 0.2 0.2 {}
+T {unit W=8 L=2 (W/L=4): 0.53 uA is IC about 0.3, near weak inversion so dVgs = n kT/q ln K; L=2 for output resistance} 40 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 0 0 0 {name=MN2_1 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 470 -30 0 0 {name=l5 lab=pg}
 C {lab_pin.sym} 430 0 0 0 {name=l6 lab=n1}
 C {lab_pin.sym} 470 30 0 0 {name=l7 lab=rs}
 C {lab_pin.sym} 470 0 0 0 {name=l8 lab=vss}
-T {K=8 units of MN1, drawn one by one: ln 8 x n kT/q = 73 mV across Rb at 27 C} 490 -60 0 0 0.2 0.2 {}
+T {K=8 units of MN1, drawn one by one: about ln 8 x n kT/q = 70 mV across Rb at 27 C (0.535 uA x 131.8 kOhm)} 490 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MN2_2 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 -30 0 0 {name=l9 lab=pg}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 470 470 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 430 500 0 0 {name=l50 lab=pg}
 C {lab_pin.sym} 470 530 0 0 {name=l51 lab=n1}
 C {lab_pin.sym} 470 500 0 0 {name=l52 lab=vdd}
-T {pfet mirror W=2 L=4: 0.5 uA at about 0.25 V overdrive for matching, L=4 for output resistance over 1.62 to 1.98 V} 490 440 0 0 0.2 0.2 {}
+T {pfet mirror W=2 L=4: 0.53 uA at about 0.25 V overdrive for matching, L=4 for output resistance over 1.62 to 1.98 V} 490 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 500 0 0 {name=MP2 L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 470 0 0 {name=l53 lab=vdd}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 470 970 0 0 {name=l97 lab=s}
 C {lab_pin.sym} 430 1000 0 0 {name=l98 lab=n1}
 C {lab_pin.sym} 470 1030 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 470 1000 0 0 {name=l100 lab=vss}
-T {detector: a copy of MN1, sinks up to 0.5 uA once the core runs, far above MPU: s goes to vss} 490 940 0 0 0.2 0.2 {}
+T {detector: a copy of MN1, sinks up to 0.53 uA once the core runs, far above MPU: s goes to vss} 490 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=MSU L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 970 0 0 {name=l101 lab=pg}

@@ -32,7 +32,7 @@ C {lab_pin.sym} 920 -30 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=l10 lab=clk}
 C {lab_pin.sym} 920 30 0 0 {name=l11 lab=clkb}
 C {lab_pin.sym} 920 0 0 0 {name=l12 lab=vdd}
-T {NAND pull-up, 2x for pfet mobility. Every logic pfet is pfet_01v8_hvt: a 0.15-long pfet_01v8 leaks about 45 nA/um at ff, 85 C (docs/failures/pd_leak_logic_pfets.md)} 940 -60 0 0 0.2 0.2 {}
+T {NAND pull-up, 2x for pfet mobility. Every logic pfet is pfet_01v8_hvt: a 0.15-long pfet_01v8 leaks about 45 nA/um at ff, 85 C (docs/failures/pd-leak-logic-pfets.md)} 940 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1350 0 0 0 {name=MG4 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1370 -30 0 0 {name=l13 lab=vdd}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 20 270 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} -20 300 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 20 330 0 0 {name=l19 lab=ts}
 C {lab_pin.sym} 20 300 0 0 {name=l20 lab=vdd}
-T {tail current W=0.42 L=8, gate at vss: about 2 uA, so the pair (1 uA each, W/L=8) works in moderate inversion, gm/I about 15/V: first-phase gain about 7. A 0.15-long tail gave 0.6 V overdrive, gain near 1 and decisions set by numerics (docs/failures/cmp_tail_overdrive.md)} 40 240 0 0 0.2 0.2 {}
+T {tail current W=0.42 L=8, gate at vss: about 2 uA, so the pair (1 uA each, W/L=8) works in moderate inversion, gm/I about 15/V: first-phase gain about 7. A 0.15-long tail gave 0.6 V overdrive, gain near 1 and decisions set by numerics (docs/failures/cmp-tail-overdrive.md)} 40 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 300 0 0 {name=MT L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1820 270 0 0 {name=l21 lab=ts}

@@ -1,7 +1,7 @@
 * cmp_tran: baize_cmp against the real threshold divider (baize_vth), decisions at +-2 mV about
 * vth, decision delay, kick-back into vth, and en=0 (held in reset, out cleared, no current).
 * inp stands for the buffer output (1 kOhm source); clk and en come through 1 kOhm with 2 ns edges;
-* out drives a copy of the kit's sky130_fd_sc_hd__buf_2 transistors (the level above's load).
+* out drives the kit's sky130_fd_sc_hd__buf_2 (the level above's load).
 * Strobes (500 ns high) at 4, 6, 8, 10 us with inp - vth = +2, -2, -2, +2 mV; en falls at 11 us,
 * a strobe at 12 us with en=0; supply current of the comparator alone over 13 to 15 us (i_pd_na),
 * of the divider over 6 to 10 us (i_vth_ua) and 22 to 25 us (i_vth_pd_na; Cdec recharges to vdd first, tau about 1 us).
@@ -20,16 +20,7 @@ Rinp inp_s inp 1k
 Vmv vdd vddv 0
 Xvth vddv vss en vth baize_vth
 Xcmp vddc vss en clk inp vth out baize_cmp
-Xload out vss vss vdd vdd outb load_buf2
-* copy of the kit's sky130_fd_sc_hd__buf_2 transistors, as the input load of the level above
-.subckt load_buf2 A VGND VNB VPB VPWR X
-X0 X nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-X1 nb A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-X2 VGND nb X VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-X3 X nb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-X4 VPWR nb X VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-X5 nb A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-.ends
+Xload out vss vss vdd vdd outb sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 * first run: the divider's own settled vth with en high (foot drop included)

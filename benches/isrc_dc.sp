@@ -3,7 +3,9 @@
 * the half unit, steering (fel while sel=0, fref while sel=1, both with chg=0), the electrode path
 * against the reference path, and compliance (output at vdd-0.5 V against 0.35 V).
 * Transient: isrc supply current at code 12 with the charge dumped, then en=0 (power-down).
-* Controls through 1 kOhm (dc); outputs held by sources that measure the current.
+* Controls through 1 kOhm (dc); outputs held by sources that measure the current. The sampler
+* (baize_core on sense) is held (smp=0): in track, its operating point at ff, 85 C is not unique
+* and moves a few nA between sense and its input, which is the sampler's and not the source's.
 .option num_threads=1 method=gear
 .param c0=0 c1=0 c2=0 c3=0 c4=0 hf=0 cg=1 sl=0 vf=0.35 ve=0.35
 Vdd vdd 0 {vdd}
@@ -30,7 +32,7 @@ Rsl sl_s sel 1k
 Vdis dis 0 0
 Vf fref 0 {vf}
 Ve fel 0 {ve}
-Vsmp smp 0 {vdd}
+Vsmp smp 0 0
 Xb vdd vss en ibc ibo baize_bias
 Xi vddi vss en ibc t0 t1 t2 t3 t4 half chg dis sel fref fel fref fel sense baize_isrc
 Xc vdd vss en ibo smp sense vout baize_core

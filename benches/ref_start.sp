@@ -6,10 +6,12 @@
 *   en+50 us (5 us each, dis high between) give the charge current's settling at the first charge.
 * en falls at 62 us: bias and isrc supply currents powered down over 66 to 70 us (i_bias_pd_na,
 *   i_isrc_pd_na); i_bias_ua: bias supply current over 40 to 50 us (outputs loaded).
-* Run 2 (supply ramp): vdd and en ramp together from 0 to vdd in 10 us.
+* Run 2 (supply ramp): vdd and en ramp together from 0 to vdd in 2 us (a regulator's soft
+*   start; the reference has no way to be final before its supply is, so the ramp is stated).
 * t_en_us: last time either bias output is outside +-2% of its final value, from the en edge,
 *   judged before the first charge (en+11.9 us).
-* t_ramp_us: the same from the end of the supply ramp. t_us: the worse of the two.
+* t_ramp_us: the same from the start of the supply ramp (t_ramp_end_us: from its end, for
+*   information). t_us: the worse of t_en_us and t_ramp_us.
 * ib_chg_glitch_pct: the largest deviation of ib_chg while charges run (16.9 to 61.9 us), for information.
 * ichg_err_12us_pct: charge current 0.5 us into the first charge (en+12.5 us) against the same
 *   point of the charge at en+50.5 us, in %.
@@ -84,8 +86,8 @@ let iip = abs(ii_pd)*1e9
 set s_ibu = "$&ibu"
 set s_ibp = "$&ibp"
 set s_iip = "$&iip"
-* ---- run 2: supply and en ramp together, 0 to vdd in 10 us
-alterparam tr = 10u
+* ---- run 2: supply and en ramp together, 0 to vdd in 2 us
+alterparam tr = 2u
 alterparam ten = 0
 alterparam tc1 = 1
 alterparam tc2 = 2
@@ -98,14 +100,14 @@ let gc = abs(i(Vmc)/gfc - 1) gt 0.02
 let go = abs(i(Vmo)/gfo - 1) gt 0.02
 let ulc = vecmax(time*gc)
 let ulo = vecmax(time*go)
-let t_ramp = (max(ulc, ulo) - 10u)*1e6
-let t_ramp_start = max(ulc, ulo)*1e6
+let t_ramp = max(ulc, ulo)*1e6
+let t_ramp_end = (max(ulc, ulo) - 2u)*1e6
 set s_tr = "$&t_ramp"
-set s_trs = "$&t_ramp_start"
+set s_tre = "$&t_ramp_end"
 let tw = max($s_ten, $s_tr)
 echo "t_en_us = $s_ten"
 echo "t_ramp_us = $s_tr"
-echo "t_ramp_from_start_us = $s_trs"
+echo "t_ramp_end_us = $s_tre"
 echo "t_us = $&tw"
 echo "ichg_err_12us_pct = $s_ich"
 echo "ib_chg_ua = $s_ifc"

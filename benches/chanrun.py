@@ -123,7 +123,9 @@ let vmid = 0.5*v(vdd)[0]
 meas tran t_en    when v(en) = vmid rise=1
 meas tran t_valid when v(valid) = vmid rise=1
 let t_look = t_valid + 0.2u
+let t_held = t_valid - 0.3u
 meas tran v_bead find v(bead) at=t_look
+meas tran v_held find v(xch.vbuf) at=t_held
 meas tran v_t0 find v(tr0) at=t_look
 meas tran v_t1 find v(tr1) at=t_look
 meas tran v_t2 find v(tr2) at=t_look
@@ -135,6 +137,7 @@ let t_valid_us = (t_valid - t_en)*1e6
 echo "bead = $&bead"
 echo "code = $&code"
 echo "t_valid_us = $&t_valid_us"
+echo "vhold = $&v_held"
 .endc
 .end
 """
@@ -195,7 +198,8 @@ class Channel:
         return parse_figures(proc.stdout, names)
 
     def wake(self, rsol, cox, skip=0, code=0, stop_us=58, vdd=None, temp=None):
-        """One wake-up; returns bead (0/1), code (the trim in use) and t_valid_us.
+        """One wake-up; returns bead (0/1), code (the trim in use), t_valid_us, and vhold: the
+        buffered held voltage of the decision conversion, 0.3 us before valid (in the strobe).
 
         vdd and temp, when given, replace the corner's supply and temperature for this run."""
         text = WAKE_DECK.format(title=f"wake rsol={rsol:.6g} skip={skip} code={code}",
@@ -203,7 +207,7 @@ class Channel:
                                 netlist=self.netlist, root=ROOT,
                                 rsol=f"{rsol:.6g}", cox=cox, skip=skip, code=code,
                                 stop=stop_us)
-        return self._run(text, ["bead", "code", "t_valid_us"], f"wake_s{skip}")
+        return self._run(text, ["bead", "code", "t_valid_us", "vhold"], f"wake_s{skip}")
 
     def rref(self, temp=None):
         text = REFZ_DECK.format(header=self.header, overrides=overrides(None, temp),

@@ -1,5 +1,6 @@
 * logic_cosim_smoke: the d_cosim (Verilator) view of baize_logic loads and runs (developer check).
-* Run by `make logic-smoke` in plain ngspice: build/logic/smoke_models.spice holds the kit's tt
+* Run by `make logic-smoke` in plain ngspice (`make logic-cells-smoke` runs it on the kit-cell
+* view: an open miss, docs/failures/logic_cells_clocked_ngspice.md): build/logic/smoke_models.spice holds the kit's tt
 * models and standard cells, written by mk/logic.mk from PDK_ROOT.
 * Clock (2 MHz) and reset through 1 kOhm with 5 ns edges; cmp from a source, high at the ends
 * of calibration conversions 0 and 2 and of the decision: the search drops bits 4 and 2 and keeps

@@ -4,9 +4,11 @@
 2. The on-chip reference resistor's own value at this corner and temperature (Rref).
 3. Stored-code wakes (cal_skip = 1, that code) bisect Rsol inside Rref * (1 +- 25%) to a
    bracket of 0.5% (design review R8); each run ends soon after valid.
-4. One stored-code wake at the calibration run's Rsol: its decision is compared with the
-   calibrated flow's (design review R7), printed as `agree` (no row judges it).
-Prints err_pct = 100 * (Rtrip / Rref - 1), and rtrip_k, rref_k, code, steps, agree. When the
+4. One stored-code wake at the calibration run's Rsol: its decision conversion is compared with
+   the calibrated flow's (design review R7): `agree` (the same bead) and `r7_dv_pct`, the
+   difference of the buffered held voltages, stored minus calibrated, in % of the calibrated
+   one (no row judges them).
+Prints err_pct = 100 * (Rtrip / Rref - 1), and rtrip_k, rref_k, code, steps, agree, r7_dv_pct. When the
 trip lies outside the window, err_pct is printed at the window's edge (+-25), which fails the
 row; the log says so.
 """
@@ -45,11 +47,13 @@ def main():
               f"err_pct is printed at the window's edge")
     stored = ch.wake(RSOL_CAL, cox, skip=1, code=code, stop_us=STORED_STOP_US)
     agree = int(stored["bead"] == cal["bead"])
+    r7_dv_pct = 100.0 * (stored["vhold"] / cal["vhold"] - 1.0)
     print(f"code = {code}")
     print(f"rref_k = {rref / 1e3:.4f}")
     print(f"rtrip_k = {rtrip / 1e3:.4f}")
     print(f"steps = {steps}")
     print(f"agree = {agree}")
+    print(f"r7_dv_pct = {r7_dv_pct:.4f}")
     print(f"err_pct = {trip_error_pct(rtrip, rref):.4f}")
     return 0
 

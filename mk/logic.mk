@@ -6,6 +6,8 @@
 #   make logic-cells-update  copy that into spice/baize_logic_cells.spice (the committed view)
 #   make logic-test          benches/logic_tb.sh, benches/logic_reset.sh, the broken-design tests
 #   make logic-smoke         benches/logic_cosim_smoke.sp in plain ngspice
+#   make logic-cells-smoke   the same deck on spice/baize_logic_cells.spice: an open miss
+#                            (docs/failures/logic_cells_clocked_ngspice.md)
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 BUILD    ?= build
@@ -22,7 +24,7 @@ GL_DEFS  := -DFUNCTIONAL -DUNIT_DELAY=\#1
 # The kit's special cells stay out of the mapping (power management, probes, delay cells).
 DONT_USE := -dont_use *lpflow* -dont_use *probe* -dont_use *dly*
 
-.PHONY: logic logic-cosim logic-cells logic-cells-update logic-test logic-smoke
+.PHONY: logic logic-cosim logic-cells logic-cells-update logic-test logic-smoke logic-cells-smoke
 
 logic: logic-cosim logic-cells $(LOGIC)/baize_ctrl_tb.vvp $(LOGIC)/baize_ctrl_gl_tb.vvp \
        $(LOGIC)/baize_ctrl_reset.vvp $(LOGIC)/baize_ctrl_gl_reset.vvp
@@ -106,3 +108,12 @@ $(LOGIC)/smoke_models.spice: mk/logic.mk
 logic-smoke: logic-cosim $(LOGIC)/smoke_models.spice
 	cd $(LOGIC) && ngspice -b $(abspath benches/logic_cosim_smoke.sp) > smoke.log 2>&1; \
 	  grep -E '^(valid_rose|t_valid_us|smoke)' smoke.log; grep -q '^smoke = pass' smoke.log
+
+# The smoke deck on the kit-cell view: its two includes made absolute, the view swapped.
+logic-cells-smoke: logic-cells $(LOGIC)/smoke_models.spice
+	sed -e 's|^\.include \.\./build/logic/smoke_models.spice|.include $(abspath $(LOGIC))/smoke_models.spice|' \
+	    -e 's|^\.include \.\./spice/baize_logic_cosim.spice|.include $(abspath spice/baize_logic_cells.spice)|' \
+	    benches/logic_cosim_smoke.sp > $(LOGIC)/cells_smoke.sp
+	@grep -q '^.include .*baize_logic_cells.spice' $(LOGIC)/cells_smoke.sp
+	cd $(LOGIC) && ngspice -b cells_smoke.sp > cells_smoke.log 2>&1; \
+	  grep -E '^(valid_rose|smoke)' cells_smoke.log; grep -q '^smoke = pass' cells_smoke.log

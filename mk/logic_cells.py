@@ -21,8 +21,8 @@ OUTPUTS = [("chg", "chg", 0), ("dis", "dis", 0), ("sel", "sel", 0)] + [(f"t{i}",
 SUPPLY = {"VPWR": "vdd_d", "VPB": "vdd_d", "VGND": "vss", "VNB": "vss"}
 BUF = "sky130_fd_sc_hd__buf_2"
 # Clock and reset reach the flip-flops through a buffer, as the flow's clock tree would have it:
-# the bench's edges (ns, through 1 kOhm) are far slower than the flip-flops' Liberty slews, and a
-# dfrtp clocked by a 5 ns edge lets the next state race through (docs/failures/logic_slow_clock_edge.md).
+# the bench's edges (ns, through 1 kOhm) are slower than the slews the kit's Liberty characterises
+# (docs/failures/logic_cells_clocked_ngspice.md).
 INPUT_BUFFERS = {"clk": "sky130_fd_sc_hd__clkbuf_4", "rst_n": "sky130_fd_sc_hd__buf_4"}
 
 

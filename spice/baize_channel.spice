@@ -51,12 +51,13 @@ xi_bead   l_bead   iso_n vss vss vdd vdd bead     sky130_fd_sc_hd__lpflow_inputi
 xi_valid  l_valid  iso_n vss vss vdd vdd valid    sky130_fd_sc_hd__lpflow_inputiso0n_1
 
 * ---- the designed order at the end of the charge: smp and chg fall on the same clock edge;
-* chg reaches the current steering through four kit delay cells (about 0.5 ns each at tt,
+* chg reaches the current steering through four kit delay cells (clkdlybuf4s50_1, about
+* 0.45 ns each at tt,
 * 2 ns in all) so that the sampling switch is open before the current leaves the electrode.
-xd1 c_chg  vss vss vdd vdd c_chg1 sky130_fd_sc_hd__dlygate4sd3_1
-xd2 c_chg1 vss vss vdd vdd c_chg2 sky130_fd_sc_hd__dlygate4sd3_1
-xd3 c_chg2 vss vss vdd vdd c_chg3 sky130_fd_sc_hd__dlygate4sd3_1
-xd4 c_chg3 vss vss vdd vdd c_chgd sky130_fd_sc_hd__dlygate4sd3_1
+xd1 c_chg  vss vss vdd vdd c_chg1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xd2 c_chg1 vss vss vdd vdd c_chg2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xd3 c_chg2 vss vss vdd vdd c_chg3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xd4 c_chg3 vss vss vdd vdd c_chgd sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * ---- wire-load estimates (ideal capacitors, estimates of routing, not devices)
 cw_sense sense vss 40f  $ wire-load estimate: sense mux to the sampler, about 200 um met2

@@ -49,9 +49,76 @@ Leaf cells are xschem schematics (`xschem/`), the channel above them is hand-wri
 (`spice/baize_channel.spice`), the logic is `rtl/baize_ctrl.sv`, simulated inside the channel
 through ngspice's d_cosim with Verilator, and as the kit's standard cells for power-down.
 
+## Ports of `baize_channel`
+
+| port | dir | meaning |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, one supply |
+| en | in | 1 = awake, its rising edge is wake-up; 0 = powered down (the clock may stop, the logic rail is clamped off) |
+| clk | in | 2 MHz from the host |
+| elec | inout | the electrode (sensor between elec and vss), forced and sensed on separate wires |
+| cal_skip, ti0..ti4 | in | stored-code mode: at wake, load the code ti instead of calibrating (see below) |
+| bead, valid, tr0..tr4 | out | the decision, its strobe, the trim code in use |
+
+Timeline from en rising (2 MHz): the wake reset releases within about 75 ns, two clock edges
+synchronise it, 24 cycles of wake (12 us: reference start-up, threshold and buffer settle),
+five calibration conversions on the reference (35 us), one decision conversion on the electrode
+(7 us): valid about 55 us after en. In stored-code mode: about 20 us.
+
+**Stored-code mode.** The threshold is 7/36 of the supply while the charge current hardly moves
+with it, so the trip point moves with the supply and the temperature between calibration and
+reading. A stored code may be used with cal_skip = 1 only while the supply is within 3% and
+the temperature within 10 C of those at its calibration; outside that, the host wakes with
+cal_skip = 0 and the channel calibrates (about 35 us more). The bench `trip_drift` checks the
+trip window at those limits (see the results).
+
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic: xschem leaf cells with junction areas and estimated wire loads,
+transistors throughout, the logic in d_cosim (Verilator), run by `signoff run
+signoff/baize.toml` (the whole sign-off, 2026-12-22). Corners: tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, 0 C, res and cap high), ff_hot (ff, 1.98 V, 85 C, res and cap low). Nothing is drawn
+yet; no figure is from an extracted layout or from the model. What is not met or not built is
+in `signoff/pending`.
+
+| row | limit | figure (worst over the row's runs) | where | status |
+|---|---|---|---|---|
+| decide_typ: right decision, 50/400 kOhm at 5/8 pF | 1 | 1 (4 of 4) | tt | met |
+| decide: the same at every corner | 1 | 1 (12 of 12) | all | met |
+| wake_to_decision | <= 120 us | 54.75 us | all | met |
+| wake_to_decision_stretch | <= 60 us | 54.75 us | all | met (stretch) |
+| trip: Rtrip / Rref - 1 at 7 pF | +-10% | +1.37% (-0.59 to +1.37) | ss_cold | met |
+| trip_mismatch: 8 seeds | +-10% | +3.32% (-1.76 to +3.32) | tt | met |
+| trip_mismatch_stretch | +-5% | +3.32% | tt | met (stretch) |
+| sample_error, 0.1 to 0.6 V | <= 5 mV | 0.76 mV | ff_hot | met (schematic; the row binds extracted) |
+| droop, 5 us at 85 C | <= 2 mV | 0.006 mV | ff_hot | met (schematic; the row binds extracted) |
+| powerdown_current at 85 C | <= 200 nA | PD_WORST | PD_WHERE | met |
+| active_power | <= 180 uW | 45.0 uW | tt | met |
+| buffer_phase_margin, 0.1 to 0.6 V | >= 60 deg | 80.6 deg | ff_hot | met |
+| reference_startup (en edge; 2 us supply ramp) | <= 10 us | 2.83 us | ss_cold | met |
+| logic_bench_failures / cases | 0 / >= 32 | 0 / 55 | RTL and gates | met |
+| logic_reset: unknown outputs | 0 | 0 | RTL and gates | met |
+| model_agreement | <= 5% | not built | | pending |
+| logic flow: violations, slack, derate | | not built | | pending |
+
+The project's own rows (design reviews):
+
+| row | limit | figure | where | status |
+|---|---|---|---|---|
+| wake_faults_decide: supply ramp with en high, en glitch, shorted electrode | 1 | 1 (9 of 9) | all | met |
+| wake_faults_no_early_valid | 0 | 0 | all | met |
+| pd_nets_at_rails: crossing controls powered down | <= 50 mV from a rail | 0.004 mV | all | met |
+| sampler_stress: any device of the switch | <= 1.98 V | 2.032 V | ff_hot | unmet, pending |
+| trip_range_slow_cold_high_supply (ss, 0 C, 1.98 V) | +-10% | -3.32% | | met |
+| trip_range_fast_hot_low_supply (ff, 85 C, 1.62 V) | +-10% | +6.84% | | met |
+| stored_code_* : a stored code read at supply +-3%, temperature +-10 C | 1 | 1 (4 of 4) | tt | met |
+| cmp_decides (+-2 mV about vth) | 1 | 1 | all | met |
+| isrc_half_unit | 0.4 to 0.6 LSB | 0.51 to 0.52 | all | met |
+| isrc_dnl | <= 0.5 LSB | 0.016 | ff_hot | met |
+
+The timeline of two wakes at tt (`make demo`, from the decide bench's runs, schematic):
+
+![timeline](docs/timeline.png)
 
 ## Use
 

@@ -11,6 +11,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -84,6 +85,15 @@ def trip_error_pct(rtrip, rref):
 def code_of(bits):
     """The trim code from its bits, least significant first (tr0..tr4)."""
     return sum((1 << i) for i, b in enumerate(bits) if b)
+
+
+def bench_main(main, name):
+    """Run a command bench's main(): a ChannelRunError is reported and exits 1."""
+    try:
+        sys.exit(main())
+    except ChannelRunError as e:
+        print(f"{name}: {e}", file=sys.stderr)
+        sys.exit(1)
 
 
 def env(name):

@@ -16,7 +16,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from chanrun import Channel, ChannelRunError, bisect_trip, trip_error_pct  # noqa: E402
+from chanrun import Channel, ChannelRunError, bench_main, bisect_trip, trip_error_pct  # noqa: E402
 
 RSOL_CAL = 141e3      # the calibration run's electrode: the nominal reference value
 WINDOW = 0.25         # bisect inside Rref * (1 +- 25%)
@@ -59,8 +59,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except ChannelRunError as e:
-        print(f"trip: {e}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "trip")

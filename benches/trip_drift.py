@@ -14,7 +14,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from chanrun import Channel, ChannelRunError, env  # noqa: E402
+from chanrun import Channel, bench_main, env  # noqa: E402
 
 RSOL_CAL = 141e3
 COX = "7p"
@@ -45,8 +45,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except ChannelRunError as e:
-        print(f"trip_drift: {e}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "trip_drift")

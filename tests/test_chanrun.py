@@ -78,3 +78,14 @@ def test_overrides_replace_supply_and_temperature():
     lines = chanrun.overrides(vdd=1.746, temp=37).splitlines()
     assert ".param vdd=1.746" in lines and ".temp 37" in lines
     assert ".param vdd" not in chanrun.overrides(temp=10)
+
+
+def test_bench_main_exit_codes():
+    def fails():
+        raise ChannelRunError("no figure")
+    with pytest.raises(SystemExit) as e:
+        chanrun.bench_main(fails, "t")
+    assert e.value.code == 1
+    with pytest.raises(SystemExit) as e:
+        chanrun.bench_main(lambda: 0, "t")
+    assert e.value.code == 0

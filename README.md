@@ -12,7 +12,8 @@ magnetic bead (a *Vibrio cholerae* stand-in) has raised the solution resistance:
 Everything between the impedance and the decision (switch pedestal, buffer and comparator
 offset, the threshold's supply spread, the current's spread) is common to the calibration and
 the measurement and cancels at the trip point: with the calibrated code held, the channel
-reports a bead exactly when Rsol is above the on-chip reference resistor.
+reports a bead when Rsol is above the on-chip reference resistor, within the trip error in the
+results below.
 
 ## Block diagram
 
@@ -37,7 +38,7 @@ reports a bead exactly when Rsol is above the on-chip reference resistor.
 | baize_bias | beta-multiplier current reference (res_high_po) with a start-up branch, en-gated |
 | baize_isrc | cascoded PMOS charge source, I = Iu (N0 + code + half/2), current steering, discharge, Kelvin sense switches |
 | baize_refz | the reference impedance: 141 kOhm res_high_po in parallel with 6.5 pF cap_mim_m3_1 |
-| baize_bsw | bootstrapped nfet sampling switch, stress-safe to the charge source's limit |
+| baize_bsw | bootstrapped nfet sampling switch, protecting nfet in the gate pull-down, boost pfets' wells on the boosted node (stress: see the results) |
 | baize_ota | two-stage Miller OTA with nulling resistor and pfet_01v8_lvt input pair: the hold buffer |
 | baize_core | bsw + 2.5 pF hold capacitor + ota in unity gain: the part to be drawn |
 | baize_cmp | StrongARM latch with pfet input pair and SR latch |
@@ -75,8 +76,8 @@ trip window at those limits (see the results).
 ## Results
 
 Figures from the schematic: xschem leaf cells with junction areas and estimated wire loads,
-transistors throughout, the logic in d_cosim (Verilator), run by `signoff run
-signoff/baize.toml` (the whole sign-off, 2026-12-22). Corners: tt (1.8 V, 27 C), ss_cold (ss,
+transistors throughout, the logic in d_cosim (Verilator), from the whole sign-off run
+`signoff run signoff/baize.toml` of `.ci/run` on a clean clone (2026-12-22). Corners: tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, 0 C, res and cap high), ff_hot (ff, 1.98 V, 85 C, res and cap low). Nothing is drawn
 yet; no figure is from an extracted layout or from the model. What is not met or not built is
 in `signoff/pending`.
@@ -87,12 +88,12 @@ in `signoff/pending`.
 | decide: the same at every corner | 1 | 1 (12 of 12) | all | met |
 | wake_to_decision | <= 120 us | 54.75 us | all | met |
 | wake_to_decision_stretch | <= 60 us | 54.75 us | all | met (stretch) |
-| trip: Rtrip / Rref - 1 at 7 pF | +-10% | +1.37% (-0.59 to +1.37) | ss_cold | met |
+| trip: Rtrip / Rref - 1 at 7 pF | +-10% | -2.15% (-2.15 to +0.98) | ss_cold | met |
 | trip_mismatch: 8 seeds | +-10% | +3.32% (-1.76 to +3.32) | tt | met |
 | trip_mismatch_stretch | +-5% | +3.32% | tt | met (stretch) |
 | sample_error, 0.1 to 0.6 V | <= 5 mV | 0.76 mV | ff_hot | met (schematic; the row binds extracted) |
 | droop, 5 us at 85 C | <= 2 mV | 0.006 mV | ff_hot | met (schematic; the row binds extracted) |
-| powerdown_current at 85 C | <= 200 nA | PD_WORST | PD_WHERE | met |
+| powerdown_current at 85 C (ff_hot at 1.98 V) | <= 200 nA | 27.8 nA (15.2 tt, 20.3 ff_hot) | ss_cold | met |
 | active_power | <= 180 uW | 45.0 uW | tt | met |
 | buffer_phase_margin, 0.1 to 0.6 V | >= 60 deg | 80.6 deg | ff_hot | met |
 | reference_startup (en edge; 2 us supply ramp) | <= 10 us | 2.83 us | ss_cold | met |

@@ -29,8 +29,9 @@ other work on the machine at the same time, so these are upper figures):
 | logic_tb, logic_reset | 1 each, no corner | Icarus | 1 s | 0 min |
 | all | | | | about 97 core-minutes |
 
-That whole sign-off run took 13 min 50 s of wall time (79 min of user time): signoff runs the
-benches' runs side by side. The trip chains are the long pole: each is sequential (about 5 min),
+That whole sign-off run took 13 min 50 s of wall time (79 min of user time); `.ci/run` on a
+clean clone, with the machine otherwise idle, took 623 s in all, build and tests included. signoff runs
+the benches' runs side by side. The trip chains are the long pole: each is sequential (about 5 min),
 so the run cannot end before the last chain that starts. On a 2-core machine the same work
 would take about 50 minutes, inside CI's limit of 120 minutes.
 

@@ -209,11 +209,11 @@ C {lab_pin.sym} 430 1250 0 0 {name=l122 lab=enb}
 C {lab_pin.sym} 470 1280 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 470 1250 0 0 {name=l124 lab=vss}
 T {en=0: s to vss, injector off (it cannot fight MEP)} 490 1190 0 0 0.2 0.2 {}
-C {capa.sym} 900 1250 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 900 1250 0 0 {name=Cw1 m=1 value=5f device="wire-load estimate"}
 C {lab_pin.sym} 900 1220 0 0 {name=l125 lab=pg}
 C {lab_pin.sym} 900 1280 0 0 {name=l126 lab=vss}
 T {wire-load estimate} 940 1190 0 0 0.2 0.2 {}
-C {capa.sym} 1350 1250 0 0 {name=Cw2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1350 1250 0 0 {name=Cw2 m=1 value=3f device="wire-load estimate"}
 C {lab_pin.sym} 1350 1220 0 0 {name=l127 lab=n1}
 C {lab_pin.sym} 1350 1280 0 0 {name=l128 lab=vss}
 T {wire-load estimate} 1390 1190 0 0 0.2 0.2 {}

@@ -219,11 +219,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1100 0 0 {name=Cb model=cap_mim_m3_1 W=5 L
 C {lab_pin.sym} 600 1070 0 0 {name=l117 lab=ctop}
 C {lab_pin.sym} 600 1130 0 0 {name=l118 lab=cbot}
 T {boost cap 5x5 um MIM, 54 fF: about 3.5x the gate-side parasitics, boost about 0.75 vdd (keeps Mprot Vds under 1.98 V at vin = vdd-0.3)} 640 1040 0 0 0.2 0.2 {}
-C {capa.sym} 1100 1100 0 0 {name=Cw1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1100 1100 0 0 {name=Cw1 m=1 value=3f device="wire-load estimate"}
 C {lab_pin.sym} 1100 1070 0 0 {name=l119 lab=ctop}
 C {lab_pin.sym} 1100 1130 0 0 {name=l120 lab=vss}
 T {wire-load estimate: ctop wiring and the two pfets n-well} 1140 1040 0 0 0.2 0.2 {}
-C {capa.sym} 1600 1100 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1600 1100 0 0 {name=Cw2 m=1 value=2f device="wire-load estimate"}
 C {lab_pin.sym} 1600 1070 0 0 {name=l121 lab=vg}
 C {lab_pin.sym} 1600 1130 0 0 {name=l122 lab=vss}
 T {wire-load estimate: switch gate wiring} 1640 1040 0 0 0.2 0.2 {}

@@ -33,11 +33,11 @@ C {lab_pin.sym} 1080 -280 0 0 {name=l13 lab=vh}
 C {lab_pin.sym} 1080 -260 0 0 {name=l14 lab=vout}
 C {lab_pin.sym} 1080 -240 0 0 {name=l15 lab=vout}
 T {unity-gain hold buffer} 1140 -360 0 0 0.2 0.2 {}
-C {capa.sym} 1600 -300 0 0 {name=Cw1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1600 -300 0 0 {name=Cw1 m=1 value=3f device="wire-load estimate"}
 C {lab_pin.sym} 1600 -330 0 0 {name=l16 lab=vh}
 C {lab_pin.sym} 1600 -270 0 0 {name=l17 lab=vss}
 T {wire-load estimate: hold node wiring} 1640 -360 0 0 0.2 0.2 {}
-C {capa.sym} 100 -100 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 100 -100 0 0 {name=Cw2 m=1 value=5f device="wire-load estimate"}
 C {lab_pin.sym} 100 -130 0 0 {name=l18 lab=vout}
 C {lab_pin.sym} 100 -70 0 0 {name=l19 lab=vss}
 T {wire-load estimate: buffer output wiring} 140 -160 0 0 0.2 0.2 {}

@@ -246,7 +246,7 @@ C {lab_pin.sym} 580 1300 0 0 {name=l131 lab=enb}
 C {lab_pin.sym} 620 1330 0 0 {name=l132 lab=vss}
 C {lab_pin.sym} 620 1300 0 0 {name=l133 lab=vss}
 T {en=0: output to vss (defined comparator input)} 640 1240 0 0 0.2 0.2 {}
-C {capa.sym} 1100 1300 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1100 1300 0 0 {name=Cw1 m=1 value=5f device="wire-load estimate"}
 C {lab_pin.sym} 1100 1270 0 0 {name=l134 lab=o1}
 C {lab_pin.sym} 1100 1330 0 0 {name=l135 lab=vss}
 T {wire-load estimate: first-stage output wiring} 1140 1240 0 0 0.2 0.2 {}

@@ -10,7 +10,9 @@ samples. The aim is 30 minutes on 8 cores (design review R8).
 The whole channel at tt (transistors, the logic in d_cosim, one ngspice thread a run): a 58 us
 wake (decide) took 54 s of wall time on average over the 12 decide runs of the first whole
 sign-off run, with 4 to 8 other simulations on the machine's 8 cores: about 0.93 s a simulated
-microsecond. A stored-code wake of the trip bench (24 us) took about 25 s.
+microsecond. A stored-code wake of the trip bench (24 us) took about 25 s. On the machine with
+nothing else running, `make demo` ran the four tt wakes side by side in 23 s of wall time and
+88 s of user time: about 22 s a wake, 0.38 s a simulated microsecond.
 
 ## Budget: each bench's runs x length
 

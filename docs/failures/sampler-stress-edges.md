@@ -11,7 +11,6 @@ at the hold edge Z overshoots to about 2.00 V while the switch gate undershoots 
 rail counts, however short. Tried and worse: M4 at 2 um (M6 2.22 V), M8 at L = 1 (Mtop
 2.18 V), M6 at L = 0.5 (M6 2.14 V). Better: M8's source on vin instead of cbot (2.045 to 2.032 V).
 
-**Status.** Open. Next: a look at each edge at a 10 ps step to see how long each excursion
-lasts and where the gate undershoot comes from, and a decision by the lead on whether the row
-means steady-state or instantaneous stress (no CMOS inverter in the block keeps its output
-inside the rails on a fast edge).
+**Status.** Open, and in the pending list with its figure. The row is held as written: every
+device at every instant, as the design review's finding R3 asks. Next: a look at each edge at a
+10 ps step to see how long each excursion lasts and where the gate undershoot comes from.

@@ -1,4 +1,4 @@
-"""Known-answer tests of the figures that the decide and pd decks compute in their .control.
+"""Known-answer tests of the figures that the decide, pd and wake_faults decks compute.
 
 Each deck is run by plain ngspice with the channel replaced by tests/cases/stub_channel.spice,
 whose valid time, bead, trim code, supply current and net levels are set here: the deck's
@@ -75,3 +75,17 @@ def test_pd_figures(tmp_path, pd_na, smp, off):
     assert f["i_na"] == pytest.approx(pd_na, rel=0.01)
     assert f["smp_mv"] == pytest.approx(smp * 1e3, abs=0.5)
     assert f["off_rail_mv"] == pytest.approx(off, abs=0.5)
+
+
+@pytest.mark.parametrize("case,valid_us,bead,ok,early", [
+    (2, 78, 1, 1, 0),   # valid after the restart's full sequence, bead right
+    (2, 40, 1, 0, 1),   # valid 20 us after the glitch: too early, and high inside the window
+    (3, 60, 0, 1, 0),   # shorted electrode: no bead is right
+    (3, 60, 1, 0, 0),   # shorted electrode read as a bead: wrong
+])
+def test_wake_faults_figures(tmp_path, case, valid_us, bead, ok, early):
+    proc, f = run_deck("wake_faults.sp", tmp_path, dict(BASE, case=case, stub_valid_us=valid_us,
+                                                         stub_bead=bead))
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    assert f["ok"] == ok
+    assert f["early"] == early

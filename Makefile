@@ -1,7 +1,3 @@
-# baize-sampler: builds every view that the benches and sign-off read, into build/.
-#   make            netlists of every xschem leaf cell, and the logic's libraries (mk/*.mk)
-#   make netlists   only the xschem netlists
-#   make clean
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -15,8 +11,8 @@ all: netlists logic
 
 netlists: $(NETS)
 
-# One netlist a leaf cell, as a .subckt. xschem wants a writable $HOME/.xschem: it gets one
-# of its own under build/, so that an empty HOME (CI) works; undo_type memory lets many start at once.
+# xschem gets a writable HOME under build/ because CI has none, and undo_type memory lets
+# several instances run at once
 $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(BUILD)/xschem $(BUILD)/xhome/.xschem
 	HOME=$(abspath $(BUILD)/xhome) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
@@ -26,8 +22,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 
 -include mk/*.mk
 
-# The project's test command (README): own tests, then the sign-off of every configuration in
-# signoff/, then the list of what is not met yet. Only a SIGNOFF PASS line is signed off.
+# only a SIGNOFF PASS line counts as signed off
 test: all
 	python3 -m pytest -q tests
 	@set -e; for c in signoff/*.toml; do \
@@ -36,8 +31,7 @@ test: all
 	done
 	@echo "==== signoff/pending: what is not met or not built yet"; cat signoff/pending
 
-# The channel at typical: wakes for 50 and 400 kOhm (Cox 5 and 8 pF), decisions and wake time
-# printed by the decide bench, the timeline drawn from two of the runs.
+# decide runs at tt and the timeline of two of them
 DEMO_RUNS := $(BUILD)/signoff/baize.sim.decide/spec/decide
 demo: all
 	signoff sim signoff/baize.toml decide --corner tt

@@ -1,12 +1,3 @@
-"""Whole-channel runs for the command benches (trip, and the model's transistor side).
-
-A command bench runs once for each corner and sample. signoff hands it the kit's models and
-the corner in $SIGNOFF_HEADER, the cells in $SIGNOFF_NETLIST and a folder in $SIGNOFF_DIR.
-This module writes one deck for each run of the channel (benches/wake.inc around
-spice/baize_channel.spice), runs ngspice on it, and reads back the figures that the deck
-prints as `name = number`. Every run is checked: a deck that does not finish, or a figure
-that is missing or not a number, raises ChannelRunError, and the bench exits non-zero.
-"""
 import math
 import os
 import re
@@ -17,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+STROBE_DT_NS = 0.5
 
 
 class ChannelRunError(RuntimeError):
@@ -24,10 +16,7 @@ class ChannelRunError(RuntimeError):
 
 
 def parse_figures(text, names):
-    """The figures `names` from ngspice output lines `name = number`.
-
-    The last line of a name wins (ngspice prints each once). A name that is missing or whose
-    value is not a finite number raises ChannelRunError."""
+    """The figures `names` from lines `name = number`, the last of each name winning."""
     found = {}
     for line in text.splitlines():
         m = FIGURE.match(line)
@@ -47,24 +36,20 @@ def parse_figures(text, names):
     return out
 
 
-def bisect_trip(decide, lo, hi, rel_tol):
-    """Bisect the resistance at which decide(r) turns from False (no bead) to True (bead).
-
-    decide must be False at lo and True at hi; the bracket is halved until its width is at
-    most rel_tol times its middle. Returns (trip, steps, verdict): trip is the middle of the
-    last bracket; verdict is 'inside', or 'below' / 'above' when the trip lies outside [lo, hi]
-    (then trip is that end, a bound and not a measurement)."""
+def bisect_trip(decide, lo, hi, rel_tol, redecide=None):
+    """(trip, steps, verdict, bracket) where decide(r) turns from no bead to bead."""
     if lo <= 0 or hi <= lo:
         raise ValueError("need 0 < lo < hi")
     steps = 0
+    # a trip outside [lo, hi] is returned as that end, a bound and not a measurement
     at_lo = decide(lo)
     steps += 1
     if at_lo:
-        return lo, steps, "below"
+        return lo, steps, "below", (lo, lo)
     at_hi = decide(hi)
     steps += 1
     if not at_hi:
-        return hi, steps, "above"
+        return hi, steps, "above", (hi, hi)
     while (hi - lo) > rel_tol * 0.5 * (hi + lo):
         mid = 0.5 * (lo + hi)
         if decide(mid):
@@ -72,11 +57,21 @@ def bisect_trip(decide, lo, hi, rel_tol):
         else:
             lo = mid
         steps += 1
-    return 0.5 * (lo + hi), steps, "inside"
+
+    # both ends of the last bracket are decided again, and a reversal fails the run
+    again = redecide or decide
+    again_lo = again(lo)
+    again_hi = again(hi)
+    steps += 2
+    if again_lo or not again_hi:
+        raise ChannelRunError(
+            f"decided again, the last bracket reversed: bead = {int(again_lo)} at "
+            f"{lo:.6g} Ohm, bead = {int(again_hi)} at {hi:.6g} Ohm")
+    return 0.5 * (lo + hi), steps, "inside", (lo, hi)
 
 
 def trip_error_pct(rtrip, rref):
-    """100 * (Rtrip / Rref - 1): positive when the channel trips above the reference."""
+    """Trip error in percent of Rref, positive above it."""
     if rref <= 0:
         raise ValueError("Rref must be positive")
     return 100.0 * (rtrip / rref - 1.0)
@@ -87,8 +82,14 @@ def code_of(bits):
     return sum((1 << i) for i, b in enumerate(bits) if b)
 
 
+def check_strobe_step(run):
+    # a decision taken across a coarse step in the comparator's regeneration is not trusted
+    if run["strobe_dt_ns"] > STROBE_DT_NS:
+        raise ChannelRunError(f"time step {run['strobe_dt_ns']:.3g} ns after a strobe edge, "
+                              f"more than {STROBE_DT_NS} ns")
+
+
 def bench_main(main, name):
-    """Run a command bench's main(): a ChannelRunError is reported and exits 1."""
     try:
         sys.exit(main())
     except ChannelRunError as e:
@@ -124,6 +125,8 @@ WAKE_DECK = """* {title}
 .include {root}/spice/baize_channel.spice
 .param rsol={rsol} cox={cox} skip={skip} code={code}
 .include {root}/benches/wake.inc
+.include {root}/benches/strobe_steps.inc
+.param tpoint_period={tpoint_period}
 .option num_threads=1
 .tran 10n {stop}u
 .control
@@ -144,21 +147,39 @@ meas tran v_t4 find v(tr4) at=t_look
 let bead = v_bead gt vmid
 let code = (v_t0 gt vmid) + 2*(v_t1 gt vmid) + 4*(v_t2 gt vmid) + 8*(v_t3 gt vmid) + 16*(v_t4 gt vmid)
 let t_valid_us = (t_valid - t_en)*1e6
+
+* largest step in the 40 ns after each strobe edge
+let n = length(time)
+let dt = time[1,n-1] - time[0,n-2]
+let high = v(xch.c_strobe) gt vmid
+let nedge = floor(mean(high[1,n-1] ne high[0,n-2])*(n-1) + 0.5)
+let strobe_dt_ns = 0
+let k = 1
+while k le nedge
+  meas tran t_strobe when v(xch.c_strobe) = vmid cross=$&k
+  let inside = (time[1,n-1] gt t_strobe) and (time[0,n-2] lt t_strobe + 40n)
+  let worst = vecmax(dt*inside)*1e9
+  if worst gt strobe_dt_ns
+    let strobe_dt_ns = worst
+  end
+  let k = k + 1
+end
+
 echo "bead = $&bead"
 echo "code = $&code"
 echo "t_valid_us = $&t_valid_us"
 echo "vhold = $&v_held"
+echo "strobe_dt_ns = $&strobe_dt_ns"
 .endc
 .end
 """
 
-REFZ_DECK = """* the on-chip reference resistor's value at this corner and temperature
+REFZ_DECK = """* refz: Rref at the corner
 .include {header}
 {overrides}
 .include {netlist}
 .option num_threads=1
-* Rref alone: Cref is open at DC. The bias sits at the trip threshold (about 0.35 V) where
-* the calibration uses the resistor.
+* Cref is open at dc, and 0.35 V is the level at which calibration uses Rref
 vp p 0 0.35
 xr p 0 baize_refz
 .control
@@ -173,7 +194,7 @@ echo "rref = $&rref"
 
 def overrides(vdd=None, temp=None):
     """Deck lines that replace the header's supply and temperature (ngspice keeps the last)."""
-    lines = ["* corner's supply and temperature as set by signoff, unless replaced below"]
+    lines = ["* supply and temperature of the corner unless replaced below"]
     if vdd is not None:
         lines.append(f".param vdd={vdd:.6g}")
     if temp is not None:
@@ -207,17 +228,18 @@ class Channel:
             raise ChannelRunError(f"{deck.name}: ngspice exit {proc.returncode}; see {log}")
         return parse_figures(proc.stdout, names)
 
-    def wake(self, rsol, cox, skip=0, code=0, stop_us=58, vdd=None, temp=None):
-        """One wake-up; returns bead (0/1), code (the trim in use), t_valid_us, and vhold: the
-        buffered held voltage of the decision conversion, 0.3 us before valid (in the strobe).
-
-        vdd and temp, when given, replace the corner's supply and temperature for this run."""
+    def wake(self, rsol, cox, skip=0, code=0, stop_us=58, vdd=None, temp=None,
+             tpoint_period="0.9n"):
+        """bead, code, t_valid_us, vhold (0.3 us before valid) and strobe_dt_ns of one wake-up."""
         text = WAKE_DECK.format(title=f"wake rsol={rsol:.6g} skip={skip} code={code}",
                                 header=self.header, overrides=overrides(vdd, temp),
                                 netlist=self.netlist, root=ROOT,
                                 rsol=f"{rsol:.6g}", cox=cox, skip=skip, code=code,
-                                stop=stop_us)
-        return self._run(text, ["bead", "code", "t_valid_us", "vhold"], f"wake_s{skip}")
+                                tpoint_period=tpoint_period, stop=stop_us)
+        run = self._run(text, ["bead", "code", "t_valid_us", "vhold", "strobe_dt_ns"],
+                        f"wake_s{skip}")
+        check_strobe_step(run)
+        return run
 
     def rref(self, temp=None):
         text = REFZ_DECK.format(header=self.header, overrides=overrides(None, temp),

@@ -1,10 +1,4 @@
-* cmp_tran: baize_cmp against the real threshold divider (baize_vth), decisions at +-2 mV about
-* vth, decision delay, kick-back into vth, and en=0 (held in reset, out cleared, no current).
-* inp stands for the buffer output (1 kOhm source); clk and en come through 1 kOhm with 2 ns edges;
-* out drives the kit's sky130_fd_sc_hd__buf_2 (the level above's load).
-* Strobes (500 ns high) at 4, 6, 8, 10 us with inp - vth = +2, -2, -2, +2 mV; en falls at 11 us,
-* a strobe at 12 us with en=0; supply current of the comparator alone over 13 to 15 us (i_pd_na),
-* of the divider over 6 to 10 us (i_vth_ua) and 22 to 25 us (i_vth_pd_na; Cdec recharges to vdd first, tau about 1 us).
+* cmp_tran: decisions of baize_cmp against baize_vth
 .option num_threads=1
 .param vt=0.35
 .param dv=2m
@@ -15,15 +9,17 @@ Ven en_s 0 pwl(0 0 1u 0 1.002u {vdd} 11u {vdd} 11.002u 0)
 Ren en_s en 1k
 Vclk clk_s 0 pulse(0 {vdd} 4u 2n 2n 500n 2u)
 Rclk clk_s clk 1k
+* +2, -2, -2 and +2 mV at the strobes from 4 us, en low before the one at 12 us
 Vinp inp_s 0 pwl(0 {vt} 3u {vt} 3.002u {vt+dv} 5u {vt+dv} 5.002u {vt-dv} 9u {vt-dv} 9.002u {vt+dv})
 Rinp inp_s inp 1k
 Vmv vdd vddv 0
 Xvth vddv vss en vth baize_vth
 Xcmp vddc vss en clk inp vth out baize_cmp
 Xload out vss vss vdd vdd outb sky130_fd_sc_hd__buf_2
+
 .control
 set num_threads=1
-* first run: the divider's own settled vth with en high (foot drop included)
+* settled divider output
 tran 2n 3.9u
 meas tran vth0 find v(vth) at=3.9u
 let vtk = vth0
@@ -53,7 +49,6 @@ meas tran vmin min v(vth) from=4u to=4.6u
 meas tran vth1 find v(vth) at=5.0u
 let kick_mv = max(abs(vmax-vthb), abs(vmin-vthb))*1000
 let settle_uv = abs(vth1 - vthb)*1e6
-* vth 500 ns after the strobe falls (one clock cycle) against its value before the strobe
 meas tran iavg avg i(Vmc) from=13u to=15u
 let i_pd_na = abs(iavg)*1e9
 meas tran iact avg i(Vmc) from=4u to=6u

@@ -1,15 +1,9 @@
-* decide: the whole channel from wake-up, as transistors with its logic (Verilator in d_cosim).
-* en rises at 1 us (wake-up); the channel starts its reference, calibrates against the on-chip
-* reference impedance and decides once on the electrode (Rsol || Cox from the row). Figures:
-*   ok           1 when bead = (Rsol > 141 kOhm) once valid has risen
-*   t_decide_us  en rising (50%) to valid rising (50%)
-*   p_uw         mean supply power from en rising to valid rising
-*   code         the trim code the calibration kept (printed; no row judges it)
-* A run in which valid never rises has no t_valid: the measure fails and voids the run.
+* decide: whole-channel decision from wake-up
 .include spice/baize_logic_cosim.spice
 .include spice/baize_channel.spice
 .param skip=0 code=0
 .include benches/wake.inc
+.include benches/strobe_steps.inc
 
 .tran 50n 58u
 .control
@@ -23,7 +17,25 @@ meas tran i_avg avg i(vsup) from=t_en to=t_valid
 meas tran v_avg avg v(vdd) from=t_en to=t_valid
 let want = @rsol[resistance] gt 141e3
 let got  = v_bead gt vmid
-let ok = want eq got
+
+* largest step in the 40 ns after each strobe edge
+let n = length(time)
+let dt = time[1,n-1] - time[0,n-2]
+let high = v(xch.c_strobe) gt vmid
+let nedge = floor(mean(high[1,n-1] ne high[0,n-2])*(n-1) + 0.5)
+let strobe_dt_ns = 0
+let k = 1
+while k le nedge
+  meas tran t_strobe when v(xch.c_strobe) = vmid cross=$&k
+  let inside = (time[1,n-1] gt t_strobe) and (time[0,n-2] lt t_strobe + 40n)
+  let worst = vecmax(dt*inside)*1e9
+  if worst gt strobe_dt_ns
+    let strobe_dt_ns = worst
+  end
+  let k = k + 1
+end
+
+let ok = (want eq got) and (strobe_dt_ns le 0.5)
 let t_decide_us = (t_valid - t_en)*1e6
 let p_uw = -i_avg*v_avg*1e6
 meas tran v_t0 find v(tr0) at=t_look
@@ -36,7 +48,8 @@ echo "ok = $&ok"
 echo "t_decide_us = $&t_decide_us"
 echo "p_uw = $&p_uw"
 echo "code = $&code"
-* a 50 ns grid of the main nets for the timeline plot (make demo); not read by any check
+echo "strobe_dt_ns = $&strobe_dt_ns"
+* 50 ns grid for the timeline plot (make demo)
 set wr_singlescale
 set wr_vecnames
 linearize v(en) v(xch.iso_n) v(xch.sense) v(xch.vbuf) v(xch.vth) v(xch.c_smp) v(xch.c_chgd) v(xch.c_strobe) v(valid) v(bead)

@@ -1,28 +1,25 @@
-* droop: change of baize_core's buffered held value over 5 us of hold (the row runs it at 85 C)
-* Each level: the input is the level through the electrode's source impedance (50 kOhm, 7 pF at
-* the node) from 1 us; the switch tracks from 10 ns and opens at 6 us; at 6.1 us the input is
-* discharged to 0 V (worst case for the switch's off-current: full level across it, gate at vss).
-* vout is read at 6.49 us (buffer settled, one cycle) and at 11.49 us, each just before a comparator
-* strobe (6.5 us, 11.5 us): droop = difference.
-* smp and en are fed through 1 kOhm with 2 ns edges.
-* Load: the comparator baize_cmp (inn on baize_vth), clk from a strobe through 1 kOhm, 2 ns edges.
-* Bias: baize_bias (ib_ota into ibn).
+* droop: hold droop of baize_core over 5 us
 .option num_threads=1
 .param lev=0.1
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en_s 0 {vdd}
 Ren en_s en 1k
-* Bias: baize_bias; its ib_chg output loaded by 300 kOhm to vss in place of the charge source's bias diode.
+
+* bias, with the charge source's diode as a resistor
 Xbias vdd vss en ib_chg ibn baize_bias
 Rchg ib_chg vss 300k
 Vsmp smp_s 0 pulse(0 {vdd} 10n 2n 2n 5.988u 100u)
 Rsmp smp_s smp 1k
+
+* level through the electrode's source impedance
+* discharged at 6.1 us, after the switch opens, the worst case for its off-current
 Vlev lev 0 pwl(0 0 1u 0 1.002u {lev} 6.1u {lev} 6.102u 0)
 Rsrc lev vin 50k
 Csrc vin vss 7p
 Xcore vdd vss en ibn smp vin vout baize_core
-* Next stage: the comparator (baize_cmp) with inn on the threshold divider (baize_vth), as in the channel.
+
+* next stage
 Xvth vdd vss en vth baize_vth
 Xcmp vdd vss en clk vout vth cmpout baize_cmp
 Vclk clk_s 0 pulse(0 {vdd} 6.5u 2n 2n 0.25u 5u)
@@ -30,11 +27,14 @@ Rclk clk_s clk 1k
 .control
 set num_threads=1
 let worst = 0
+let measured = 0
 foreach tag 100 350 600
   let levv = $tag/1000
   alterparam lev = $&levv
   reset
   tran 2n 11.6u
+  let vo1 = 0
+  let vo2 = 1
   meas tran vo1 find v(vout) at=6.49u
   meas tran vo2 find v(vout) at=11.49u
   meas tran vh1 find v(xcore.vh) at=6.49u
@@ -46,7 +46,13 @@ foreach tag 100 350 600
   if abs(dr) > worst
     let worst = abs(dr)
   end
+  let measured = measured + 1
   destroy all
+end
+
+* a level left unmeasured fails the row
+if measured < 3
+  let worst = 1000
 end
 echo "droop_mv = $&worst"
 .endc

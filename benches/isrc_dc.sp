@@ -1,11 +1,4 @@
-* isrc_dc: baize_isrc fed by baize_bias (ib_chg; ib_ota into baize_core, its consumer).
-* Operating points: output current against code 0..31 into fref held at 0.35 V (LSB, N0, DNL, INL),
-* the half unit, steering (fel while sel=0, fref while sel=1, both with chg=0), the electrode path
-* against the reference path, and compliance (output at vdd-0.5 V against 0.35 V).
-* Transient: isrc supply current at code 12 with the charge dumped, then en=0 (power-down).
-* Controls through 1 kOhm (dc); outputs held by sources that measure the current. The sampler
-* (baize_core on sense) is held (smp=0): in track, its operating point at ff, 85 C is not unique
-* and moves a few nA between sense and its input, which is the sampler's and not the source's.
+* isrc_dc: dc figures of baize_isrc
 .option num_threads=1 method=gear
 .param c0=0 c1=0 c2=0 c3=0 c4=0 hf=0 cg=1 sl=0 vf=0.35 ve=0.35
 Vdd vdd 0 {vdd}
@@ -32,6 +25,7 @@ Rsl sl_s sel 1k
 Vdis dis 0 0
 Vf fref 0 {vf}
 Ve fel 0 {ve}
+* sampler held, because in track its operating point at ff, 85 C is not unique
 Vsmp smp 0 0
 Xb vdd vss en ibc ibo baize_bias
 Xi vddi vss en ibc t0 t1 t2 t3 t4 half chg dis sel fref fel fref fel sense baize_isrc
@@ -91,7 +85,7 @@ let ih = i(Vf)
 let lk = i(Ve)
 set s_ih = "$&ih"
 set s_lk = "$&lk"
-* electrode path: sel=1
+* electrode path
 alterparam hf = 0
 alterparam sl = 1
 reset
@@ -100,7 +94,7 @@ let iel = i(Ve)
 let lkr = i(Vf)
 set s_iel = "$&iel"
 set s_lkr = "$&lkr"
-* compliance: fel at vdd-0.5 V and at vdd-0.3 V (open electrode)
+* compliance at vdd - 0.5 V and at vdd - 0.3 V (open electrode)
 let vh5 = v(vdd) - 0.5
 let vh3 = v(vdd) - 0.3
 set s_vh5 = "$&vh5"
@@ -115,7 +109,7 @@ reset
 op
 let ielh3 = i(Ve)
 set s_ielh3 = "$&ielh3"
-* dump: chg=0
+* dump
 alterparam ve = 0.35
 alterparam sl = 0
 alterparam cg = 0
@@ -125,7 +119,7 @@ let idr = i(Vf)
 let ide = i(Ve)
 set s_idr = "$&idr"
 set s_ide = "$&ide"
-* supply current at code 12, dumped, then en=0: from a transient
+* supply current, awake and powered down
 reset
 tran 10n 40u
 meas tran iact avg i(Vmi) from=15u to=19u

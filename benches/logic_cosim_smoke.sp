@@ -1,10 +1,4 @@
-* logic_cosim_smoke: the d_cosim (Verilator) view of baize_logic loads and runs (developer check).
-* Run by `make logic-smoke` in plain ngspice (`make logic-cells-smoke` runs it on the kit-cell
-* view: an open miss, docs/failures/logic_cells_clocked_ngspice.md): build/logic/smoke_models.spice holds the kit's tt
-* models and standard cells, written by mk/logic.mk from PDK_ROOT.
-* Clock (2 MHz) and reset through 1 kOhm with 5 ns edges; cmp from a source, high at the ends
-* of calibration conversions 0 and 2 and of the decision: the search drops bits 4 and 2 and keeps
-* code 01011 = 11; bead = 1; valid rises 108 cycles after the synchroniser, at 56.75 us.
+* logic_cosim_smoke: d_cosim view of baize_logic
 .include ../build/logic/smoke_models.spice
 .include ../spice/baize_logic_cosim.spice
 .param vdd=1.8
@@ -15,6 +9,7 @@ vclk clk_s 0 pulse(0 {vdd} 250n 5n 5n 245n 500n)
 rclk clk_s clk 1k
 vrst rst_s 0 pwl(0 0 2u 0 2.005u {vdd})
 rrst rst_s rst_n 1k
+* high at the ends of conversions 0 and 2 and of the decision, so code 01011 is kept and bead = 1
 vcmp cmp_s 0 pwl(0 0 18u 0 18.005u {vdd} 22u {vdd} 22.005u 0 32u 0 32.005u {vdd} 36u {vdd} 36.005u 0
 + 53u 0 53.005u {vdd})
 rcmp cmp_s cmp 1k
@@ -22,7 +17,7 @@ vskip cal_skip 0 0
 vti ti 0 0
 xlogic vdd 0 clk rst_n cmp cal_skip ti ti ti ti ti chg dis sel t0 t1 t2 t3 t4 half smp strobe bead valid
 + baize_logic
-* Loads of about a gate each.
+* about a gate each
 cl1 chg 0 5f
 cl2 dis 0 5f
 cl3 sel 0 5f
@@ -49,7 +44,7 @@ meas tran v_t1 find v(t1) at=59u
 meas tran v_t2 find v(t2) at=59u
 meas tran v_t3 find v(t3) at=59u
 meas tran v_t4 find v(t4) at=59u
-* A failed measure leaves its vector undefined: then these lines fail and no pass is printed.
+* a failed measure leaves its vector undefined, so these lines fail and no pass is printed
 let code = (v_t0 gt 0.9) + 2*(v_t1 gt 0.9) + 4*(v_t2 gt 0.9) + 8*(v_t3 gt 0.9) + 16*(v_t4 gt 0.9)
 let t_valid_us = t_valid * 1e6
 let ok = (t_valid_us gt 56.7) and (t_valid_us lt 56.8) and (v_bead gt 0.9) and (code eq 11) and (dis_start gt 0.9)

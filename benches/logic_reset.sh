@@ -1,8 +1,4 @@
 #!/usr/bin/env bash
-# logic_reset: Icarus reset test of baize_ctrl (tests/logic/baize_ctrl_reset_tb.sv) on the RTL and
-# on the synthesised kit-cell netlist: every flip-flop starts unknown, the reset is applied, and
-# the output bits that are X or Z afterwards are counted. Prints `unknown_outputs = N` (both
-# views together). Exits non-zero, printing no count, when a build or a simulation fails.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root" || exit 1

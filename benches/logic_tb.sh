@@ -1,17 +1,10 @@
 #!/usr/bin/env bash
-# logic_tb: the self-checking bench of baize_ctrl (tests/logic/baize_ctrl_tb.sv) around a model of
-# the channel, in Icarus, on the RTL and on the synthesised kit-cell netlist (unit delays).
-# Builds what it needs with make, from the project root. Prints
-#   failures = N   every mismatch, both views together
-#   checked = N    calibration targets checked (each view checks every one: the smaller count)
-# Exits non-zero, printing neither, when a build fails or a simulation crashes, times out or
-# does not finish.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root" || exit 1
 bins="build/logic/baize_ctrl_tb.vvp build/logic/baize_ctrl_gl_tb.vvp"
 mkdir -p build/logic
-# One make at a time in build/logic (signoff may start the logic benches together).
+# one make at a time, because signoff may start the logic benches together
 if ! flock build/logic/.make.lock make -s $bins >&2; then
   echo "logic_tb: build failed" >&2
   exit 1

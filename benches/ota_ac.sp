@@ -1,62 +1,80 @@
-* ota_ac: loop gain of the hold buffer (baize_ota in unity gain), loop broken at the output
-* The loop is opened for AC by a 1 GH inductor from out to inn (closed at DC, so the operating
-* point is the buffer's own) and driven at inn through 1 F: bench instruments, not part of the IP.
-* Loop gain T = -v(out)/v(inn). Levels 0.1, 0.35, 0.6 V on inp, fed through 1 kOhm.
-* Load: the comparator baize_cmp (in reset, clk low through 1 kOhm; inn on baize_vth), plus the
-* 5 fF output wire-load estimate of baize_core. Bias: baize_bias (ib_ota into ibn).
+* ota_ac: loop gain of the hold buffer
 .option num_threads=1
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en_s 0 {vdd}
 Ren en_s en 1k
-* Bias: baize_bias; its ib_chg output loaded by 300 kOhm to vss in place of the charge source's bias diode.
+Vsmp smp_s 0 {vdd}
+Rsmp smp_s smp 1k
+
+* bias, with the charge source's diode as a resistor
 Xbias vdd vss en ib_chg ibn baize_bias
 Rchg ib_chg vss 300k
-Vlev lev 0 0.35
-Rlev lev inp 1k
-Xota vdd vss en ibn inp inn out baize_ota
-Lbrk out inn 1G
-Cinj inn inj 1
-Vinj inj 0 dc 0 ac 1
+
+* level and stimulus, with the switch tracking
+Vlev lev 0 dc 0.35 ac 1
+Rlev lev vin 1k
+Xcore vdd vss en ibn smp vin vout baize_core
+
+* comparator input in reset
 Xvth vdd vss en vth baize_vth
-Xcmp vdd vss en clk out vth cmpout baize_cmp
+Xcmp vdd vss en clk vout vth cmpout baize_cmp
 Rclk clk vss 1k
-Cwire out vss 5f
+Cwire vout vss 20f $ wire-load estimate
+
 .control
 set num_threads=1
-let worst_pm = 1000
-let worst_a0l = 1000
-let worst_gbw = 1000
+let worst_pm = -1000
+let worst_gbw = -1000
+let measured = 0
 foreach tag 100 350 600
   let lev = $tag/1000
   alter Vlev dc = $&lev
   ac dec 40 10 1e9
-  let tdb = db(-v(out)/v(inn))
-  let tph = 180/pi*cph(-v(out)/v(inn))
-  meas ac a0 find tdb at=10
-  meas ac fu when tdb=0
-  meas ac phu find tph at=fu
-  let pm = 180 + phu
-  if pm > 180
-    let pm = pm - 360
+  * the loop stays closed, so its gain is H/(1 - H) from the closed-loop response H
+  let h = v(vout)/v(xcore.vh)
+  let loop = h/(1 - h)
+  let adb = db(loop)
+  let aph = 180/pi*cph(loop)
+  let a0 = -1000
+  let fu = -1
+  let phu = -1000
+  meas ac a0 find adb at=10
+  meas ac fu when adb=0
+  meas ac phu find aph at=fu
+  let pm = -1000
+  let gbw = -1000
+  if fu > 0
+    let pm = 180 + phu
+    if pm > 180
+      let pm = pm - 360
+    end
+    let gbw = fu/1e6
+    if measured = 0
+      let worst_pm = pm
+      let worst_gbw = gbw
+    end
+    if pm < worst_pm
+      let worst_pm = pm
+    end
+    if gbw < worst_gbw
+      let worst_gbw = gbw
+    end
+    let measured = measured + 1
   end
-  let gbw = fu/1e6
   echo "a0_db_mv$tag = $&a0"
   echo "pm_deg_mv$tag = $&pm"
   echo "gbw_mhz_mv$tag = $&gbw"
-  if pm < worst_pm
-    let worst_pm = pm
-  end
-  if a0 < worst_a0l
-    let worst_a0l = a0
-  end
-  if gbw < worst_gbw
-    let worst_gbw = gbw
-  end
   destroy all
 end
+
+* a level without a crossover keeps the failing start values
+if measured < 3
+  let worst_pm = -1000
+  let worst_gbw = -1000
+end
+echo "levels_measured = $&measured"
 echo "pm_deg = $&worst_pm"
-echo "a0_db = $&worst_a0l"
 echo "gbw_mhz = $&worst_gbw"
 .endc
 .end

@@ -1,13 +1,10 @@
-* pd: the whole channel powered down with the clock stopped; supply current from a transient.
-* The logic is its synthesised netlist as the kit's transistor-level cells behind the header
-* (spice/baize_logic_cells.spice), so its leakage is simulated. The channel starts awake with
-* the clock running (0 to 3 us: the wake reset releases and the logic leaves reset), then en
-* falls and the clock stops at 3 us; vdd_d collapses to its clamp and the supply current is
-* averaged from 8 to 10 us. Each net that crosses from the gated rail is printed in mV (it must
-* sit at a rail: within 50 mV).
+* pd: supply current of the powered-down channel
+* kit-cell view of the logic, so that its leakage is simulated
 .include spice/baize_logic_cells.spice
 .include spice/baize_channel.spice
 
+* awake until 3 us, then en falls and the clock stops
+* the strobe never rises in 3 us, so no step control is included
 vsup vdd 0 {vdd}
 ven  en_s  0 pwl(0 {vdd} 3u {vdd} 3.002u 0)
 ren  en_s  en 1k
@@ -43,7 +40,7 @@ let dis_mv = dis_v*1e3
 let sel_mv = sel_v*1e3
 let half_mv = half_v*1e3
 let valid_mv = valid_v*1e3
-* distance of each crossing control from its nearest rail, the worst of them
+* distance of each control from its nearest rail
 let vs = v(vdd)[length(v(vdd))-1]
 let nets = vector(9)
 let nets[0] = vdd_d_v

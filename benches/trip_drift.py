@@ -1,15 +1,3 @@
-"""trip_drift: how long a stored trim code stays good (stored-code mode, cal_skip = 1).
-
-The host may save the calibrated code and load it at a later wake instead of calibrating. The
-threshold is 7/36 of the supply while the charge current hardly moves with it, so the trip moves
-with the supply (and with the temperature) between calibration and reading. This bench
-calibrates once at the corner, then reads with that code at a changed supply or temperature,
-and checks the decision at the edges of the specification's trip window: Rsol = 0.9 Rref must
-give no bead and Rsol = 1.1 Rref a bead, with Rref the reference resistor's value at the reading
-temperature. Conditions: supply -3% and +3% (the datasheet's allowance for reusing a code),
-temperature -10 C and +10 C.
-Prints ok_vlo, ok_vhi, ok_tlo, ok_thi (1 when both edge decisions are right) and code.
-"""
 import os
 import sys
 
@@ -19,8 +7,24 @@ from chanrun import Channel, bench_main, env  # noqa: E402
 RSOL_CAL = 141e3
 COX = "7p"
 STORED_STOP_US = 24
-SUPPLY_STEP = 0.03
+SUPPLY_STEP = 0.03    # allowance for reusing a stored code
 TEMP_STEP = 10.0
+# a reading past a range is put at its end and calibrated one step inside it
+VDD_RANGE = (1.62, 1.98)
+TEMP_RANGE = (0.0, 85.0)
+
+
+def supply_pair(vdd, sign):
+    """(calibration, reading) supplies for a reading 3% above (sign +1) or below (-1)."""
+    factor = 1 + sign * SUPPLY_STEP
+    read = min(max(vdd * factor, VDD_RANGE[0]), VDD_RANGE[1])
+    return read / factor, read
+
+
+def temp_pair(temp, sign):
+    """(calibration, reading) temperatures for a reading 10 C hotter (sign +1) or colder (-1)."""
+    read = min(max(temp + sign * TEMP_STEP, TEMP_RANGE[0]), TEMP_RANGE[1])
+    return read - sign * TEMP_STEP, read
 
 
 def edges_ok(ch, code, rref, vdd=None, temp=None):
@@ -30,17 +34,30 @@ def edges_ok(ch, code, rref, vdd=None, temp=None):
     return int(lo["bead"] < 0.5 and hi["bead"] > 0.5)
 
 
-def main():
-    vdd = float(env("SIGNOFF_VDD"))
-    temp = float(env("SIGNOFF_TEMP"))
-    ch = Channel()
+def drift(ch, vdd, temp):
+    """The bench's figures as (name, value) pairs, at the corner's supply vdd and temp."""
     code = int(ch.wake(RSOL_CAL, COX, skip=0)["code"])
+    out = [("code", code)]
     rref = ch.rref()
-    print(f"code = {code}")
-    print(f"ok_vlo = {edges_ok(ch, code, rref, vdd=vdd * (1 - SUPPLY_STEP))}")
-    print(f"ok_vhi = {edges_ok(ch, code, rref, vdd=vdd * (1 + SUPPLY_STEP))}")
-    for name, t in (("ok_tlo", temp - TEMP_STEP), ("ok_thi", temp + TEMP_STEP)):
-        print(f"{name} = {edges_ok(ch, code, ch.rref(temp=t), temp=t)}")
+    for name, sign, key, pair, at in (("vlo", -1, "vdd", supply_pair, vdd),
+                                      ("vhi", +1, "vdd", supply_pair, vdd),
+                                      ("tlo", -1, "temp", temp_pair, temp),
+                                      ("thi", +1, "temp", temp_pair, temp)):
+        cal, read = pair(at, sign)
+        use = code
+        if abs(cal - at) > 1e-9:
+            use = int(ch.wake(RSOL_CAL, COX, skip=0, **{key: cal})["code"])
+            out.append((f"code_{name}", use))
+        # the reference resistor moves with temperature, not with the supply
+        ref = ch.rref(temp=read) if key == "temp" else rref
+        out.append((f"ok_{name}", edges_ok(ch, use, ref, **{key: read})))
+    return out
+
+
+def main():
+    ch = Channel()
+    for name, value in drift(ch, float(env("SIGNOFF_VDD")), float(env("SIGNOFF_TEMP"))):
+        print(f"{name} = {value}")
     return 0
 
 

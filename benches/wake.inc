@@ -1,9 +1,4 @@
-* wake.inc: the host around the whole channel, shared by the decide deck and the trip and model
-* command benches. The including deck sets .param rsol, cox, skip (0 or 1: stored-code mode)
-* and code (0..31, the stored code, used when skip = 1), and includes the channel and a view
-* of the logic first.
-* The supply is on from t = 0 with the channel powered down; en rises at 1 us (wake-up).
-* Every host input has a 1 kOhm source impedance and 2 ns edges.
+* host inputs through 1 kOhm
 vsup vdd 0 {vdd}
 ven  en_s  0 pwl(0 0 1u 0 1.002u {vdd})
 ren  en_s  en 1k
@@ -21,11 +16,12 @@ rti1 ti1_s ti1 1k
 rti2 ti2_s ti2 1k
 rti3 ti3_s ti3 1k
 rti4 ti4_s ti4 1k
-* the sensor: the bench's model of the electrode
+* electrode, rsol and cox from the including deck
 rsol elec 0 {rsol}
 cox  elec 0 {cox}
+* the deck includes baize_channel and a view of baize_logic first
 xch vdd 0 en clk elec cal_skip ti0 ti1 ti2 ti3 ti4 bead valid tr0 tr1 tr2 tr3 tr4 baize_channel
-* host inputs on the outputs: about 10 fF each
+* host loads, about 10 fF each
 cb  bead  0 10f
 cv  valid 0 10f
 ct0 tr0 0 10f

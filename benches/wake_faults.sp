@@ -1,18 +1,9 @@
-* wake_faults: the channel's wake-up under the faults of the design review's finding R1, as
-* transistors with the logic (Verilator in d_cosim; its reset is the transistor-level wake
-* reset iso_n). The row gives `case`:
-*   1  supply ramp with en high: vdd rises from 0 over 10 us, en follows it (tied high);
-*      Rsol 400 kOhm, Cox 8 pF: the one decision must be a bead, and valid must stay low
-*      until the full sequence has run
-*   2  en glitch: en drops for 100 ns at 20 us (mid-calibration) and rises again; the
-*      channel must drop valid, restart from its wake reset and decide right (400 kOhm)
-*   3  short electrode: Rsol 10 Ohm; the decision must be no bead, with valid
-* Figures: ok (1 when valid rose once the sequence had run and bead is right), t_valid_us
-* (from the last wake-up: the supply ramp's start or en's last rise), early (1 when valid was
-* high before 50 us after that wake-up).
+* wake_faults: wake-up under faults
 .include spice/baize_logic_cosim.spice
 .include spice/baize_channel.spice
+.include benches/strobe_steps.inc
 
+* case 1 supply ramp, case 2 en glitch, case 3 shorted electrode
 .param ramp = {case == 1 ? 10u : 1n}
 .param t_glitch = {case == 2 ? 20u : 200u}
 .param rs = {case == 3 ? 10 : 400k}
@@ -20,7 +11,7 @@
 .param t_wake = {case == 1 ? 0 : (case == 2 ? t_glitch + 100n : 1u)}
 
 vsup vdd 0 pwl(0 0 {ramp} {vdd})
-* en: tied to the supply in case 1; otherwise rises at 1 us, and in case 2 drops for 100 ns
+* en follows the supply in case 1, and drops for 100 ns at 20 us in case 2
 ven  en_s  0 pwl(0 0 {case == 1 ? 1n : 1u} 0 {case == 1 ? ramp : 1.002u} {vdd}
 + {t_glitch} {vdd} {t_glitch + 2n} 0 {t_glitch + 100n} 0 {t_glitch + 102n} {vdd})
 ren  en_s  en 1k
@@ -34,7 +25,7 @@ xch vdd 0 en clk elec lo lo lo lo lo lo bead valid tr0 tr1 tr2 tr3 tr4 baize_cha
 cb bead 0 10f
 cv valid 0 10f
 
-* the case's wake-up time and expected bead, as voltages the .control can read
+* wake-up time and expected bead, as voltages for .control
 vtw tw 0 {t_wake}
 vwb wb 0 {want_bead}
 
@@ -45,16 +36,36 @@ let vmid = 0.5*v(vdd)[length(v(vdd))-1]
 let tw = v(tw)[0]
 let t_seq = tw + 50u
 meas tran t_valid when v(valid) = vmid rise=last
+* valid within 50 us of the last wake-up is early
 meas tran v_early max v(valid) from=tw to=t_seq
 let t_look = t_valid + 0.2u
 meas tran v_bead find v(bead) at=t_look
 let early = v_early gt vmid
 let bead = v_bead gt vmid
 let late_enough = t_valid gt t_seq
-let ok = late_enough and (bead eq (v(wb)[0] gt 0.5))
+
+* largest step in the 40 ns after each strobe edge
+let n = length(time)
+let dt = time[1,n-1] - time[0,n-2]
+let high = v(xch.c_strobe) gt vmid
+let nedge = floor(mean(high[1,n-1] ne high[0,n-2])*(n-1) + 0.5)
+let strobe_dt_ns = 0
+let k = 1
+while k le nedge
+  meas tran t_strobe when v(xch.c_strobe) = vmid cross=$&k
+  let inside = (time[1,n-1] gt t_strobe) and (time[0,n-2] lt t_strobe + 40n)
+  let worst = vecmax(dt*inside)*1e9
+  if worst gt strobe_dt_ns
+    let strobe_dt_ns = worst
+  end
+  let k = k + 1
+end
+
+let ok = late_enough and (bead eq (v(wb)[0] gt 0.5)) and (strobe_dt_ns le 0.5)
 let t_valid_us = (t_valid - tw)*1e6
 echo "ok = $&ok"
 echo "early = $&early"
 echo "t_valid_us = $&t_valid_us"
+echo "strobe_dt_ns = $&strobe_dt_ns"
 .endc
 .end

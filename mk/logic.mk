@@ -1,13 +1,3 @@
-# baize-sampler logic: baize_ctrl (rtl/) and its views, into build/logic/. Included by Makefile.
-#   make logic               every view and bench binary below, and the kit-cell view's freshness check
-#   make logic-cosim         build/logic/baize_ctrl_cosim.so (Verilator through ngspice vlnggen) and
-#                            build/logic/cosim_path.spice (its .model line, absolute path)
-#   make logic-cells         synthesis to kit cells; build/logic/baize_logic_cells.spice
-#   make logic-cells-update  copy that into spice/baize_logic_cells.spice (the committed view)
-#   make logic-test          benches/logic_tb.sh, benches/logic_reset.sh, the broken-design tests
-#   make logic-smoke         benches/logic_cosim_smoke.sp in plain ngspice
-#   make logic-cells-smoke   the same deck on spice/baize_logic_cells.spice: an open miss
-#                            (docs/failures/logic_cells_clocked_ngspice.md)
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 BUILD    ?= build
@@ -19,9 +9,9 @@ HD_VLOG  := $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v
 CTRL_SV  := rtl/baize_ctrl.sv
 COSIM_SV := $(CTRL_SV) rtl/baize_ctrl_cosim.sv
 IVERILOG := iverilog -g2012
-# Gate netlists: the kit's functional models with a unit delay a cell.
+# gate netlists with a unit delay a cell
 GL_DEFS  := -DFUNCTIONAL -DUNIT_DELAY=\#1
-# The kit's special cells stay out of the mapping (power management, probes, delay cells).
+# no power-management, probe or delay cells
 DONT_USE := -dont_use *lpflow* -dont_use *probe* -dont_use *dly*
 
 .PHONY: logic logic-cosim logic-cells logic-cells-update logic-test logic-smoke logic-cells-smoke
@@ -31,9 +21,8 @@ logic: logic-cosim logic-cells $(LOGIC)/baize_ctrl_tb.vvp $(LOGIC)/baize_ctrl_gl
 
 logic-cosim: $(LOGIC)/baize_ctrl_cosim.so $(LOGIC)/cosim_path.spice
 
-# vlnggen takes the base name of its library from the first *.v file among its arguments, and
-# the sources are *.sv: they are joined into build/logic/baize_ctrl_cosim.v (parsed as
-# SystemVerilog all the same). vlnggen quits with status 0 on errors: the library is the test.
+# vlnggen names its library after the first *.v argument, hence the joined .v file (still
+# parsed as SystemVerilog). It exits 0 on errors, and the library's presence is the test.
 $(LOGIC)/baize_ctrl_cosim.so: $(COSIM_SV) mk/logic.mk
 	@mkdir -p $(LOGIC)
 	rm -rf $@ $(LOGIC)/baize_ctrl_cosim_obj_dir
@@ -42,13 +31,12 @@ $(LOGIC)/baize_ctrl_cosim.so: $(COSIM_SV) mk/logic.mk
 	  baize_ctrl_cosim.v > vlnggen.log 2>&1; \
 	  test -s baize_ctrl_cosim.so || { cat vlnggen.log; echo "vlnggen made no library"; exit 1; }
 
-# The .model line with the library's absolute path: d_cosim loads it from any run folder.
-# spice/baize_logic_cosim.spice includes this file by a path relative to the project root.
+# absolute library path, so that d_cosim loads it from any run folder
 $(LOGIC)/cosim_path.spice: $(LOGIC)/baize_ctrl_cosim.so
 	printf '%s\n' '* written by mk/logic.mk: the Verilator library of baize_ctrl_cosim' \
 	  '.model baize_logic_dut d_cosim simulation="$(abspath $<)"' > $@
 
-# Synthesis to the kit's cells (the tt Liberty), as Verilog and as JSON for the SPICE view.
+# synthesis to kit cells at tt
 $(LOGIC)/baize_ctrl_syn.json $(LOGIC)/baize_ctrl_syn.v &: $(CTRL_SV) mk/logic.mk
 	@mkdir -p $(LOGIC)
 	TMPDIR=/tmp yosys -q -l $(LOGIC)/synth.log -p "read_liberty -lib $(HD_LIB); \
@@ -61,7 +49,7 @@ $(LOGIC)/baize_ctrl_syn.json $(LOGIC)/baize_ctrl_syn.v &: $(CTRL_SV) mk/logic.mk
 $(LOGIC)/baize_logic_cells.spice: $(LOGIC)/baize_ctrl_syn.json mk/logic_cells.py
 	python3 mk/logic_cells.py $< $(HD_SPICE) $@
 
-# The committed view must be what the RTL synthesises to.
+# the committed view must match the synthesis
 logic-cells: $(LOGIC)/baize_logic_cells.spice
 	@cmp -s $< spice/baize_logic_cells.spice || { \
 	  echo "spice/baize_logic_cells.spice differs from $<: run make logic-cells-update"; exit 1; }
@@ -69,7 +57,7 @@ logic-cells: $(LOGIC)/baize_logic_cells.spice
 logic-cells-update: $(LOGIC)/baize_logic_cells.spice
 	cp $< spice/baize_logic_cells.spice
 
-# Benches: RTL and the synthesised gates, each with the self-checking and the reset bench.
+# rtl and gate-level benches
 $(LOGIC)/baize_ctrl_tb.vvp: $(CTRL_SV) tests/logic/baize_ctrl_tb.sv
 	@mkdir -p $(LOGIC)
 	$(IVERILOG) -o $@ $^ 2> $@.log || { cat $@.log; exit 1; }
@@ -89,7 +77,7 @@ logic-test: logic
 	benches/logic_reset.sh
 	tests/logic/broken.sh
 
-# The kit's tt models as signoff's run decks load them, and the standard cells, for the smoke deck.
+# tt models as signoff loads them, and the standard cells
 $(LOGIC)/smoke_models.spice: mk/logic.mk
 	@mkdir -p $(LOGIC)
 	C=$(PDK_ROOT)/$(PDK)/libs.tech/combined; printf '%s\n' '* written by mk/logic.mk' \
@@ -109,7 +97,7 @@ logic-smoke: logic-cosim $(LOGIC)/smoke_models.spice
 	cd $(LOGIC) && ngspice -b $(abspath benches/logic_cosim_smoke.sp) > smoke.log 2>&1; \
 	  grep -E '^(valid_rose|t_valid_us|smoke)' smoke.log; grep -q '^smoke = pass' smoke.log
 
-# The smoke deck on the kit-cell view: its two includes made absolute, the view swapped.
+# smoke deck on the kit-cell view
 logic-cells-smoke: logic-cells $(LOGIC)/smoke_models.spice
 	sed -e 's|^\.include \.\./build/logic/smoke_models.spice|.include $(abspath $(LOGIC))/smoke_models.spice|' \
 	    -e 's|^\.include \.\./spice/baize_logic_cosim.spice|.include $(abspath spice/baize_logic_cells.spice)|' \

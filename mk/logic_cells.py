@@ -1,28 +1,18 @@
 #!/usr/bin/env python3
-"""baize_logic as the kit's transistor-level standard cells, from yosys's JSON netlist of baize_ctrl.
-
-    logic_cells.py NETLIST.json KIT_CELLS.spice OUT.spice
-
-Writes `.subckt baize_logic` with the same ports as spice/baize_logic_cosim.spice: every cell on
-vdd_d (VPWR = VPB = vdd_d, VGND = VNB = vss) and a sky130_fd_sc_hd__buf_2 on every output. Pin order
-of each cell comes from the kit's SPICE library. Any surprise (unknown cell or pin, a constant or
-undriven bit, a missing port) is an error, with a non-zero exit.
-"""
 import json
 import re
 import sys
 
 TOP = "baize_ctrl"
-# (subckt port, bit of a baize_ctrl port) in the order of the subckt's ports after the supplies.
+# subckt port, baize_ctrl port, bit
 INPUTS = [("clk", "clk", 0), ("rst_n", "rst_n", 0), ("cmp", "cmp", 0), ("cal_skip", "cal_skip", 0)] + [
     (f"ti{i}", "trim_in", i) for i in range(5)]
 OUTPUTS = [("chg", "chg", 0), ("dis", "dis", 0), ("sel", "sel", 0)] + [(f"t{i}", "trim", i) for i in range(5)] + [
     ("half", "half", 0), ("smp", "smp", 0), ("strobe", "strobe", 0), ("bead", "bead", 0), ("valid", "valid", 0)]
 SUPPLY = {"VPWR": "vdd_d", "VPB": "vdd_d", "VGND": "vss", "VNB": "vss"}
 BUF = "sky130_fd_sc_hd__buf_2"
-# Clock and reset reach the flip-flops through a buffer, as the flow's clock tree would have it:
-# the bench's edges (ns, through 1 kOhm) are slower than the slews the kit's Liberty characterises
-# (docs/failures/logic_cells_clocked_ngspice.md).
+# clk and rst_n reach the flip-flops through a buffer, because the bench's edges (ns, through
+# 1 kOhm) are slower than the slews that the kit's Liberty covers
 INPUT_BUFFERS = {"clk": "sky130_fd_sc_hd__clkbuf_4", "rst_n": "sky130_fd_sc_hd__buf_4"}
 
 
@@ -61,7 +51,7 @@ def main():
     ports = top["ports"]
     cells = top["cells"]
 
-    # Net names: a baize_ctrl input bit gets its subckt port's name, every other bit n<id>.
+    # input bits take their port names, other bits n<id>
     names = {}
     for port, name, index in INPUTS:
         if name not in ports or ports[name]["direction"] != "input" or index >= len(ports[name]["bits"]):
@@ -106,7 +96,7 @@ def main():
                 if cell.get("port_directions", {}).get(pin) == "output":
                     driven.add(bits[0])
             else:
-                words.append(f"nc{number}_{pin}")  # an unused output
+                words.append(f"nc{number}_{pin}")  # unused output
         lines.append(f"x{number} {' '.join(words)} {kind}")
 
     for port, name, index in OUTPUTS:
@@ -120,9 +110,7 @@ def main():
 
     order = ["vdd_d", "vss"] + [port for port, _, _ in INPUTS] + [port for port, _, _ in OUTPUTS]
     with open(out_path, "w") as out:
-        out.write("* baize_logic as the kit's standard cells: baize_ctrl synthesised by yosys (mk/logic.mk),\n")
-        out.write("* written by mk/logic_cells.py; do not edit. Every cell on vdd_d, a buf_2 on every output,\n")
-        out.write("* clk and rst_n buffered once before the flip-flops.\n")
+        out.write("* written by mk/logic_cells.py from the synthesised baize_ctrl, do not edit\n")
         out.write(f"* cells used: {' '.join(types)}\n")
         out.write(f".subckt baize_logic {' '.join(order)}\n")
         out.write("\n".join(lines) + "\n")

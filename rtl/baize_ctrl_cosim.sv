@@ -1,11 +1,7 @@
-// baize_ctrl_cosim: baize_ctrl with one input vector and one output vector, for ngspice's
-// d_cosim through Verilator (which reorders separate ports). d_cosim lists a vector MSB first,
-// so spice/baize_logic_cosim.spice connects
-//   din  [8:0]  = {trim_in[4:0], cal_skip, cmp, rst_n, clk}
-//   dout [12:0] = {chg, dis, sel, trim[4:0], half, smp, strobe, bead, valid}
 module baize_ctrl_cosim (
-    input  logic [8:0]  din,
-    output logic [12:0] dout
+    // one vector each way, msb first, because the d_cosim build reorders separate ports
+    input  logic [8:0]  din,   // {trim_in, cal_skip, cmp, rst_n, clk}
+    output logic [12:0] dout   // {chg, dis, sel, trim, half, smp, strobe, bead, valid}
 );
   logic chg, dis, sel, half, smp, strobe, bead, valid;
   logic [4:0] trim;

@@ -1,6 +1,4 @@
-* baize_logic as the kit's standard cells: baize_ctrl synthesised by yosys (mk/logic.mk),
-* written by mk/logic_cells.py; do not edit. Every cell on vdd_d, a buf_2 on every output,
-* clk and rst_n buffered once before the flip-flops.
+* written by mk/logic_cells.py from the synthesised baize_ctrl, do not edit
 * cells used: sky130_fd_sc_hd__a2111o_1 sky130_fd_sc_hd__a21o_1 sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__a22oi_1 sky130_fd_sc_hd__a31oi_1 sky130_fd_sc_hd__a41oi_1 sky130_fd_sc_hd__and2_0 sky130_fd_sc_hd__and3_1 sky130_fd_sc_hd__and4b_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkinv_1 sky130_fd_sc_hd__conb_1 sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nand2b_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nand4_1 sky130_fd_sc_hd__nand4b_1 sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__nor2b_1 sky130_fd_sc_hd__nor3_1 sky130_fd_sc_hd__nor3b_1 sky130_fd_sc_hd__nor4_1 sky130_fd_sc_hd__o211ai_1 sky130_fd_sc_hd__o21ai_0 sky130_fd_sc_hd__o22a_1 sky130_fd_sc_hd__o22ai_1 sky130_fd_sc_hd__o311ai_0 sky130_fd_sc_hd__o31ai_1 sky130_fd_sc_hd__or2_0 sky130_fd_sc_hd__or3_1 sky130_fd_sc_hd__or3b_1 sky130_fd_sc_hd__or4b_1 sky130_fd_sc_hd__xnor2_1 sky130_fd_sc_hd__xor2_1
 .subckt baize_logic vdd_d vss clk rst_n cmp cal_skip ti0 ti1 ti2 ti3 ti4 chg dis sel t0 t1 t2 t3 t4 half smp strobe bead valid
 xi_clk clk vss vss vdd_d vdd_d clk_buf sky130_fd_sc_hd__clkbuf_4

@@ -1,20 +1,9 @@
-* baize_logic: the sequencer and trim search (rtl/baize_ctrl.sv) as a Verilator model in
-* ngspice's d_cosim, for whole-channel benches. `make logic` builds the library and
-* build/logic/cosim_path.spice, which holds its .model line (baize_logic_dut) with the library's
-* absolute path, so that d_cosim loads it from any run folder. The path below is relative to
-* this file's folder, which ngspice tries first; a run folder with the project root in its
-* sourcepath finds it as well.
-* Inputs cross into XSPICE through adc_bridges (thresholds 0.3 and 0.7 of the deck's vdd; the
-* band between is unknown, which Verilator ignores: hysteresis). Outputs leave through
-* dac_bridges (0 to vdd, 1 ns edges) into the kit's transistor-level buf_2 on vdd_d, so no
-* bridge drives an analog node. The same ports as spice/baize_logic_cells.spice (kit cells).
-* Not for power-down: the bridges ignore vdd_d (use the kit-cell view there).
+* make writes the .model line with the library's absolute path, so d_cosim loads it from any folder
 .include ../build/logic/cosim_path.spice
 
 .subckt baize_logic vdd_d vss clk rst_n cmp cal_skip ti0 ti1 ti2 ti3 ti4
 + chg dis sel t0 t1 t2 t3 t4 half smp strobe bead valid
-* d_cosim vectors, MSB first: din = {trim_in[4:0], cal_skip, cmp, rst_n, clk},
-* dout = {chg, dis, sel, trim[4:0], half, smp, strobe, bead, valid} (rtl/baize_ctrl_cosim.sv)
+* vectors msb first, as din and dout of baize_ctrl_cosim
 ain [%vd(ti4 vss) %vd(ti3 vss) %vd(ti2 vss) %vd(ti1 vss) %vd(ti0 vss) %vd(cal_skip vss)
 + %vd(cmp vss) %vd(rst_n vss) %vd(clk vss)]
 + [d_ti4 d_ti3 d_ti2 d_ti1 d_ti0 d_cal_skip d_cmp d_rst_n d_clk] baize_logic_in
@@ -23,8 +12,9 @@ adut [d_ti4 d_ti3 d_ti2 d_ti1 d_ti0 d_cal_skip d_cmp d_rst_n d_clk]
 aout [d_chg d_dis d_sel d_t4 d_t3 d_t2 d_t1 d_t0 d_half d_smp d_strobe d_bead d_valid]
 + [b_chg b_dis b_sel b_t4 b_t3 b_t2 b_t1 b_t0 b_half b_smp b_strobe b_bead b_valid] baize_logic_out
 .model baize_logic_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1n fall_delay=1n
+* the bridges ignore vdd_d, so this view is not for power-down
 .model baize_logic_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1n t_fall=1n
-* Output buffers: the kit's cells, pins A VGND VNB VPB VPWR X.
+* output buffers, pins A VGND VNB VPB VPWR X
 xo_chg    b_chg    vss vss vdd_d vdd_d chg    sky130_fd_sc_hd__buf_2
 xo_dis    b_dis    vss vss vdd_d vdd_d dis    sky130_fd_sc_hd__buf_2
 xo_sel    b_sel    vss vss vdd_d vdd_d sel    sky130_fd_sc_hd__buf_2

@@ -1,20 +1,11 @@
-"""Known-answer tests of the figures that the decide, pd and wake_faults decks compute.
-
-Each deck is run by plain ngspice with the channel replaced by tests/cases/stub_channel.spice,
-whose valid time, bead, trim code, supply current and net levels are set here: the deck's
-figures must come back as set, including a wrong decision (ok = 0) and a net off its rail.
-"""
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from spice_run import run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 STUB = ROOT / "tests" / "cases" / "stub_channel.spice"
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def run_deck(deck_name, tmp_path, params, drop=()):
@@ -22,28 +13,19 @@ def run_deck(deck_name, tmp_path, params, drop=()):
     text = text.replace(".include spice/baize_logic_cosim.spice", "")
     text = text.replace(".include spice/baize_logic_cells.spice", "")
     text = text.replace(".include spice/baize_channel.spice", f".include {STUB}")
-    text = text.replace(".include benches/wake.inc", f".include {ROOT / 'benches' / 'wake.inc'}")
+    for name in ("wake.inc", "strobe_steps.inc"):
+        text = text.replace(f".include benches/{name}", f".include {ROOT / 'benches' / name}")
     for line in drop:
         text = text.replace(line, "")
     head = ".param " + " ".join(f"{k}={v}" for k, v in params.items()) + "\n"
     lines = text.splitlines()
     deck = tmp_path / deck_name
     deck.write_text("\n".join([lines[0], head] + lines[1:]) + "\n")
-    proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
-                          text=True, timeout=120)
-    figs = {}
-    for ln in proc.stdout.splitlines():
-        m = re.match(r"^\s*(\w+) = (\S+)\s*$", ln)
-        if m:
-            try:
-                figs[m.group(1)] = float(m.group(2))
-            except ValueError:
-                pass
-    return proc, figs
+    return run_ngspice(deck, tmp_path)
 
 
 BASE = dict(vdd=1.8, cox="7p", stub_valid_us=40, stub_code=19, stub_iload=100e-6,
-            stub_pd_na=0, stub_smp_pd=0)
+            stub_pd_na=0, stub_smp_pd=0, stub_strobe_us=30)
 
 
 @pytest.mark.parametrize("rsol,bead,ok", [("400k", 1, 1), ("50k", 0, 1), ("400k", 0, 0),
@@ -79,9 +61,9 @@ def test_pd_figures(tmp_path, pd_na, smp, off):
 
 @pytest.mark.parametrize("case,valid_us,bead,ok,early", [
     (2, 78, 1, 1, 0),   # valid after the restart's full sequence, bead right
-    (2, 40, 1, 0, 1),   # valid 20 us after the glitch: too early, and high inside the window
-    (3, 60, 0, 1, 0),   # shorted electrode: no bead is right
-    (3, 60, 1, 0, 0),   # shorted electrode read as a bead: wrong
+    (2, 40, 1, 0, 1),   # valid 20 us after the glitch, too early and high inside the window
+    (3, 60, 0, 1, 0),   # shorted electrode, no bead
+    (3, 60, 1, 0, 0),   # shorted electrode read as a bead
 ])
 def test_wake_faults_figures(tmp_path, case, valid_us, bead, ok, early):
     proc, f = run_deck("wake_faults.sp", tmp_path, dict(BASE, case=case, stub_valid_us=valid_us,

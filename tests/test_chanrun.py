@@ -1,4 +1,3 @@
-"""Tests of the measurements that the command benches make (benches/chanrun.py)."""
 import sys
 from pathlib import Path
 
@@ -6,7 +5,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import chanrun  # noqa: E402
-from chanrun import ChannelRunError, bisect_trip, code_of, parse_figures, spice_number, trip_error_pct  # noqa: E402
+from chanrun import (ChannelRunError, bisect_trip, check_strobe_step, code_of,  # noqa: E402
+                     parse_figures, spice_number, trip_error_pct)
 
 
 def test_parse_figures_reads_named_values():
@@ -28,22 +28,53 @@ def test_parse_figures_garbled_fails(bad):
 
 def test_bisect_finds_known_trip_within_tolerance():
     true_trip = 152.3e3
-    trip, steps, verdict = bisect_trip(lambda r: r > true_trip, 105e3, 176e3, 0.005)
+    trip, steps, verdict, (lo, hi) = bisect_trip(lambda r: r > true_trip, 105e3, 176e3, 0.005)
     assert verdict == "inside"
     assert abs(trip / true_trip - 1) < 0.005
-    assert steps <= 12
+    assert lo < true_trip < hi and (hi - lo) <= 0.005 * trip
+    assert steps <= 14
+
+
+def test_bisect_decides_both_ends_again():
+    seen = []
+
+    def again(r):
+        seen.append(r)
+        return r > 152.3e3
+    _, _, verdict, bracket = bisect_trip(lambda r: r > 152.3e3, 105e3, 176e3, 0.005,
+                                         redecide=again)
+    assert verdict == "inside"
+    assert seen == list(bracket)
+
+
+@pytest.mark.parametrize("flip_low", [True, False])
+def test_bisect_reversal_fails(flip_low):
+    # decided again, one end of the last bracket reads the other way (a decision that hangs
+    # on the time step)
+    def again(r):
+        above = r > 152.3e3
+        return (not above) if (above != flip_low) else above
+    with pytest.raises(ChannelRunError, match="reversed"):
+        bisect_trip(lambda r: r > 152.3e3, 105e3, 176e3, 0.005, redecide=again)
 
 
 def test_bisect_direction_matters():
     # a decision that is true below the trip (a swapped sense) is reported as a bound, never
     # as a trip inside the window
-    trip, _, verdict = bisect_trip(lambda r: r < 140e3, 105e3, 176e3, 0.005)
+    trip, _, verdict, _ = bisect_trip(lambda r: r < 140e3, 105e3, 176e3, 0.005)
     assert verdict == "below" and trip == 105e3
 
 
 def test_bisect_outside_window_gives_bound():
     assert bisect_trip(lambda r: r > 300e3, 105e3, 176e3, 0.005)[2] == "above"
     assert bisect_trip(lambda r: r > 50e3, 105e3, 176e3, 0.005)[2] == "below"
+
+
+def test_strobe_step_limit():
+    check_strobe_step({"strobe_dt_ns": 0.48})
+    check_strobe_step({"strobe_dt_ns": 0.0})
+    with pytest.raises(ChannelRunError):
+        check_strobe_step({"strobe_dt_ns": 0.96})
 
 
 def test_trip_error_sign_and_scale():

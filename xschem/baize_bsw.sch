@@ -4,8 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {baize_bsw: bootstrapped nfet sampling switch. smp=1 track, smp=0 hold; en=0 forces hold (gate at vss), no static path.
-Cb is charged to vdd in hold and put between vin and the gate in track (gate about vin + 0.75 vdd). Aim: every device within 1.98 V for vin 0 to vdd-0.3 (benches/stress.sp; switching-edge excursions still open).} 0 -700 0 0 0.3 0.3 {}
+T {bootstrapped nfet sampling switch, tracking while smp=1, holding while smp=0 or en=0} 0 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -370 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -340 0 0 {name=p3 lab=en}
@@ -18,14 +17,14 @@ C {lab_pin.sym} 120 -330 0 0 {name=l1 lab=sb}
 C {lab_pin.sym} 80 -300 0 0 {name=l2 lab=smp}
 C {lab_pin.sym} 120 -270 0 0 {name=l3 lab=x1}
 C {lab_pin.sym} 120 -300 0 0 {name=l4 lab=vss}
-T {NAND(smp,en) = sb: series pair 0.84 so that the stack pulls down like a 0.42 inverter} 140 -360 0 0 0.2 0.2 {}
+T {sb = NAND(smp, en), series pair W=0.84 so that the stack pulls down like a 0.42 inverter} 140 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=MN2 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 -330 0 0 {name=l5 lab=x1}
 C {lab_pin.sym} 580 -300 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 620 -270 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 620 -300 0 0 {name=l8 lab=vss}
-T {en=0 opens the stack: sb stays high (hold), no path whatever smp does} 640 -360 0 0 0.2 0.2 {}
+T {en=0 opens the stack, so sb stays high whatever smp does} 640 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=MP1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1120 -330 0 0 {name=l9 lab=vdd}
@@ -39,14 +38,14 @@ C {lab_pin.sym} 1620 -330 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 1620 -270 0 0 {name=l14 lab=sb}
 C {lab_pin.sym} 1580 -300 0 0 {name=l15 lab=en}
 C {lab_pin.sym} 1620 -300 0 0 {name=l16 lab=vdd}
-T {en=0 holds sb high: the switch stays open in power-down} 1640 -360 0 0 0.2 0.2 {}
+T {en=0 holds sb high, so the switch stays open in power-down} 1640 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -100 0 0 {name=MP3 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 120 -130 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 120 -70 0 0 {name=l18 lab=st}
 C {lab_pin.sym} 80 -100 0 0 {name=l19 lab=sb}
 C {lab_pin.sym} 120 -100 0 0 {name=l20 lab=vdd}
-T {INV1 sb->st (track): drives M6, M8 and INV2, about 6 fF; L=0.35: off in hold, a short pfet leaked 52 nA at ff 85 C} 140 -160 0 0 0.2 0.2 {}
+T {INV1 sb to st, about 6 fF of load. L=0.35 because a short pfet leaked 52 nA in hold at ff 85 C} 140 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=MN3 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 -130 0 0 {name=l21 lab=st}
@@ -60,21 +59,21 @@ C {lab_pin.sym} 1120 -130 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 1120 -70 0 0 {name=l26 lab=sbd}
 C {lab_pin.sym} 1080 -100 0 0 {name=l27 lab=st}
 C {lab_pin.sym} 1120 -100 0 0 {name=l28 lab=vdd}
-T {INV2 st->sbd: drives the gate pull-down Mpd; one stage after st, so Z is already high (Mtop off) when vg is pulled down} 1140 -160 0 0 0.2 0.2 {}
+T {INV2 st to sbd, drives Mpd one stage after st, so Mtop is already off when vg is pulled down} 1140 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=MN4 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 -130 0 0 {name=l29 lab=sbd}
 C {lab_pin.sym} 1580 -100 0 0 {name=l30 lab=st}
 C {lab_pin.sym} 1620 -70 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1620 -100 0 0 {name=l32 lab=vss}
-T {INV2 pull-down: fast fall so Mpd lets go of vg early at the track edge} 1640 -160 0 0 0.2 0.2 {}
+T {INV2 pull-down, fast fall so that Mpd lets go of vg early at the track edge} 1640 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MP5 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 120 70 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 120 130 0 0 {name=l34 lab=d1}
 C {lab_pin.sym} 80 100 0 0 {name=l35 lab=sbd}
 C {lab_pin.sym} 120 100 0 0 {name=l36 lab=vdd}
-T {INV3 of a 6-stage delay sbd->sbdd (M4 gate), min size: M4 turns on only after the switch and Mb are off (hold edge), and off only after Mb is on (track edge), so cbot never floats below vss; long-L delay gates overshot the rails (docs/failures)} 140 40 0 0 0.2 0.2 {}
+T {INV3, first of six minimum-size delay stages to sbdd, so that M4 turns on only after Mb is off and off only after Mb is on, and cbot never floats below vss (long-L stages overshot the rails)} 140 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MN5 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 70 0 0 {name=l37 lab=d1}
@@ -158,72 +157,64 @@ C {lab_pin.sym} 120 670 0 0 {name=l81 lab=vin}
 C {lab_pin.sym} 80 700 0 0 {name=l82 lab=vg}
 C {lab_pin.sym} 120 730 0 0 {name=l83 lab=vh}
 C {lab_pin.sym} 120 700 0 0 {name=l84 lab=vss}
-T {sampling switch: Ron about 2 kOhm at 1.3 V boost (tau 5 ns on 2.5 pF), channel charge about 2.5 fC: pedestal about 0.6 mV (sample_err: 0.57 mV tt, 0.73 mV ff_hot); L=0.3 cuts the off-current for droop} 140 640 0 0 0.2 0.2 {}
+T {sampling switch, Ron about 2 kOhm at 1.3 V of boost (5 ns on 2.5 pF) and about 2.5 fC of channel charge for a pedestal near 0.6 mV. L=0.3 cuts the off-current for droop} 140 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 700 0 0 {name=Mb L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 670 0 0 {name=l85 lab=cbot}
 C {lab_pin.sym} 580 700 0 0 {name=l86 lab=vg}
 C {lab_pin.sym} 620 730 0 0 {name=l87 lab=vin}
 C {lab_pin.sym} 620 700 0 0 {name=l88 lab=vss}
-T {puts the boost cap bottom on vin in track; only 54 fF to move} 640 640 0 0 0.2 0.2 {}
+T {boost cap bottom to vin in track, only 54 fF to move} 640 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 700 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1120 670 0 0 {name=l89 lab=cbot}
 C {lab_pin.sym} 1080 700 0 0 {name=l90 lab=sbdd}
 C {lab_pin.sym} 1120 730 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 1120 700 0 0 {name=l92 lab=vss}
-T {boost cap bottom to vss in hold (recharge), gated late by sbdd; W=1 holds cbot near 0 while Cb first charges vg at the track edge} 1140 640 0 0 0.2 0.2 {}
+T {boost cap bottom to vss in hold, gated late by sbdd. W=1 holds cbot near 0 while Cb first charges vg at the track edge} 1140 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 700 0 0 {name=Mtop L=0.25 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 670 0 0 {name=l93 lab=ctop}
 C {lab_pin.sym} 1620 730 0 0 {name=l94 lab=vg}
 C {lab_pin.sym} 1580 700 0 0 {name=l95 lab=z}
 C {lab_pin.sym} 1620 700 0 0 {name=l96 lab=ctop}
-T {connects the boosted top plate to the switch gate in track; n-well on ctop (boosted node); L=0.25: it holds vdd off in hold (at L=0.15 it leaked 51 nA at ff 85 C; L=0.5 coupled the Z edge onto the floating gate)} 1640 640 0 0 0.2 0.2 {}
+T {boosted top plate to the switch gate in track, n-well on ctop. L=0.25 because L=0.15 leaked 51 nA in hold at ff 85 C and L=0.5 coupled the Z edge onto the floating gate} 1640 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 900 0 0 {name=Mchg L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 120 870 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 120 930 0 0 {name=l98 lab=ctop}
 C {lab_pin.sym} 80 900 0 0 {name=l99 lab=vg}
 C {lab_pin.sym} 120 900 0 0 {name=l100 lab=ctop}
-T {recharges Cb to vdd in hold (vg low); off in track (gate = vg = ctop); weak L=0.5 so that it moves little charge while vg falls; n-well on ctop} 140 840 0 0 0.2 0.2 {}
+T {recharges Cb to vdd in hold and is off in track, n-well on ctop. Weak (L=0.5) so that it moves little charge while vg falls} 140 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 870 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 620 930 0 0 {name=l102 lab=z}
 C {lab_pin.sym} 580 900 0 0 {name=l103 lab=st}
 C {lab_pin.sym} 620 900 0 0 {name=l104 lab=vdd}
-T {Z (Mtop gate) to vdd in hold: Mtop off once ctop < vdd+|Vtp|, i.e. vin < about 0.9 V, so the gate pull-down does not drag Cb through vin} 640 840 0 0 0.2 0.2 {}
+T {Z to vdd in hold, which turns Mtop off once ctop < vdd+|Vtp| (vin below about 0.9 V), so the gate pull-down does not drag Cb through vin} 640 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 900 0 0 {name=M8 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1120 870 0 0 {name=l105 lab=z}
 C {lab_pin.sym} 1080 900 0 0 {name=l106 lab=st}
 C {lab_pin.sym} 1120 930 0 0 {name=l107 lab=vin}
 C {lab_pin.sym} 1120 900 0 0 {name=l108 lab=vss}
-T {Z to vin in track (vin, not cbot: cbot dips below vss as Cb first charges the gate, and Z followed it): Z = min(vin, vdd-Vtn), keeps Mtop Vgs under 1.98 V up to vin = vdd-0.3; L=0.5 slows the gate rise so that Mb and M4 hold cbot as Cb charges vg} 1140 840 0 0 0.2 0.2 {}
+T {Z to min(vin, vdd-Vtn) in track, keeping Mtop Vgs under 1.98 V up to vin = vdd-0.3. Tied to vin rather than cbot, which dips below vss as Cb first charges the gate. L=0.5 slows the gate rise so that Mb and M4 hold cbot as Cb charges vg} 1140 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=Mprot L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 870 0 0 {name=l109 lab=vg}
 C {lab_pin.sym} 1580 900 0 0 {name=l110 lab=vdd}
 C {lab_pin.sym} 1620 930 0 0 {name=l111 lab=pp}
 C {lab_pin.sym} 1620 900 0 0 {name=l112 lab=vss}
-T {protecting nfet (gate at vdd): Mpd sees at most vdd-Vtn while vg is boosted to about vin+0.75 vdd} 1640 840 0 0 0.2 0.2 {}
+T {protecting nfet with its gate at vdd, so Mpd sees at most vdd-Vtn while vg is boosted to about vin+0.75 vdd} 1640 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1100 0 0 {name=Mpd L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 120 1070 0 0 {name=l113 lab=pp}
 C {lab_pin.sym} 80 1100 0 0 {name=l114 lab=sbd}
 C {lab_pin.sym} 120 1130 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 120 1100 0 0 {name=l116 lab=vss}
-T {gate pull-down: with Mprot discharges vg (about 15 fF) in well under 1 ns} 140 1040 0 0 0.2 0.2 {}
+T {gate pull-down, with Mprot discharges vg (about 15 fF) in well under 1 ns} 140 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1100 0 0 {name=Cb model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 1070 0 0 {name=l117 lab=ctop}
 C {lab_pin.sym} 600 1130 0 0 {name=l118 lab=cbot}
-T {boost cap 5x5 um MIM, 54 fF: about 3.5x the gate-side parasitics, boost about 0.75 vdd (keeps Mprot Vds under 1.98 V at vin = vdd-0.3)} 640 1040 0 0 0.2 0.2 {}
-C {capa.sym} 1100 1100 0 0 {name=Cw1 m=1 value=3f device="wire-load estimate"}
-C {lab_pin.sym} 1100 1070 0 0 {name=l119 lab=ctop}
-C {lab_pin.sym} 1100 1130 0 0 {name=l120 lab=vss}
-T {wire-load estimate: ctop wiring and the two pfets n-well} 1140 1040 0 0 0.2 0.2 {}
-C {capa.sym} 1600 1100 0 0 {name=Cw2 m=1 value=2f device="wire-load estimate"}
-C {lab_pin.sym} 1600 1070 0 0 {name=l121 lab=vg}
-C {lab_pin.sym} 1600 1130 0 0 {name=l122 lab=vss}
-T {wire-load estimate: switch gate wiring} 1640 1040 0 0 0.2 0.2 {}
+T {boost cap, 5x5 um MIM of 54 fF, about 3.5x the gate-side parasitics for a boost of about 0.75 vdd. Every device stays within 1.98 V up to vin = vdd-0.3 except on switching edges (benches/stress.sp)} 640 1040 0 0 0.2 0.2 {}

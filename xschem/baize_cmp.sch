@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {baize_cmp: StrongARM latch with a pfet input pair (inputs near 0.35 V), clk=1 evaluates, clk=0 resets op/on/xp/xn to vss. A NAND SR latch holds out between strobes. out=1 when inp > inn. en=0 forces the reset (clkb=1) and clears the latch (out=0); no static current in any state once settled.} 0 -900 0 0 0.3 0.3 {}
+T {StrongARM latch with a pfet pair and a NAND SR latch; out = 1 when inp > inn; en = 0 holds it in reset with out cleared} 0 -900 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -800 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -770 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -740 0 0 {name=p3 lab=en}
@@ -18,21 +18,21 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=clkb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=ng1}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {NAND(clk,en) = clkb: series pair 0.84 pulls down like a 0.42 inverter; drives tail and 4 reset gates} 40 -60 0 0 0.2 0.2 {}
+T {clkb = NAND(clk, en), series pair W=0.84 pulls down like a 0.42 inverter into the tail and 4 reset gates} 40 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 0 0 0 {name=MG2 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 470 -30 0 0 {name=l5 lab=ng1}
 C {lab_pin.sym} 430 0 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 470 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 470 0 0 0 {name=l8 lab=vss}
-T {en=0 keeps clkb high: held in reset} 490 -60 0 0 0.2 0.2 {}
+T {en=0 keeps clkb high, in reset} 490 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 0 0 0 {name=MG3 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 -30 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=l10 lab=clk}
 C {lab_pin.sym} 920 30 0 0 {name=l11 lab=clkb}
 C {lab_pin.sym} 920 0 0 0 {name=l12 lab=vdd}
-T {NAND pull-up, 2x for pfet mobility. Every logic pfet is pfet_01v8_hvt: a 0.15-long pfet_01v8 leaks about 45 nA/um at ff, 85 C (docs/failures/pd-leak-logic-pfets.md)} 940 -60 0 0 0.2 0.2 {}
+T {NAND pull-up, 2x for pfet mobility. Logic pfets are pfet_01v8_hvt because a 0.15-long pfet_01v8 leaks about 45 nA/um at ff, 85 C} 940 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1350 0 0 0 {name=MG4 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1370 -30 0 0 {name=l13 lab=vdd}
@@ -46,21 +46,21 @@ C {lab_pin.sym} 20 270 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} -20 300 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 20 330 0 0 {name=l19 lab=ts}
 C {lab_pin.sym} 20 300 0 0 {name=l20 lab=vdd}
-T {tail current W=0.42 L=8, gate at vss: about 2 uA, so the pair (1 uA each, W/L=8) works in moderate inversion, gm/I about 15/V: first-phase gain about 7. A 0.15-long tail gave 0.6 V overdrive, gain near 1 and decisions set by numerics (docs/failures/cmp-tail-overdrive.md)} 40 240 0 0 0.2 0.2 {}
+T {tail W=0.42 L=8 with its gate at vss, about 2 uA, so the pair works in moderate inversion (gm/I about 15/V) for a first-phase gain near 7. A 0.15-long tail gave 0.6 V of overdrive, a gain near 1 and decisions set by numerics} 40 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 300 0 0 {name=MT L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1820 270 0 0 {name=l21 lab=ts}
 C {lab_pin.sym} 1780 300 0 0 {name=l22 lab=clkb}
 C {lab_pin.sym} 1820 330 0 0 {name=l23 lab=tail}
 C {lab_pin.sym} 1820 300 0 0 {name=l24 lab=vdd}
-T {tail switch W=0.5: on in evaluation (clkb=0), off in reset; no current once latched} 1840 240 0 0 0.2 0.2 {}
+T {tail switch W=0.5, on in evaluation (clkb=0) and off in reset, no current once latched} 1840 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 450 300 0 0 {name=M1 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 470 270 0 0 {name=l25 lab=tail}
 C {lab_pin.sym} 430 300 0 0 {name=l26 lab=inp}
 C {lab_pin.sym} 470 330 0 0 {name=l27 lab=xp}
 C {lab_pin.sym} 470 300 0 0 {name=l28 lab=vdd}
-T {input pair W=4 L=0.5: W/L=8 keeps the pair near weak inversion at a few uA, 2 um2 a device for matching; kick-back about 5 fC. Well at vdd.} 490 240 0 0 0.2 0.2 {}
+T {input pair W=4 L=0.5 near weak inversion at a few uA, 2 um2 a device for matching, about 5 fC of kick-back, well at vdd} 490 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=M2 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 270 0 0 {name=l29 lab=tail}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 20 570 0 0 {name=l33 lab=xp}
 C {lab_pin.sym} -20 600 0 0 {name=l34 lab=on}
 C {lab_pin.sym} 20 630 0 0 {name=l35 lab=op}
 C {lab_pin.sym} 20 600 0 0 {name=l36 lab=vdd}
-T {latch pfet W=1: regenerates with M5/M6} 40 540 0 0 0.2 0.2 {}
+T {latch pfet W=1, regenerates with M5/M6} 40 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 450 600 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 470 570 0 0 {name=l37 lab=xn}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 920 570 0 0 {name=l41 lab=op}
 C {lab_pin.sym} 880 600 0 0 {name=l42 lab=on}
 C {lab_pin.sym} 920 630 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 920 600 0 0 {name=l44 lab=vss}
-T {latch nfet W=1: pulls the losing side to vss} 940 540 0 0 0.2 0.2 {}
+T {latch nfet W=1, pulls the losing side to vss} 940 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1350 600 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1370 570 0 0 {name=l45 lab=on}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 20 870 0 0 {name=l49 lab=op}
 C {lab_pin.sym} -20 900 0 0 {name=l50 lab=clkb}
 C {lab_pin.sym} 20 930 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 20 900 0 0 {name=l52 lab=vss}
-T {reset nfets W=0.5: clear op, on, xp, xn to vss in a few ns} 40 840 0 0 0.2 0.2 {}
+T {reset nfets W=0.5, clear op, on, xp and xn in a few ns} 40 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 900 0 0 {name=MR2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 470 870 0 0 {name=l53 lab=on}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 20 1170 0 0 {name=l65 lab=opb}
 C {lab_pin.sym} -20 1200 0 0 {name=l66 lab=op}
 C {lab_pin.sym} 20 1230 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 20 1200 0 0 {name=l68 lab=vss}
-T {equal inverters on op and on: each side sees the same load} 40 1140 0 0 0.2 0.2 {}
+T {equal inverters on op and on, the same load on each side} 40 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 450 1200 0 0 {name=MI1P L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 470 1170 0 0 {name=l69 lab=vdd}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 20 1470 0 0 {name=l81 lab=q}
 C {lab_pin.sym} -20 1500 0 0 {name=l82 lab=onb}
 C {lab_pin.sym} 20 1530 0 0 {name=l83 lab=na}
 C {lab_pin.sym} 20 1500 0 0 {name=l84 lab=vss}
-T {q = NAND(onb, qb): on=1 sets q} 40 1440 0 0 0.2 0.2 {}
+T {q = NAND(onb, qb), set by on=1} 40 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 1500 0 0 {name=ML2 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 470 1470 0 0 {name=l85 lab=na}
@@ -177,7 +177,7 @@ C {lab_pin.sym} 20 1770 0 0 {name=l97 lab=qb}
 C {lab_pin.sym} -20 1800 0 0 {name=l98 lab=opb}
 C {lab_pin.sym} 20 1830 0 0 {name=l99 lab=nb1}
 C {lab_pin.sym} 20 1800 0 0 {name=l100 lab=vss}
-T {qb = NAND3(opb, q, en): op=1 resets q; en=0 forces qb=1, so q=0 and out=0. Stack of 3: W=1.26} 40 1740 0 0 0.2 0.2 {}
+T {qb = NAND3(opb, q, en), reset by op=1, and en=0 forces out=0. Stack of 3 at W=1.26} 40 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 1800 0 0 {name=ML6 L=0.15 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 470 1770 0 0 {name=l101 lab=nb1}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {baize_core: bootstrapped switch, 2.5 pF MIM hold cap, unity-gain OTA buffer. The block that is drawn.} 0 -700 0 0 0.3 0.3 {}
+T {bootstrapped switch, 2.5 pF MIM hold cap and unity-gain buffer, the drawn block} 0 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -370 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -340 0 0 {name=p3 lab=en}
@@ -23,7 +23,7 @@ T {bootstrapped switch} 140 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -300 0 0 {name=Ch model=cap_mim_m3_1 W=35.2 L=35.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -330 0 0 {name=l7 lab=vh}
 C {lab_pin.sym} 600 -270 0 0 {name=l8 lab=vss}
-T {hold cap 2.5 pF (35.2 um square MIM): hold node on the top plate c0, bottom plate to vss} 640 -360 0 0 0.2 0.2 {}
+T {hold cap 2.5 pF, a 35.2 um square MIM with the hold node on its top plate} 640 -360 0 0 0.2 0.2 {}
 C {baize_ota.sym} 1100 -300 0 0 {name=x2}
 C {lab_pin.sym} 1080 -360 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 1080 -340 0 0 {name=l10 lab=vss}
@@ -33,11 +33,3 @@ C {lab_pin.sym} 1080 -280 0 0 {name=l13 lab=vh}
 C {lab_pin.sym} 1080 -260 0 0 {name=l14 lab=vout}
 C {lab_pin.sym} 1080 -240 0 0 {name=l15 lab=vout}
 T {unity-gain hold buffer} 1140 -360 0 0 0.2 0.2 {}
-C {capa.sym} 1600 -300 0 0 {name=Cw1 m=1 value=3f device="wire-load estimate"}
-C {lab_pin.sym} 1600 -330 0 0 {name=l16 lab=vh}
-C {lab_pin.sym} 1600 -270 0 0 {name=l17 lab=vss}
-T {wire-load estimate: hold node wiring} 1640 -360 0 0 0.2 0.2 {}
-C {capa.sym} 100 -100 0 0 {name=Cw2 m=1 value=5f device="wire-load estimate"}
-C {lab_pin.sym} 100 -130 0 0 {name=l18 lab=vout}
-C {lab_pin.sym} 100 -70 0 0 {name=l19 lab=vss}
-T {wire-load estimate: buffer output wiring} 140 -160 0 0 0.2 0.2 {}

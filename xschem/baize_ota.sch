@@ -4,8 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {baize_ota: two-stage Miller OTA with nulling resistor, pfet_01v8_lvt input pair (n-well at vdd), output nfet in weak inversion.
-ibn: drain/gate of its own bias diode, fed 1 uA. About 16 uA in all. en=0: every bias gate at a rail, no static current.} 0 -700 0 0 0.3 0.3 {}
+T {two-stage Miller OTA with nulling resistor, lvt pfet input pair and weak-inversion output nfet} 0 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -370 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -340 0 0 {name=p3 lab=en}
@@ -33,14 +32,14 @@ C {lab_pin.sym} 1120 -330 0 0 {name=l9 lab=ibn}
 C {lab_pin.sym} 1080 -300 0 0 {name=l10 lab=ibn}
 C {lab_pin.sym} 1120 -270 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 1120 -300 0 0 {name=l12 lab=vss}
-T {bias diode fed 1 uA: W/L=1, L=2 for a mirror that does not see Vds} 1140 -360 0 0 0.2 0.2 {}
+T {bias diode fed 1 uA on ibn, W/L=1 with L=2 so that the mirror hardly sees Vds} 1140 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -300 0 0 {name=Mn1 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 -330 0 0 {name=l13 lab=pb}
 C {lab_pin.sym} 1580 -300 0 0 {name=l14 lab=ibn}
 C {lab_pin.sym} 1620 -270 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1620 -300 0 0 {name=l16 lab=vss}
-T {1:1 mirror: 1 uA into the pfet diode} 1640 -360 0 0 0.2 0.2 {}
+T {1:1 mirror into the pfet diode} 1640 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -100 0 0 {name=Mp0 L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 120 -130 0 0 {name=l17 lab=vdd}
@@ -54,170 +53,170 @@ C {lab_pin.sym} 620 -130 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 620 -70 0 0 {name=l22 lab=tail}
 C {lab_pin.sym} 580 -100 0 0 {name=l23 lab=pb}
 C {lab_pin.sym} 620 -100 0 0 {name=l24 lab=vdd}
-T {tail unit 1 of 4 (1 uA each, same geometry as Mp0: drawn one by one so the ratio holds; W=2 and W=8 fall in different model bins)} 640 -160 0 0 0.2 0.2 {}
+T {tail unit 1 of 4, each a copy of Mp0 because W=2 and W=8 fall in different model bins} 640 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -100 0 0 {name=Mp1b L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1120 -130 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 1120 -70 0 0 {name=l26 lab=tail}
 C {lab_pin.sym} 1080 -100 0 0 {name=l27 lab=pb}
 C {lab_pin.sym} 1120 -100 0 0 {name=l28 lab=vdd}
-T {tail unit 2 of 4 (1 uA each, same geometry as Mp0: drawn one by one so the ratio holds; W=2 and W=8 fall in different model bins)} 1140 -160 0 0 0.2 0.2 {}
+T {tail unit 2 of 4} 1140 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=Mp1c L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 -130 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 1620 -70 0 0 {name=l30 lab=tail}
 C {lab_pin.sym} 1580 -100 0 0 {name=l31 lab=pb}
 C {lab_pin.sym} 1620 -100 0 0 {name=l32 lab=vdd}
-T {tail unit 3 of 4 (1 uA each, same geometry as Mp0: drawn one by one so the ratio holds; W=2 and W=8 fall in different model bins)} 1640 -160 0 0 0.2 0.2 {}
+T {tail unit 3 of 4} 1640 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=Mp1d L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 120 70 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 120 130 0 0 {name=l34 lab=tail}
 C {lab_pin.sym} 80 100 0 0 {name=l35 lab=pb}
 C {lab_pin.sym} 120 100 0 0 {name=l36 lab=vdd}
-T {tail unit 4 of 4 (1 uA each, same geometry as Mp0: drawn one by one so the ratio holds; W=2 and W=8 fall in different model bins)} 140 40 0 0 0.2 0.2 {}
+T {tail unit 4 of 4} 140 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=Mp2a L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 70 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 620 130 0 0 {name=l38 lab=out}
 C {lab_pin.sym} 580 100 0 0 {name=l39 lab=pb}
 C {lab_pin.sym} 620 100 0 0 {name=l40 lab=vdd}
-T {second-stage load unit 1 of 10 (1 uA each, unit of Mp0)} 640 40 0 0 0.2 0.2 {}
+T {second-stage load unit 1 of 10, a copy of Mp0} 640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 100 0 0 {name=Mp2b L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1120 70 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 1120 130 0 0 {name=l42 lab=out}
 C {lab_pin.sym} 1080 100 0 0 {name=l43 lab=pb}
 C {lab_pin.sym} 1120 100 0 0 {name=l44 lab=vdd}
-T {second-stage load unit 2 of 10 (1 uA each, unit of Mp0)} 1140 40 0 0 0.2 0.2 {}
+T {second-stage load unit 2 of 10} 1140 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 100 0 0 {name=Mp2c L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 70 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 1620 130 0 0 {name=l46 lab=out}
 C {lab_pin.sym} 1580 100 0 0 {name=l47 lab=pb}
 C {lab_pin.sym} 1620 100 0 0 {name=l48 lab=vdd}
-T {second-stage load unit 3 of 10 (1 uA each, unit of Mp0)} 1640 40 0 0 0.2 0.2 {}
+T {second-stage load unit 3 of 10} 1640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 300 0 0 {name=Mp2d L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 120 270 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 120 330 0 0 {name=l50 lab=out}
 C {lab_pin.sym} 80 300 0 0 {name=l51 lab=pb}
 C {lab_pin.sym} 120 300 0 0 {name=l52 lab=vdd}
-T {second-stage load unit 4 of 10 (1 uA each, unit of Mp0)} 140 240 0 0 0.2 0.2 {}
+T {second-stage load unit 4 of 10} 140 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=Mp2e L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 270 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 620 330 0 0 {name=l54 lab=out}
 C {lab_pin.sym} 580 300 0 0 {name=l55 lab=pb}
 C {lab_pin.sym} 620 300 0 0 {name=l56 lab=vdd}
-T {second-stage load unit 5 of 10 (1 uA each, unit of Mp0)} 640 240 0 0 0.2 0.2 {}
+T {second-stage load unit 5 of 10} 640 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 300 0 0 {name=Mp2f L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1120 270 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1120 330 0 0 {name=l58 lab=out}
 C {lab_pin.sym} 1080 300 0 0 {name=l59 lab=pb}
 C {lab_pin.sym} 1120 300 0 0 {name=l60 lab=vdd}
-T {second-stage load unit 6 of 10 (1 uA each, unit of Mp0)} 1140 240 0 0 0.2 0.2 {}
+T {second-stage load unit 6 of 10} 1140 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=Mp2g L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 270 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 1620 330 0 0 {name=l62 lab=out}
 C {lab_pin.sym} 1580 300 0 0 {name=l63 lab=pb}
 C {lab_pin.sym} 1620 300 0 0 {name=l64 lab=vdd}
-T {second-stage load unit 7 of 10 (1 uA each, unit of Mp0)} 1640 240 0 0 0.2 0.2 {}
+T {second-stage load unit 7 of 10} 1640 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 500 0 0 {name=Mp2h L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 120 470 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 120 530 0 0 {name=l66 lab=out}
 C {lab_pin.sym} 80 500 0 0 {name=l67 lab=pb}
 C {lab_pin.sym} 120 500 0 0 {name=l68 lab=vdd}
-T {second-stage load unit 8 of 10 (1 uA each, unit of Mp0)} 140 440 0 0 0.2 0.2 {}
+T {second-stage load unit 8 of 10} 140 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 500 0 0 {name=Mp2i L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 470 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 620 530 0 0 {name=l70 lab=out}
 C {lab_pin.sym} 580 500 0 0 {name=l71 lab=pb}
 C {lab_pin.sym} 620 500 0 0 {name=l72 lab=vdd}
-T {second-stage load unit 9 of 10 (1 uA each, unit of Mp0)} 640 440 0 0 0.2 0.2 {}
+T {second-stage load unit 9 of 10} 640 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 500 0 0 {name=Mp2j L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1120 470 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 1120 530 0 0 {name=l74 lab=out}
 C {lab_pin.sym} 1080 500 0 0 {name=l75 lab=pb}
 C {lab_pin.sym} 1120 500 0 0 {name=l76 lab=vdd}
-T {second-stage load unit 10 of 10 (1 uA each, unit of Mp0)} 1140 440 0 0 0.2 0.2 {}
+T {second-stage load unit 10 of 10} 1140 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 500 0 0 {name=M1 L=2 W=40 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 470 0 0 {name=l77 lab=tail}
 C {lab_pin.sym} 1620 530 0 0 {name=l78 lab=d1}
 C {lab_pin.sym} 1580 500 0 0 {name=l79 lab=inn}
 C {lab_pin.sym} 1620 500 0 0 {name=l80 lab=vdd}
-T {input pair lvt, n-well at vdd: body effect puts the input floor below 0 V; W/L=20 at 2 uA: moderate inversion, gm about 30 uS; L=2 halves its gds (first-stage gain at 0.1 V, ff_hot)} 1640 440 0 0 0.2 0.2 {}
+T {input pair, lvt with the n-well at vdd so that body effect puts the input floor below 0 V. W/L=20 at 2 uA gives about 30 uS, and L=2 halves gds for first-stage gain at 0.1 V, ff_hot} 1640 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 700 0 0 {name=M2 L=2 W=40 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 120 670 0 0 {name=l81 lab=tail}
 C {lab_pin.sym} 120 730 0 0 {name=l82 lab=o1}
 C {lab_pin.sym} 80 700 0 0 {name=l83 lab=inp}
 C {lab_pin.sym} 120 700 0 0 {name=l84 lab=vdd}
-T {input pair, equal to M1 (its own instance: its own mismatch draw)} 140 640 0 0 0.2 0.2 {}
+T {input pair, equal to M1 with a mismatch draw of its own} 140 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 700 0 0 {name=M3 L=1 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 670 0 0 {name=l85 lab=d1}
 C {lab_pin.sym} 580 700 0 0 {name=l86 lab=d1}
 C {lab_pin.sym} 620 730 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 620 700 0 0 {name=l88 lab=vss}
-T {mirror diode, nfet lvt W/L=20 at 2 uA: weak inversion, Vgs about 0.35 V, so the lvt pair keeps its Vsd (saturated) down to 0.1 V in; L=1 for first-stage gain} 640 640 0 0 0.2 0.2 {}
+T {mirror diode, lvt W/L=20 at 2 uA in weak inversion (Vgs about 0.35 V), so the pair stays saturated down to 0.1 V in. L=1 for first-stage gain} 640 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 700 0 0 {name=M4 L=1 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1120 670 0 0 {name=l89 lab=o1}
 C {lab_pin.sym} 1080 700 0 0 {name=l90 lab=d1}
 C {lab_pin.sym} 1120 730 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 1120 700 0 0 {name=l92 lab=vss}
-T {mirror output, equal to M3; L=1: its ro sets the first-stage gain with M2} 1140 640 0 0 0.2 0.2 {}
+T {mirror output, equal to M3, whose ro sets the first-stage gain with M2} 1140 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 700 0 0 {name=M5a L=1 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 670 0 0 {name=l93 lab=out}
 C {lab_pin.sym} 1580 700 0 0 {name=l94 lab=o1}
 C {lab_pin.sym} 1620 730 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 1620 700 0 0 {name=l96 lab=vss}
-T {output nfet unit 1 of 5, each equal to M3 at 2 uA: same current density, so o1 = Vgs(M3) and no systematic offset; weak inversion: saturated down to 0.1 V out} 1640 640 0 0 0.2 0.2 {}
+T {output nfet unit 1 of 5, each equal to M3 at 2 uA, so o1 = Vgs(M3) with no systematic offset and the output stays saturated down to 0.1 V} 1640 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 900 0 0 {name=M5b L=1 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 120 870 0 0 {name=l97 lab=out}
 C {lab_pin.sym} 80 900 0 0 {name=l98 lab=o1}
 C {lab_pin.sym} 120 930 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 120 900 0 0 {name=l100 lab=vss}
-T {output nfet unit 2 of 5, each equal to M3 at 2 uA: same current density, so o1 = Vgs(M3) and no systematic offset; weak inversion: saturated down to 0.1 V out} 140 840 0 0 0.2 0.2 {}
+T {output nfet unit 2 of 5} 140 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 900 0 0 {name=M5c L=1 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 870 0 0 {name=l101 lab=out}
 C {lab_pin.sym} 580 900 0 0 {name=l102 lab=o1}
 C {lab_pin.sym} 620 930 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 620 900 0 0 {name=l104 lab=vss}
-T {output nfet unit 3 of 5, each equal to M3 at 2 uA: same current density, so o1 = Vgs(M3) and no systematic offset; weak inversion: saturated down to 0.1 V out} 640 840 0 0 0.2 0.2 {}
+T {output nfet unit 3 of 5} 640 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 900 0 0 {name=M5d L=1 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1120 870 0 0 {name=l105 lab=out}
 C {lab_pin.sym} 1080 900 0 0 {name=l106 lab=o1}
 C {lab_pin.sym} 1120 930 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 1120 900 0 0 {name=l108 lab=vss}
-T {output nfet unit 4 of 5, each equal to M3 at 2 uA: same current density, so o1 = Vgs(M3) and no systematic offset; weak inversion: saturated down to 0.1 V out} 1140 840 0 0 0.2 0.2 {}
+T {output nfet unit 4 of 5} 1140 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 900 0 0 {name=M5e L=1 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 870 0 0 {name=l109 lab=out}
 C {lab_pin.sym} 1580 900 0 0 {name=l110 lab=o1}
 C {lab_pin.sym} 1620 930 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 1620 900 0 0 {name=l112 lab=vss}
-T {output nfet unit 5 of 5, each equal to M3 at 2 uA: same current density, so o1 = Vgs(M3) and no systematic offset; weak inversion: saturated down to 0.1 V out} 1640 840 0 0 0.2 0.2 {}
+T {output nfet unit 5 of 5} 1640 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1100 0 0 {name=Cc model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 1070 0 0 {name=l113 lab=cz}
 C {lab_pin.sym} 100 1130 0 0 {name=l114 lab=out}
-T {Miller cap 0.9 pF: GBW = gm1/(2 pi Cc) about 5 MHz; bottom plate on the low-impedance output} 140 1040 0 0 0.2 0.2 {}
+T {Miller cap 0.9 pF for a GBW near 5 MHz, bottom plate on the low-impedance output} 140 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 1100 0 0 {name=Rz W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1070 0 0 {name=l115 lab=o1}
 C {lab_pin.sym} 600 1130 0 0 {name=l116 lab=cz}
 C {lab_pin.sym} 580 1100 0 0 {name=l117 lab=vss}
-T {nulling resistor about 5 kOhm, about 1.5/gm2: puts the zero in the left half plane} 640 1040 0 0 0.2 0.2 {}
+T {nulling resistor about 5 kOhm (1.5/gm2), zero in the left half plane} 640 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 1100 0 0 {name=Mx1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1120 1070 0 0 {name=l118 lab=ibn}
@@ -246,7 +245,3 @@ C {lab_pin.sym} 580 1300 0 0 {name=l131 lab=enb}
 C {lab_pin.sym} 620 1330 0 0 {name=l132 lab=vss}
 C {lab_pin.sym} 620 1300 0 0 {name=l133 lab=vss}
 T {en=0: output to vss (defined comparator input)} 640 1240 0 0 0.2 0.2 {}
-C {capa.sym} 1100 1300 0 0 {name=Cw1 m=1 value=5f device="wire-load estimate"}
-C {lab_pin.sym} 1100 1270 0 0 {name=l134 lab=o1}
-C {lab_pin.sym} 1100 1330 0 0 {name=l135 lab=vss}
-T {wire-load estimate: first-stage output wiring} 1140 1240 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {baize_vth: threshold divider. 36 equal res_high_po units from vdd: 29 above vth, 7 below, so vth = 7/36 vdd (0.35 V at 1.8 V); 700 kOhm in all (2.57 uA at 1.8 V). The nfet MEN at the foot cuts the divider off when en=0 (vth then rises to vdd, no current). Cdec holds vth against the comparator kick-back: tau = 109 kOhm x 1.82 pF = 0.2 us.} 0 -900 0 0 0.3 0.3 {}
+T {threshold divider of 36 equal res_high_po units, vth = 7/36 vdd, cut off at the foot by en} 0 -900 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -800 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -770 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -740 0 0 {name=p3 lab=en}
@@ -13,7 +13,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=0.35 L=19.02 model=res_high_
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=d1}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-T {unit W=0.35 L=19.02: 19.44 kOhm at tt; equal units drawn one by one so the 29:7 ratio is set by matching, not by geometry} 40 -60 0 0 0.2 0.2 {}
+T {unit W=0.35 L=19.02, 19.44 kOhm at tt, drawn one by one so that matching and not geometry sets the 29:7 ratio} 40 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 450 0 0 0 {name=R2 W=0.35 L=19.02 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 450 -30 0 0 {name=l4 lab=d1}
 C {lab_pin.sym} 450 30 0 0 {name=l5 lab=d2}
@@ -160,8 +160,8 @@ C {lab_pin.sym} 20 1270 0 0 {name=l109 lab=foot}
 C {lab_pin.sym} -20 1300 0 0 {name=l110 lab=en}
 C {lab_pin.sym} 20 1330 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 20 1300 0 0 {name=l112 lab=vss}
-T {W=1 L=0.5: about 1.5 kOhm on (3 mV at the foot, common to calibration and decision); L=0.5 keeps the off leakage at ff 85 C in pA} 40 1240 0 0 0.2 0.2 {}
+T {W=1 L=0.5, about 1.5 kOhm on (3 mV at the foot, common to calibration and decision). L=0.5 keeps the off leakage at ff 85 C in pA} 40 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1300 0 0 {name=Cdec model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 1270 0 0 {name=l113 lab=vth}
 C {lab_pin.sym} 600 1330 0 0 {name=l114 lab=vss}
-T {30 x 30 um = 1.82 pF: kick-back of about 5 fC gives 3 mV, gone in 1 us; from vdd (power-down) to 0.35 V in 1.7 us} 640 1240 0 0 0.2 0.2 {}
+T {30 x 30 um for 1.82 pF, so about 5 fC of kick-back gives 3 mV, gone in 1 us. Settles from vdd to 0.35 V in 1.7 us after power-down} 640 1240 0 0 0.2 0.2 {}

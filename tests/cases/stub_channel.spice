@@ -1,10 +1,6 @@
-* A stand-in for baize_channel with known waveforms, for the tests of the benches' own
-* measurements (tests/test_bench_measures.py). Not a circuit of the product: ideal sources.
-* Parameters: stub_valid_us (valid rises then), stub_bead (0/1), stub_code (0..31),
-* stub_iload (supply current while awake, A), stub_pd_na (supply current powered down, nA),
-* stub_smp_pd (the smp net's level powered down, V).
+* ideal stand-in with known waveforms
 .subckt baize_channel vdd vss en clk elec cal_skip ti0 ti1 ti2 ti3 ti4 bead valid tr0 tr1 tr2 tr3 tr4
-* supply current: stub_iload while en is high, stub_pd_na when it is low
+* supply current, awake and powered down
 bload vdd vss i = v(en) > 0.5*v(vdd) ? stub_iload : stub_pd_na*1e-9
 vval valid vss pwl(0 0 {stub_valid_us*1u} 0 {stub_valid_us*1u + 2n} {vdd})
 vbd bead vss {stub_bead*vdd}
@@ -17,7 +13,9 @@ vt4 tr4 vss {vdd*floor(floor(stub_code/16) - 2*floor(stub_code/32))}
 vvd vdd_d vss 0
 viso iso_n vss 0
 vsmp c_smp vss {stub_smp_pd}
-vstr c_strobe vss 0
+* one strobe of 0.5 us
+vstr c_strobe vss pwl(0 0 {stub_strobe_us*1u} 0 {stub_strobe_us*1u + 1n} {vdd}
++ {stub_strobe_us*1u + 500n} {vdd} {stub_strobe_us*1u + 501n} 0)
 vchg c_chgd vss 0
 vdis c_dis vss {vdd}
 vsel c_sel vss 0

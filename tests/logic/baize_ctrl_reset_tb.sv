@@ -1,12 +1,7 @@
-// Reset test of baize_ctrl (Icarus, four-state): every flip-flop starts unknown, as on a logic
-// rail that has just come up. With the inputs known, rst_n falls with the clock stopped; every
-// output bit must then be 0 or 1. The outputs are checked again with the clock running in
-// reset, and at every edge of a whole wake-up after the release. Prints
-// `unknown_outputs = N`: the output bits that were X or Z at any check.
 `timescale 1ns / 1ps
 module baize_ctrl_reset_tb;
   localparam real TCLK = 500.0;
-  localparam real TCHK = 20.0;  // after an edge or the reset, for gate netlists' unit delays
+  localparam real TCHK = 20.0;  // after an edge or the reset, for the unit delays of gate netlists
 
   logic clk = 1'b0, rst_n = 1'b1, cmp = 1'b0, cal_skip = 1'b0;
   logic [4:0] trim_in = 5'd0;
@@ -15,7 +10,7 @@ module baize_ctrl_reset_tb;
 
   baize_ctrl dut (.*);
 
-  logic [12:0] outs, bad;  // bad: output bits seen unknown after the reset fell
+  logic [12:0] outs, bad;  // bits seen unknown after the reset fell
   assign outs = {chg, dis, sel, trim, half, smp, strobe, bead, valid};
 
   task automatic look(input string when);
@@ -32,7 +27,7 @@ module baize_ctrl_reset_tb;
   initial begin
     bad = '0;
     #(TCHK);
-    // Before the reset, the flip-flops are unknown: the bench must see that, or it proves nothing.
+    // the flip-flops must be seen unknown before the reset, or the bench proves nothing
     n_before = 0;
     for (int i = 0; i < 13; i++) if (outs[i] === 1'bx) n_before++;
     if (n_before == 0) begin

@@ -1,25 +1,11 @@
-// Self-checking bench of baize_ctrl around a behavioural model of the channel.
-//
-// The model, in units of the trim LSB current Iu: a conversion charges its impedance with
-// I = N0 + trim + half/2, the reference to V = I (Rref = 1) and the electrode to V = I * r
-// (r = Relec / Rref). The threshold is V = N0 + t, so calibration's comparator says 1 when the
-// trial code exceeds the target t, and the search must keep the largest code <= t (clamped to
-// 0..31). The comparator is a latch: cmp is set at the strobe's rising edge from the trim, half
-// and sel then in force, and holds until the next strobe.
-//
-// Every clock edge of every run is checked against the timeline (wake, 5 + 1 or 1 conversions
-// of 14 cycles, hold); trim, half and sel are checked steady from charge start to strobe.
-// Prints `failures = N` (every mismatch) and `checked = N` (calibration targets whose whole run
-// was checked), then `tb finished`.
 `timescale 1ns / 1ps
 module baize_ctrl_tb;
   localparam real TCLK = 500.0;  // 2 MHz
-  localparam real N0   = 15.0;   // fixed units under the trim (architecture: about 15)
-  localparam int  WAKE_END = 26; // edges from release: 2 synchroniser + 24 wake
-  localparam real TCHK = 20.0;   // outputs checked this long after an edge or a reset (gate
-                                 // netlists with unit delays settle within a few ns)
+  localparam real N0   = 15.0;   // fixed units under the trim
+  localparam int  WAKE_END = 26; // 2 synchroniser and 24 wake edges from release
+  localparam real TCHK = 20.0;   // check delay, gate netlists settle within a few ns
 
-  logic rst_n;  // starts unknown; its fall to 0 at time 0 is the power-on reset
+  logic rst_n;  // starts unknown, and its fall at time 0 is the power-on reset
   logic clk = 1'b0, cmp = 1'b0, cal_skip = 1'b0;
   logic [4:0] trim_in = 5'd0;
   logic chg, dis, sel, half, smp, strobe, bead, valid;
@@ -30,12 +16,12 @@ module baize_ctrl_tb;
   int  failures = 0;
   int  checked  = 0;
   bit  clk_run  = 1'b0;
-  real target   = 0.0;  // t: threshold in LSB units above N0
+  real target   = 0.0;  // threshold in units above N0
   real r_el     = 1.0;  // Relec / Rref
 
   always #(TCLK / 2) if (clk_run) clk = ~clk; else clk = 1'b0;
 
-  // Comparator model: a latch set at the strobe.
+  // comparator latched at the strobe
   always @(posedge strobe) begin
     real i_chg, v;
     i_chg = N0 + trim + (half ? 0.5 : 0.0);
@@ -43,7 +29,7 @@ module baize_ctrl_tb;
     cmp   <= (v > N0 + target);
   end
 
-  // trim, half and sel steady from the start of charge to the strobe.
+  // trim, half and sel steady from charge to strobe
   logic [4:0] trim_at_chg;
   logic       half_at_chg, sel_at_chg;
   always @(posedge chg) {trim_at_chg, half_at_chg, sel_at_chg} = {trim, half, sel};
@@ -58,14 +44,14 @@ module baize_ctrl_tb;
     $display("FAIL %0t: %s", $time, what);
   endtask
 
-  // Outputs against the safe state (reset, idle).
+  // safe state
   task automatic check_safe(input string when);
     if ({chg, dis, sel, smp, strobe, half, bead, valid} !== 8'b0100_0000 || trim !== 5'd0)
       fail($sformatf("%s: not the safe state: chg=%b dis=%b sel=%b smp=%b strobe=%b trim=%b half=%b bead=%b valid=%b",
                      when, chg, dis, sel, smp, strobe, trim, half, bead, valid));
   endtask
 
-  // Largest code <= t, clamped to 0..31: what the search must keep.
+  // code that the search must keep
   function automatic int ideal_code(input real t);
     int c;
     if (t < 0.0) return 0;
@@ -74,8 +60,8 @@ module baize_ctrl_tb;
     return c;
   endfunction
 
-  // One wake-up: release reset between edges, check every edge until the result has held for a
-  // few cycles. abort_at > 0 drops rst_n that many ns after edge abort_edge and stops there.
+  // one wake-up, checked at every edge
+  // abort_edge > 0 drops rst_n a quarter cycle after that edge and stops there
   task automatic run(input real t, input real r, input bit skip, input logic [4:0] tin,
                      input int abort_edge = 0);
     int nconv, last, code_exp[6], kept, bit_v, final_code;
@@ -84,7 +70,7 @@ module baize_ctrl_tb;
     r_el     = r;
     cal_skip = skip;
     trim_in  = tin;
-    // Reference search on the same model, for the trial codes in force.
+    // reference search on the same model
     kept = 0;
     nconv = skip ? 1 : 6;
     if (skip) begin
@@ -102,7 +88,7 @@ module baize_ctrl_tb;
     end
     bead_exp = ((N0 + final_code + 0.5) * r > N0 + t);
 
-    // Reset with the clock stopped, then release it mid-cycle.
+    // reset with the clock stopped, released mid-cycle
     rst_n = 1'b0;
     #(TCLK);
     check_safe("in reset, clock stopped");
@@ -113,8 +99,8 @@ module baize_ctrl_tb;
     for (int e = 1; e <= last; e++) begin
       int m, c, k;
       @(posedge clk);
-      if (e == 10 && skip) trim_in = ~tin;  // changes during the wake count are not taken...
-      if (e == 20 && skip) trim_in = tin;   // ...only the value at its end
+      if (e == 10 && skip) trim_in = ~tin;  // only the value at the end of the wake count
+      if (e == 20 && skip) trim_in = tin;   // is taken
       if (abort_edge > 0 && e == abort_edge) begin
         #(TCLK / 4) rst_n = 1'b0;           // power-down mid-cycle
         #(TCHK) check_safe("at once after reset mid-conversion, no clock edge");
@@ -160,24 +146,23 @@ module baize_ctrl_tb;
     int seed;
     rst_n = 1'b0;
     #(TCHK) check_safe("power-on reset, no clock");
-    // Every code 0..31 as the calibration target, with bead on alternate sides: r = 1.25 and
-    // 0.8 put the electrode far from the trip, so bead must be exactly r > 1.
+    // every code as the target, with r = 1.25 and 0.8 far from the trip on alternate sides
     for (c = 0; c < 32; c++) begin
       frac = 0.05 + 0.9 * ((c * 7) % 10) / 10.0;
       run(c + frac, (c % 2) ? 1.25 : 0.8, 1'b0, 5'd0);
       if (bead !== ((c % 2) == 1)) fail($sformatf("bead on the wrong side for code %0d", c));
     end
-    // Exact integers and the ends of the range.
+    // integers and range ends
     run(0.0, 1.25, 1'b0, 5'd0);
     run(16.0, 0.8, 1'b0, 5'd0);
     run(-0.6, 1.25, 1'b0, 5'd0);
     run(45.0, 0.8, 1'b0, 5'd0);
-    // The half unit: with r = 1 the decision compares code + 1/2 with the target.
+    // half unit
     run(20.3, 1.0, 1'b0, 5'd0);  // 20.5 > 20.3: bead
     if (bead !== 1'b1) fail("half unit missing: 20 + 1/2 should exceed 20.3");
     run(20.7, 1.0, 1'b0, 5'd0);  // 20.5 < 20.7: no bead
     if (bead !== 1'b0) fail("half unit too large: 20 + 1/2 should stay under 20.7");
-    // Fixed-seed random targets.
+    // fixed-seed random targets
     begin
       seed = 7;
       for (int i = 0; i < 16; i++) begin
@@ -187,7 +172,7 @@ module baize_ctrl_tb;
         run(t, (i % 2) ? 1.3 : 0.7, 1'b0, 5'd0);
       end
     end
-    // Stored-code mode: trim_in taken at the end of the wake count, no calibration.
+    // stored-code mode
     run(10.2, 1.0, 1'b1, 5'd10);  // 10.5 > 10.2: bead
     if (bead !== 1'b1) fail("stored code 10: bead expected");
     run(10.2, 1.0, 1'b1, 5'd9);   // 9.5 < 10.2: no bead
@@ -195,8 +180,7 @@ module baize_ctrl_tb;
     run(3.0, 1.0, 1'b1, 5'd31);
     run(3.0, 1.0, 1'b1, 5'd0);
     run(3.0, 1.0, 1'b1, 5'b10101);
-    // Power-down mid-conversion: during a calibration charge, a strobe, the decision, and
-    // after the result; each leaves every output in the safe state at once; then a full run.
+    // power-down mid-conversion, each leaving the safe state at once, then a full run
     run(25.4, 1.25, 1'b0, 5'd0, WAKE_END + 14 * 2 + 5);
     run(25.4, 1.25, 1'b0, 5'd0, WAKE_END + 14 * 3 + 13);
     run(25.4, 1.25, 1'b0, 5'd0, WAKE_END + 14 * 5 + 6);

@@ -1,10 +1,4 @@
 #!/usr/bin/env bash
-# Broken-design tests of the logic benches: each case copies the project's logic sources into
-# build/logic/broken/CASE/, breaks rtl/baize_ctrl.sv there with one substitution (a deliberate
-# test bug, never applied to the design), runs the real bench scripts in that copy, and expects
-# them to catch it: logic_tb failures > 0, logic_reset unknown_outputs > 0, or a non-zero exit
-# with no figure for a design that does not build. Prints one line a case and `broken_missed = N`;
-# exits non-zero when any case is missed or a substitution does not apply.
 set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
 cd "$root" || exit 1

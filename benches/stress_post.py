@@ -1,0 +1,114 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RATING_V = 1.98
+
+# durations count from 1 mV over the rating, because leakage holds some nodes up to 0.1 mV
+# past a rail for microseconds
+DURATION_FROM_V = 0.001
+PORTS = {"vdd": "v(vdd)", "en": "v(en)", "smp": "v(smp)", "vin": "v(vin)", "vh": "v(xcore.vh)"}
+
+
+class StressError(RuntimeError):
+    pass
+
+
+def devices(netlist_text):
+    """Transistors of a subcircuit netlist as (name, drain, gate, source)."""
+    joined = re.sub(r"\n\+", " ", netlist_text)
+    found = []
+    for line in joined.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "xX" and "fet" in words[5]:
+            found.append((words[0][1:].lower(), words[1], words[2], words[3]))
+    if not found:
+        raise StressError("no transistor in the switch's netlist")
+    return found
+
+
+def read_nets(text):
+    """Columns of an ngspice wrdata file (one time scale, vector names on the first line)."""
+    lines = [ln.split() for ln in text.splitlines() if ln.strip()]
+    if len(lines) < 3:
+        raise StressError("no waveform data")
+    names = lines[0]
+    try:
+        rows = [[float(x) for x in ln] for ln in lines[1:]]
+    except ValueError as e:
+        raise StressError(f"not a number in the waveform data: {e}")
+    if any(len(r) != len(names) for r in rows):
+        raise StressError("a row of the waveform data has the wrong number of columns")
+    return {name: [r[i] for r in rows] for i, name in enumerate(names)}
+
+
+def column(nets, net):
+    if net == "vss":
+        return [0.0] * len(nets["time"])
+    # the schematic's hierarchical name, or the extracted core's flat one
+    names = [PORTS[net]] if net in PORTS else [f"v(xcore.xx1.{net})", f"v(xcore.xx1_{net})"]
+    for name in names:
+        if name in nets:
+            return nets[name]
+    raise StressError(f"net {net} ({names[0]}) is not in the waveform data")
+
+
+def excursions(time, value, limit):
+    """Intervals (start, end) in which value exceeds limit, crossings interpolated."""
+    out = []
+    start = time[0] if value[0] > limit else None
+    for i in range(1, len(time)):
+        a, b = value[i - 1], value[i]
+        if (a > limit) != (b > limit):
+            t = time[i - 1] + (limit - a) / (b - a) * (time[i] - time[i - 1])
+            if b > limit:
+                start = t
+            else:
+                out.append((start, t))
+                start = None
+    if start is not None:
+        out.append((start, time[-1]))
+    return out
+
+
+def judge(nets, switch, limit=RATING_V):
+    time = nets.get("time")
+    if time is None:
+        raise StressError("no time column in the waveform data")
+    figures = {}
+    longest = 0.0
+    total = 0.0
+    for name, d, g, s in switch:
+        vd, vg, vs = column(nets, d), column(nets, g), column(nets, s)
+        stress = [max(abs(x - z), abs(y - z), abs(x - y)) for x, y, z in zip(vd, vs, vg)]
+        figures[f"v_{name}_v"] = max(stress)
+        for a, b in excursions(time, stress, limit + DURATION_FROM_V):
+            longest = max(longest, b - a)
+            total += b - a
+    figures["vmax_v"] = max(v for k, v in figures.items() if k.startswith("v_"))
+    figures["over_longest_ns"] = longest * 1e9
+    figures["over_total_ns"] = total * 1e9
+    figures["vg_max_v"] = max(column(nets, "vg"))
+    figures["ctop_max_v"] = max(column(nets, "ctop"))
+    return figures
+
+
+def main(argv):
+    folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", "."))
+    netlist = Path(argv[2]) if len(argv) > 2 else ROOT / "build" / "xschem" / "baize_bsw.spice"
+    try:
+        data = (folder / "stress_nets.txt").read_text()
+        switch = devices(netlist.read_text())
+        figures = judge(read_nets(data), switch)
+    except (OSError, StressError) as e:
+        print(f"stress_post: {e}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,19 @@
+* the StrongARM regenerates for some tens of ns after a strobe edge, and a 10 ns step there
+* resolves a few-mV input the wrong way, so a gated ring toggles every tpoint_period for
+* tpoint_window after each edge and each toggle is a breakpoint that holds the step under 0.5 ns
+* a deck may set tpoint_period again after this file
+.param tpoint_period=0.9n tpoint_window=50n
+
+atp_sense [%vd(xch.c_strobe 0)] [tp_strobe] tpoint_sense
+atp_delay tp_strobe tp_strobe_late tpoint_delay
+atp_gate [tp_strobe tp_strobe_late] tp_window tpoint_gate
+atp_ring [tp_window tp_ring] tp_ring tpoint_ring
+atp_out [tp_ring] [tpoint] tpoint_out
+rtpoint tpoint 0 1k
+
+.model tpoint_sense adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
+.model tpoint_delay d_buffer rise_delay={tpoint_window} fall_delay={tpoint_window}
+.model tpoint_gate d_xor rise_delay=1p fall_delay=1p
+.model tpoint_ring d_nand rise_delay={tpoint_period} fall_delay={tpoint_period}
+* edges of 1 ps merge with the toggle's own breakpoint
+.model tpoint_out dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p

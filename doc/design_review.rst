@@ -1,0 +1,185 @@
+Design review
+=============
+
+The plan was reviewed before any circuit, and the first whole circuit again, by reviewers who
+worked concrete cases through it. Each finding below is kept with its failing case, its
+severity, the fix, the bench or test that covers it in this project, and the result. The results
+are from the whole sign-off run of ``.ci/run`` on a clean clone (2026-12-23), unless a result
+names another run. There, every bench that places baize_core simulates the core extracted from
+its layout, with the other cells as schematics ("on the extracted core"). A bench without the
+core runs the schematic. No result is from the model.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 16 20
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result
+   * - R1
+     - Any wake, a supply ramp with en high, a short en-low pulse: the logic's flip-flops on the
+       gated rail leave a reset taken from en while vdd_d is still rising.
+     - critical
+     - ``baize_pwr`` releases iso_n only once vdd_d is up, and the logic's reset leaves through
+       two flip-flops on clk. The whole-channel benches take the reset from that net.
+     - ``wake_faults`` (supply ramp with en high, en glitch, shorted electrode), ``decide``
+     - Met on the extracted core: the right decision in all three cases at all three corners
+       (9 of 9), and valid low for 50 us after each wake-up. A wake from random logic state is
+       not shown yet (``signoff/pending``, ``wake_faults_random_state``).
+   * - R2
+     - Power-down at ff, 85 C, 1.98 V: controls from the gated rail float to mid-rail and
+       always-on inputs draw about 1 uA.
+     - critical
+     - vdd_d is clamped to vss powered down, every crossing control passes a kit lpflow
+       isolation cell with its safe state, and every block with an always-on input has en.
+     - ``pd`` (current and each crossing net's level), rows ``powerdown_current`` and
+       ``pd_nets_at_rails``
+     - Met on the extracted core: 28.1 nA worst (ss_cold process and supply at 85 C), 20.6 nA
+       at ff_hot and 15.5 nA at tt, and every crossing control within 0.004 mV of its rail.
+   * - R3
+     - 400 kOhm at 5 pF or an open electrode at ff_hot: the boosted gate reaches 3 to 3.6 V and
+       the pull-down and boost pfet see vin + vdd.
+     - high
+     - Protecting nfet in the gate pull-down, the boost pfets' n-wells on the boosted node.
+     - ``stress`` at ff_hot with ``benches/stress_post.py``, row ``sampler_stress``
+     - Unmet, in ``signoff/pending``: 2.026 V at ff_hot and 2.023 V at ss_cold with the
+       supply at 1.98 V, on the extracted core. The excess lies on switching edges only, and the
+       longest excursion past 1.981 V lasts 3.2 ns (ff_hot) and 4.0 ns (ss_cold).
+   * - R4
+     - Sampler budgets taken at typical: with cap low the pedestal grows about 1.45 times at
+       ff_hot and the sampled error sums to 5.3 mV.
+     - high
+     - Ch 2.5 pF with the hold node on the MIM top plate and the bottom plate to vss, every
+       budget term at its worst corner.
+     - ``sample_err`` and ``droop`` at every corner, pedestal printed apart
+     - Met on the extracted core: sampled error at most 0.80 mV (ff_hot, 0.53 mV at tt and
+       0.36 mV at ss_cold), droop at most 0.035 mV, pedestal at 0.35 V -0.47 mV with a sigma of
+       0.007 mV over 30 seeds.
+   * - R5
+     - sample_error at 0.1 V: the lvt pair leaves saturation below about 0.16 to 0.25 V.
+     - medium-high
+     - Pair n-well at vdd, output nfet in weak inversion, gain targets 66 dB at 0.6 V and 50 dB
+       at 0.1 V.
+     - ``ota_ac`` (rows ``buffer_gain_low`` and ``buffer_gain_high``), ``sample_err`` at 0.1 V
+     - Loop gain at 0.1 V on the extracted core is 51.2 dB at ff_hot, 56.0 dB at tt and
+       57.6 dB at ss_cold, and at 0.6 V it is 68.0 to 68.4 dB. At the crossing of ff, 85 C and
+       1.62 V the gain at 0.1 V is 48.4 dB, unmet and in ``signoff/pending``
+       (``doc/failures/ota-gain-low-supply-fast-hot.md``).
+   * - R6
+     - Trip at 7 pF: the search truncates (0 to 1 LSB low) and typical sat on the 15-to-16
+       carry.
+     - medium
+     - A half unit on in the decision conversion only, N0 = 21 so that typical is about code
+       12, units drawn one by one, a trial keeps its bit while vbuf < vth.
+     - ``logic_tb`` (every code, the half-unit step), ``isrc_dc``, ``trip``, ``trip_mismatch``
+     - Met: ``logic_tb`` 0 failures over 55 targets on the RTL and the gates, half unit 0.510
+       to 0.517 LSB, step error at the carry -0.63 to +0.64 LSB (3 sigma, 30 seeds), trip -1.76
+       to +1.76% over the corners and +0.59 to +2.93% over 8 seeds, on the extracted core.
+   * - R7
+     - The stored-code trip runs sample 13 to 18 us after wake while the product decides at 48
+       to 53 us, and Ch carries the previous sample.
+     - medium
+     - The switch is closed during discharge, so every conversion starts at 0 V, and the charge
+       current is settled at the first charge.
+     - ``ref_start`` (charge current at the first charge), ``trip`` (``r7_dv_pct``)
+     - Met: the charge current at the first charge is within 0.02% of its settled value
+       (ss_cold), and the held voltage of the first conversion after a stored-code wake differs
+       from the calibrated flow's decision conversion by at most 0.005% (``r7_dv_pct``, every
+       corner and seed).
+   * - R8
+     - About 180 whole-channel runs at an unmeasured simulator rate.
+     - medium
+     - Bisection inside Rref (1 +- 25%) to 0.5%, stored-code runs ending at valid, the rate
+       measured and a CI-time budget kept.
+     - ``doc/ci-time.md``, CI's own time
+     - The whole ``.ci/run`` on a clean clone took 3 502 s (58 min) on 8 cores, against the
+       aim of 30 minutes (a second run, 3 440 s). The trip chains are the long pole
+       (``doc/ci-time.md``).
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 16 20
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result
+   * - 1
+     - A stored trim code misses the trip limit once the supply or temperature has moved since
+       its calibration.
+     - high
+     - The stored-code rule: cal_skip only while the supply is within 3% and the temperature
+       within 10 C of the calibration, otherwise the host recalibrates.
+     - ``trip_drift`` (0.9 Rref must read no bead and 1.1 Rref a bead at supply +-3% and
+       temperature +-10 C), rows ``stored_code_*``
+     - Met at all three corners on the extracted core: 12 of 12 drifted readings right, with
+       the calibration and the reading kept inside the supply and temperature ranges.
+   * - 2
+     - The trim range, sized on three corners, runs out at 0 C and 1.98 V.
+     - high
+     - N0 = 21 with Iu = 77 nA at tt: the range covers N from 21.5 to 52 against a need of 25.5
+       to 39.8 over 45 combinations of process, supply and temperature.
+     - rows ``trip_range_slow_cold_high_supply`` and ``trip_range_fast_hot_low_supply``
+     - Met on the extracted core: +0.59% with code 19 at ss, 0 C, 1.98 V, and +0.98% with
+       code 4 at ff, 85 C, 1.62 V.
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 16 20
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result
+   * - R9
+     - The comparator regenerates in 9 to 18 ns while the whole-channel decks stepped 10 to
+       50 ns: at ff, 85 C, 1.62 V the calibration dropped code 4, and at tt 141.0 kOhm read
+       bead and 142.1 kOhm no bead.
+     - high
+     - The step is held at 0.5 ns or less through each strobe's regeneration in every
+       whole-channel deck, the bisection re-decides both ends of its last bracket and fails on a
+       reversal, and ``agree`` is a row.
+     - ``trip`` at every corner and at ff, 85 C, 1.62 V, row ``trip_flows_agree``, tests of the
+       reversal in ``tests/test_chanrun.py``
+     - Met on the extracted core: at ff, 85 C, 1.62 V the calibration keeps code 4 (it kept 3
+       with the old step) and the trip is +0.98%. ``agree`` is 1 at every corner, and the trip
+       is +1.76% (tt), -1.76% (ss_cold) and -0.20% (ff_hot). The old figures and why they moved
+       are in ``doc/failures/trip-time-step-regeneration.md``.
+   * - R10
+     - The buffer's loop was broken by an ideal source through 1 F, so the output did not carry
+       the pair's gate nor the wire, and a loop with no crossover printed 1000 degrees.
+     - medium
+     - The loop stays closed in the core: vin carries the stimulus and the loop gain is
+       A = H/(1 - H) with H = vout/vh. The worst starts from a failing value and a level with no
+       crossover fails. A0 is a row at 0.1 and 0.6 V.
+     - ``ota_ac``, rows ``buffer_phase_margin``, ``buffer_gain_low``, ``buffer_gain_high``;
+       ``tests/test_block_decks.py`` (a known two-pole loop, a loop with no crossover)
+     - Met on the extracted core: phase margin 75.2 deg at ff_hot, 77.1 at tt and 78.3 at
+       ss_cold, with the loop gains of R5.
+   * - R11
+     - A bias that never starts carries a few pA to the end of the run, and ref_start judged it
+       against that final value.
+     - medium
+     - The final bias currents must lie within 10% of the bias's running operating point at
+       that corner (solved at DC from its running state), and the bench also starts with n1 and
+       pg preset to mid-rail and to either pair of rails.
+     - ``ref_start``; the planted fault ``bias_startup_gate_vss``; ``tests/test_block_decks.py``
+     - Met: the reference starts within 4.64 us (ss_cold, 4.05 us at tt) from every start,
+       with the final currents within 0.001% of the running point. The planted fault is caught,
+       and ``reference_startup`` reads 1000 us at all three corners with the start-up gate on vss.

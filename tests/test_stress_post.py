@@ -1,0 +1,94 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import stress_post  # noqa: E402
+
+NETLIST = """.subckt baize_bsw vdd vss en smp vin vh
+XMa sb smp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
++ ps=1 pd=1
+XMb vss sb vh vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
+XCb sb vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+.ends
+"""
+
+NAMES = ["time", "v(vdd)", "v(en)", "v(smp)", "v(vin)", "v(xcore.vh)", "v(xcore.xx1.sb)",
+         "v(xcore.xx1.vg)", "v(xcore.xx1.ctop)"]
+
+
+def waveform(sb_peak, vh_peak, smp_dip=0.0):
+    """sb, vh and smp ramp over 1 ns from 2 ns, hold 2 ns, and ramp back over 1 ns."""
+    rows = []
+    for i in range(101):
+        t = i * 0.1e-9
+        shape = min(max((t - 2e-9) / 1e-9, 0), 1) - min(max((t - 5e-9) / 1e-9, 0), 1)
+        sb = 1.8 + (sb_peak - 1.8) * shape
+        vh = vh_peak * shape
+        rows.append([t, 1.8, 1.8, -smp_dip * shape, 0.0, vh, sb, 3.0, 3.1])
+    lines = [" ".join(NAMES)] + [" ".join(f"{x:.9e}" for x in r) for r in rows]
+    return "\n".join(lines) + "\n"
+
+
+def test_devices_skips_capacitors_and_reads_continuations():
+    assert stress_post.devices(NETLIST) == [("ma", "sb", "smp", "vdd"), ("mb", "vss", "sb", "vh")]
+
+
+@pytest.mark.parametrize("vh_peak,smp_dip", [(-0.1, 0.3), (-0.3, 0.1)])
+def test_worst_device_either_order(vh_peak, smp_dip):
+    nets = stress_post.read_nets(waveform(2.0, vh_peak, smp_dip))
+    f = stress_post.judge(nets, stress_post.devices(NETLIST))
+    # largest for ma is |vd - vg| = sb - smp
+    assert f["v_ma_v"] == pytest.approx(2.0 + smp_dip, abs=1e-6)
+    # largest for mb is |vg - vs| = sb - vh
+    assert f["v_mb_v"] == pytest.approx(2.0 - vh_peak, abs=1e-6)
+    assert f["vmax_v"] == pytest.approx(2.0 + max(smp_dip, -vh_peak), abs=1e-6)
+    assert f["vg_max_v"] == pytest.approx(3.0)
+    assert f["ctop_max_v"] == pytest.approx(3.1)
+
+
+def test_excursion_duration():
+    # mb sees sb - vh = 1.8 + 0.6 * shape, over 1.981 V from shape 0.30183 for 3.397 ns
+    nets = stress_post.read_nets(waveform(2.2, -0.2))
+    f = stress_post.judge(nets, stress_post.devices(NETLIST))
+    over = 1.981
+    rise = (over - 1.8) / 0.6
+    expected = (5e-9 + 1e-9 - rise * 1e-9) - (2e-9 + rise * 1e-9)
+    assert f["over_longest_ns"] == pytest.approx(expected * 1e9, abs=1e-3)
+    # ma (sb alone, 1.8 + 0.4 * shape) adds its own shorter excursion
+    rise_a = (over - 1.8) / 0.4
+    expected_a = (6e-9 - rise_a * 1e-9) - (2e-9 + rise_a * 1e-9)
+    assert f["over_total_ns"] == pytest.approx((expected + expected_a) * 1e9, abs=1e-3)
+
+
+def test_missing_net_fails():
+    text = waveform(2.0, 0.0).replace("v(xcore.xx1.sb)", "v(xcore.xx1.other)")
+    with pytest.raises(stress_post.StressError, match="sb"):
+        stress_post.judge(stress_post.read_nets(text), stress_post.devices(NETLIST))
+
+
+def test_garbled_data_fails():
+    text = waveform(2.0, 0.0).replace("1.800000000e+00", "1.8OO", 1)
+    with pytest.raises(stress_post.StressError):
+        stress_post.read_nets(text)
+
+
+def test_missing_file_fails(tmp_path):
+    net = tmp_path / "bsw.spice"
+    net.write_text(NETLIST)
+    assert stress_post.main(["stress_post", str(tmp_path), str(net)]) == 1
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    net = tmp_path / "bsw.spice"
+    net.write_text(NETLIST)
+    (tmp_path / "stress_nets.txt").write_text(waveform(2.2, -0.1))
+    assert stress_post.main(["stress_post", str(tmp_path), str(net)]) == 0
+    assert "vmax_v = 2.3" in capsys.readouterr().out
+
+
+def test_extracted_names():
+    text = waveform(2.2, -0.1).replace("v(xcore.xx1.", "v(xcore.xx1_")
+    f = stress_post.judge(stress_post.read_nets(text), stress_post.devices(NETLIST))
+    assert f["vmax_v"] == pytest.approx(2.3, abs=1e-6)

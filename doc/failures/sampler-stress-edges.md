@@ -1,0 +1,32 @@
+# baize_bsw: stress row missed by 52 mV on switching edges (open)
+
+**Seen.** stress at ff_hot (vdd 1.98 V, vin 0 to vdd - 0.3 V): vmax_v = 2.032 V against 1.98 V.
+The devices that pass the input or the boosted gate stay well inside for the whole run
+(Msw 1.73 V, Mb 1.72 V; boosted gate at most 3.20 V). The excess is on switching edges only:
+at the hold edge Z overshoots to about 2.00 V while the switch gate undershoots to about
+-0.03 V (Mtop 2.032 V), and every rail-to-rail inverter node overshoots its rail by 10 to 45 mV
+(Miller feed-through of its input edge), which alone puts those devices at 1.99 to 2.02 V.
+
+**Cause.** The row's limit equals the ff_hot supply, so any excursion of a switched node beyond a
+rail counts, however short. Tried and worse: M4 at 2 um (M6 2.22 V), M8 at L = 1 (Mtop
+2.18 V), M6 at L = 0.5 (M6 2.14 V). Better: M8's source on vin instead of cbot (2.045 to 2.032 V).
+
+**Duration.** benches/stress_post.py times every excursion from the stress bench's waveforms
+(ff_hot, `signoff sim signoff/baize.toml stress --corner ff_hot`, schematic, 0.5 ns step limit).
+Counted from 1 mV over the rating, because nodes that leakage holds at a rail sit up to 0.1 mV
+beyond it for microseconds, the longest excursion lasts 1.0 ns and all of them add up to 55 ns
+over the 13 us run. Above 2.0 V no excursion lasts longer than 0.24 ns.
+
+On the extracted core (the same bench, `signoff sim` after the core was drawn) the worst device
+reaches 2.026 V. The longest excursion past 1.981 V lasts 3.2 ns (mp10 of the delay chain, as
+en falls mid-track at 12 us), 302 ns in all, and the longest past 2.0 V lasts 0.72 ns (mtop).
+
+The crossings showed that the slow corner at the top of the supply stresses the switch as much
+(ss, 0 C, 1.98 V), so the row now runs at ss_cold and ff_hot with vdd at 1.98 V. On the
+extracted core at ss_cold and 1.98 V the worst device reaches 2.023 V (mchg and mprot), the
+longest excursion past 1.981 V lasts 4.0 ns and all of them add up to 454 ns
+(`signoff sim signoff/baize.toml stress --corner ss_cold`).
+
+**Status.** Open, and in the pending list with its figure. The row is held as written: every
+device at every instant, as the design review's finding R3 asks. The durations are resolved
+only to the bench's 0.5 ns step limit.

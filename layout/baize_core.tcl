@@ -104,16 +104,16 @@ set row(2) {
     {dev MD4 pfet_01v8 2 2 1 {vdd vdd} vdd}
     {tap n vdd}
     {ring n vdd}
-    {dev MD5 pfet_01v8_lvt 10 2 1 {vdd vdd} vdd}
-    {dev M1a pfet_01v8_lvt 10 2 1 {od1 tail} vout}
-    {dev M2a pfet_01v8_lvt 10 2 1 {o1 tail} vh}
-    {dev M2b pfet_01v8_lvt 10 2 1 {o1 tail} vh}
-    {dev M1b pfet_01v8_lvt 10 2 1 {od1 tail} vout}
-    {dev M1c pfet_01v8_lvt 10 2 1 {od1 tail} vout}
-    {dev M2c pfet_01v8_lvt 10 2 1 {o1 tail} vh}
-    {dev M2d pfet_01v8_lvt 10 2 1 {o1 tail} vh}
-    {dev M1d pfet_01v8_lvt 10 2 1 {od1 tail} vout}
-    {dev MD6 pfet_01v8_lvt 10 2 1 {vdd vdd} vdd}
+    {dev MD5 pfet_01v8_lvt 10 5 1 {vdd vdd} vdd}
+    {dev M1a pfet_01v8_lvt 10 5 1 {od1 tail} vout}
+    {dev M2a pfet_01v8_lvt 10 5 1 {o1 tail} vh}
+    {dev M2b pfet_01v8_lvt 10 5 1 {o1 tail} vh}
+    {dev M1b pfet_01v8_lvt 10 5 1 {od1 tail} vout}
+    {dev M1c pfet_01v8_lvt 10 5 1 {od1 tail} vout}
+    {dev M2c pfet_01v8_lvt 10 5 1 {o1 tail} vh}
+    {dev M2d pfet_01v8_lvt 10 5 1 {o1 tail} vh}
+    {dev M1d pfet_01v8_lvt 10 5 1 {od1 tail} vout}
+    {dev MD6 pfet_01v8_lvt 10 5 1 {vdd vdd} vdd}
     {end}
     {end}
 }

@@ -145,14 +145,14 @@ C {lab_pin.sym} 1120 530 0 0 {name=l74 lab=out}
 C {lab_pin.sym} 1080 500 0 0 {name=l75 lab=pb}
 C {lab_pin.sym} 1120 500 0 0 {name=l76 lab=vdd}
 T {second-stage load unit 10 of 10} 1140 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 500 0 0 {name=M1 L=2 W=40 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 500 0 0 {name=M1 L=5 W=40 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 470 0 0 {name=l77 lab=tail}
 C {lab_pin.sym} 1620 530 0 0 {name=l78 lab=d1}
 C {lab_pin.sym} 1580 500 0 0 {name=l79 lab=inn}
 C {lab_pin.sym} 1620 500 0 0 {name=l80 lab=vdd}
-T {input pair, lvt with the n-well at vdd so that body effect puts the input floor below 0 V. W/L=20 at 2 uA gives about 30 uS, and L=2 halves gds for first-stage gain at 0.1 V, ff_hot} 1640 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 700 0 0 {name=M2 L=2 W=40 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {input pair, lvt with the n-well at vdd so that body effect puts the input floor below 0 V. W=40 at 2 uA gives about 30 uS. L=5 raises Vsg and lowers gds, so the pair stays saturated at 0.1 V in at ff, 85 C, 1.62 V (L=2 gave 48.4 dB there)} 1640 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 700 0 0 {name=M2 L=5 W=40 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 120 670 0 0 {name=l81 lab=tail}
 C {lab_pin.sym} 120 730 0 0 {name=l82 lab=o1}

@@ -17,13 +17,13 @@ Each block's shortest bench was run once at four crossings, defined as corners i
 conditions, so the droop row is still judged at 85 C at the cold crossings. The stress row's
 limit is the device rating of 1.98 V whatever the supply.
 
-Two rows miss at a crossing. The switch's stress at ss, 0 C and 1.98 V is as high as at the fast
-corner, so the `sampler_stress` row now runs at both ss_cold and ff_hot with the supply at
-1.98 V, and stays in `signoff/pending` with both figures
-(doc/failures/sampler-stress-edges.md). The buffer's loop gain at 0.1 V falls to 48.4 dB at
-ff, 85 C and 1.62 V, where the input pair has the least source-drain voltage. That case is its
-own row, `buffer_gain_low_fast_hot_low_supply`, in `signoff/pending` until the drawn core is
-mended (doc/failures/ota-gain-low-supply-fast-hot.md).
+One row misses at a crossing. The switch's stress at ss, 0 C and 1.98 V is as high as at the
+fast corner, so the `sampler_stress` row runs at both ss_cold and ff_hot with the supply at
+1.98 V, and stays in `signoff/pending` with both figures (doc/failures/sampler-stress-edges.md).
+The buffer's loop gain at 0.1 V fell to 48.4 dB at ff, 85 C and 1.62 V with the input pair at
+L = 2, where the pair has the least source-drain voltage. With the pair at L = 5 it is 50.8 dB
+there (doc/failures/ota-gain-low-supply-fast-hot.md), and the case stays an own row,
+`buffer_gain_low_fast_hot_low_supply`.
 
 <!-- crossings: written by make crossings (tools/crossings.py) -->
 | crossing | process, temperature, supply, passives |
@@ -40,13 +40,14 @@ Rows (signoff's verdict at each crossing):
 | isrc_dc | isrc_half_unit (at least 0.4, at most 0.6) | 0.515816 | 0.511027 | 0.507608 | 0.518377 |
 | isrc_dc | isrc_dnl (at most 0.5) | 0.0127868 | 0.0171212 | 0.00863737 | 0.0213893 |
 | cmp_tran | cmp_decides (at least 1) | 1 | 1 | 1 | 1 |
-| ota_ac | buffer_phase_margin (at least 60) | 78.9206 deg | 74.6262 deg | 74.4254 deg | 79.1168 deg |
-| ota_ac | buffer_gain_low (at least 50) | 57.81 dB | **48.4006 dB, missed on the schematic** | 57.3615 dB | 52.0564 dB |
-| ota_ac | buffer_gain_high (at least 66) | 67.8563 dB | 68.2323 dB | 69.2108 dB | 67.8775 dB |
-| sample_err | sample_error (at most 5) | 0.5169 mV | 0.5891 mV | 0.4051 mV | 0.6845 mV |
-| droop | droop (at most 2) | 0.0271 mV | 0.0354 mV | 0.0325 mV | 0.0295 mV |
-| ref_start | reference_startup (at most 10) | 4.07196 us | 4.01604 us | 4.28546 us | 3.9625 us |
-| stress | sampler_stress (at most 1.98) | **2.02304 V, missed on the schematic** | 1.65689 V | 1.66571 V | **2.02424 V, missed on the schematic** |
+| ota_ac | buffer_phase_margin (at least 60) | 73.6922 deg | 65.849 deg | 67.1219 deg | 72.7837 deg |
+| ota_ac | buffer_gain_low (at least 50) | 59.2017 dB | 50.7716 dB | 58.4557 dB | 53.707 dB |
+| ota_ac | buffer_gain_low_fast_hot_low_supply (at least 50) | 59.2017 dB | 50.7716 dB | 58.4557 dB | 53.707 dB |
+| ota_ac | buffer_gain_high (at least 66) | 68.7308 dB | 68.0488 dB | 70.9294 dB | 68.0168 dB |
+| sample_err | sample_error (at most 5) | 0.4868 mV | 0.5561 mV | 0.3794 mV | 0.6518 mV |
+| droop | droop (at most 2) | 0.0262 mV | 0.0338 mV | 0.0308 mV | 0.0286 mV |
+| ref_start | reference_startup (at most 10) | 4.06839 us | 4.01648 us | 4.28384 us | 3.9625 us |
+| stress | sampler_stress (at most 1.98) | **2.02304 V, missed on the schematic** | 1.65722 V | 1.66543 V | **2.02424 V, missed on the schematic** |
 
 Other figures from the same runs:
 
@@ -62,22 +63,22 @@ Other figures from the same runs:
 | cmp_tran | t_dec_ns | 13.46 | 18.22 | 35.6 | 9.319 |
 | cmp_tran | kick_mv | 3.377 | 3.682 | 2.447 | 4.187 |
 | cmp_tran | vth_v | 0.3893 | 0.321 | 0.3207 | 0.3896 |
-| ota_ac | pm_deg | 78.92 | 74.63 | 74.43 | 79.12 |
-| ota_ac | gbw_mhz | 4.356 | 5.837 | 6.379 | 4.063 |
-| ota_ac | a0_db_mv100 | 57.81 | 48.4 | 57.36 | 52.06 |
-| ota_ac | a0_db_mv600 | 67.86 | 68.23 | 69.21 | 67.88 |
-| sample_err | max_abs_mv | 0.5169 | 0.5891 | 0.4051 | 0.6845 |
-| sample_err | pedestal_mv | -0.4837 | -0.534 | -0.388 | -0.5928 |
-| droop | droop_mv | 0.0271 | 0.0354 | 0.0325 | 0.0295 |
-| ref_start | t_us | 4.072 | 4.016 | 4.285 | 3.962 |
-| ref_start | ichg_err_12us_pct | 0.01626 | 0 | 0.01519 | 0 |
+| ota_ac | pm_deg | 73.69 | 65.85 | 67.12 | 72.78 |
+| ota_ac | gbw_mhz | 3.879 | 4.728 | 5.456 | 3.408 |
+| ota_ac | a0_db_mv100 | 59.2 | 50.77 | 58.46 | 53.71 |
+| ota_ac | a0_db_mv600 | 68.73 | 68.05 | 70.93 | 68.02 |
+| sample_err | max_abs_mv | 0.4868 | 0.5561 | 0.3794 | 0.6518 |
+| sample_err | pedestal_mv | -0.4611 | -0.503 | -0.364 | -0.5662 |
+| droop | droop_mv | 0.0262 | 0.0338 | 0.0308 | 0.0286 |
+| ref_start | t_us | 4.068 | 4.016 | 4.284 | 3.962 |
+| ref_start | ichg_err_12us_pct | 0.01622 | 0 | 0.01519 | 0 |
 | ref_start | ib_chg_ua | 0.8961 | 1.365 | 1.18 | 1.034 |
-| stress | vmax_v | 2.023 | 1.657 | 1.666 | 2.024 |
-| stress | over_longest_ns | 4.008 | 0 | 0 | 3.228 |
-| stress | over_total_ns | 454.1 | 0 | 0 | 304.2 |
+| stress | vmax_v | 2.023 | 1.657 | 1.665 | 2.024 |
+| stress | over_longest_ns | 4.006 | 0 | 0 | 3.237 |
+| stress | over_total_ns | 452.8 | 0 | 0 | 304 |
 | stress | vg_max_v | 2.582 | 2.119 | 1.736 | 2.758 |
 
-baize_core extracted from its layout, the other cells from their schematics, no mismatch. Made by `make crossings`: 28 runs, 21.3 minutes of simulation, 7.2 minutes of wall time with 3 at a time.
+baize_core extracted from its layout, the other cells from their schematics, no mismatch. Made by `make crossings`: 28 runs, 9.8 minutes of simulation, 3.3 minutes of wall time with 3 at a time.
 <!-- end of crossings -->
 
 ## Mismatch of the blocks

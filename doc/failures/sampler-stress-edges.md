@@ -1,4 +1,4 @@
-# baize_bsw: stress row missed by 52 mV on switching edges (open)
+# baize_bsw: stress row missed by 46 mV on switching edges (open, out of reach)
 
 **Seen.** stress at ff_hot (vdd 1.98 V, vin 0 to vdd - 0.3 V): vmax_v = 2.032 V against 1.98 V.
 The devices that pass the input or the boosted gate stay well inside for the whole run
@@ -27,6 +27,13 @@ extracted core at ss_cold and 1.98 V the worst device reaches 2.023 V (mchg and 
 longest excursion past 1.981 V lasts 4.0 ns and all of them add up to 454 ns
 (`signoff sim signoff/baize.toml stress --corner ss_cold`).
 
-**Status.** Open, and in the pending list with its figure. The row is held as written: every
-device at every instant, as the design review's finding R3 asks. The durations are resolved
-only to the bench's 0.5 ns step limit.
+**Why it stays open.** Any static CMOS gate whose input swings rail to rail pushes its output
+beyond the rail for a few ns through its own gate-drain capacitance, and at the top of the
+supply the rail is the device rating itself. A gate-drive chain without that overshoot would
+need edges so slow that the hold edge moves, and the three changes that slowed or weakened a
+stage (M4 at 2 um, M8 at L = 1, M6 at L = 0.5) each raised another device's stress instead.
+The best figure is 2.026 V at ff_hot (2.023 V at ss_cold), on the extracted core.
+
+**Status.** Open, and in the pending list with its best figure, as out of reach after the three
+recorded attempts. The row is held as written: every device at every instant, as the design
+review's finding R3 asks. The durations are resolved only to the bench's 0.5 ns step limit.

@@ -1,8 +1,8 @@
-# records written into doc/corners.md, kept out of CI
+# records kept out of CI: the first two are written into doc/corners.md
 RECORDS      := $(BUILD)/records
 RECORD_JOBS  ?= 2
 
-.PHONY: crossings offsets
+.PHONY: crossings offsets schematic-record
 
 crossings: all
 	python3 tools/crossings.py --jobs $(RECORD_JOBS) --doc doc/corners.md
@@ -11,3 +11,8 @@ offsets: all
 	signoff sim -j $(RECORD_JOBS) benches/offsets.toml offsets --corner tt --samples 8 \
 	  --out $(RECORDS)/offsets
 	python3 tools/offsets_report.py $(RECORDS)/offsets doc/corners.md
+
+# the channel's main rows with the schematic core, for the datasheet
+schematic-record: all
+	signoff sim -j $(RECORD_JOBS) signoff/baize.toml decide trip sample_err droop pd ota_ac ref_start \
+	  --schematic --samples 0 --out $(RECORDS)/schematic

@@ -89,7 +89,11 @@ from its layout (Magic, capacitance only), with the other cells as schematics: t
 "from" says "extracted core" there. signoff labels such a row "met on the schematic" because the
 cells around the core are not drawn. "Schematic" means xschem leaf cells with junction areas
 and estimated wire loads, transistors throughout, with the logic in d_cosim (Verilator). No
-figure is from the model. What is not met or not built is in `signoff/pending`.
+figure is from the model. The rows of the logic's flow and the wake from random state were
+run after that, by `signoff sim signoff/baize.toml flow` and `signoff sim signoff/baize.toml
+logic_wake` (2026-12-23), and not yet in a whole sign-off run. There "flow" means the stock
+OpenROAD flow's own reports of the routed logic. What is not met or not built is in
+`signoff/pending`.
 
 | row | limit | figure (worst over the row's runs) | where | from | status |
 |---|---|---|---|---|---|
@@ -109,7 +113,10 @@ figure is from the model. What is not met or not built is in `signoff/pending`.
 | logic_bench_failures / cases | 0 / >= 32 | 0 / 55 | RTL and gates | RTL | met |
 | logic_reset: unknown outputs | 0 | 0 | RTL and gates | RTL | met |
 | model_agreement | <= 5% | not built | | | pending |
-| logic flow: violations, slack, derate | | not built | | | pending |
+| logic_route_violations | 0 | 0 | flow | flow | met (flow bench) |
+| logic_setup_slack, 5% derate | >= 0 ns | +17.77 ns (slow; +19.08 fast) | slow | flow | met (flow bench) |
+| logic_hold_slack, 5% derate | >= 0 ns | +0.114 ns (fast; +0.889 slow) | fast | flow | met (flow bench) |
+| logic_derate, early and late | >= 5% | 5% | flow | flow | met (flow bench) |
 
 The project's own rows (design reviews, crossings and mismatch):
 
@@ -117,6 +124,7 @@ The project's own rows (design reviews, crossings and mismatch):
 |---|---|---|---|---|---|
 | wake_faults_decide: supply ramp with en high, en glitch, shorted electrode | 1 | 1 (9 of 9) | all | extracted core | met |
 | wake_faults_no_early_valid | 0 | 0 | all | extracted core | met |
+| wake_random_state: bad seeds of 64, the flow's gate netlist from random flip-flop states | 0 | 0 (64 run) | Icarus | flow's netlist | met (logic_wake bench) |
 | pd_nets_at_rails: crossing controls powered down | <= 50 mV from a rail | 0.004 mV | all | extracted core | met |
 | trip_flows_agree: stored-code and calibrated flows at 3% outside the trip's bracket | 1 | 1 (3 of 3) | all | extracted core | met |
 | trip_range_slow_cold_high_supply (ss, 0 C, 1.98 V) | +-10% | +0.59% (code 19) | ss_cold | extracted core | met |
@@ -162,18 +170,79 @@ run above (extracted core). `make demo` draws the same from runs of its own.
 
 ![timeline](doc/timeline.png)
 
+## The logic's flow
+
+baize_ctrl is taken through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in
+`$FLOW_HOME`, platform sky130hd) by `flow/config.mk`, with the constraints in
+`flow/baize_ctrl.sdc`. `make flow` runs it from the RTL to the routed, filled layout in
+`build/flow/`, on two cores in about 90 s (23 s of it in the detailed router). The router's
+seed is fixed (OR_SEED = 1), and two runs gave the same routed database. The flow's own `make lvs` is not used,
+because it fails as installed.
+
+The flow times and repairs two corners of the gated rail, slow (ss_100C_1v60) and fast
+(ff_n40C_1v95), with a hold repair margin of 0.1 ns. The fast Liberty nearest to the top of
+the supply is at 1.95 V, 30 mV under the channel's 1.98 V.
+
+| constraint | value | why |
+|---|---|---|
+| clk | 500 ns, 0.25 ns uncertainty | the host's 2 MHz clock |
+| derate | 0.95 early, 1.05 late, every cell and net delay | the 5% derate |
+| cmp | arrives 5 to 100 ns after the edge | the comparator answers once the strobe (due 20 ns after the edge) has risen and its latch has regenerated |
+| cal_skip, trim_in | 0 to 250 ns | host inputs, held through the wake |
+| rst_n | not timed | released at any phase of clk; every flip-flop but the synchroniser's first holds its reset value through the release |
+| outputs | settled 20 ns after the edge, 10 fF each | the isolation cells and the analog blocks act on them within the cycle |
+
+The bench `flow` makes the flow if needed and reads its figures from the flow's own reports.
+A report that is missing or cannot be parsed fails the bench with no figure.
+
+| figure | read from |
+|---|---|
+| violations | the detailed router's count after its last iteration, plus the antenna checker's net and pin violations after it (`5_2_route.log`) |
+| setup_slack_ns, hold_slack_ns | the worst path of each corner, reported at the end of the flow by `flow/corners.tcl` (`6_corners.rpt`), the worse corner |
+| derate_pct | the constraints as the final report applied them (`6_applied.sdc`), the smaller of the early and late derates |
+| logic_power_uw | the power section of `6_finish.rpt` at the worse corner, with the channel's activity set by `flow/activity.tcl` (cmp changes once a conversion, the host inputs hold) |
+
+Results of `signoff sim signoff/baize.toml flow` (2026-12-23):
+
+| figure | slow | fast |
+|---|---|---|
+| setup slack | +17.77 ns | +19.08 ns |
+| hold slack | +0.889 ns | +0.114 ns |
+| logic power (estimate) | 4.19 uW | 4.59 uW |
+
+Routing ends with no DRC or antenna violation. The block is 86.0 x 86.0 um. It has 285 cells
+without fill in 1996 um² (26 flip-flops, 115 logic cells, 44 buffers added by the repairs, of
+which 21 are hold delay cells, a clock tree of 3 buffers and an inverter, and 96 taps) on a
+6794 um² core. The worst setup path is an output, so the slack is
+the 20 ns output budget less about 2 ns. The logic's power is an estimate from the Liberty
+tables at those activities, and is not part of the active_power row.
+
+### Wake from random state
+
+The bench `logic_wake` simulates the flow's gate netlist (`6_final.v`) in Icarus with the
+kit's functional cell models, over 64 fixed seeds. Each seed loads every flip-flop with a
+random value, picks the wake reset's length (60 to 120 ns), its phase against the clock,
+cal_skip, trim_in and the comparator's answers, and then wakes as the channel does. Every
+output must stay at its reset value from the wake reset to the first conversion, the first
+conversion must start on the 26th clock edge after the release, and valid, bead and the code
+must be right at the decision. The bench prints the seeds run and the bad seeds, and fails if
+no seed ran. Its result: 64 seeds, none bad. The tests in `tests/test_logic_wake.py` show that
+the random start reaches the flip-flops: without the wake reset every seed is bad, and with one
+flip-flop's reset removed 34 of the 64 are.
+
 ## Use
 
 Tools the project needs: the `signoff` command (the project's sign-off, where only a last line
 `SIGNOFF PASS` is signed off and `SIGNOFF OPEN` means that all that failed is on the pending
 list), ngspice 45 with XSPICE d_cosim, xschem, Magic, Netgen, KLayout with its Python module,
-Verilator, Icarus Verilog, Yosys, Python 3 with pytest, NumPy and matplotlib, and the SKY130 kit
-under `$PDK_ROOT`.
+Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`,
+`flock`, Python 3 with pytest, NumPy and matplotlib, and the SKY130 kit under `$PDK_ROOT`.
 
 | command | what it does |
 |---|---|
-| `make` | netlists, the logic's views and the drawn core (`build/layout/baize_core.gds`) |
+| `make` | netlists, the logic's views, the logic's flow and the drawn core (`build/layout/baize_core.gds`) |
 | `make test` | the project's own tests, `signoff run` on each configuration in `signoff/`, then the pending list |
+| `make flow` | the logic through the stock OpenROAD flow into `build/flow/` (also part of `make`) |
 | `make demo` | one wake each at tt for 50 and 400 kOhm, with the timeline drawn into `build/demo/timeline.png` |
 | `make layout-png` | `doc/core_layout.png` from the drawn core |
 | `make crossings` | each block's shortest bench at the four crossings, written into `doc/corners.md` (outside CI) |
@@ -189,10 +258,11 @@ not met or not built yet is `signoff/pending`, and `make test` prints it.
 | `xschem/` | leaf schematics |
 | `spice/` | the SPICE levels above them and the logic's two views |
 | `rtl/` | logic |
+| `flow/` | the OpenROAD flow's configuration, constraints and its two report hooks |
 | `layout/` | the Magic script that draws baize_core |
 | `benches/` | decks, command benches and the records kept outside CI |
 | `signoff/` | configurations (`baize.toml` for the channel, `core.toml` for the drawn core), the locked limits and the pending list |
 | `tests/` | own tests, with `tests/cases/` for inputs the project writes and `tests/faults/` for planted faults |
 | `tools/` | the records' writers and the plots |
 | `doc/` | the design review (`design_review.rst`), corners and mismatch (`corners.md`), the core's layout (`core_layout.md`), CI time (`ci-time.md`) and failure notes (`failures/`) |
-| `mk/` | build rules of the logic, the layout and the records |
+| `mk/` | build rules of the logic, the flow, the layout and the records |

@@ -5,6 +5,11 @@ benches of the logic and the drawn core, about half a minute), runs the project'
 (seconds), then `signoff run signoff/baize.toml` and `signoff run signoff/core.toml`. The
 aim is 30 minutes on 8 cores (design review R8). The limit of CI is 120 minutes.
 
+`make` now takes the logic through the stock OpenROAD flow as well. Alone on the machine the
+flow took 87 s on its two cores, 23 s of them in the detailed router (`make flow`,
+2026-12-23), and the benches `flow` and `logic_wake` then take under a second each. This is
+not yet measured in a whole CI run.
+
 ## Measured
 
 `.ci/run` on a clean clone, on 8 cores with nothing else running, took 3 502 s (58 min) in all

@@ -23,3 +23,6 @@ holds rst_n low with the clock stopped, so every flip-flop is reset and only lea
 measured. The whole-channel benches clock the d_cosim view. The view keeps the clock and reset
 buffers (a 5 ns edge is outside the slews the kit's Liberty characterises). A clocked
 transistor-level run of the logic stays open: make logic-cells-smoke is a listed miss.
+The wake from a random logic state (design review R1), which was to use this view, is shown at
+gate level instead: the bench logic_wake starts every flip-flop of the flow's netlist at a
+seeded random value in Icarus with the kit's functional cell models.

@@ -2,8 +2,9 @@ FLOW_HOME ?= /opt/orfs/flow
 FLOW_OUT  := $(BUILD)/flow
 FLOW_RUN  := $(FLOW_OUT)/reports/sky130hd/baize_ctrl/base
 FLOW_SRC  := flow/config.mk flow/baize_ctrl.sdc flow/activity.tcl flow/corners.tcl rtl/baize_ctrl.sv
-ORFS      := env TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
-  DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath $(FLOW_OUT)) NUM_CORES=2 PDK_ROOT=$(PDK_ROOT)
+# the stock flow's stages race under a parallel make, so it runs as a make of its own, serially
+ORFS      := env -u MAKEFLAGS -u MFLAGS TMPDIR=/tmp $(MAKE) -j1 --no-print-directory \
+  -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath $(FLOW_OUT)) NUM_CORES=2 PDK_ROOT=$(PDK_ROOT)
 
 .PHONY: flow flow-clean
 

@@ -29,7 +29,8 @@ module baize_ctrl_wake_tb;
   int  target;
   bit  bead_target;
 
-  // the low bits of $urandom repeat over consecutive seeds, so a draw takes the upper ones
+  // with consecutive seeds one low bit of $urandom came out the same every time, so a draw
+  // takes upper bits
   function automatic int unsigned draw(input int unsigned n);
     return ($urandom(state) >> 12) % n;
   endfunction

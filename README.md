@@ -176,8 +176,8 @@ baize_ctrl is taken through the kit's stock OpenROAD flow (OpenROAD-flow-scripts
 `$FLOW_HOME`, platform sky130hd) by `flow/config.mk`, with the constraints in
 `flow/baize_ctrl.sdc`. `make flow` runs it from the RTL to the routed, filled layout in
 `build/flow/`, on two cores in about 90 s (23 s of it in the detailed router). The router's
-seed is fixed (OR_SEED = 1), and two runs gave the same routed database. The flow's own `make lvs` is not used,
-because it fails as installed.
+seed is fixed (OR_SEED = 1), and two runs gave the same routed database. The flow's own
+`make lvs` is not used, because it fails as installed.
 
 The flow times and repairs two corners of the gated rail, slow (ss_100C_1v60) and fast
 (ff_n40C_1v95), with a hold repair margin of 0.1 ns. The fast Liberty nearest to the top of
@@ -186,10 +186,10 @@ the supply is at 1.95 V, 30 mV under the channel's 1.98 V.
 | constraint | value | why |
 |---|---|---|
 | clk | 500 ns, 0.25 ns uncertainty | the host's 2 MHz clock |
-| derate | 0.95 early, 1.05 late, every cell and net delay | the 5% derate |
+| derate | 0.95 early, 1.05 late, every cell and net delay | the specification's 5% |
 | cmp | arrives 5 to 100 ns after the edge | the comparator answers once the strobe (due 20 ns after the edge) has risen and its latch has regenerated |
 | cal_skip, trim_in | 0 to 250 ns | host inputs, held through the wake |
-| rst_n | not timed | released at any phase of clk; every flip-flop but the synchroniser's first holds its reset value through the release |
+| rst_n | not timed | released at any phase of clk, and every flip-flop but the synchroniser's first holds its reset value through the release |
 | outputs | settled 20 ns after the edge, 10 fF each | the isolation cells and the analog blocks act on them within the cycle |
 
 The bench `flow` makes the flow if needed and reads its figures from the flow's own reports.
@@ -210,11 +210,11 @@ Results of `signoff sim signoff/baize.toml flow` (2026-12-23):
 | hold slack | +0.889 ns | +0.114 ns |
 | logic power (estimate) | 4.19 uW | 4.59 uW |
 
-Routing ends with no DRC or antenna violation. The block is 86.0 x 86.0 um. It has 285 cells
+Routing ends with no DRC or antenna violation. The die is 86.0 x 86.0 um. It holds 285 cells
 without fill in 1996 um² (26 flip-flops, 115 logic cells, 44 buffers added by the repairs, of
 which 21 are hold delay cells, a clock tree of 3 buffers and an inverter, and 96 taps) on a
-6794 um² core. The worst setup path is an output, so the slack is
-the 20 ns output budget less about 2 ns. The logic's power is an estimate from the Liberty
+6794 um² core. The worst setup path is an output, so the slack is the 20 ns output budget
+less about 2 ns. The logic's power is an estimate from the Liberty
 tables at those activities, and is not part of the active_power row.
 
 ### Wake from random state
@@ -226,7 +226,8 @@ cal_skip, trim_in and the comparator's answers, and then wakes as the channel do
 output must stay at its reset value from the wake reset to the first conversion, the first
 conversion must start on the 26th clock edge after the release, and valid, bead and the code
 must be right at the decision. The bench prints the seeds run and the bad seeds, and fails if
-no seed ran. Its result: 64 seeds, none bad. The tests in `tests/test_logic_wake.py` show that
+no seed ran. `signoff sim signoff/baize.toml logic_wake` (2026-12-23) ran 64 seeds, none of
+them bad. The tests in `tests/test_logic_wake.py` show that
 the random start reaches the flip-flops: without the wake reset every seed is bad, and with one
 flip-flop's reset removed 34 of the 64 are.
 

@@ -164,34 +164,32 @@ the last bracket of each bisection is decided again at half that step.
 writes the tables below with `tools/offsets_report.py`. `benches/offsets.toml` includes
 `signoff/baize.toml` and adds the bench and two stretch rows that give signoff the sample count.
 It stays outside `signoff/`, so CI does not run it. A sample is one calibrated wake and about 26
-stored-code wakes of 24 us, and the 8 samples side by side on 8 cores took 32 minutes with the
-extracted core.
+stored-code wakes of 24 us. The 8 samples, 3 at a time on a machine shared with other runs,
+took 28 minutes with the extracted core (2026-12-23, input pair at L = 5).
 
 <!-- offsets: written by make offsets (tools/offsets_report.py) -->
 | seed | code | Rref (kOhm) | trip, code 16 (kOhm) | error, code 16 (%) | trip, calibrated (kOhm) | error, calibrated (%) |
 |---|---|---|---|---|---|---|
-| 1 | 13 | 140.73 | 129.96 | -7.66 | 143.15 | +1.72 |
-| 2 | 14 | 141.02 | 134.63 | -4.53 | 142.56 | +1.09 |
-| 3 | 11 | 140.85 | 121.70 | -13.59 | 142.39 | +1.09 |
-| 4 | 12 | 141.71 | 126.87 | -10.47 | 144.14 | +1.72 |
-| 5 | 11 | 140.74 | 122.49 | -12.97 | 144.92 | +2.97 |
-| 6 | 11 | 141.40 | 122.62 | -13.28 | 142.51 | +0.78 |
-| 7 | 12 | 141.76 | 126.92 | -10.47 | 143.76 | +1.41 |
-| 8 | 12 | 140.56 | 124.53 | -11.41 | 141.22 | +0.47 |
+| 1 | 13 | 140.73 | 129.52 | -7.97 | 142.71 | +1.41 |
+| 2 | 15 | 141.02 | 136.39 | -3.28 | 139.92 | -0.78 |
+| 3 | 11 | 140.85 | 121.26 | -13.91 | 141.95 | +0.78 |
+| 4 | 13 | 141.71 | 127.76 | -9.84 | 140.16 | -1.09 |
+| 5 | 12 | 140.74 | 124.24 | -11.72 | 141.84 | +0.78 |
+| 6 | 11 | 141.40 | 120.86 | -14.53 | 140.30 | -0.78 |
+| 7 | 13 | 141.76 | 128.69 | -9.22 | 141.10 | -0.47 |
+| 8 | 12 | 140.56 | 124.09 | -11.72 | 140.78 | +0.16 |
 
 | trip error | mean (%) | sigma (%) | least (%) | greatest (%) | worst (%) |
 |---|---|---|---|---|---|
-| code 16, no calibration | -10.55 | 3.11 | -13.59 | -4.53 | -13.59 |
-| calibrated | +1.41 | 0.77 | +0.47 | +2.97 | +2.97 |
+| code 16, no calibration | -10.27 | 3.61 | -14.53 | -3.28 | -14.53 |
+| calibrated | +0.00 | 0.91 | -1.09 | +1.41 | +1.41 |
 
 baize_core extracted from its layout, the other cells from their schematics, tt, 8 fixed seeds, Cox 7 pF. Made by `make offsets`.
 <!-- end of offsets -->
 
-Calibration removes nearly all of the error. With code 16 held, the trip lies 4.5 to 13.6% under
-Rref (mean -10.6%, sigma 3.1%), and six of the eight seeds miss the trip limit of +-10%.
-Calibrated, the same seeds trip between +0.47 and +2.97% (mean +1.41%, sigma 0.77%). The
-calibrated trips agree with the trip_mismatch row of the sign-off run to within 0.2%, and the
-codes are the same.
+Calibration removes nearly all of the error. With code 16 held, the trip lies 3.3 to 14.5% under
+Rref (mean -10.3%, sigma 3.6%), and four of the eight seeds miss the trip limit of +-10%.
+Calibrated, the same seeds trip between -1.09 and +1.41% (mean 0.00%, sigma 0.91%).
 
 ## Stored codes at the corners
 

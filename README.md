@@ -88,8 +88,10 @@ drawn core. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap hig
 from its layout (Magic, capacitance only), with the other cells as schematics: the column
 "from" says "extracted core" there. signoff labels such a row "met on the schematic" because the
 cells around the core are not drawn. "Schematic" means xschem leaf cells with junction areas
-and estimated wire loads, transistors throughout, with the logic in d_cosim (Verilator). No
-figure is from the model. What is not met or not built is in `signoff/pending`.
+and estimated wire loads, transistors throughout, with the logic in d_cosim (Verilator). Only the
+row model_agreement uses the model. Its figures are not from the whole run above but from
+`signoff sim signoff/baize.toml model --corner tt` (then ss_cold and ff_hot), one corner at a
+time (`doc/model.md`). What is not met or not built is in `signoff/pending`.
 
 | row | limit | figure (worst over the row's runs) | where | from | status |
 |---|---|---|---|---|---|
@@ -108,7 +110,7 @@ figure is from the model. What is not met or not built is in `signoff/pending`.
 | reference_startup (en edge, supply ramp, preset states) | <= 10 us | 4.64 us (4.05 tt, 3.60 ff_hot) | ss_cold | extracted core | met |
 | logic_bench_failures / cases | 0 / >= 32 | 0 / 55 | RTL and gates | RTL | met |
 | logic_reset: unknown outputs | 0 | 0 | RTL and gates | RTL | met |
-| model_agreement | <= 5% | not built | | | pending |
+| model_agreement: trip at 5 and 8 pF, model against transistors | <= 5% | 0.19% (codes 12, 14, 9 alike in both; the transistors' bracket is 0.375%) | all | model, its parameters from the extracted core; transistors, extracted core | met |
 | logic flow: violations, slack, derate | | not built | | | pending |
 
 The project's own rows (design reviews, crossings and mismatch):
@@ -178,6 +180,7 @@ under `$PDK_ROOT`.
 | `make layout-png` | `doc/core_layout.png` from the drawn core |
 | `make crossings` | each block's shortest bench at the four crossings, written into `doc/corners.md` (outside CI) |
 | `make offsets` | the trip with and without calibration over 8 seeds, written into `doc/corners.md` (outside CI) |
+| `make model-sweep` | the model's trip against Cox from 3 to 12 pF at tt with transistor trips at 3, 5, 8 and 12 pF, written into `doc/model.md` and `doc/trip_vs_cox.png` (outside CI) |
 
 `make test` is the test command, and `.ci/run` runs it on a clean clone. The list of what is
 not met or not built yet is `signoff/pending`, and `make test` prints it.
@@ -193,6 +196,7 @@ not met or not built yet is `signoff/pending`, and `make test` prints it.
 | `benches/` | decks, command benches and the records kept outside CI |
 | `signoff/` | configurations (`baize.toml` for the channel, `core.toml` for the drawn core), the locked limits and the pending list |
 | `tests/` | own tests, with `tests/cases/` for inputs the project writes and `tests/faults/` for planted faults |
+| `model/` | the model of the trip (`baize.py`) |
 | `tools/` | the records' writers and the plots |
-| `doc/` | the design review (`design_review.rst`), corners and mismatch (`corners.md`), the core's layout (`core_layout.md`), CI time (`ci-time.md`) and failure notes (`failures/`) |
+| `doc/` | the design review (`design_review.rst`), corners and mismatch (`corners.md`), the core's layout (`core_layout.md`), the model (`model.md`), CI time (`ci-time.md`) and failure notes (`failures/`) |
 | `mk/` | build rules of the logic, the layout and the records |

@@ -1,0 +1,140 @@
+# Model of the trip
+
+The model in `model/baize.py` predicts the calibrated trim code and the trip resistance of the
+channel from a handful of equations. Its parameters are measured at the corner by the block decks
+in `benches/model_blocks/`, which the command bench `model` (`benches/model.py`) runs through the
+corner's models and cells, so no parameter is set by hand. The bench then bisects the trip of the
+whole channel at Cox of 5 and 8 pF and prints `trip_err_pct`, the worst of
+|model - transistors| / transistors over the two, which the row `model_agreement` holds within 5%.
+
+## Equations
+
+The charge current at trim code n, with the half unit h on (half = 1) only in the decision:
+
+    I = Iu (N0 + n + h half) + e(n)
+
+Iu and N0 are the least-squares line through the currents of the 32 codes on the reference path.
+e(n) is the measured current less that line, kept for every code and for both paths, and h is the
+mean difference between the decision's current and the calibration's, in LSB.
+
+The force node charges from 0 V for T = 5 us (10 cycles of the 2 MHz clock):
+
+    V = I R (1 - exp(-T / (R C)))
+
+with R = Rref and C = Cref + C_ref on the reference, and R = Rsol and C = Cox + C_el on the
+electrode. C_ref and C_el are what the transistors hang on each node while the sampler tracks: the
+hold capacitor through the switch, the buffer's input, the charge source's output and switches,
+and the channel's wire loads on the force and sense nets.
+
+The comparator turns when the buffered sample reaches the threshold plus its own offset, so the
+sensed voltage at which the channel turns is
+
+    Vt = k vdd + Vos,cmp - Vped - Vdroop - Vos,buf
+
+with k the measured divider ratio (7/36 by design), Vped the pedestal of the sampled voltage,
+Vdroop the change of the held voltage from just after the switch opens to the strobe one clock
+period later, and Vos,buf the buffer's offset at the strobe.
+
+The calibration is the logic's own search. The bits are tried from the most significant down,
+and a trial keeps its bit while the reference's V stays at or below Vt. The decision holds that
+code with the half unit on, and the trip resistance is the Rsol for which the electrode's V
+equals Vt. It is found by bisection, since V rises monotonically with Rsol up to I T / C.
+
+## Parameters
+
+| parameter | block deck | how it is measured |
+|---|---|---|
+| Iu, N0, e(n), h | `isrc.sp` | operating points of bias, charge source and core, both force nodes held at 7/36 vdd, every code on the reference path with the half unit off and on the electrode path with it on |
+| Rref, Cref | `refz.sp` | operating point at 7/36 vdd, and an ac current at 1 MHz |
+| C_ref, C_el, Ch | `node.sp` | a voltage ramp on the force node at 0.1 and 0.2 V/us with code 16 charging and the sampler tracking, C from the difference of the ramp's currents over 0.3 to 0.4 V (the source current and the resistor's current cancel) |
+| Vped, Vdroop, Vos,buf | `core.sp` | the drawn core behind the reference's nominal impedance (141 kOhm, 6.5 pF) at 7/36 vdd, the bias and the threshold divider and comparator as its load |
+| k, Vos,cmp | `cmp.sp` | the divider at its operating point, and a bisection of the sampled level with the comparator driven by the core's buffer and strobed one clock period after the switch opens |
+| noise | `noise.sp` | `.noise` of the tracking sampler on the reference with code 16 charging |
+
+The comparator's offset is measured with the buffer driving its input, as in a conversion, and the
+divider is taken from its operating point. A first cut read both from a deck that drives the
+comparator through 1 kOhm and strobes it 1.4 us after power-up. Its divider was still settling
+there and read 1.9 mV high, and the model calibrated to code 13 at tt against the transistors' 12
+(doc/failures/model-threshold-settling.md).
+
+## Agreement at the sign-off corners
+
+Figures from `signoff sim signoff/baize.toml model --corner tt` (then ss_cold and ff_hot),
+2026-12-23. The model's parameters come from the block decks with the drawn core extracted from
+its layout, and the transistor trips from stored-code wakes of the whole channel (extracted core,
+the other cells as schematics, logic in d_cosim). The transistors' trip is the middle of the last
+bisection bracket, 0.375% wide, so an agreement of about 0.19% means that the model lies inside
+that bracket.
+
+| corner | code, model / transistors | Rref (kOhm) | 5 pF, model / transistors (kOhm) | 8 pF, model / transistors (kOhm) | trip_err_pct |
+|---|---|---|---|---|---|
+| tt | 12 / 12 | 141.00 | 140.93 / 140.66 | 145.62 / 145.89 | 0.19 |
+| ss_cold | 14 / 14 | 153.33 | 147.07 / 147.34 | 152.97 / 153.26 | 0.19 |
+| ff_hot | 9 / 9 | 128.49 | 126.75 / 126.51 | 129.46 / 129.22 | 0.19 |
+
+The parameters in the same runs:
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Iu (nA) | 76.09 | 62.21 | 100.56 |
+| N0 | 21.003 | 21.003 | 21.340 |
+| h (LSB) | 0.516 | 0.518 | 0.510 |
+| largest trim error, e(n) / Iu (LSB) | 0.004 | 0.007 | 0.008 |
+| Cref (pF) | 6.500 | 7.296 | 5.746 |
+| C_ref, C_el (pF) | 2.902, 2.932 | 3.134, 3.164 | 2.616, 2.646 |
+| Ch with the buffer's input (pF) | 2.824 | 3.063 | 2.535 |
+| pedestal (mV) | -0.501 | -0.403 | -0.732 |
+| droop to the strobe (uV) | -16.3 | -13.1 | -20.2 |
+| buffer offset (mV) | +0.052 | +0.088 | +0.011 |
+| comparator offset (mV) | +0.118 | +0.378 | -0.817 |
+| k | 0.19708 | 0.19708 | 0.19749 |
+| Vt (mV) | 355.32 | 319.98 | 390.96 |
+
+A corner takes 21 wakes (one calibrated wake and two bisections of ten stored-code wakes each)
+and the block decks, about 4.5 to 5 minutes with two runs at a time and 8.5 to 9 minutes of one
+core.
+
+## Noise
+
+ngspice has no periodic noise analysis, so the sampled noise is an estimate. `noise.sp` takes the
+noise on the hold node while the sampler tracks the reference, with code 16 charging, integrated
+from 1 kHz to 10 GHz (drift slower than 1 kHz moves the calibration and the decision alike), and
+splits it by block. The reference resistor's noise is checked against 4kTR at 100 Hz in every run
+(`rnoise_ratio`, 1.000 at each corner), because a silent poly resistor would make the estimate
+meaningless.
+
+| estimate (uV rms) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| kT/C: the core and the reference resistor (`ktc_uv`) | 33.7 | 31.4 | 38.7 |
+| sqrt(kT / Ch) for comparison (`ktc_ideal_uv`) | 38.3 | 35.1 | 44.2 |
+| the bias and the charge source (`chg_noise_uv`) | 324 | 290 | 380 |
+| all (`noise_uv`) | 326 | 292 | 382 |
+| all, in percent of Vt (`noise_trip_pct`) | 0.09 | 0.09 | 0.10 |
+
+The kT/C term counts the core and the reference resistor alone, as `.noise` splits the devices,
+and lies somewhat below sqrt(kT / Ch). The larger term is the charge current's own noise (the bias
+resistors and the source's mirrors) across Rref, so the trip's noise is set by the charge source
+and not by the hold capacitor. The total is 0.09 to 0.10% of Vt rms in one conversion, against the
+0.1% that the trip budget allows for noise.
+
+## Trip against Cox
+
+`make model-sweep` (outside CI) runs the same block decks at tt, sweeps the model over Cox from 3 to
+12 pF with the calibrated code held, and bisects the whole channel at 3, 5, 8 and 12 pF.
+
+<!-- model sweep: written by make model-sweep (tools/model_report.py) -->
+| Cox (pF) | model (kOhm) | transistors (kOhm) | model - transistors (%) | transistors' trip |
+|---|---|---|---|---|
+| 3 | 139.65 | 139.39 | +0.19 | bisected |
+| 5 | 140.93 | 140.66 | +0.19 | bisected |
+| 8 | 145.62 | 145.89 | -0.19 | bisected |
+| 12 | 158.48 | 158.78 | -0.19 | bisected |
+
+| Cox (pF) | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| model trip (kOhm) | 139.7 | 140.1 | 140.9 | 142.1 | 143.6 | 145.6 | 148.1 | 151.0 | 154.4 | 158.5 |
+
+tt, 1.8 V, 27 C, calibrated code 12, Rref 141.00 kOhm. The model's parameters come from the block runs of the same command, the transistor trips from stored-code wakes of the whole channel (extracted core, other cells as schematics). Made by `make model-sweep`.
+<!-- end of model sweep -->
+
+![trip resistance against Cox, model and transistors](trip_vs_cox.png)

@@ -32,9 +32,9 @@ for most of the run, so these are times under full load):
 
 The model bench came after that run and is not in the table. Run alone with `signoff sim`, one
 corner at a time beside other work, it takes 21 wakes a corner (one calibrated, then two
-bisections of ten stored-code wakes at 5 and 8 pF) and its block decks: 4.5 to 5 minutes of wall
-time with its two chains side by side (`MODEL_JOBS`, 2 by default) and 8.5 to 9 minutes of one
-core, about 26 core-minutes over the three corners.
+bisections of ten stored-code wakes at 5 and 8 pF) and its block decks: 4.4 to 5.0 minutes of wall
+time with its two chains side by side (`MODEL_JOBS`, 2 by default) and 8.4 to 9.7 minutes of one
+core, about 28 core-minutes over the three corners.
 
 The trip chains are the long pole. Each chain is a sequence of wakes, so the run cannot end
 before the last of the 13 chains, and with 8 cores two rounds of chains take about 43 minutes

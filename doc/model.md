@@ -91,7 +91,7 @@ The parameters in the same runs:
 | Vt (mV) | 355.32 | 319.98 | 390.96 |
 
 A corner takes 21 wakes (one calibrated wake and two bisections of ten stored-code wakes each)
-and the block decks, about 4.5 to 5 minutes with two runs at a time and 8.5 to 9 minutes of one
+and the block decks, 4.4 to 5.0 minutes with two runs at a time and 8.4 to 9.7 minutes of one
 core.
 
 ## Noise
@@ -138,3 +138,7 @@ tt, 1.8 V, 27 C, calibrated code 12, Rref 141.00 kOhm. The model's parameters co
 <!-- end of model sweep -->
 
 ![trip resistance against Cox, model and transistors](trip_vs_cox.png)
+
+The trip rises with Cox because the electrode settles less in 5 us, and calibration on the
+reference (6.5 pF with about 2.9 pF of its own) leaves it near Rref between 3 and 6 pF. At 7 pF the
+model gives 143.6 kOhm, 1.8% above Rref, beside the +1.76% that the trip row bisects at tt.

@@ -88,12 +88,9 @@ drawn core. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap hig
 from its layout (Magic, capacitance only), with the other cells as schematics: the column
 "from" says "extracted core" there. signoff labels such a row "met on the schematic" because the
 cells around the core are not drawn. "Schematic" means xschem leaf cells with junction areas
-and estimated wire loads, transistors throughout, with the logic in d_cosim (Verilator). No
-figure is from the model. The rows of the logic's flow and the wake from random state were
-run after that, by `signoff sim signoff/baize.toml flow` and `signoff sim signoff/baize.toml
-logic_wake` (2026-12-23), and not yet in a whole sign-off run. There "flow" means the stock
-OpenROAD flow's own reports of the routed logic. What is not met or not built is in
-`signoff/pending`.
+and estimated wire loads, transistors throughout, with the logic in d_cosim (Verilator). Only the
+row model_agreement uses the model (`doc/model.md`). "Flow" means the stock OpenROAD flow's own
+reports of the routed logic. What is not met or not built is in `signoff/pending`.
 
 | row | limit | figure (worst over the row's runs) | where | from | status |
 |---|---|---|---|---|---|
@@ -112,7 +109,7 @@ OpenROAD flow's own reports of the routed logic. What is not met or not built is
 | reference_startup (en edge, supply ramp, preset states) | <= 10 us | 4.64 us (4.05 tt, 3.60 ff_hot) | ss_cold | extracted core | met |
 | logic_bench_failures / cases | 0 / >= 32 | 0 / 55 | RTL and gates | RTL | met |
 | logic_reset: unknown outputs | 0 | 0 | RTL and gates | RTL | met |
-| model_agreement | <= 5% | not built | | | pending |
+| model_agreement: trip at 5 and 8 pF, model against transistors | <= 5% | 0.19% (codes 12, 14, 9 alike in both; the transistors' bracket is 0.375%) | all | model, its parameters from the extracted core; transistors, extracted core | met |
 | logic_route_violations | 0 | 0 | flow | flow | met (flow bench) |
 | logic_setup_slack, 5% derate | >= 0 ns | +17.77 ns (slow; +19.08 fast) | slow | flow | met (flow bench) |
 | logic_hold_slack, 5% derate | >= 0 ns | +0.114 ns (fast; +0.889 slow) | fast | flow | met (flow bench) |
@@ -248,6 +245,7 @@ Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FL
 | `make layout-png` | `doc/core_layout.png` from the drawn core |
 | `make crossings` | each block's shortest bench at the four crossings, written into `doc/corners.md` (outside CI) |
 | `make offsets` | the trip with and without calibration over 8 seeds, written into `doc/corners.md` (outside CI) |
+| `make model-sweep` | the model's trip against Cox from 3 to 12 pF at tt with transistor trips at 3, 5, 8 and 12 pF, written into `doc/model.md` and `doc/trip_vs_cox.png` (outside CI) |
 
 `make test` is the test command, and `.ci/run` runs it on a clean clone. The list of what is
 not met or not built yet is `signoff/pending`, and `make test` prints it.
@@ -264,6 +262,7 @@ not met or not built yet is `signoff/pending`, and `make test` prints it.
 | `benches/` | decks, command benches and the records kept outside CI |
 | `signoff/` | configurations (`baize.toml` for the channel, `core.toml` for the drawn core), the locked limits and the pending list |
 | `tests/` | own tests, with `tests/cases/` for inputs the project writes and `tests/faults/` for planted faults |
+| `model/` | the model of the trip (`baize.py`) |
 | `tools/` | the records' writers and the plots |
-| `doc/` | the design review (`design_review.rst`), corners and mismatch (`corners.md`), the core's layout (`core_layout.md`), CI time (`ci-time.md`) and failure notes (`failures/`) |
-| `mk/` | build rules of the logic, the flow, the layout and the records |
+| `doc/` | the datasheet (`datasheet.md`), the design review (`design_review.rst`), corners and mismatch (`corners.md`), the core's layout (`core_layout.md`), the model (`model.md`), CI time (`ci-time.md`) and failure notes (`failures/`) |
+| `mk/` | build rules of the logic, the flow, the layout, the model and the records |

@@ -245,6 +245,7 @@ Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FL
 | `make layout-png` | `doc/core_layout.png` from the drawn core |
 | `make crossings` | each block's shortest bench at the four crossings, written into `doc/corners.md` (outside CI) |
 | `make offsets` | the trip with and without calibration over 8 seeds, written into `doc/corners.md` (outside CI) |
+| `make schematic-record` | the channel's main rows at the three corners with every cell as a schematic, into `build/records/schematic/` (outside CI; the schematic column of the datasheet) |
 | `make model-sweep` | the model's trip against Cox from 3 to 12 pF at tt with transistor trips at 3, 5, 8 and 12 pF, written into `doc/model.md` and `doc/trip_vs_cox.png` (outside CI) |
 
 `make test` is the test command, and `.ci/run` runs it on a clean clone. The list of what is

@@ -33,8 +33,7 @@ Review of the plan
      - Met on the extracted core: the right decision in all three cases at all three corners
        (9 of 9), and valid low for 50 us after each wake-up. From 64 seeded random flip-flop
        states, the flow's gate netlist in Icarus kept every output at its reset value up to the
-       first conversion and decided right in each (0 bad seeds, ``signoff sim`` of
-       ``logic_wake``, 2026-12-23).
+       first conversion and decided right in each (0 bad seeds, bench ``logic_wake``).
    * - R2
      - Power-down at ff, 85 C, 1.98 V: controls from the gated rail float to mid-rail and
        always-on inputs draw about 1 uA.
@@ -43,15 +42,16 @@ Review of the plan
        isolation cell with its safe state, and every block with an always-on input has en.
      - ``pd`` (current and each crossing net's level), rows ``powerdown_current`` and
        ``pd_nets_at_rails``
-     - Met on the extracted core: 28.1 nA worst (ss_cold process and supply at 85 C), 20.6 nA
-       at ff_hot and 15.5 nA at tt, and every crossing control within 0.004 mV of its rail.
+     - Met on the extracted core: 28.2 nA worst (ss_cold process and supply at 85 C), 20.7 nA
+       at ff_hot and 15.6 nA at tt, and every crossing control within 0.004 mV of its rail.
    * - R3
      - 400 kOhm at 5 pF or an open electrode at ff_hot: the boosted gate reaches 3 to 3.6 V and
        the pull-down and boost pfet see vin + vdd.
      - high
      - Protecting nfet in the gate pull-down, the boost pfets' n-wells on the boosted node.
      - ``stress`` at ff_hot with ``benches/stress_post.py``, row ``sampler_stress``
-     - Unmet, in ``signoff/pending``: 2.026 V at ff_hot and 2.023 V at ss_cold with the
+     - Unmet, out of reach after three recorded attempts and in ``signoff/pending``
+       (``doc/failures/sampler-stress-edges.md``): 2.026 V at ff_hot and 2.023 V at ss_cold with the
        supply at 1.98 V, on the extracted core. The excess lies on switching edges only, and the
        longest excursion past 1.981 V lasts 3.2 ns (ff_hot) and 4.0 ns (ss_cold).
    * - R4
@@ -61,8 +61,8 @@ Review of the plan
      - Ch 2.5 pF with the hold node on the MIM top plate and the bottom plate to vss, every
        budget term at its worst corner.
      - ``sample_err`` and ``droop`` at every corner, pedestal printed apart
-     - Met on the extracted core: sampled error at most 0.80 mV (ff_hot, 0.53 mV at tt and
-       0.36 mV at ss_cold), droop at most 0.035 mV, pedestal at 0.35 V -0.47 mV with a sigma of
+     - Met on the extracted core: sampled error at most 0.76 mV (ff_hot, 0.50 mV at tt and
+       0.34 mV at ss_cold), droop at most 0.034 mV, pedestal at 0.35 V -0.45 mV with a sigma of
        0.007 mV over 30 seeds.
    * - R5
      - sample_error at 0.1 V: the lvt pair leaves saturation below about 0.16 to 0.25 V.
@@ -70,10 +70,10 @@ Review of the plan
      - Pair n-well at vdd, output nfet in weak inversion, gain targets 66 dB at 0.6 V and 50 dB
        at 0.1 V.
      - ``ota_ac`` (rows ``buffer_gain_low`` and ``buffer_gain_high``), ``sample_err`` at 0.1 V
-     - Loop gain at 0.1 V on the extracted core is 51.2 dB at ff_hot, 56.0 dB at tt and
-       57.6 dB at ss_cold, and at 0.6 V it is 68.0 to 68.4 dB. At the crossing of ff, 85 C and
-       1.62 V the gain at 0.1 V is 48.4 dB, unmet and in ``signoff/pending``
-       (``doc/failures/ota-gain-low-supply-fast-hot.md``).
+     - Met on the extracted core. Loop gain at 0.1 V is 52.7 dB at ff_hot, 57.2 dB at tt and
+       59.0 dB at ss_cold, and at 0.6 V it is 68.1 to 69.8 dB. At the crossing of ff, 85 C and
+       1.62 V the gain at 0.1 V was 48.4 dB with the input pair at L = 2, and is 50.8 dB with
+       it at L = 5, an own row (``doc/failures/ota-gain-low-supply-fast-hot.md``).
    * - R6
      - Trip at 7 pF: the search truncates (0 to 1 LSB low) and typical sat on the 15-to-16
        carry.
@@ -82,8 +82,8 @@ Review of the plan
        12, units drawn one by one, a trial keeps its bit while vbuf < vth.
      - ``logic_tb`` (every code, the half-unit step), ``isrc_dc``, ``trip``, ``trip_mismatch``
      - Met: ``logic_tb`` 0 failures over 55 targets on the RTL and the gates, half unit 0.510
-       to 0.517 LSB, step error at the carry -0.63 to +0.64 LSB (3 sigma, 30 seeds), trip -1.76
-       to +1.76% over the corners and +0.59 to +2.93% over 8 seeds, on the extracted core.
+       to 0.517 LSB, step error at the carry -0.63 to +0.64 LSB (3 sigma, 30 seeds), trip -1.37
+       to +2.15% over the corners and -0.98 to +1.37% over 8 seeds, on the extracted core.
    * - R7
      - The stored-code trip runs sample 13 to 18 us after wake while the product decides at 48
        to 53 us, and Ch carries the previous sample.
@@ -93,7 +93,7 @@ Review of the plan
      - ``ref_start`` (charge current at the first charge), ``trip`` (``r7_dv_pct``)
      - Met: the charge current at the first charge is within 0.02% of its settled value
        (ss_cold), and the held voltage of the first conversion after a stored-code wake differs
-       from the calibrated flow's decision conversion by at most 0.005% (``r7_dv_pct``, every
+       from the calibrated flow's decision conversion by at most 0.0051% (``r7_dv_pct``, every
        corner and seed).
    * - R8
      - About 180 whole-channel runs at an unmeasured simulator rate.
@@ -101,9 +101,8 @@ Review of the plan
      - Bisection inside Rref (1 +- 25%) to 0.5%, stored-code runs ending at valid, the rate
        measured and a CI-time budget kept.
      - ``doc/ci-time.md``, CI's own time
-     - The whole ``.ci/run`` on a clean clone took 3 502 s (58 min) on 8 cores, against the
-       aim of 30 minutes (a second run, 3 440 s). The trip chains are the long pole
-       (``doc/ci-time.md``).
+     - Met: the whole ``.ci/run`` on a clean clone took 1 443 s (24 min) on 8 cores, against
+       the aim of 30 minutes. The trip chains are the long pole (``doc/ci-time.md``).
 
 Second review of the plan
 -------------------------
@@ -134,7 +133,7 @@ Second review of the plan
      - N0 = 21 with Iu = 77 nA at tt: the range covers N from 21.5 to 52 against a need of 25.5
        to 39.8 over 45 combinations of process, supply and temperature.
      - rows ``trip_range_slow_cold_high_supply`` and ``trip_range_fast_hot_low_supply``
-     - Met on the extracted core: +0.59% with code 19 at ss, 0 C, 1.98 V, and +0.98% with
+     - Met on the extracted core: +0.98% with code 19 at ss, 0 C, 1.98 V, and +1.37% with
        code 4 at ff, 85 C, 1.62 V.
 
 Review of the first circuit
@@ -161,8 +160,8 @@ Review of the first circuit
      - ``trip`` at every corner and at ff, 85 C, 1.62 V, row ``trip_flows_agree``, tests of the
        reversal in ``tests/test_chanrun.py``
      - Met on the extracted core: at ff, 85 C, 1.62 V the calibration keeps code 4 (it kept 3
-       with the old step) and the trip is +0.98%. ``agree`` is 1 at every corner, and the trip
-       is +1.76% (tt), -1.76% (ss_cold) and -0.20% (ff_hot). The old figures and why they moved
+       with the old step) and the trip is +1.37%. ``agree`` is 1 at every corner, and the trip
+       is +2.15% (tt), -1.37% (ss_cold) and -0.20% (ff_hot). The old figures and why they moved
        are in ``doc/failures/trip-time-step-regeneration.md``.
    * - R10
      - The buffer's loop was broken by an ideal source through 1 F, so the output did not carry
@@ -173,7 +172,7 @@ Review of the first circuit
        crossover fails. A0 is a row at 0.1 and 0.6 V.
      - ``ota_ac``, rows ``buffer_phase_margin``, ``buffer_gain_low``, ``buffer_gain_high``;
        ``tests/test_block_decks.py`` (a known two-pole loop, a loop with no crossover)
-     - Met on the extracted core: phase margin 75.2 deg at ff_hot, 77.1 at tt and 78.3 at
+     - Met on the extracted core: phase margin 66.6 deg at ff_hot, 70.5 at tt and 72.9 at
        ss_cold, with the loop gains of R5.
    * - R11
      - A bias that never starts carries a few pA to the end of the run, and ref_start judged it

@@ -13,7 +13,7 @@ Everything between the impedance and the decision (switch pedestal, buffer and c
 offset, the threshold's supply spread, the current's spread) is common to the calibration and
 the measurement, so it cancels at the trip point. With the calibrated code held, the channel
 reports a bead when Rsol is above the on-chip reference resistor, within the trip error in the
-results below.
+results below. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -98,22 +98,22 @@ reports of the routed logic. What is not met or not built is in `signoff/pending
 | decide: the same at every corner | 1 | 1 (12 of 12) | all | extracted core | met |
 | wake_to_decision | <= 120 us | 54.75 us | all | extracted core | met |
 | wake_to_decision_stretch | <= 60 us | 54.75 us | all | extracted core | met (stretch) |
-| trip: Rtrip / Rref - 1 at 7 pF | +-10% | +1.76% (tt code 12 +1.76, ss_cold code 14 -1.76, ff_hot code 9 -0.20) | all | extracted core | met |
-| trip_mismatch: 8 seeds | +-10% | +2.93% (+0.59 to +2.93, codes 11 to 14) | tt | extracted core | met |
-| trip_mismatch_stretch | +-5% | +2.93% | tt | extracted core | met (stretch) |
-| sample_error, 0.1 to 0.6 V | <= 5 mV | 0.80 mV (0.53 tt, 0.36 ss_cold) | ff_hot | extracted core | met |
-| droop, 5 us at 85 C | <= 2 mV | 0.035 mV (0.031 tt, 0.027 ss_cold) | ff_hot | extracted core | met |
-| powerdown_current at 85 C | <= 200 nA | 28.1 nA (15.5 tt, 20.6 ff_hot) | ss_cold | extracted core | met |
+| trip: Rtrip / Rref - 1 at 7 pF | +-10% | +2.15% (tt code 12 +2.15, ss_cold code 14 -1.37, ff_hot code 9 -0.20) | all | extracted core | met |
+| trip_mismatch: 8 seeds | +-10% | +1.37% (-0.98 to +1.37, codes 11 to 15) | tt | extracted core | met |
+| trip_mismatch_stretch | +-5% | +1.37% | tt | extracted core | met (stretch) |
+| sample_error, 0.1 to 0.6 V | <= 5 mV | 0.76 mV (0.50 tt, 0.34 ss_cold) | ff_hot | extracted core | met |
+| droop, 5 us at 85 C | <= 2 mV | 0.034 mV (0.029 tt, 0.026 ss_cold) | ff_hot | extracted core | met |
+| powerdown_current at 85 C | <= 200 nA | 28.2 nA (15.6 tt, 20.7 ff_hot) | ss_cold | extracted core | met |
 | active_power | <= 180 uW | 46.9 uW | tt | extracted core | met |
-| buffer_phase_margin, 0.1 to 0.6 V | >= 60 deg | 75.2 deg (77.1 tt, 78.3 ss_cold) | ff_hot | extracted core | met |
+| buffer_phase_margin, 0.1 to 0.6 V | >= 60 deg | 66.6 deg (70.5 tt, 72.9 ss_cold) | ff_hot | extracted core | met |
 | reference_startup (en edge, supply ramp, preset states) | <= 10 us | 4.64 us (4.05 tt, 3.60 ff_hot) | ss_cold | extracted core | met |
+| model_agreement: trip at 5 and 8 pF, model against transistors | <= 5% | 0.19% (codes 12, 14, 9 alike in both; the transistors' bracket is 0.375%) | all | model, its parameters from the extracted core; transistors, extracted core | met |
 | logic_bench_failures / cases | 0 / >= 32 | 0 / 55 | RTL and gates | RTL | met |
 | logic_reset: unknown outputs | 0 | 0 | RTL and gates | RTL | met |
-| model_agreement: trip at 5 and 8 pF, model against transistors | <= 5% | 0.19% (codes 12, 14, 9 alike in both; the transistors' bracket is 0.375%) | all | model, its parameters from the extracted core; transistors, extracted core | met |
-| logic_route_violations | 0 | 0 | flow | flow | met (flow bench) |
-| logic_setup_slack, 5% derate | >= 0 ns | +17.77 ns (slow; +19.08 fast) | slow | flow | met (flow bench) |
-| logic_hold_slack, 5% derate | >= 0 ns | +0.114 ns (fast; +0.889 slow) | fast | flow | met (flow bench) |
-| logic_derate, early and late | >= 5% | 5% | flow | flow | met (flow bench) |
+| logic_route_violations | 0 | 0 | flow | flow | met |
+| logic_setup_slack, 5% derate | >= 0 ns | +17.77 ns (slow; +19.08 fast) | slow | flow | met |
+| logic_hold_slack, 5% derate | >= 0 ns | +0.114 ns (fast; +0.889 slow) | fast | flow | met |
+| logic_derate, early and late | >= 5% | 5% | flow | flow | met |
 
 The project's own rows (design reviews, crossings and mismatch):
 
@@ -121,44 +121,51 @@ The project's own rows (design reviews, crossings and mismatch):
 |---|---|---|---|---|---|
 | wake_faults_decide: supply ramp with en high, en glitch, shorted electrode | 1 | 1 (9 of 9) | all | extracted core | met |
 | wake_faults_no_early_valid | 0 | 0 | all | extracted core | met |
-| wake_random_state: bad seeds of 64, the flow's gate netlist from random flip-flop states | 0 | 0 (64 run) | Icarus | flow's netlist | met (logic_wake bench) |
+| wake_random_state: bad seeds of 64, the flow's gate netlist from random flip-flop states | 0 | 0 (64 run) | Icarus | flow's netlist | met |
 | pd_nets_at_rails: crossing controls powered down | <= 50 mV from a rail | 0.004 mV | all | extracted core | met |
 | trip_flows_agree: stored-code and calibrated flows at 3% outside the trip's bracket | 1 | 1 (3 of 3) | all | extracted core | met |
-| trip_range_slow_cold_high_supply (ss, 0 C, 1.98 V) | +-10% | +0.59% (code 19) | ss_cold | extracted core | met |
-| trip_range_fast_hot_low_supply (ff, 85 C, 1.62 V) | +-10% | +0.98% (code 4) | ff_hot | extracted core | met |
+| trip_range_slow_cold_high_supply (ss, 0 C, 1.98 V) | +-10% | +0.98% (code 19) | ss_cold | extracted core | met |
+| trip_range_fast_hot_low_supply (ff, 85 C, 1.62 V) | +-10% | +1.37% (code 4) | ff_hot | extracted core | met |
 | stored_code_* : a stored code read at supply +-3%, temperature +-10 C | 1 | 1 (12 of 12) | all | extracted core | met |
-| buffer_gain_low: loop gain at 0.1 V | >= 50 dB | 51.2 dB (56.0 tt, 57.6 ss_cold) | ff_hot | extracted core | met |
-| buffer_gain_high: loop gain at 0.6 V | >= 66 dB | 68.0 dB | tt | extracted core | met |
-| buffer_gain_low_fast_hot_low_supply | >= 50 dB | 48.4 dB | ff, 85 C, 1.62 V | extracted core | unmet, pending |
-| sampler_stress: any device of the switch at 1.98 V | <= 1.98 V | 2.026 V (2.023 at ss_cold) | ff_hot | extracted core | unmet, pending |
+| buffer_gain_low: loop gain at 0.1 V | >= 50 dB | 52.7 dB (57.2 tt, 59.0 ss_cold) | ff_hot | extracted core | met |
+| buffer_gain_high: loop gain at 0.6 V | >= 66 dB | 68.1 dB (68.4 tt, 69.8 ss_cold) | ff_hot | extracted core | met |
+| buffer_gain_low_fast_hot_low_supply | >= 50 dB | 50.8 dB | ff, 85 C, 1.62 V | extracted core | met |
+| sampler_stress: any device of the switch at 1.98 V | <= 1.98 V | 2.026 V (2.023 at ss_cold) | ff_hot | extracted core | unmet, out of reach after three recorded attempts, pending |
 | cmp_decides (+-2 mV about vth) | 1 | 1 | all | schematic | met |
 | isrc_half_unit | 0.4 to 0.6 LSB | 0.510 to 0.517 | all | extracted core on sense | met |
 | isrc_dnl | <= 0.5 LSB | 0.017 | ff_hot | extracted core on sense | met |
 | cmp_offset_mismatch, mean +- 3 sigma | +-25 mV | -19.3 to +21.1 mV | tt, 30 seeds | schematic | met |
-| buffer_offset_mismatch at 0.35 V, mean +- 3 sigma | +-12.5 mV | -11.7 to +11.1 mV | tt, 30 seeds | extracted core | met |
-| pedestal_mismatch at 0.35 V, mean +- 3 sigma | +-6 mV | -0.49 to -0.45 mV | tt, 30 seeds | extracted core | met |
+| buffer_offset_mismatch at 0.35 V, mean +- 3 sigma | +-12.5 mV | -10.1 to +9.1 mV | tt, 30 seeds | extracted core | met |
+| pedestal_mismatch at 0.35 V, mean +- 3 sigma | +-6 mV | -0.47 to -0.43 mV | tt, 30 seeds | extracted core | met |
 | trim_unit_spread, sigma/mean | <= 3.9% | 3.35% | tt, 30 seeds | extracted core on sense | met |
 | trim_step_mismatch at the 15-to-16 carry, mean +- 3 sigma | +-1 LSB | -0.63 to +0.64 LSB | tt, 30 seeds | extracted core on sense | met |
 
 The limits of the mismatch rows are shares of the trim range's margin, derived in
 `doc/corners.md` with the crossings and the trip with and without calibration. The review's
-findings and their results are in `doc/design_review.rst`.
+findings and their results are in `doc/design_review.rst`. Four planted faults are caught in
+the same run: the bias's start-up device with its gate at vss (reference_startup), the charge
+source's MSB group drawn with 15 units (isrc_dnl), the trim search keeping its bit on the
+wrong comparator polarity (logic_bench_failures), all in `signoff/baize.toml`, and a gate of
+the buffer's input pair on the wrong track in the layout (LVS, `signoff/core.toml`).
 
 Offsets before and after calibration, from `make offsets` (outside CI, tt, the 8 seeds of
 trip_mismatch, extracted core, 2026-12-23):
 
 | trip error at 7 pF | mean | sigma | range |
 |---|---|---|---|
-| code 16 held, no calibration | -10.55% | 3.11% | -13.59 to -4.53% |
-| calibrated | +1.41% | 0.77% | +0.47 to +2.97% |
+| code 16 held, no calibration | -10.27% | 3.61% | -14.53 to -3.28% |
+| calibrated | +0.00% | 0.91% | -1.09 to +1.41% |
+
+The datasheet, `doc/datasheet.md`, gives the same figures per corner beside the model's and the
+schematic's.
 
 ## The drawn core
 
 baize_core is drawn by `layout/baize_core.tcl` with the kit's device generators and checked by
 `signoff run signoff/core.toml`, which ends SIGNOFF PASS: DRC clean in KLayout and Magic, LVS
 matched in Netgen against the schematic, capacitance extracted, the core's own sampled error
-met at the three corners and the planted layout fault caught by LVS. The core is 134.2 x 140.1 um
-(18 796 um²). Floorplan, matching, ports and figures are in `doc/core_layout.md`.
+met at the three corners and the planted layout fault caught by LVS. The core is 164.2 x 140.1 um
+(22 999 um²). Floorplan, matching, ports and figures are in `doc/core_layout.md`.
 
 ![baize_core, drawn layout](doc/core_layout.png)
 
@@ -199,7 +206,7 @@ A report that is missing or cannot be parsed fails the bench with no figure.
 | derate_pct | the constraints as the final report applied them (`6_applied.sdc`), the smaller of the early and late derates |
 | logic_power_uw | the power section of `6_finish.rpt` at the worse corner, with the channel's activity set by `flow/activity.tcl` (cmp changes once a conversion, the host inputs hold) |
 
-Results of `signoff sim signoff/baize.toml flow` (2026-12-23):
+Results of the bench `flow` in the whole sign-off run of `.ci/run` on a clean clone (2026-12-23):
 
 | figure | slow | fast |
 |---|---|---|
@@ -223,7 +230,7 @@ cal_skip, trim_in and the comparator's answers, and then wakes as the channel do
 output must stay at its reset value from the wake reset to the first conversion, the first
 conversion must start on the 26th clock edge after the release, and valid, bead and the code
 must be right at the decision. The bench prints the seeds run and the bad seeds, and fails if
-no seed ran. `signoff sim signoff/baize.toml logic_wake` (2026-12-23) ran 64 seeds, none of
+no seed ran. In the whole sign-off run of `.ci/run` (2026-12-23) it ran 64 seeds, none of
 them bad. The tests in `tests/test_logic_wake.py` show that
 the random start reaches the flip-flops: without the wake reset every seed is bad, and with one
 flip-flop's reset removed 34 of the 64 are.

@@ -1,56 +1,52 @@
 # CI time
 
-CI builds everything with `make` (xschem netlists, the Verilator library, synthesis, the Icarus
-benches of the logic and the drawn core, about half a minute), runs the project's own tests
-(seconds), then `signoff run signoff/baize.toml` and `signoff run signoff/core.toml`. The
-aim is 30 minutes on 8 cores (design review R8). The limit of CI is 120 minutes.
-
-`make` now takes the logic through the stock OpenROAD flow as well. Alone on the machine the
-flow took 87 s on its two cores, 23 s of them in the detailed router (`make flow`,
-2026-12-23), and the benches `flow` and `logic_wake` then take under a second each. This is
-not yet measured in a whole CI run.
+CI builds everything with `make` (xschem netlists, the Verilator library, synthesis, the logic
+through the stock OpenROAD flow, the Icarus benches of the logic and the drawn core), runs the
+project's own tests, then `signoff run signoff/baize.toml` and `signoff run signoff/core.toml`.
+The aim is 30 minutes on 8 cores (design review R8). The limit of CI is 120 minutes.
 
 ## Measured
 
-`.ci/run` on a clean clone, on 8 cores with nothing else running, took 3 502 s (58 min) in all
-(2026-12-23). Of that, `signoff run signoff/baize.toml` took 3 346 s for its rows and 91 s for
-its planted fault, and `signoff run signoff/core.toml` took about 50 s. The aim of 30 minutes
-is missed by a factor of two. A second run on a clean clone later the same day, after the
-benches' measures gained their tests and trip_drift its single loop, took 3 440 s and gave the
-same figures.
+`.ci/run` on a clean clone, on 8 cores with nothing else running, took 1 443 s (24 min) in all
+(2026-12-23, with the model, the flow and the buffer's input pair at L = 5). Of that, `make` took
+about 80 s (most of it the flow, on two cores), the own tests 13 s,
+`signoff run signoff/baize.toml` 1 225 s for its rows and 95 s for its three planted faults, and
+`signoff run signoff/core.toml` about 30 s. The aim of 30 minutes is met. The run before it, on the commit before, failed only where
+the logic fault's build ran the committed cell view's check, and gave the same figure in every row.
 
 Each bench's runs in that sign-off run, from the run folders' file times (8 runs side by side
 for most of the run, so these are times under full load):
 
 | bench | runs (corners x parameters x samples) | mean a run | total |
 |---|---|---|---|
-| trip | 3 corners + 8 samples + 2 range rows = 13 chains of about 18 wakes | 21.5 min a chain | 280 min |
-| trip_drift | 3 corners, about 14 wakes each | 14.5 min | 44 min |
-| decide | 3 x 4 | 132 s | 26 min |
-| wake_faults | 3 x 3 cases | 173 s | 26 min |
-| cmp_offset, core_offset, isrc_step | 30 samples each | 16 to 22 s | 28 min |
-| pd | 3 | 153 s | 8 min |
-| ref_start | 3 | 158 s | 8 min |
-| sample_err, droop, stress, ota_ac, isrc_dc, cmp_tran | 2 to 4 each | 2 to 84 s | 11 min |
-| logic_tb, logic_reset | 1 each, no corner | under 1 s | 0 min |
-| all | | | about 430 core-minutes |
+| trip | 3 corners + 8 samples + 2 range rows = 13 chains of about 18 wakes | 6.6 min a chain | 86 min |
+| model | 3 corners, 21 wakes each with two chains side by side, and the block decks | 5.5 min | 16 min |
+| trip_drift | 3 corners, about 14 wakes each | 4.2 min | 13 min |
+| wake_faults | 3 x 3 cases | 67 s | 10 min |
+| decide | 3 x 4 | 40 s | 8 min |
+| cmp_offset, core_offset, isrc_step | 30 samples each | 6 to 11 s | 12 min |
+| pd | 3 | 51 s | 2.5 min |
+| ref_start | 3 | 50 s | 2.5 min |
+| sample_err, droop, stress, ota_ac, isrc_dc, cmp_tran | 2 to 4 each | 1 to 25 s | 4 min |
+| logic_tb, logic_reset, logic_wake, flow | 1 each, no corner | under 1 s | 0 min |
+| all | | | about 155 core-minutes |
 
-The model bench came after that run and is not in the table. Run alone with `signoff sim`, one
-corner at a time beside other work, it takes 21 wakes a corner (one calibrated, then two
-bisections of ten stored-code wakes at 5 and 8 pF) and its block decks: 4.4 to 5.0 minutes of wall
-time with its two chains side by side (`MODEL_JOBS`, 2 by default) and 8.4 to 9.7 minutes of one
-core, about 28 core-minutes over the three corners.
+The model bench's second chain runs beside signoff's own eight workers, so the machine carried
+up to ten simulations at a time while it ran.
+
+Earlier runs on another machine of the same kind (8 cores) took 3 502 s and 3 440 s for a
+project without the model and the flow, and their runs were about three times as long (a trip
+chain 21.5 minutes, a decide run 132 s). Whether the machine or its load made the difference
+was not measured.
 
 The trip chains are the long pole. Each chain is a sequence of wakes, so the run cannot end
-before the last of the 13 chains, and with 8 cores two rounds of chains take about 43 minutes
-by themselves.
+before the last of the 13 chains.
 
 ## Simulator rate
 
-A 58 us wake of the whole channel (decide) took 132 s under full load, about 2.3 s a simulated
-microsecond. The first whole sign-off run (2026-12-22, schematic core, a 10 to 50 ns step
-through the strobes) took 54 s a wake under similar load, and its trip chains 5.1 minutes. Since
-then the whole-channel decks hold the step under 0.5 ns through each strobe's regeneration,
-which added about 21% to a wake on its own (measured on the schematic), and every bench places
-the extracted core. How much of the rest comes from the extracted core and how much from the
-load on the machine has not been measured apart.
+A 58 us wake of the whole channel (decide) took 40 s under full load in the run above, about
+0.7 s a simulated microsecond (2.3 s on the machine of the earlier runs). The first whole
+sign-off run (2026-12-22, schematic core, a 10 to 50 ns step through the strobes) took 54 s a
+wake on that machine. Since then the whole-channel decks hold the step under 0.5 ns through each
+strobe's regeneration, which added about 21% to a wake on its own (measured on the schematic),
+and every bench places the extracted core.

@@ -33,7 +33,7 @@ supply spines of its own, joined to the right-hand ones in the channel under it.
 
 ## Matching and shielding
 
-The input pair XM1/XM2 (W = 40, L = 2) is drawn as eight units of W = 10 in the order
+The input pair XM1/XM2 (W = 40, L = 5) is drawn as eight units of W = 10 in the order
 ABBAABBA, with a common centroid for both halves, a dummy at each end and an n-tap guard ring at
 vdd. The first-stage mirror M3/M4 is eight units of W = 5 interleaved ABABABAB between dummies.
 The pfet mirror's fifteen W = 2 units are interleaved about the diode unit Mp0 (tail and output
@@ -72,31 +72,35 @@ from the whole sign-off run of `.ci/run` on a clean clone (2026-12-23).
 
 | figure | value |
 |---|---|
-| area | 18 796 um² (134.2 x 140.1 um) |
-| extracted wiring capacitance | 1 390 fF in all (vh 148 fF, 128 fF of it to vss) |
+| area | 22 999 um² (164.2 x 140.1 um) |
+| extracted wiring capacitance | 1 529 fF in all (vh 159 fF, 131 fF of it to vss) |
 | devices | 94 transistors (dummies included), 3 MIM caps, 1 resistor |
-| core_err, worst of 0.1 to 0.6 V | 0.53 mV (tt), 0.36 mV (ss_cold), 0.81 mV (ff_hot), at most 5 |
+| core_err, worst of 0.1 to 0.6 V | 0.50 mV (tt), 0.33 mV (ss_cold), 0.76 mV (ff_hot), at most 5 |
 
 The same extracted core inside the channel's benches, from `signoff run signoff/baize.toml` of
 the same run (the bias, threshold divider and comparator as schematics). The schematic column
-is from earlier runs of the schematic core: at tt `signoff sim ... --schematic` without
-wire-load estimates, at ff_hot the first whole sign-off run (2026-12-22), with them.
+is from `make schematic-record` (2026-12-23), where the core's schematic has no wire-load
+estimates, and for stress from the crossings' schematic runs before the core was drawn.
 
 | bench | corner | schematic | extracted core |
 |---|---|---|---|
-| sample_err, max_abs_mv | tt | 0.60 | 0.53 |
-| sample_err, max_abs_mv | ss_cold | | 0.36 |
-| sample_err, max_abs_mv | ff_hot | 0.76 | 0.80 |
-| droop, droop_mv (85 C) | tt | | 0.031 |
-| droop, droop_mv (85 C) | ss_cold | | 0.027 |
-| droop, droop_mv (85 C) | ff_hot | 0.006 | 0.035 |
+| sample_err, max_abs_mv | tt | 0.56 | 0.50 |
+| sample_err, max_abs_mv | ss_cold | 0.46 | 0.34 |
+| sample_err, max_abs_mv | ff_hot | 0.75 | 0.76 |
+| droop, droop_mv (85 C) | tt | 0.003 | 0.029 |
+| droop, droop_mv (85 C) | ss_cold | 0.002 | 0.026 |
+| droop, droop_mv (85 C) | ff_hot | 0.006 | 0.034 |
 | stress, vmax_v (1.98 V) | ff_hot | 2.032 | 2.026 |
 | stress, vmax_v (1.98 V) | ss_cold | | 2.023 |
 
-Every bench that places the core ran on it in that run: decide, wake_faults, trip, trip_drift
-and pd at the three corners, and the buffer's and pedestal's mismatch rows over 30 seeds at tt.
-The buffer's offset spreads more on the drawn core (sigma 3.79 mV against 2.36 mV on the
-schematic, `doc/corners.md`).
+Every bench that places the core ran on it in that run: decide, wake_faults, trip, trip_drift,
+pd and model at the three corners, and the buffer's and pedestal's mismatch rows over 30 seeds at
+tt. The buffer's offset spreads more on the drawn core (sigma 3.20 mV against 2.36 mV on the
+schematic with the pair at L = 2, `doc/corners.md`).
+
+The input pair was lengthened from L = 2 to L = 5 after the core was first drawn, to hold the
+buffer's gain at 0.1 V at ff, 85 C and 1.62 V (doc/failures/ota-gain-low-supply-fast-hot.md). Its
+row of the layout grew by 30 um, and the area from 18 796 um² to 22 999 um².
 
 ## Layout fault
 

@@ -118,15 +118,16 @@ threshold divider as schematics.
 | row | figure | limit | mean | sigma | mean - 3 sigma | mean + 3 sigma | at the low end |
 |---|---|---|---|---|---|---|---|
 | cmp_offset_mismatch | comparator offset (mV) | +-25 | +0.90 | 6.72 | -19.26 | +21.07 | 1.68 codes |
-| buffer_offset_mismatch | buffer offset at 0.35 V (mV), extracted core | +-12.5 | -0.29 | 3.79 | -11.67 | +11.08 | 0.93 codes |
-| pedestal_mismatch | pedestal at 0.35 V (mV), extracted core | +-6 | -0.472 | 0.0067 | -0.492 | -0.452 | 0.04 codes |
+| buffer_offset_mismatch | buffer offset at 0.35 V (mV), extracted core | +-12.5 | -0.49 | 3.20 | -10.09 | +9.11 | 0.80 codes |
+| pedestal_mismatch | pedestal at 0.35 V (mV), extracted core | +-6 | -0.447 | 0.0066 | -0.466 | -0.427 | 0.04 codes |
 | trim_unit_spread | unit current (nA) | sigma/mean 3.9% | 76.2 | 2.55 (3.35%) | 68.5 | 83.9 | 2.56 codes |
 | trim_step_mismatch | step error at the carry (LSB) | +-1 | +0.003 | 0.211 | -0.629 | +0.636 | |
 
-Every row is met. Together the four offsets take 3.20 codes of the 4.03 (root sum of squares).
-On the schematic core the buffer's offset had a sigma of 2.36 mV. The reason for the larger
-spread of the drawn core has not been looked into yet, and the extracted figure is the one that
-binds.
+Every row is met. Together the four offsets take 3.17 codes of the 4.03 (root sum of squares).
+The buffer's input pair is at L = 5 here (doc/failures/ota-gain-low-supply-fast-hot.md). With
+the pair at L = 2 the drawn core's buffer offset had a sigma of 3.79 mV, and the schematic core's
+2.36 mV. The reason for the larger spread of the drawn core has not been looked into yet, and the
+extracted figure is the one that binds.
 Over the same seeds the half unit lay between 0.48 and 0.54 LSB. The mend below raised the
 needed N by about 1.6% at tt (Iu 76.1 nA against 77.3 nA in the range table), which widens the
 low-end margin. The derivation keeps the table's 25.53.
@@ -139,9 +140,9 @@ before), the charge current at the first charge is within 0.02% of its settled v
 unit current is 76.1 nA at tt, 62.2 nA at ss_cold and 100.5 nA at ff_hot with N0 = 21.0 to 21.4
 (`signoff sim signoff/baize.toml isrc_dc ref_start --corner tt,ss_cold,ff_hot`).
 
-Run time of a sample in the sign-off run of `.ci/run` (2026-12-23), 8 runs side by side: cmp_offset 22 s (a
-bisection of 15 single-strobe runs at a 0.5 ns step), core_offset 18 s, isrc_step 16 s. The 90
-runs took 28 minutes of the cores.
+Run time of a sample in the sign-off run of `.ci/run` (2026-12-23), 8 runs side by side: cmp_offset 11 s (a
+bisection of 15 single-strobe runs at a 0.5 ns step), core_offset 6 s, isrc_step 7 s. The 90
+runs took 12 minutes of the cores.
 
 ## Offsets before and after calibration
 
@@ -189,7 +190,9 @@ baize_core extracted from its layout, the other cells from their schematics, tt,
 
 Calibration removes nearly all of the error. With code 16 held, the trip lies 3.3 to 14.5% under
 Rref (mean -10.3%, sigma 3.6%), and four of the eight seeds miss the trip limit of +-10%.
-Calibrated, the same seeds trip between -1.09 and +1.41% (mean 0.00%, sigma 0.91%).
+Calibrated, the same seeds trip between -1.09 and +1.41% (mean 0.00%, sigma 0.91%). The
+calibrated trips agree with the trip_mismatch row of the sign-off run to within 0.2% (one step
+of its bisection), and the codes are the same.
 
 ## Stored codes at the corners
 
@@ -203,13 +206,13 @@ calibration one step inside it, with a calibration of its own.
 | corner | code at the corner | supply -3% | supply +3% | 10 C colder | 10 C hotter |
 |---|---|---|---|---|---|
 | tt | 12 | 1.8 to 1.746 V: right | 1.8 to 1.854 V: right | 27 to 17 C: right | 27 to 37 C: right |
-| ss_cold | 14 | 1.670 to 1.62 V, code 14: right | 1.62 to 1.669 V: right | 10 to 0 C, code 12: right | 0 to 10 C: right |
+| ss_cold | 14 | 1.670 to 1.62 V, code 15: right | 1.62 to 1.669 V: right | 10 to 0 C, code 13: right | 0 to 10 C: right |
 | ff_hot | 9 | 1.98 to 1.921 V: right | 1.922 to 1.98 V, code 8: right | 85 to 75 C: right | 75 to 85 C, code 10: right |
 
 The drawn core extracted from its layout, the other cells as schematics, no mismatch, from the
 whole sign-off run of `.ci/run` on a clean clone (2026-12-23). A code in a cell is the
-calibration's own where the calibration was moved inside the range. On the schematic the codes
-at the corners were 13 (ss_cold) and 8 (ff_hot), and every reading was right as well. A run took
+calibration's own where the calibration was moved inside the range. With the buffer's input pair
+at L = 2 the ss_cold cells held codes 14 and 12, and every reading was right as well. A run took
 about 3.7 minutes of one core at the extreme corners on an otherwise idle machine (three
 calibrated wakes, eight stored-code wakes, three reference runs) and 2.8 at tt. A first version
 that read outside the ranges (1.57 V at ss_cold, 2.04 V and 95 C at ff_hot) was right at both

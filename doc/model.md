@@ -59,40 +59,44 @@ there and read 1.9 mV high, and the model calibrated to code 13 at tt against th
 
 ## Agreement at the sign-off corners
 
-Figures from `signoff sim signoff/baize.toml model --corner tt` (then ss_cold and ff_hot),
-2026-12-23. The model's parameters come from the block decks with the drawn core extracted from
-its layout, and the transistor trips from stored-code wakes of the whole channel (extracted core,
-the other cells as schematics, logic in d_cosim). The transistors' trip is the middle of the last
-bisection bracket, 0.375% wide, so an agreement of about 0.19% means that the model lies inside
-that bracket.
+Figures from the whole sign-off run of `.ci/run` on a clean clone (2026-12-23), where the bench
+`model` runs at the three corners. The model's parameters come from the block decks with the
+drawn core extracted from its layout, and the transistor trips from stored-code wakes of the
+whole channel (extracted core, the other cells as schematics, logic in d_cosim). The
+transistors' trip is the middle of the last bisection bracket, 0.375% wide, so an agreement of
+about 0.19% means that the model lies inside that bracket.
 
 | corner | code, model / transistors | Rref (kOhm) | 5 pF, model / transistors (kOhm) | 8 pF, model / transistors (kOhm) | trip_err_pct |
 |---|---|---|---|---|---|
-| tt | 12 / 12 | 141.00 | 140.93 / 140.66 | 145.62 / 145.89 | 0.19 |
-| ss_cold | 14 / 14 | 153.33 | 147.07 / 147.34 | 152.97 / 153.26 | 0.19 |
-| ff_hot | 9 / 9 | 128.49 | 126.75 / 126.51 | 129.46 / 129.22 | 0.19 |
+| tt | 12 / 12 | 141.00 | 141.06 / 140.79 | 145.95 / 146.22 | 0.19 |
+| ss_cold | 14 / 14 | 153.33 | 147.25 / 147.53 | 153.39 / 153.68 | 0.19 |
+| ff_hot | 9 / 9 | 128.49 | 126.94 / 126.70 | 129.79 / 129.55 | 0.19 |
 
-The parameters in the same runs:
+The parameters in the same runs (Vt from the equation above):
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Iu (nA) | 76.09 | 62.21 | 100.56 |
-| N0 | 21.003 | 21.003 | 21.340 |
+| N0 | 21.003 | 21.003 | 21.341 |
 | h (LSB) | 0.516 | 0.518 | 0.510 |
 | largest trim error, e(n) / Iu (LSB) | 0.004 | 0.007 | 0.008 |
 | Cref (pF) | 6.500 | 7.296 | 5.746 |
-| C_ref, C_el (pF) | 2.902, 2.932 | 3.134, 3.164 | 2.616, 2.646 |
-| Ch with the buffer's input (pF) | 2.824 | 3.063 | 2.535 |
-| pedestal (mV) | -0.501 | -0.403 | -0.732 |
-| droop to the strobe (uV) | -16.3 | -13.1 | -20.2 |
-| buffer offset (mV) | +0.052 | +0.088 | +0.011 |
-| comparator offset (mV) | +0.118 | +0.378 | -0.817 |
+| C_ref, C_el (pF) | 3.067, 3.097 | 3.302, 3.332 | 2.769, 2.799 |
+| Ch with the buffer's input (pF) | 2.990 | 3.232 | 2.689 |
+| pedestal (mV) | -0.466 | -0.389 | -0.677 |
+| droop to the strobe (uV) | -18.7 | -13.6 | -24.1 |
+| buffer offset (mV) | +0.050 | +0.080 | +0.012 |
+| comparator offset (mV) | +0.059 | +0.308 | -0.431 |
 | k | 0.19708 | 0.19708 | 0.19749 |
-| Vt (mV) | 355.32 | 319.98 | 390.96 |
+| Vt (mV) | 355.23 | 319.90 | 391.29 |
 
 A corner takes 21 wakes (one calibrated wake and two bisections of ten stored-code wakes each)
-and the block decks, 4.4 to 5.0 minutes with two runs at a time and 8.4 to 9.7 minutes of one
-core.
+and the block decks. In that run they took 6.6 to 7.0 minutes a corner with the two bisections
+side by side, beside the rest of the sign-off run.
+
+The input pair of the buffer was lengthened from L = 2 to L = 5 after the bench was first run
+(doc/failures/ota-gain-low-supply-fast-hot.md). Its larger gate adds about 0.17 pF to the hold
+node (Ch with the buffer's input 2.99 pF against 2.82 pF at tt), and the agreement did not move.
 
 ## Noise
 
@@ -105,11 +109,13 @@ meaningless.
 
 | estimate (uV rms) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| kT/C: the core and the reference resistor (`ktc_uv`) | 33.7 | 31.4 | 38.7 |
-| sqrt(kT / Ch) for comparison (`ktc_ideal_uv`) | 38.3 | 35.1 | 44.2 |
-| the bias and the charge source (`chg_noise_uv`) | 324 | 290 | 380 |
-| all (`noise_uv`) | 326 | 292 | 382 |
+| kT/C: the core and the reference resistor (`ktc_uv`) | 35.2 | 32.6 | 42.3 |
+| sqrt(kT / Ch) for comparison (`ktc_ideal_uv`) | 37.2 | 34.2 | 42.9 |
+| the bias and the charge source (`chg_noise_uv`) | 322 | 288 | 377 |
+| all (`noise_uv`) | 324 | 290 | 379 |
 | all, in percent of Vt (`noise_trip_pct`) | 0.09 | 0.09 | 0.10 |
+
+Run: the sign-off run above.
 
 The kT/C term counts the core and the reference resistor alone, as `.noise` splits the devices,
 and lies somewhat below sqrt(kT / Ch). The larger term is the charge current's own noise (the bias
@@ -125,14 +131,14 @@ and not by the hold capacitor. The total is 0.09 to 0.10% of Vt rms in one conve
 <!-- model sweep: written by make model-sweep (tools/model_report.py) -->
 | Cox (pF) | model (kOhm) | transistors (kOhm) | model - transistors (%) | transistors' trip |
 |---|---|---|---|---|
-| 3 | 139.65 | 139.39 | +0.19 | bisected |
-| 5 | 140.93 | 140.66 | +0.19 | bisected |
-| 8 | 145.62 | 145.89 | -0.19 | bisected |
-| 12 | 158.48 | 158.78 | -0.19 | bisected |
+| 3 | 139.68 | 139.42 | +0.19 | bisected |
+| 5 | 141.06 | 140.79 | +0.19 | bisected |
+| 8 | 145.94 | 146.22 | -0.19 | bisected |
+| 12 | 159.15 | 159.45 | -0.19 | bisected |
 
 | Cox (pF) | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| model trip (kOhm) | 139.7 | 140.1 | 140.9 | 142.1 | 143.6 | 145.6 | 148.1 | 151.0 | 154.4 | 158.5 |
+| model trip (kOhm) | 139.7 | 140.2 | 141.1 | 142.3 | 143.9 | 145.9 | 148.5 | 151.5 | 155.0 | 159.1 |
 
 tt, 1.8 V, 27 C, calibrated code 12, Rref 141.00 kOhm. The model's parameters come from the block runs of the same command, the transistor trips from stored-code wakes of the whole channel (extracted core, other cells as schematics). Made by `make model-sweep`.
 <!-- end of model sweep -->
@@ -141,4 +147,5 @@ tt, 1.8 V, 27 C, calibrated code 12, Rref 141.00 kOhm. The model's parameters co
 
 The trip rises with Cox because the electrode settles less in 5 us, and calibration on the
 reference (6.5 pF with about 2.9 pF of its own) leaves it near Rref between 3 and 6 pF. At 7 pF the
-model gives 143.6 kOhm, 1.8% above Rref, beside the +1.76% that the trip row bisects at tt.
+model gives 143.9 kOhm, 2.1% above Rref, beside the +2.15% that the trip row bisects at tt in
+the sign-off run.

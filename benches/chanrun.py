@@ -70,6 +70,31 @@ def bisect_trip(decide, lo, hi, rel_tol, redecide=None):
     return 0.5 * (lo + hi), steps, "inside", (lo, hi)
 
 
+def ngspice_faults(text):
+    """The lines of an ngspice log that void its figures: failed measures and errors."""
+    return [line.strip() for line in text.splitlines()
+            if line.rstrip().endswith("failed!") or line.lstrip().startswith("Error")]
+
+
+def run_ngspice(deck, folder, timeout_s):
+    """stdout of `ngspice -b deck`, its log written beside it; any fault fails the run."""
+    deck = Path(deck)
+    try:
+        proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise ChannelRunError(f"{deck.name}: ngspice timed out after {timeout_s} s")
+    log = deck.with_suffix(".log")
+    log.write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0:
+        raise ChannelRunError(f"{deck.name}: ngspice exit {proc.returncode}; see {log}")
+    # a failed measure exits 0 and leaves the variables of a loop at their last values
+    faults = ngspice_faults(proc.stdout + proc.stderr)
+    if faults:
+        raise ChannelRunError(f"{deck.name}: {faults[0]} ({len(faults)} in all); see {log}")
+    return proc.stdout
+
+
 def trip_error_pct(rtrip, rref):
     """Trip error in percent of Rref, positive above it."""
     if rref <= 0:
@@ -217,16 +242,7 @@ class Channel:
         self.count += 1
         deck = self.folder / f"{self.count:02d}_{tag}.sp"
         deck.write_text(text)
-        log = deck.with_suffix(".log")
-        try:
-            proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder,
-                                  capture_output=True, text=True, timeout=self.timeout_s)
-        except subprocess.TimeoutExpired:
-            raise ChannelRunError(f"{deck.name}: ngspice timed out after {self.timeout_s} s")
-        log.write_text(proc.stdout + proc.stderr)
-        if proc.returncode != 0:
-            raise ChannelRunError(f"{deck.name}: ngspice exit {proc.returncode}; see {log}")
-        return parse_figures(proc.stdout, names)
+        return parse_figures(run_ngspice(deck, self.folder, self.timeout_s), names)
 
     def wake(self, rsol, cox, skip=0, code=0, stop_us=58, vdd=None, temp=None,
              tpoint_period="0.9n"):

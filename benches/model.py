@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -9,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from chanrun import (ROOT, Channel, ChannelRunError, bench_main, bisect_trip, env,  # noqa: E402
-                     parse_figures)
+                     parse_figures, run_ngspice)
 
 sys.path.insert(0, str(ROOT / "model"))
 import baize  # noqa: E402
@@ -73,15 +72,7 @@ def block_deck(body, header, netlist, params=None, extra=()):
 def run_deck(text, folder, tag, timeout_s=1800):
     deck = Path(folder) / f"{tag}.sp"
     deck.write_text(text)
-    try:
-        proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired:
-        raise ChannelRunError(f"{deck.name}: ngspice timed out after {timeout_s} s")
-    deck.with_suffix(".log").write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0:
-        raise ChannelRunError(f"{deck.name}: ngspice exit {proc.returncode}")
-    return proc.stdout
+    return run_ngspice(deck, folder, timeout_s)
 
 
 # block figures to parameters

@@ -6,7 +6,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import chanrun  # noqa: E402
 from chanrun import (ChannelRunError, bisect_trip, check_strobe_step, code_of,  # noqa: E402
-                     parse_figures, spice_number, trip_error_pct)
+                     ngspice_faults, parse_figures, run_ngspice, spice_number, trip_error_pct)
 
 
 def test_parse_figures_reads_named_values():
@@ -120,3 +120,26 @@ def test_bench_main_exit_codes():
     with pytest.raises(SystemExit) as e:
         chanrun.bench_main(lambda: 0, "t")
     assert e.value.code == 0
+
+
+def test_a_failed_measure_voids_the_run(tmp_path):
+    deck = tmp_path / "m.sp"
+    deck.write_text("* failed measure\nv1 a 0 1\nr1 a 0 1k\n.control\ntran 1n 10n\n"
+                    "meas tran vb find v(a) at=20n\necho \"vb = 1\"\n.endc\n.end\n")
+    with pytest.raises(ChannelRunError, match="failed"):
+        run_ngspice(deck, tmp_path, 60)
+    assert (tmp_path / "m.log").exists()
+
+
+def test_a_clean_run_gives_its_figures(tmp_path):
+    deck = tmp_path / "c.sp"
+    deck.write_text("* clean\nv1 a 0 1\nr1 a 0 1k\n.control\ntran 1n 10n\n"
+                    "meas tran va find v(a) at=5n\necho \"va = $&va\"\n.endc\n.end\n")
+    assert parse_figures(run_ngspice(deck, tmp_path, 60), ["va"])["va"] == pytest.approx(1.0)
+
+
+def test_fault_lines_found_and_warnings_left():
+    log = "No. of Data Rows : 59\n meas tran vb find v(a) at=20n failed!\nError: &d: no such variable.\n"
+    assert len(ngspice_faults(log)) == 2
+    assert ngspice_faults("Error: x\n meas tran y failed!\n") == ["Error: x", "meas tran y failed!"]
+    assert ngspice_faults("Warning: vector vb is not available\nall = 1\n") == []

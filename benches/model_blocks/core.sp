@@ -6,9 +6,13 @@ Vss vss 0 0
 Ven en_s 0 {vdd}
 Ren en_s en 1k
 
-* bias, with the charge source's diode as a resistor
+* bias, loaded by the charge source, idle: its current in the dump and both outputs discharged
 Xbias vdd vss en ib_chg ibn baize_bias
-Rchg ib_chg vss 300k
+Vidle idle_s 0 0
+Ridle idle_s idle 1k
+Vdis dis_s 0 {vdd}
+Rdis dis_s idis 1k
+Xi vdd vss en ib_chg idle idle idle idle idle idle idle idis idle ifref ifel ifref ifel isense baize_isrc
 Vsmp smp_s 0 pwl(0 0 10n 0 12n {vdd} 5.998u {vdd} 6u 0)
 Rsmp smp_s smp 1k
 

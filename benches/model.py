@@ -210,6 +210,20 @@ def stored_trip(channel, code, cox, lo, hi):
     return rtrip, steps, verdict
 
 
+def params_figures(params):
+    """(name, value) pairs of the model's parameters."""
+    err_lsb = max(abs(e) for e in params.err_ref + params.err_dec) / params.iu
+    return [
+        ("iu_na", params.iu * 1e9), ("n0", params.n0), ("half_lsb", params.h),
+        ("trim_err_max_lsb", err_lsb),
+        ("rref_k", params.rref / 1e3), ("cref_pf", params.cref * 1e12),
+        ("c_ref_pf", params.c_ref * 1e12), ("c_el_pf", params.c_el * 1e12),
+        ("pedestal_mv", params.pedestal * 1e3), ("droop_uv", params.droop * 1e6),
+        ("buf_offset_mv", params.buf_offset * 1e3), ("cmp_offset_mv", params.cmp_offset * 1e3),
+        ("vth_ratio", params.vth_ratio), ("v_trip_mv", baize.level(params) * 1e3),
+    ]
+
+
 def summary(params, code_model, code_tran, trips, noise, ch, rnoise_ratio, temp):
     """(name, value) pairs that the bench prints. trips: cox name -> (model at its own code,
     model at the transistors' code, transistors)."""
@@ -227,16 +241,8 @@ def summary(params, code_model, code_tran, trips, noise, ch, rnoise_ratio, temp)
     total, groups = noise
     sampler = math.sqrt(sum(groups.get(g, 0.0) for g in SAMPLER_GROUPS))
     source = math.sqrt(sum(groups.get(g, 0.0) for g in SOURCE_GROUPS))
-    err_lsb = max(abs(e) for e in params.err_ref + params.err_dec) / params.iu
-    out += [
-        ("iu_na", params.iu * 1e9), ("n0", params.n0), ("half_lsb", params.h),
-        ("trim_err_max_lsb", err_lsb),
-        ("rref_k", params.rref / 1e3), ("cref_pf", params.cref * 1e12),
-        ("c_ref_pf", params.c_ref * 1e12), ("c_el_pf", params.c_el * 1e12),
+    out += params_figures(params) + [
         ("ch_pf", ch * 1e12),
-        ("pedestal_mv", params.pedestal * 1e3), ("droop_uv", params.droop * 1e6),
-        ("buf_offset_mv", params.buf_offset * 1e3), ("cmp_offset_mv", params.cmp_offset * 1e3),
-        ("vth_ratio", params.vth_ratio), ("v_trip_mv", v_trip * 1e3),
         ("ktc_uv", sampler * 1e6), ("ktc_ideal_uv", baize.ktc_noise(ch, temp) * 1e6),
         ("chg_noise_uv", source * 1e6), ("noise_uv", total * 1e6),
         ("noise_trip_pct", 100.0 * total / v_trip), ("rnoise_ratio", rnoise_ratio),

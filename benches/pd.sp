@@ -3,7 +3,7 @@
 .include spice/baize_logic_cells.spice
 .include spice/baize_channel.spice
 
-* awake until 3 us, then en falls and the clock stops
+* awake until 3 us, then en falls and the clock stops; 48 us powered down
 * the strobe never rises in 3 us, so no step control is included
 vsup vdd 0 {vdd}
 ven  en_s  0 pwl(0 {vdd} 3u {vdd} 3.002u 0)
@@ -18,20 +18,31 @@ xch vdd 0 en clk elec lo lo lo lo lo lo bead valid tr0 tr1 tr2 tr3 tr4 baize_cha
 cb  bead  0 10f
 cv  valid 0 10f
 
-.tran 10n 10u
+.tran 10n 51u
 .control
 run
-meas tran i_avg avg i(vsup) from=8u to=10u
+* the divider's decoupling cap charges through the upper units for several
+* time constants after en falls, so average only once it has settled
+meas tran i_avg avg i(vsup) from=49u to=51u
+meas tran i_prev avg i(vsup) from=47u to=49u
 let i_na = -i_avg*1e9
-meas tran vdd_d_v find v(xch.vdd_d) at=10u
-meas tran iso_n_v find v(xch.iso_n) at=10u
-meas tran smp_v find v(xch.c_smp) at=10u
-meas tran strobe_v find v(xch.c_strobe) at=10u
-meas tran chg_v find v(xch.c_chgd) at=10u
-meas tran dis_v find v(xch.c_dis) at=10u
-meas tran sel_v find v(xch.c_sel) at=10u
-meas tran half_v find v(xch.c_half) at=10u
-meas tran valid_v find v(valid) at=10u
+let i_prev_na = -i_prev*1e9
+let settle_pct = 100*abs(i_prev_na - i_na)/i_na
+meas tran vdd_d_v find v(xch.vdd_d) at=51u
+meas tran iso_n_v find v(xch.iso_n) at=51u
+meas tran smp_v find v(xch.c_smp) at=51u
+meas tran strobe_v find v(xch.c_strobe) at=51u
+meas tran chg_v find v(xch.c_chgd) at=51u
+meas tran dis_v find v(xch.c_dis) at=51u
+meas tran sel_v find v(xch.c_sel) at=51u
+meas tran half_v find v(xch.c_half) at=51u
+meas tran valid_v find v(valid) at=51u
+meas tran bead_v find v(bead) at=51u
+meas tran tr0_v find v(tr0) at=51u
+meas tran tr1_v find v(tr1) at=51u
+meas tran tr2_v find v(tr2) at=51u
+meas tran tr3_v find v(tr3) at=51u
+meas tran tr4_v find v(tr4) at=51u
 let vdd_d_mv = vdd_d_v*1e3
 let smp_mv = smp_v*1e3
 let strobe_mv = strobe_v*1e3
@@ -42,7 +53,7 @@ let half_mv = half_v*1e3
 let valid_mv = valid_v*1e3
 * distance of each control from its nearest rail
 let vs = v(vdd)[length(v(vdd))-1]
-let nets = vector(9)
+let nets = vector(15)
 let nets[0] = vdd_d_v
 let nets[1] = iso_n_v
 let nets[2] = smp_v
@@ -52,10 +63,18 @@ let nets[5] = dis_v
 let nets[6] = sel_v
 let nets[7] = half_v
 let nets[8] = valid_v
+let nets[9] = bead_v
+let nets[10] = tr0_v
+let nets[11] = tr1_v
+let nets[12] = tr2_v
+let nets[13] = tr3_v
+let nets[14] = tr4_v
 let low = nets lt 0.5*vs
 let dist = low*abs(nets) + (1 - low)*abs(vs - nets)
 let off_rail_mv = vecmax(dist)*1e3
 echo "i_na = $&i_na"
+echo "i_prev_na = $&i_prev_na"
+echo "settle_pct = $&settle_pct"
 echo "off_rail_mv = $&off_rail_mv"
 echo "vdd_d_mv = $&vdd_d_mv"
 echo "smp_mv = $&smp_mv"

@@ -25,7 +25,8 @@ def run_deck(deck_name, tmp_path, params, drop=()):
 
 
 BASE = dict(vdd=1.8, cox="7p", stub_valid_us=40, stub_code=19, stub_iload=100e-6,
-            stub_pd_na=0, stub_smp_pd=0, stub_strobe_us=30)
+            stub_pd_na=0, stub_pd_tail=0, stub_pd_tau=1e-6, stub_tr_mid=0, stub_smp_pd=0,
+            stub_strobe_us=30)
 
 
 @pytest.mark.parametrize("rsol,bead,ok", [("400k", 1, 1), ("50k", 0, 1), ("400k", 0, 0),
@@ -56,6 +57,28 @@ def test_pd_figures(tmp_path, pd_na, smp, off):
     assert proc.returncode == 0, proc.stdout + proc.stderr
     assert f["i_na"] == pytest.approx(pd_na, rel=0.01)
     assert f["smp_mv"] == pytest.approx(smp * 1e3, abs=0.5)
+    assert f["off_rail_mv"] == pytest.approx(off, abs=0.5)
+    assert f["settle_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+# a 100 nA tail from en's fall at 3 us: with tau 5 us on a 10 nA floor the windows 47 to 49 and
+# 49 to 51 us read 10.012 and 10.008 nA (0.04%); with tau 10 us on 0.5 nA, 1.613 and 1.411 (14.3%)
+@pytest.mark.parametrize("floor,tau,i_na,pct", [(10, 5e-6, 10.008, 0.04), (0.5, 10e-6, 1.411, 14.3)])
+def test_pd_settling(tmp_path, floor, tau, i_na, pct):
+    proc, f = run_deck("pd.sp", tmp_path, dict(BASE, rsol="141k", stub_bead=0, stub_pd_na=floor,
+                                                stub_pd_tail=100, stub_pd_tau=tau))
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    # the figure is the later window
+    assert f["i_na"] == pytest.approx(i_na, rel=0.005)
+    assert f["i_prev_na"] > f["i_na"]
+    assert f["settle_pct"] == pytest.approx(pct, rel=0.05, abs=0.01)
+
+
+@pytest.mark.parametrize("bead,mid,off", [(0.5, 0, 900.0), (0, 0.6, 600.0), (1, 0, 0.0)])
+def test_pd_outputs_at_rails(tmp_path, bead, mid, off):
+    proc, f = run_deck("pd.sp", tmp_path, dict(BASE, rsol="141k", stub_bead=bead, stub_pd_na=35,
+                                                stub_tr_mid=mid))
+    assert proc.returncode == 0, proc.stdout + proc.stderr
     assert f["off_rail_mv"] == pytest.approx(off, abs=0.5)
 
 

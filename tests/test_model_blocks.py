@@ -111,3 +111,18 @@ def test_noise_of_the_stub_sampler(tmp_path):
     c = 1e-12 + 40e-15
     assert total == pytest.approx(baize.ktc_noise(c, 27), rel=0.05)
     assert groups["xisrc"] / total ** 2 > 0.95
+
+
+@pytest.mark.parametrize("err_ref,err_dec,lsb", [
+    ([0.1e-9, -0.4e-9], [0.2e-9], 0.005),   # the largest is negative, in the reference's list
+    ([0.1e-9], [0.2e-9, -0.05e-9], 0.0025),  # the largest is in the decision's list
+])
+def test_params_figures_trim_error_in_lsb(err_ref, err_dec, lsb):
+    p = baize.Params(iu=80e-9, n0=21.0, h=0.5, err_ref=err_ref, err_dec=err_dec, rref=141e3,
+                     cref=6.5e-12, c_ref=0.3e-12, c_el=0.3e-12, t_charge=5e-6, pedestal=1e-3,
+                     droop=1e-6, buf_offset=0.5e-3, cmp_offset=2e-3, vth_ratio=7 / 36, vdd=1.8)
+    fig = dict(model.params_figures(p))
+    # in units of the 80 nA unit current
+    assert fig["trim_err_max_lsb"] == pytest.approx(lsb)
+    assert fig["iu_na"] == pytest.approx(80.0)
+    assert fig["n0"] == 21.0

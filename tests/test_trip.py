@@ -49,3 +49,11 @@ def test_held_voltage_difference_takes_the_larger_either_order():
         return {"bead": float(r > 141e3), "code": 12.0, "vhold": 0.294 if r < 141e3 else 0.404}
     assert trip.agreement(cal, stored_a, 12, (140.8e3, 141.5e3))[1] == pytest.approx(-5.0)
     assert trip.agreement(cal, stored_b, 12, (140.8e3, 141.5e3))[1] == pytest.approx(-2.0)
+
+
+def test_held_voltage_difference_of_a_carried_sample():
+    # a stored-code conversion that starts from the previous sample holds about 1.5 mV more at
+    # 0.35 V: 0.43%, four times the trip_flows_held_alike limit, against -0.0014% today
+    def stored(r):
+        return {"bead": float(r > 141e3), "code": 12.0, "vhold": 0.3515}
+    assert trip.agreement(flow(141e3), stored, 12, (140.8e3, 141.5e3))[1] == pytest.approx(0.4286, abs=1e-3)

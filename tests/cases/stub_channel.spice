@@ -1,12 +1,13 @@
 * ideal stand-in with known waveforms
 .subckt baize_channel vdd vss en clk elec cal_skip ti0 ti1 ti2 ti3 ti4 bead valid tr0 tr1 tr2 tr3 tr4
 * supply current, awake and powered down
-bload vdd vss i = v(en) > 0.5*v(vdd) ? stub_iload : stub_pd_na*1e-9
+* powered down, a floor and a tail that decays from en's fall at 3 us
+bload vdd vss i = v(en) > 0.5*v(vdd) ? stub_iload : (stub_pd_na + stub_pd_tail*exp(-(time - 3u)/stub_pd_tau))*1e-9
 vval valid vss pwl(0 0 {stub_valid_us*1u} 0 {stub_valid_us*1u + 2n} {vdd})
 vbd bead vss {stub_bead*vdd}
 vt0 tr0 vss {vdd*floor(stub_code - 2*floor(stub_code/2))}
 vt1 tr1 vss {vdd*floor(floor(stub_code/2) - 2*floor(stub_code/4))}
-vt2 tr2 vss {vdd*floor(floor(stub_code/4) - 2*floor(stub_code/8))}
+vt2 tr2 vss {vdd*floor(floor(stub_code/4) - 2*floor(stub_code/8)) + stub_tr_mid}
 vt3 tr3 vss {vdd*floor(floor(stub_code/8) - 2*floor(stub_code/16))}
 vt4 tr4 vss {vdd*floor(floor(stub_code/16) - 2*floor(stub_code/32))}
 * internal nets the benches probe

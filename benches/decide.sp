@@ -18,7 +18,7 @@ meas tran v_avg avg v(vdd) from=t_en to=t_valid
 let want = @rsol[resistance] gt 141e3
 let got  = v_bead gt vmid
 
-* largest step in the 40 ns after each strobe edge
+* largest step in the 200 ns after each strobe edge
 let n = length(time)
 let dt = time[1,n-1] - time[0,n-2]
 let high = v(xch.c_strobe) gt vmid
@@ -27,7 +27,7 @@ let strobe_dt_ns = 0
 let k = 1
 while k le nedge
   meas tran t_strobe when v(xch.c_strobe) = vmid cross=$&k
-  let inside = (time[1,n-1] gt t_strobe) and (time[0,n-2] lt t_strobe + 40n)
+  let inside = (time[1,n-1] gt t_strobe) and (time[0,n-2] lt t_strobe + 200n)
   let worst = vecmax(dt*inside)*1e9
   if worst gt strobe_dt_ns
     let strobe_dt_ns = worst

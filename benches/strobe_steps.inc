@@ -1,8 +1,8 @@
-* the StrongARM regenerates for some tens of ns after a strobe edge, and a 10 ns step there
+* the drawn StrongARM regenerates up to about 160 ns after a strobe edge (ss_cold), and a 10 ns step there
 * resolves a few-mV input the wrong way, so a gated ring toggles every tpoint_period for
 * tpoint_window after each edge and each toggle is a breakpoint that holds the step under 0.5 ns
 * a deck may set tpoint_period again after this file
-.param tpoint_period=0.9n tpoint_window=50n
+.param tpoint_period=0.9n tpoint_window=240n
 
 atp_sense [%vd(xch.c_strobe 0)] [tp_strobe] tpoint_sense
 atp_delay tp_strobe tp_strobe_late tpoint_delay

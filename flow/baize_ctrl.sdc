@@ -9,8 +9,9 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # The comparator answers once the strobe, due 20 ns after the edge, has risen and its latch has
-# regenerated, so cmp settles within 100 ns and never moves within 5 ns of the edge.
-set_input_delay -max 100 -clock clk [get_ports cmp]
+# regenerated (the drawn latch takes up to 162 ns at ss_cold), so cmp settles within 200 ns and
+# never moves within 5 ns of the edge.
+set_input_delay -max 200 -clock clk [get_ports cmp]
 set_input_delay -min 5 -clock clk [get_ports cmp]
 
 # host inputs, read at the end of the wake and held through it

@@ -221,15 +221,3 @@ C {lab_pin.sym} 470 2070 0 0 {name=l125 lab=vdd}
 C {lab_pin.sym} 430 2100 0 0 {name=l126 lab=qb}
 C {lab_pin.sym} 470 2130 0 0 {name=l127 lab=out}
 C {lab_pin.sym} 470 2100 0 0 {name=l128 lab=vdd}
-C {capa.sym} 900 2100 0 0 {name=Cw1 m=1 value=1f device="wire-load estimate"}
-C {lab_pin.sym} 900 2070 0 0 {name=l129 lab=op}
-C {lab_pin.sym} 900 2130 0 0 {name=l130 lab=vss}
-T {wire-load estimate} 940 2040 0 0 0.2 0.2 {}
-C {capa.sym} 1350 2100 0 0 {name=Cw2 m=1 value=1f device="wire-load estimate"}
-C {lab_pin.sym} 1350 2070 0 0 {name=l131 lab=on}
-C {lab_pin.sym} 1350 2130 0 0 {name=l132 lab=vss}
-T {wire-load estimate} 1390 2040 0 0 0.2 0.2 {}
-C {capa.sym} 1800 2100 0 0 {name=Cw3 m=1 value=2f device="wire-load estimate"}
-C {lab_pin.sym} 1800 2070 0 0 {name=l133 lab=out}
-C {lab_pin.sym} 1800 2130 0 0 {name=l134 lab=vss}
-T {wire-load estimate} 1840 2040 0 0 0.2 0.2 {}

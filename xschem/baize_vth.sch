@@ -154,13 +154,13 @@ C {sky130_fd_pr/res_high_po.sym} 3600 750 0 0 {name=R36 W=0.35 L=19.02 model=res
 C {lab_pin.sym} 3600 720 0 0 {name=l106 lab=d35}
 C {lab_pin.sym} 3600 780 0 0 {name=l107 lab=foot}
 C {lab_pin.sym} 3580 750 0 0 {name=l108 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MEN L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MEN L=0.5 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 1270 0 0 {name=l109 lab=foot}
 C {lab_pin.sym} -20 1300 0 0 {name=l110 lab=en}
 C {lab_pin.sym} 20 1330 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 20 1300 0 0 {name=l112 lab=vss}
-T {W=1 L=0.5, about 1.5 kOhm on (3 mV at the foot, common to calibration and decision). L=0.5 keeps the off leakage at ff 85 C in pA} 40 1240 0 0 0.2 0.2 {}
+T {W=8 L=0.5 in two fingers, about 250 Ohm on, so the foot adds 0.15% to the 7/36 ratio. L=0.5 keeps the off leakage at ff 85 C near 30 pA} 40 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1300 0 0 {name=Cdec model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 1270 0 0 {name=l113 lab=vth}
 C {lab_pin.sym} 600 1330 0 0 {name=l114 lab=vss}

@@ -191,7 +191,7 @@ the supply is at 1.95 V, 30 mV under the channel's 1.98 V.
 |---|---|---|
 | clk | 500 ns, 0.25 ns uncertainty | the host's 2 MHz clock |
 | derate | 0.95 early, 1.05 late, every cell and net delay | the specification's 5% |
-| cmp | arrives 5 to 100 ns after the edge | the comparator answers once the strobe (due 20 ns after the edge) has risen and its latch has regenerated |
+| cmp | arrives 5 to 200 ns after the edge | the comparator answers once the strobe (due 20 ns after the edge) has risen and its latch has regenerated, within 162 ns at ss_cold as drawn |
 | cal_skip, trim_in | 0 to 250 ns | host inputs, held through the wake |
 | rst_n | not timed | released at any phase of clk, and every flip-flop but the synchroniser's first holds its reset value through the release |
 | outputs | settled 20 ns after the edge, 10 fF each | the isolation cells and the analog blocks act on them within the cycle |

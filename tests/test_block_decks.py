@@ -12,7 +12,8 @@ HOLD = CASES / "stub_core_hold.spice"
 
 
 def run_deck(deck_name, tmp_path, params, core=LOOP):
-    lines = (ROOT / "benches" / deck_name).read_text().splitlines()
+    text = (ROOT / "benches" / deck_name).read_text()
+    lines = text.replace(".include benches/", f".include {ROOT / 'benches'}/").splitlines()
     head = [f".include {BLOCKS}", f".include {core}",
             ".param " + " ".join(f"{k}={v}" for k, v in params.items())]
     deck = tmp_path / deck_name
@@ -147,9 +148,10 @@ def check_trim_steps(f, msb, iu=77e-9):
     return steps
 
 
+@pytest.mark.parametrize("deck", ["isrc_dc.sp", "isrc_alone.sp"])
 @pytest.mark.parametrize("msb", [0.3, -0.2])
-def test_isrc_dc_figures(tmp_path, msb):
-    proc, f = run_deck("isrc_dc.sp", tmp_path, dict(BASE, stub_msb=msb, stub_gout=0.01))
+def test_isrc_dc_figures(tmp_path, msb, deck):
+    proc, f = run_deck(deck, tmp_path, dict(BASE, stub_msb=msb, stub_gout=0.01))
     assert proc.returncode == 0, proc.stdout + proc.stderr
     check_trim_steps(f, msb)
     assert f["half_lsb"] == pytest.approx(0.5 * 77e-9 / trim_lsb(msb), rel=1e-4)

@@ -5,9 +5,10 @@ The plan was reviewed before any circuit, and the first whole circuit again, by 
 worked concrete cases through it. Each finding below is kept with its failing case, its
 severity, the fix, the bench or test that covers it in this project, and the result. The results
 are from the whole sign-off run of ``.ci/run`` on a clean clone (2026-12-23), unless a result
-names another run. There, every bench that places baize_core simulates the core extracted from
-its layout, with the other cells as schematics ("on the extracted core"). A bench without the
-core runs the schematic. No result is from the model.
+names another run. Results of the later rows name whether they come from the run with only the
+core extracted ("on the extracted core") or from the run with the five drawn blocks extracted
+("with the five blocks extracted"), the bias and the power switch staying schematics. No result
+is from the model except where a row says so.
 
 Review of the plan
 ------------------
@@ -42,8 +43,9 @@ Review of the plan
        isolation cell with its safe state, and every block with an always-on input has en.
      - ``pd`` (current and each crossing net's level), rows ``powerdown_current`` and
        ``pd_nets_at_rails``
-     - Met on the extracted core: 28.2 nA worst (ss_cold process and supply at 85 C), 20.7 nA
-       at ff_hot and 15.6 nA at tt, and every crossing control within 0.004 mV of its rail.
+     - Met with the five blocks extracted, once settled (R12): 16.6 nA worst at ff_hot, 2.9 nA at
+       tt and 1.1 nA at ss_cold (85 C), and every crossing control and output within 0.0005 mV
+       of its rail.
    * - R3
      - 400 kOhm at 5 pF or an open electrode at ff_hot: the boosted gate reaches 3 to 3.6 V and
        the pull-down and boost pfet see vin + vdd.
@@ -185,3 +187,51 @@ Review of the first circuit
      - Met: the reference starts within 4.64 us (ss_cold, 4.05 us at tt) from every start,
        with the final currents within 0.001% of the running point. The planted fault is caught,
        and ``reference_startup`` reads 1000 us at all three corners with the start-up gate on vss.
+
+Review of the second landing
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 16 20
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result
+   * - R12
+     - The power-down bench averaged 5 to 7 us after en fell, while the divider's decoupling
+       cap still charged through its upper units: at ss_cold 27.5 of 28.2 nA flowed in
+       baize_vth, and the published worst corner was a decaying transient.
+     - medium
+     - The bench runs 48 us powered down and averages the last 2 us, prints the 2 us before it
+       too, and holds the two within 10%. tr0..tr4 and bead join the nets held at a rail.
+     - ``pd``, rows ``powerdown_current``, ``pd_settled`` and ``pd_nets_at_rails``;
+       ``tests/test_bench_measures.py`` (a decaying tail that settles and one that does not, a
+       bead and a trim bit off their rails)
+     - Met with the five blocks extracted: 16.6 nA at ff_hot (the worst corner, as the review
+       found), 2.9 nA at tt and 1.1 nA at ss_cold, the two windows within 0.75%.
+   * - R13
+     - ``trip_flows_agree`` compares the two flows 3% outside the final bracket, where about
+       9 mV at the comparator passes; R7's carried sample (1.5 mV) would pass it.
+     - medium
+     - A row on the held-voltage difference of the two flows, ``trip.r7_dv_pct``, within
+       +-0.1%. A carried sample of 1.5 mV at 0.35 V reads 0.43% there.
+     - row ``trip_flows_held_alike``; ``tests/test_trip.py`` (a carried sample reads 0.4286%)
+     - On the extracted core the figure read -0.0014% at tt. With the five blocks extracted it
+       reads +0.124% at tt and ss_cold and +0.029% at ff_hot: unmet and in
+       ``signoff/pending``, cause not yet established
+       (``doc/failures/trip-flows-held-drawn-blocks.md``). The trip row itself is met.
+   * - R14
+     - No planted circuit fault is shown to move a figure of the model.
+     - medium
+     - The command bench ``model_params`` runs the model's block decks alone at the corner and
+       prints the model's parameters, the row ``model_trim_error`` holds the largest trim error
+       at 0.25 LSB, and a second fault entry plants the charge source's MSB group with 15 units
+       (now in its schematic and its layout) against that row.
+     - ``model_params``, row ``model_trim_error``, faults ``isrc_msb_15_units`` and
+       ``isrc_msb_15_units_model``; ``tests/test_model_blocks.py``
+     - Met with the five blocks extracted: 0.002 LSB at tt (0.004 at ff_hot). With the fault the
+       row reads 0.498 LSB at tt and fails at every corner, and isrc_dnl reads 0.996 LSB.

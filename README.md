@@ -40,7 +40,7 @@ results below. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 | baize_refz | the reference impedance: 141 kOhm res_high_po in parallel with 6.5 pF cap_mim_m3_1 |
 | baize_bsw | bootstrapped nfet sampling switch, protecting nfet in the gate pull-down, boost pfets' wells on the boosted node (stress: see the results) |
 | baize_ota | two-stage Miller OTA with nulling resistor and pfet_01v8_lvt input pair: the hold buffer |
-| baize_core | bsw + 2.5 pF hold capacitor + ota in unity gain, drawn in `layout/baize_core.tcl` |
+| baize_core | bsw + 2.5 pF hold capacitor + ota in unity gain |
 | baize_cmp | StrongARM latch with pfet input pair and SR latch |
 | baize_vth | res_high_po divider (7/36 of vdd, 0.35 V at 1.8 V), cut off in power-down |
 | baize_pwr | always-on: header and clamp of the logic rail vdd_d, wake reset iso_n |
@@ -81,72 +81,85 @@ trip window at those limits at every corner (see the results).
 
 ## Results
 
-Figures from the whole sign-off run of `.ci/run` on a clean clone (2026-12-23):
-`signoff run signoff/baize.toml` for the channel and `signoff run signoff/core.toml` for the
-drawn core. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high), ff_hot (ff,
-1.98 V, 85 C, res and cap low). Every bench that places baize_core simulates the core extracted
-from its layout (Magic, capacitance only), with the other cells as schematics: the column
-"from" says "extracted core" there. signoff labels such a row "met on the schematic" because the
-cells around the core are not drawn. "Schematic" means xschem leaf cells with junction areas
-and estimated wire loads, transistors throughout, with the logic in d_cosim (Verilator). Only the
-row model_agreement uses the model (`doc/model.md`). "Flow" means the stock OpenROAD flow's own
-reports of the routed logic. What is not met or not built is in `signoff/pending`.
+Figures from `signoff run signoff/baize.toml` in a run of `.ci/run` on a clean clone
+(2026-12-23) on the commit that drew the four blocks. That run stopped at the end of
+baize.toml on the two rows named below, so the drawn blocks' own configurations
+(`signoff/core.toml`, `isrc.toml`, `cmp.toml`, `refz.toml`, `vth.toml`) were each run alone on
+the same sources, and each ended SIGNOFF PASS. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+0 C, res and cap high), ff_hot (ff, 1.98 V, 85 C, res and cap low). Every bench simulates the
+five drawn blocks (baize_core, baize_isrc, baize_cmp, baize_refz, baize_vth) extracted from
+their layouts (Magic, capacitance only), with baize_bias and baize_pwr as schematics: the column
+"from" says "extracted blocks" there. signoff labels such a row "met on the schematic" because
+the bias and the power switch are not drawn. "Schematic" means xschem leaf cells with junction
+areas and estimated wire loads, transistors throughout, with the logic in d_cosim (Verilator).
+The rows model_agreement and model_trim_error use the model (`doc/model.md`). "Flow" means the
+stock OpenROAD flow's own reports of the routed logic. What is not met or not built is in
+`signoff/pending`.
 
 | row | limit | figure (worst over the row's runs) | where | from | status |
 |---|---|---|---|---|---|
-| decide_typ: right decision, 50/400 kOhm at 5/8 pF | 1 | 1 (4 of 4) | tt | extracted core | met |
-| decide: the same at every corner | 1 | 1 (12 of 12) | all | extracted core | met |
-| wake_to_decision | <= 120 us | 54.75 us | all | extracted core | met |
-| wake_to_decision_stretch | <= 60 us | 54.75 us | all | extracted core | met (stretch) |
-| trip: Rtrip / Rref - 1 at 7 pF | +-10% | +2.15% (tt code 12 +2.15, ss_cold code 14 -1.37, ff_hot code 9 -0.20) | all | extracted core | met |
-| trip_mismatch: 8 seeds | +-10% | +1.37% (-0.98 to +1.37, codes 11 to 15) | tt | extracted core | met |
-| trip_mismatch_stretch | +-5% | +1.37% | tt | extracted core | met (stretch) |
-| sample_error, 0.1 to 0.6 V | <= 5 mV | 0.76 mV (0.50 tt, 0.34 ss_cold) | ff_hot | extracted core | met |
-| droop, 5 us at 85 C | <= 2 mV | 0.034 mV (0.029 tt, 0.026 ss_cold) | ff_hot | extracted core | met |
-| powerdown_current at 85 C | <= 200 nA | 28.2 nA (15.6 tt, 20.7 ff_hot) | ss_cold | extracted core | met |
-| active_power | <= 180 uW | 46.9 uW | tt | extracted core | met |
-| buffer_phase_margin, 0.1 to 0.6 V | >= 60 deg | 66.6 deg (70.5 tt, 72.9 ss_cold) | ff_hot | extracted core | met |
-| reference_startup (en edge, supply ramp, preset states) | <= 10 us | 4.64 us (4.05 tt, 3.60 ff_hot) | ss_cold | extracted core | met |
-| model_agreement: trip at 5 and 8 pF, model against transistors | <= 5% | 0.19% (codes 12, 14, 9 alike in both; the transistors' bracket is 0.375%) | all | model, its parameters from the extracted core; transistors, extracted core | met |
+| decide_typ: right decision, 50/400 kOhm at 5/8 pF | 1 | 1 (4 of 4) | tt | extracted blocks | met |
+| decide: the same at every corner | 1 | 1 (12 of 12) | all | extracted blocks | met |
+| wake_to_decision | <= 120 us | 54.75 us | all | extracted blocks | met |
+| wake_to_decision_stretch | <= 60 us | 54.75 us | all | extracted blocks | met (stretch) |
+| trip: Rtrip / Rref - 1 at 7 pF | +-10% | -2.93% (tt code 12 +0.98, ss_cold code 14 -2.93, ff_hot code 8 +2.54) | all | extracted blocks | met |
+| trip_mismatch: 8 seeds | +-10% | +-1.37% (-1.37 to +1.37) | tt | extracted blocks | met |
+| trip_mismatch_stretch | +-5% | +-1.37% | tt | extracted blocks | met (stretch) |
+| sample_error, 0.1 to 0.6 V | <= 5 mV | 0.76 mV (0.50 tt, 0.34 ss_cold) | ff_hot | extracted blocks | met |
+| droop, 5 us at 85 C | <= 2 mV | 0.034 mV (0.029 tt, 0.026 ss_cold) | ff_hot | extracted blocks | met |
+| powerdown_current at 85 C, settled | <= 200 nA | 16.6 nA (2.9 tt, 1.1 ss_cold) | ff_hot | extracted blocks | met |
+| active_power | <= 180 uW | 47.1 uW | tt | extracted blocks | met |
+| buffer_phase_margin, 0.1 to 0.6 V | >= 60 deg | 66.5 deg (70.4 tt, 72.8 ss_cold) | ff_hot | extracted blocks | met |
+| reference_startup (en edge, supply ramp, preset states) | <= 10 us | 4.64 us (4.05 tt, 3.60 ff_hot) | ss_cold | extracted blocks | met |
+| model_agreement: trip at 5 and 8 pF, model against transistors | <= 5% | 0.19% (the transistors' bracket is 0.375%) | all | model, its parameters from the extracted blocks; transistors, extracted blocks | met |
 | logic_bench_failures / cases | 0 / >= 32 | 0 / 55 | RTL and gates | RTL | met |
 | logic_reset: unknown outputs | 0 | 0 | RTL and gates | RTL | met |
 | logic_route_violations | 0 | 0 | flow | flow | met |
-| logic_setup_slack, 5% derate | >= 0 ns | +17.77 ns (slow; +19.08 fast) | slow | flow | met |
-| logic_hold_slack, 5% derate | >= 0 ns | +0.114 ns (fast; +0.889 slow) | fast | flow | met |
+| logic_setup_slack, 5% derate | >= 0 ns | +17.77 ns | slow | flow | met |
+| logic_hold_slack, 5% derate | >= 0 ns | +0.114 ns | fast | flow | met |
 | logic_derate, early and late | >= 5% | 5% | flow | flow | met |
 
 The project's own rows (design reviews, crossings and mismatch):
 
 | row | limit | figure | where | from | status |
 |---|---|---|---|---|---|
-| wake_faults_decide: supply ramp with en high, en glitch, shorted electrode | 1 | 1 (9 of 9) | all | extracted core | met |
-| wake_faults_no_early_valid | 0 | 0 | all | extracted core | met |
+| wake_faults_decide: supply ramp with en high, en glitch, shorted electrode | 1 | 1 (9 of 9) | all | extracted blocks | met |
+| wake_faults_no_early_valid | 0 | 0 | all | extracted blocks | met |
 | wake_random_state: bad seeds of 64, the flow's gate netlist from random flip-flop states | 0 | 0 (64 run) | Icarus | flow's netlist | met |
-| pd_nets_at_rails: crossing controls powered down | <= 50 mV from a rail | 0.004 mV | all | extracted core | met |
-| trip_flows_agree: stored-code and calibrated flows at 3% outside the trip's bracket | 1 | 1 (3 of 3) | all | extracted core | met |
-| trip_range_slow_cold_high_supply (ss, 0 C, 1.98 V) | +-10% | +0.98% (code 19) | ss_cold | extracted core | met |
-| trip_range_fast_hot_low_supply (ff, 85 C, 1.62 V) | +-10% | +1.37% (code 4) | ff_hot | extracted core | met |
-| stored_code_* : a stored code read at supply +-3%, temperature +-10 C | 1 | 1 (12 of 12) | all | extracted core | met |
-| buffer_gain_low: loop gain at 0.1 V | >= 50 dB | 52.7 dB (57.2 tt, 59.0 ss_cold) | ff_hot | extracted core | met |
-| buffer_gain_high: loop gain at 0.6 V | >= 66 dB | 68.1 dB (68.4 tt, 69.8 ss_cold) | ff_hot | extracted core | met |
-| buffer_gain_low_fast_hot_low_supply | >= 50 dB | 50.8 dB | ff, 85 C, 1.62 V | extracted core | met |
-| sampler_stress: any device of the switch at 1.98 V | <= 1.98 V | 2.026 V (2.023 at ss_cold) | ff_hot | extracted core | unmet, out of reach after three recorded attempts, pending |
-| cmp_decides (+-2 mV about vth) | 1 | 1 | all | schematic | met |
-| isrc_half_unit | 0.4 to 0.6 LSB | 0.510 to 0.517 | all | extracted core on sense | met |
-| isrc_dnl | <= 0.5 LSB | 0.017 | ff_hot | extracted core on sense | met |
-| cmp_offset_mismatch, mean +- 3 sigma | +-25 mV | -19.3 to +21.1 mV | tt, 30 seeds | schematic | met |
-| buffer_offset_mismatch at 0.35 V, mean +- 3 sigma | +-12.5 mV | -10.1 to +9.1 mV | tt, 30 seeds | extracted core | met |
-| pedestal_mismatch at 0.35 V, mean +- 3 sigma | +-6 mV | -0.47 to -0.43 mV | tt, 30 seeds | extracted core | met |
-| trim_unit_spread, sigma/mean | <= 3.9% | 3.35% | tt, 30 seeds | extracted core on sense | met |
-| trim_step_mismatch at the 15-to-16 carry, mean +- 3 sigma | +-1 LSB | -0.63 to +0.64 LSB | tt, 30 seeds | extracted core on sense | met |
+| pd_settled: two successive 2 us averages of the power-down current | <= 10% | 0.75% (0.42 tt, 0.04 ff_hot) | ss_cold | extracted blocks | met |
+| pd_nets_at_rails: crossing controls and the outputs powered down | <= 50 mV from a rail | 0.0005 mV | all | extracted blocks | met |
+| trip_flows_agree: stored-code and calibrated flows at 3% outside the trip's bracket | 1 | 1 (3 of 3) | all | extracted blocks | met |
+| trip_flows_held_alike: held voltage, stored-code against calibrated flow | +-0.1% | +0.124% (tt and ss_cold; +0.029 ff_hot) | tt | extracted blocks | unmet, pending |
+| trip_range_slow_cold_high_supply (ss, 0 C, 1.98 V) | +-10% | +0.20% | ss_cold | extracted blocks | met |
+| trip_range_fast_hot_low_supply (ff, 85 C, 1.62 V) | +-10% | -0.20% | ff_hot | extracted blocks | met |
+| stored_code_* : a stored code read at supply +-3%, temperature +-10 C | 1 | 1 (12 of 12) | all | extracted blocks | met |
+| model_trim_error: the model's largest trim error | <= 0.25 LSB | 0.004 LSB (0.002 tt, 0.003 ss_cold) | ff_hot | model, its parameters from the extracted blocks | met |
+| buffer_gain_low: loop gain at 0.1 V | >= 50 dB | 52.7 dB (57.2 tt, 59.0 ss_cold) | ff_hot | extracted blocks | met |
+| buffer_gain_high: loop gain at 0.6 V | >= 66 dB | 68.1 dB (68.4 tt, 69.8 ss_cold) | ff_hot | extracted blocks | met |
+| buffer_gain_low_fast_hot_low_supply | >= 50 dB | 50.8 dB | ff, 85 C, 1.62 V | extracted blocks | met |
+| sampler_stress: any device of the switch at 1.98 V | <= 1.98 V | 2.026 V (2.024 at ss_cold) | ff_hot | extracted blocks | unmet, out of reach after three recorded attempts, pending |
+| cmp_decides (+-2 mV about vth) | 1 | 1 | all | extracted blocks | met |
+| isrc_half_unit | 0.4 to 0.6 LSB | 0.511 to 0.517 | all | extracted blocks | met |
+| isrc_dnl | <= 0.5 LSB | 0.008 | ff_hot | extracted blocks | met |
+| cmp_offset_mismatch, mean +- 3 sigma | +-25 mV | -15.7 to +19.8 mV | tt, 30 seeds | extracted blocks | met |
+| buffer_offset_mismatch at 0.35 V, mean +- 3 sigma | +-12.5 mV | -10.1 to +9.1 mV | tt, 30 seeds | extracted blocks | met |
+| pedestal_mismatch at 0.35 V, mean +- 3 sigma | +-6 mV | -0.47 to -0.43 mV | tt, 30 seeds | extracted blocks | met |
+| trim_unit_spread, sigma/mean | <= 3.9% | 2.98% | tt, 30 seeds | extracted blocks | met |
+| trim_step_mismatch at the 15-to-16 carry, mean +- 3 sigma | +-1 LSB | -0.49 to +0.62 LSB | tt, 30 seeds | extracted blocks | met |
+
+How each figure moved from the run with only the core drawn is in the datasheet. The trip moved
+by up to one code (`doc/failures/trip-code-drawn-blocks.md`), and the power-down current is now
+taken once settled (design review R12).
 
 The limits of the mismatch rows are shares of the trim range's margin, derived in
 `doc/corners.md` with the crossings and the trip with and without calibration. The review's
-findings and their results are in `doc/design_review.rst`. Four planted faults are caught in
-the same run: the bias's start-up device with its gate at vss (reference_startup), the charge
-source's MSB group drawn with 15 units (isrc_dnl), the trim search keeping its bit on the
-wrong comparator polarity (logic_bench_failures), all in `signoff/baize.toml`, and a gate of
-the buffer's input pair on the wrong track in the layout (LVS, `signoff/core.toml`).
+findings and their results are in `doc/design_review.rst`. The planted faults of
+`signoff/baize.toml` are caught in the same run (4 of 4): the bias's start-up device with its
+gate at vss (reference_startup), the charge source's MSB group with 15 units in its schematic and
+its layout (isrc_dnl 0.996 LSB, and the model's trim error, model_trim_error, 0.498 LSB at tt
+against 0.002 clean), and the trim search keeping its bit on the wrong comparator polarity
+(logic_bench_failures). A gate of the buffer's input pair on the wrong track in the layout is
+caught by LVS in `signoff/core.toml`.
 
 Offsets before and after calibration, from `make offsets` (outside CI, tt, the 8 seeds of
 trip_mismatch, extracted core, 2026-12-23):
@@ -159,13 +172,22 @@ trip_mismatch, extracted core, 2026-12-23):
 The datasheet, `doc/datasheet.md`, gives the same figures per corner beside the model's and the
 schematic's.
 
-## The drawn core
+## The drawn blocks
 
-baize_core is drawn by `layout/baize_core.tcl` with the kit's device generators and checked by
-`signoff run signoff/core.toml`, which ends SIGNOFF PASS: DRC clean in KLayout and Magic, LVS
-matched in Netgen against the schematic, capacitance extracted, the core's own sampled error
-met at the three corners and the planted layout fault caught by LVS. The core is 164.2 x 140.1 um
-(22 999 um²). Floorplan, matching, ports and figures are in `doc/core_layout.md`.
+Five blocks are drawn, each by a short Magic script in `layout/` (sharing the row and channel
+procedures of `layout/rows.tcl`), and each is checked alone by a configuration of its own that
+ends SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched in Netgen against the schematic,
+capacitance extracted, its LEF abstract, and one row on the block at the three corners. Every
+bench of the channel simulates the five extracted blocks, with baize_bias and baize_pwr as
+schematics. Floorplans, matching, ports and figures are in `doc/layout.md`.
+
+| block | configuration | area | row on the block alone |
+|---|---|---|---|
+| baize_core | `signoff/core.toml` | 22 999 um² | sampled error at most 5 mV, and the planted layout fault caught by LVS |
+| baize_isrc | `signoff/isrc.toml` | 40 317 um² | step error over the 32 codes at most 0.5 LSB |
+| baize_cmp | `signoff/cmp.toml` | 4 284 um² | right decisions of +-1 mV about 7/36 of the supply |
+| baize_refz | `signoff/refz.toml` | 4 990 um² | voltage after 5 us at 2.5 uA within 1% of the kit's devices of its sizes |
+| baize_vth | `signoff/vth.toml` | 5 587 um² | vth within 0.5% of 7/36 of the supply, settled to 0.1% within 5 us |
 
 ![baize_core, drawn layout](doc/core_layout.png)
 
@@ -245,11 +267,12 @@ Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FL
 
 | command | what it does |
 |---|---|
-| `make` | netlists, the logic's views, the logic's flow and the drawn core (`build/layout/baize_core.gds`) |
+| `make` | netlists, the logic's views, the logic's flow and the drawn blocks (`build/layout/`, `build/lef/`) |
 | `make test` | the project's own tests, `signoff run` on each configuration in `signoff/`, then the pending list |
 | `make flow` | the logic through the stock OpenROAD flow into `build/flow/` (also part of `make`) |
 | `make demo` | one wake each at tt for 50 and 400 kOhm, with the timeline drawn into `build/demo/timeline.png` |
-| `make layout-png` | `doc/core_layout.png` from the drawn core |
+| `make layout` | each drawn block into `build/layout/NAME.gds` and its LEF into `build/lef/NAME.lef` (also part of `make`) |
+| `make layout-png` | `doc/NAME_layout.png` for each drawn block |
 | `make crossings` | each block's shortest bench at the four crossings, written into `doc/corners.md` (outside CI) |
 | `make offsets` | the trip with and without calibration over 8 seeds, written into `doc/corners.md` (outside CI) |
 | `make schematic-record` | the channel's main rows at the three corners with every cell as a schematic, into `build/records/schematic/` (outside CI; the schematic column of the datasheet) |
@@ -266,11 +289,11 @@ not met or not built yet is `signoff/pending`, and `make test` prints it.
 | `spice/` | the SPICE levels above them and the logic's two views |
 | `rtl/` | logic |
 | `flow/` | the OpenROAD flow's configuration, constraints and its two report hooks |
-| `layout/` | the Magic script that draws baize_core |
+| `layout/` | the Magic scripts of the drawn blocks and their shared procedures (`rows.tcl`) |
 | `benches/` | decks, command benches and the records kept outside CI |
-| `signoff/` | configurations (`baize.toml` for the channel, `core.toml` for the drawn core), the locked limits and the pending list |
+| `signoff/` | configurations (`baize.toml` for the channel, `core.toml`, `isrc.toml`, `cmp.toml`, `refz.toml` and `vth.toml` for the drawn blocks), the locked limits and the pending list |
 | `tests/` | own tests, with `tests/cases/` for inputs the project writes and `tests/faults/` for planted faults |
 | `model/` | the model of the trip (`baize.py`) |
 | `tools/` | the records' writers and the plots |
-| `doc/` | the datasheet (`datasheet.md`), the design review (`design_review.rst`), corners and mismatch (`corners.md`), the core's layout (`core_layout.md`), the model (`model.md`), CI time (`ci-time.md`) and failure notes (`failures/`) |
+| `doc/` | the datasheet (`datasheet.md`), the design review (`design_review.rst`), corners and mismatch (`corners.md`), the drawn blocks (`layout.md`), the model (`model.md`), CI time (`ci-time.md`) and failure notes (`failures/`) |
 | `mk/` | build rules of the logic, the flow, the layout, the model and the records |

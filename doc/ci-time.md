@@ -5,7 +5,25 @@ through the stock OpenROAD flow, the Icarus benches of the logic and the drawn c
 project's own tests, then `signoff run signoff/baize.toml` and `signoff run signoff/core.toml`.
 The aim is 30 minutes on 8 cores (design review R8). The limit of CI is 120 minutes.
 
-## Measured
+## Measured with the five blocks drawn
+
+`.ci/run` on a clean clone, on 8 cores with nothing else running, after the charge source,
+comparator, reference and divider were drawn (2026-12-23), took 2 687 s (45 min) to the end of
+`signoff run signoff/baize.toml`: its rows took 2 345 s and its four planted faults 245 s, and
+`make` with the own tests about 95 s. That run stopped there, on two rows that are now in
+`signoff/pending`, so it did not go on to the five drawn blocks' own configurations, which take
+under a minute each when run alone (`signoff run signoff/isrc.toml` 30 s). The whole run is
+about 50 minutes, so the aim of 30 minutes is missed, with 70 minutes of CI's 120 to spare.
+
+The run grew by about 20 minutes over the run with only the core drawn. Two changes account for
+it and were not measured apart: every whole-channel bench now simulates the extracted charge
+source (196 transistors and 3.4 pF of wiring in 856 capacitors) and comparator, and the
+step is held under 0.5 ns for 240 ns after each strobe edge in place of 50 ns, because the
+drawn comparator decides in up to 162 ns (`doc/failures/cmp-drawn-decision-time.md`). The trip
+chains are still the long pole. A denser comparator, which would allow the shorter window
+again, is the first way back towards 30 minutes.
+
+## Measured with only the core drawn
 
 `.ci/run` on a clean clone, on 8 cores with nothing else running, took 1 443 s (24 min) in all
 (2026-12-23, with the model, the flow and the buffer's input pair at L = 5). Of that, `make` took

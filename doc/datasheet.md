@@ -122,7 +122,8 @@ Each column names its run (the table of runs is at the end of this page), and a 
 letter of its own comes from that run. "Model" is the Python model (`model/baize.py`) with its
 parameters taken from block runs at the same corner. "Schematic" is the channel with every cell
 as an xschem schematic. "Extracted" places the core (switch, hold capacitor and buffer)
-extracted from its layout, with the other cells as schematics. A dash means that the column's
+extracted from its layout, with the other cells as schematics. The figures with the five drawn
+blocks extracted follow these tables. A dash means that the column's
 source does not give that figure.
 
 ### tt (tt, 1.8 V, 27 C)
@@ -191,6 +192,32 @@ block runs at that corner. The model does not simulate the sequence, the power o
 loop. Droop and power-down are held at 85 C whatever the corner. The trip row at the fast, hot
 corner with the supply at 1.62 V reads +1.37% (code 4), and at the slow, cold corner with the
 supply at 1.98 V +0.98% (code 19), both from run A.
+
+## With the five drawn blocks extracted
+
+Run E places baize_core, baize_isrc, baize_cmp, baize_refz and baize_vth extracted from their
+layouts, with baize_bias and baize_pwr as schematics. The columns "core" repeat the extracted
+column of run A above, where only the core was drawn.
+
+| parameter | unit | limit | tt core (A) | tt five (E) | ss_cold core (A) | ss_cold five (E) | ff_hot core (A) | ff_hot five (E) |
+|---|---|---|---|---|---|---|---|---|
+| right decisions, 50 and 400 kOhm at 5 and 8 pF |  | all | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 |
+| wake to decision | us | <= 120 | 54.75 | 54.75 | 54.75 | 54.75 | 54.75 | 54.75 |
+| calibrated code |  |  | 12 | 12 | 14 | 14 | 9 | 8 |
+| trip at 7 pF, Rtrip / Rref - 1 | % | +-10 | +2.15 | +0.98 | -1.37 | -2.93 | -0.20 | +2.54 |
+| held voltage, stored-code against calibrated flow | % | +-0.1 | -0.0014 | +0.124 | | +0.124 | | +0.029 |
+| sampled error, worst of 0.1 to 0.6 V | mV | <= 5 | 0.50 | 0.50 | 0.34 | 0.34 | 0.76 | 0.76 |
+| buffer phase margin | deg | >= 60 | 70.5 | 70.4 | 72.9 | 72.8 | 66.6 | 66.5 |
+| active power, without the logic | uW | <= 180 | 46.9 | 47.1 | | | | |
+| power-down current at 85 C | nA | <= 200 | 15.6 (transient) | 2.9 (settled) | 28.2 (transient) | 1.1 (settled) | 20.7 (transient) | 16.6 (settled) |
+| charge source step error, 32 codes | LSB | <= 0.5 | | 0.003 | | 0.005 | 0.017 | 0.008 |
+| model's largest trim error | LSB | | 0.004 (model deck) | 0.002 | | 0.003 | | 0.004 |
+
+The trip moved inside its half-unit window at every corner, and at ff_hot the calibration keeps
+one code less (`failures/trip-code-drawn-blocks.md`). The held-voltage difference of the two
+flows is unmet (`failures/trip-flows-held-drawn-blocks.md`). The power-down figures of run A were
+taken while the divider's decoupling cap still charged. Run E takes them once settled (design
+review R12), so the worst corner is now ff_hot.
 
 ## Offsets before and after calibration
 
@@ -268,7 +295,7 @@ um (22 999 um²). The buffer's input pair is a common centroid with dummies in a
 guard ring, the first-stage mirror interleaved, and the hold node on the MIM top plate with the
 bottom plate at vss. `signoff run signoff/core.toml` (run A) ends SIGNOFF PASS: DRC clean in
 KLayout and Magic, LVS matched in Netgen, capacitance extracted. The floorplan is in
-`core_layout.md`.
+`layout.md`, with the four other drawn blocks.
 
 | port | direction |
 |---|---|
@@ -292,6 +319,7 @@ die, no routing or antenna violation, worst setup slack +17.77 ns (slow) and wor
 | B | `make schematic-record` (2026-12-23) | every cell as a schematic; the drawn core's schematic has no wire-load estimates |
 | C | `make offsets` (2026-12-23) | extracted core, 8 seeds at tt |
 | D | `make model-sweep` (2026-12-23) | the model at tt; transistors with the extracted core |
+| E | `.ci/run` on a clean clone (2026-12-23) after the four blocks were drawn: `signoff run signoff/baize.toml` | the five drawn blocks extracted; the model bench's model and its transistor bisections |
 
 Runs B to D are kept outside CI. Every run simulates the logic through d_cosim (Verilator) in
 the whole channel.

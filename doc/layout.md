@@ -1,14 +1,128 @@
-# baize_core layout
+# Layout
 
-baize_core (the bootstrapped switch baize_bsw, the 2.5 pF hold cap Ch and the unity-gain buffer
-baize_ota) is drawn by one Magic script, `layout/baize_core.tcl`. Every transistor, resistor and
-cap is a cell from the kit's device generators, placed by hand in four rows, and every wire is an
-explicit rectangle. `make layout` writes the .mag cells and `build/layout/baize_core.gds`, and
-`make layout-png` draws `doc/core_layout.png` from that GDS (`tools/layout_png.py`, KLayout).
+Five blocks are drawn, each by one short Magic script in `layout/` with the kit's device
+generators: baize_core (the bootstrapped switch, the 2.5 pF hold cap and the buffer), baize_isrc,
+baize_cmp, baize_refz and baize_vth. The scripts share `layout/rows.tcl`, which places devices in
+rows left to right, drops each source and drain on metal1 into a channel of metal3 tracks below
+its row and each gate into the channel above, joins the tracks of a net by metal4 spines beside
+the rows, and labels the ports on metal4. Each script places its own devices and draws its own
+wires. `make layout` writes `build/layout/NAME.gds` and the LEF abstract `build/lef/NAME.lef`
+(every pin on its own metal, every other shape under OBS) for each block, and `make layout-png`
+draws `doc/NAME_layout.png` from the GDS (`tools/layout_png.py`, KLayout).
 
-![baize_core, drawn layout](core_layout.png)
+Each block is signed off alone by a configuration of kind analog (`signoff/core.toml`,
+`isrc.toml`, `cmp.toml`, `refz.toml`, `vth.toml`): DRC in KLayout and Magic, LVS in Magic and
+Netgen against the xschem netlist, capacitance extraction, the LEF, and one row on the block
+alone at the three corners. In `signoff/baize.toml` every drawn block has its layout key, so
+every bench of the channel simulates the five extracted blocks, with baize_bias and baize_pwr as
+schematics. No drawn block keeps a wire-load estimate in its schematic.
 
-## Floorplan
+| block | size | area | devices (dummies included) | wiring | picture |
+|---|---|---|---|---|---|
+| baize_core | 164.2 x 140.1 um | 22 999 um² | 94 transistors, 3 MIM caps, 1 resistor | 1 529 fF | `core_layout.png` |
+| baize_isrc | 203.9 x 197.8 um | 40 317 um² | 196 transistors | 3 415 fF | `isrc_layout.png` |
+| baize_cmp | 59.6 x 71.8 um | 4 284 um² | 36 transistors | 312 fF | `cmp_layout.png` |
+| baize_refz | 79.7 x 62.5 um | 4 990 um² | 4 resistor units and 2 dummies, 4 MIM units | 305 fF | `refz_layout.png` |
+| baize_vth | 88.7 x 62.9 um | 5 587 um² | 36 resistor units and 2 dummies, 1 transistor, 1 MIM | 192 fF | `vth_layout.png` |
+
+Areas and wiring are the figures `CELL.area_um2` and `CELL.wiring_fF` of each block's own
+`signoff run signoff/NAME.toml` (2026-12-23), each ending SIGNOFF PASS.
+
+Note that Magic counts the metal4 over metal3 overlap inside each MIM as wiring capacitance,
+which the kit's MIM model already holds: about 71 fF for each 28.35 um unit. Of the 301 fF that
+baize_refz's p carries to vss, about 283 fF is this overlap and about 18 fF is wire, and of the
+99 fF on baize_vth's vth about 79 fF. The extra 4.6% on the reference's capacitance moves its
+voltage after a 5 us charge by only 0.1%, because the reference is then within 0.5% of settled,
+and it is common to calibration and decision only through the trip's small Cox term.
+
+## baize_isrc
+
+![baize_isrc](isrc_layout.png)
+
+The 62 current units (W = 1, L = 4: the 21 base units, the five binary groups of 1 to 16 units,
+the two series units of the half unit and the eight units of the reference branch) stand in a
+4 x 16 array with a dummy at each end of every row and a row of 18 dummies above and below, so
+every unit has a unit or a dummy on all four sides. The array is point-symmetric about its
+centre, so each group, the base units and the reference branch share one centroid. The two
+exceptions are the single unit of g0, which shares the centre pair with a base unit, and the
+half unit, whose two units sit either side of the centre. Every unit is drawn once, so each
+keeps its own mismatch in the extracted netlist.
+
+| row, bottom up | contents |
+|---|---|
+| 1 | the nfet mirror (7 : 4 : 1, L = 8) interleaved between dummies, the discharge nfets |
+| 2 | the trim and control inverters' nfets, the Kelvin sense nfets at the left end |
+| 3 | the Kelvin pfets, the inverters' hvt pfets in a well of their own, the group switches and the steering |
+| 4 | the cascodes, one device for each group, in a row of their own under the array |
+| 5 to 10 | the unit array with its dummy rows |
+
+The sense wires (kref, kel, sense) run at the top edge of their channels between grounded
+shields, away from the steering and trim gates. The wide L = 0.15 switches are drawn as
+parallel devices of equal width, which LVS merges.
+
+## baize_cmp
+
+![baize_cmp](cmp_layout.png)
+
+| row, bottom up | contents |
+|---|---|
+| 1 | the strobe gating, the SR latch and the output driver (nfets) |
+| 2 | the same logic's hvt pfets in an n-well at vdd |
+| 3 | the latch nfets M5/M6, the resets MR1 to MR4 and the output inverters' nfets |
+| 4 | the tail, the latch pfets M3/M4, the inverters' pfets and the input pair, in one n-well at vdd |
+
+The input pair is four W = 2 units in the order ABBA between two dummies of the same size, each
+unit's drain facing the other side's, so xp and xn have the same neighbours. The latch row is
+shifted so that its axis, between M5 and M6, lies under the pair's, and every pair of devices is
+mirrored about it. Each side's metal3 track is painted over the same span as its mirror's, the
+tracks are ordered so that each side's metal1 stubs add up to the same length, and the latch's
+spines stand in mirror order (opb xp op on xn onb). The strobe never runs beside inp or inn: a
+grounded shield separates it from the inputs and from the latch's tracks.
+
+Extracted, op and on carry 31.0 and 31.3 fF and xp and xn 20.8 and 20.2 fF. With the 2 uA
+tail this makes the drawn latch decide in 81 ns at tt and 162 ns at ss_cold, against 15 ns on
+the schematic (`doc/failures/cmp-drawn-decision-time.md`). The benches hold the step under 0.5 ns
+for 240 ns after each strobe edge for that reason.
+
+## baize_refz and baize_vth
+
+![baize_refz](refz_layout.png) ![baize_vth](vth_layout.png)
+
+Each is one row of res_high_po units (W = 0.35) between dummy units and substrate taps, with a
+channel below and above, the metal4 spines right of the row and the MIM caps right of the
+spines, so no wire crosses a top plate but its own.
+
+baize_refz chains its four 34.46 um units in place through both channels. Its four 28.35 um MIM
+units form a 2 x 2 array, with the bottom plates joined on metal3 and the top plates on metal4.
+
+In baize_vth the seven lower units sit at slots 2, 7, 12, 17, 23, 28 and 33 of the 36, spread
+evenly among the 29 upper units, so a gradient across the row moves both parts of the divider
+alike (the two groups' centroids lie 0.09 of a unit pitch apart). The foot switch XMEN
+(W = 8, L = 0.5, two fingers) sits at the right end of the row, and the 30 um decoupling MIM is
+tabbed to the vth spine.
+
+## Rows on each block alone
+
+Each figure is from the configuration's own `signoff run` (2026-12-23), on the extracted block.
+
+| configuration | row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| core.toml | sample_error (core_err.max_abs_mv) | <= 5 mV | 0.50 | 0.33 | 0.76 |
+| isrc.toml | isrc_dnl (isrc_alone.dnl_lsb) | <= 0.5 LSB | 0.003 | 0.004 | 0.009 |
+| cmp.toml | cmp_decides_1mv (cmp_od.ok), decisions of +-1 mV | 1 | 1 | 1 | 1 |
+| refz.toml | refz_charge_err (refz_charge.err_pct), 5 us at 2.5 uA against the kit's devices | +-1% | -0.118 | -0.225 | -0.046 |
+| vth.toml | vth_ratio (vth_settle.ratio_err_pct), vth/vdd against 7/36 | +-0.5% | +0.148 | +0.142 | +0.178 |
+| vth.toml | vth_settling (vth_settle.t_settle_us), to 0.1% | <= 5 us | 1.84 | 2.23 | 1.49 |
+
+The isrc_alone bench feeds the drawn charge source from ideal PTAT currents in place of
+baize_bias, which is not drawn, and loads it with the extracted core. It runs the code sweep of
+isrc_dc (`benches/isrc_codes.inc`), which the channel's configuration runs behind the real bias.
+
+## baize_core
+
+![baize_core](core_layout.png)
+
+### Floorplan
 
 The rows run left to right, bottom up, with a routing channel below each. The buffer takes
 rows 1 and 2, the switch rows 3 and 4.
@@ -31,7 +145,7 @@ than one channel are joined by vertical metal4 spines: the switch's nets beside 
 the buffer's beside the buffer's rows, and the shared nets at the right edge. The switch has
 supply spines of its own, joined to the right-hand ones in the channel under it.
 
-## Matching and shielding
+### Matching and shielding
 
 The input pair XM1/XM2 (W = 40, L = 5) is drawn as eight units of W = 10 in the order
 ABBAABBA, with a common centroid for both halves, a dummy at each end and an n-tap guard ring at
@@ -40,11 +154,11 @@ The pfet mirror's fifteen W = 2 units are interleaved about the diode unit Mp0 (
 units in a symmetric order) between dummies. Msw has a p-tap guard ring at vss.
 
 The hold node's track has only quiet tracks beside it, and vin runs at the far edge of the same
-channel (doc/failures/core-hold-node-coupling.md). A grounded shield track runs between each
+channel (`doc/failures/core-hold-node-coupling.md`). A grounded shield track runs between each
 pair of successive stages of the switch's gate-drive chain and on both sides of z
 (doc/failures/core-drive-chain-coupling.md).
 
-## Ports
+### Ports
 
 Ports are labelled on metal4 at the upper end of their spines, in the top cell. vh is labelled
 on the metal4 tab from Ch down to its track, so benches can probe it as xcore.vh.
@@ -62,7 +176,7 @@ on the metal4 tab from Ch down to its track, so benches can probe it as xcore.vh
 The only substrate tie is vss. The body strip under each row and the guard rings are tied to
 their row's supply through taps.
 
-## Results
+### Results
 
 `signoff run signoff/core.toml` ends SIGNOFF PASS. It checks DRC in KLayout and Magic, LVS in
 Magic and Netgen against the xschem netlists, extraction (capacitance only), the row below and
@@ -102,7 +216,7 @@ The input pair was lengthened from L = 2 to L = 5 after the core was first drawn
 buffer's gain at 0.1 V at ff, 85 C and 1.62 V (doc/failures/ota-gain-low-supply-fast-hot.md). Its
 row of the layout grew by 30 um, and the area from 18 796 um² to 22 999 um².
 
-## Layout fault
+### Layout fault
 
 `tests/faults/core_pair_gate.patch` moves the gate of one input-pair unit (M2b) from the hold
 node's track to the output's, a slip in the row table. LVS catches it (a pfet_01v8_lvt the

@@ -199,6 +199,95 @@ echo "strobe_dt_ns = $&strobe_dt_ns"
 .end
 """
 
+SCAN_DECK = """* {title}
+.include {header}
+{overrides}
+.include {netlist}
+.include {root}/spice/baize_logic_cosim.spice
+.include {root}/spice/baize_channel.spice
+.param cox={cox} code={code}
+.include {root}/benches/strobe_steps.inc
+.param tpoint_period={tpoint_period}
+.option num_threads=1
+vsup vdd 0 {{vdd}}
+ven  en_s  0 pwl(0 0 1u 0 1.002u {{vdd}})
+ren  en_s  en 1k
+vclk clk_s 0 pulse(0 {{vdd}} 0.25u 2n 2n 248n 500n)
+rclk clk_s clk 1k
+vhi hi_s 0 {{vdd}}
+rscan hi_s scan 1k
+rskip hi_s cal_skip 1k
+vti0 ti0_s 0 {{vdd*floor(code - 2*floor(code/2))}}
+vti1 ti1_s 0 {{vdd*floor(floor(code/2) - 2*floor(code/4))}}
+vti2 ti2_s 0 {{vdd*floor(floor(code/4) - 2*floor(code/8))}}
+vti3 ti3_s 0 {{vdd*floor(floor(code/8) - 2*floor(code/16))}}
+vti4 ti4_s 0 {{vdd*floor(floor(code/16) - 2*floor(code/32))}}
+rti0 ti0_s ti0 1k
+rti1 ti1_s ti1 1k
+rti2 ti2_s ti2 1k
+rti3 ti3_s ti3 1k
+rti4 ti4_s ti4 1k
+{electrodes}
+xch vdd 0 en clk e0 e1 e2 e3 e4 e5 e6 e7 scan cal_skip ti0 ti1 ti2 ti3 ti4
++ bead0 bead1 bead2 bead3 bead4 bead5 bead6 bead7 valid tr0 tr1 tr2 tr3 tr4 baize_channel
+.tran 10n {stop}u
+.control
+set num_threads=1
+run
+let vmid = 0.5*v(vdd)[0]
+meas tran t_rise when v(xch.c_strobe) = vmid rise={k}
+meas tran t_fall when v(xch.c_strobe) = vmid fall={k}
+let t_look = t_fall + 0.2u
+let t_held = t_rise - 0.1u
+meas tran v_bead find v(bead{index}) at=t_look
+meas tran v_held find v(xch.vbuf) at=t_held
+let bead = v_bead gt vmid
+
+* largest step in the 200 ns after each strobe edge
+let n = length(time)
+let dt = time[1,n-1] - time[0,n-2]
+let high = v(xch.c_strobe) gt vmid
+let nedge = floor(mean(high[1,n-1] ne high[0,n-2])*(n-1) + 0.5)
+let strobe_dt_ns = 0
+let j = 1
+while j le nedge
+  meas tran t_strobe when v(xch.c_strobe) = vmid cross=$&j
+  let inside = (time[1,n-1] gt t_strobe) and (time[0,n-2] lt t_strobe + 200n)
+  let worst = vecmax(dt*inside)*1e9
+  if worst gt strobe_dt_ns
+    let strobe_dt_ns = worst
+  end
+  let j = j + 1
+end
+
+echo "bead = $&bead"
+echo "vhold = $&v_held"
+echo "strobe_dt_ns = $&strobe_dt_ns"
+.endc
+.end
+"""
+
+# a stored-code scan wake reaches electrode k's strobe this long after the start
+SCAN_FIRST_STOP_US = 22.5
+SCAN_CONV_US = 7.0
+
+
+def electrode_lines(rsol, cox):
+    """Deck lines of the eight electrodes: rsol[k] in Ohm, None for an open one."""
+    if len(rsol) != 8:
+        raise ValueError("eight electrodes")
+    lines = []
+    for k, r in enumerate(rsol):
+        if r is None:
+            lines.append(f"* e{k} open")
+            continue
+        if r <= 0:
+            raise ValueError(f"e{k}: resistance must be positive")
+        lines.append(f"r{k} e{k} 0 {r:.6g}")
+        lines.append(f"c{k} e{k} 0 {{cox}}")
+    return "\n".join(lines)
+
+
 REFZ_DECK = """* refz: Rref at the corner
 .include {header}
 {overrides}
@@ -254,6 +343,20 @@ class Channel:
                                 tpoint_period=tpoint_period, stop=stop_us)
         run = self._run(text, ["bead", "code", "t_valid_us", "vhold", "strobe_dt_ns"],
                         f"wake_s{skip}")
+        check_strobe_step(run)
+        return run
+
+    def scan_wake(self, rsol, cox, code, index, tpoint_period="0.9n"):
+        """bead, vhold and strobe_dt_ns of electrode `index` in a stored-code scan wake."""
+        if not 0 <= index < 8:
+            raise ValueError("electrode index 0 to 7")
+        stop = SCAN_FIRST_STOP_US + SCAN_CONV_US * index
+        text = SCAN_DECK.format(title=f"scan wake e{index} code={code}", header=self.header,
+                                overrides=overrides(), netlist=self.netlist, root=ROOT,
+                                cox=cox, code=code, tpoint_period=tpoint_period,
+                                electrodes=electrode_lines(rsol, cox), stop=f"{stop:g}",
+                                k=index + 1, index=index)
+        run = self._run(text, ["bead", "vhold", "strobe_dt_ns"], f"scan_e{index}")
         check_strobe_step(run)
         return run
 

@@ -30,7 +30,7 @@ T_CHARGE = 5e-6
 SLOPES = (0.1, 0.2)
 
 # wire loads of the channel that the block decks place on the same nets
-WIRE_NETS = ("sense", "fref", "elec", "vbuf")
+WIRE_NETS = ("sense", "fel", "kel", "fref_i", "kref_i", "fref", "e0", "vbuf")
 WIRE_LOAD = re.compile(r"^(cw_\w+)\s+(\w+)\s+vss\s+(\S+)", re.IGNORECASE)
 
 NOISE_LINE = re.compile(r"^onoise_total(\S*)\s*=\s*(\S+)\s*$")

@@ -14,7 +14,8 @@ vlo lo_s 0 0
 rlo lo_s lo 1k
 rsol elec 0 141k
 cox  elec 0 7p
-xch vdd 0 en clk elec lo lo lo lo lo lo bead valid tr0 tr1 tr2 tr3 tr4 baize_channel
+xch vdd 0 en clk elec e1 e2 e3 e4 e5 e6 e7 lo lo lo lo lo lo lo
++ bead bead1 bead2 bead3 bead4 bead5 bead6 bead7 valid tr0 tr1 tr2 tr3 tr4 baize_channel
 cb  bead  0 10f
 cv  valid 0 10f
 
@@ -43,6 +44,24 @@ meas tran tr1_v find v(tr1) at=51u
 meas tran tr2_v find v(tr2) at=51u
 meas tran tr3_v find v(tr3) at=51u
 meas tran tr4_v find v(tr4) at=51u
+* the mux's selects, the other decisions and the open electrodes, each held at vss
+meas tran es0_v find v(xch.c_es0) at=51u
+meas tran es1_v find v(xch.c_es1) at=51u
+meas tran es2_v find v(xch.c_es2) at=51u
+meas tran es3_v find v(xch.c_es3) at=51u
+meas tran es4_v find v(xch.c_es4) at=51u
+meas tran es5_v find v(xch.c_es5) at=51u
+meas tran es6_v find v(xch.c_es6) at=51u
+meas tran es7_v find v(xch.c_es7) at=51u
+meas tran bead1_v find v(bead1) at=51u
+meas tran bead2_v find v(bead2) at=51u
+meas tran bead3_v find v(bead3) at=51u
+meas tran bead4_v find v(bead4) at=51u
+meas tran bead5_v find v(bead5) at=51u
+meas tran bead6_v find v(bead6) at=51u
+meas tran bead7_v find v(bead7) at=51u
+meas tran e1_v find v(e1) at=51u
+meas tran e7_v find v(e7) at=51u
 let vdd_d_mv = vdd_d_v*1e3
 let smp_mv = smp_v*1e3
 let strobe_mv = strobe_v*1e3
@@ -53,7 +72,7 @@ let half_mv = half_v*1e3
 let valid_mv = valid_v*1e3
 * distance of each control from its nearest rail
 let vs = v(vdd)[length(v(vdd))-1]
-let nets = vector(15)
+let nets = vector(32)
 let nets[0] = vdd_d_v
 let nets[1] = iso_n_v
 let nets[2] = smp_v
@@ -69,6 +88,23 @@ let nets[11] = tr1_v
 let nets[12] = tr2_v
 let nets[13] = tr3_v
 let nets[14] = tr4_v
+let nets[15] = es0_v
+let nets[16] = es1_v
+let nets[17] = es2_v
+let nets[18] = es3_v
+let nets[19] = es4_v
+let nets[20] = es5_v
+let nets[21] = es6_v
+let nets[22] = es7_v
+let nets[23] = bead1_v
+let nets[24] = bead2_v
+let nets[25] = bead3_v
+let nets[26] = bead4_v
+let nets[27] = bead5_v
+let nets[28] = bead6_v
+let nets[29] = bead7_v
+let nets[30] = e1_v
+let nets[31] = e7_v
 let low = nets lt 0.5*vs
 let dist = low*abs(nets) + (1 - low)*abs(vs - nets)
 let off_rail_mv = vecmax(dist)*1e3
@@ -84,5 +120,9 @@ echo "dis_mv = $&dis_mv"
 echo "sel_mv = $&sel_mv"
 echo "half_mv = $&half_mv"
 echo "valid_mv = $&valid_mv"
+let es_mv = vecmax(abs(nets[15,22]))*1e3
+let e_open_mv = vecmax(abs(nets[30,31]))*1e3
+echo "es_mv = $&es_mv"
+echo "e_open_mv = $&e_open_mv"
 .endc
 .end

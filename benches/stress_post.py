@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import sys
@@ -10,13 +11,14 @@ RATING_V = 1.98
 # past a rail for microseconds
 DURATION_FROM_V = 0.001
 PORTS = {"vdd": "v(vdd)", "en": "v(en)", "smp": "v(smp)", "vin": "v(vin)", "vh": "v(xcore.vh)"}
+MUX_PORTS = ["vdd", "fel", "kel"] + [f"s{k}" for k in range(8)] + [f"e{k}" for k in range(8)]
 
 
 class StressError(RuntimeError):
     pass
 
 
-def devices(netlist_text):
+def devices(netlist_text, what="the switch"):
     """Transistors of a subcircuit netlist as (name, drain, gate, source)."""
     joined = re.sub(r"\n\+", " ", netlist_text)
     found = []
@@ -25,7 +27,7 @@ def devices(netlist_text):
         if len(words) > 5 and words[0][0] in "xX" and "fet" in words[5]:
             found.append((words[0][1:].lower(), words[1], words[2], words[3]))
     if not found:
-        raise StressError("no transistor in the switch's netlist")
+        raise StressError(f"no transistor in {what}'s netlist")
     return found
 
 
@@ -39,6 +41,8 @@ def read_nets(text):
         rows = [[float(x) for x in ln] for ln in lines[1:]]
     except ValueError as e:
         raise StressError(f"not a number in the waveform data: {e}")
+    if not all(math.isfinite(x) for r in rows for x in r):
+        raise StressError("a value of the waveform data is not finite")
     if any(len(r) != len(names) for r in rows):
         raise StressError("a row of the waveform data has the wrong number of columns")
     return {name: [r[i] for r in rows] for i, name in enumerate(names)}
@@ -53,6 +57,20 @@ def column(nets, net):
         if name in nets:
             return nets[name]
     raise StressError(f"net {net} ({names[0]}) is not in the waveform data")
+
+
+def mux_column(nets, net):
+    if net == "vss":
+        return [0.0] * len(nets["time"])
+    names = [f"v({net})"] if net in MUX_PORTS else [f"v(xmux.{net})", f"v(xmux_{net})"]
+    for name in names:
+        if name in nets:
+            return nets[name]
+    raise StressError(f"mux net {net} ({names[0]}) is not in the waveform data")
+
+
+def stress(vd, vg, vs):
+    return [max(abs(x - z), abs(y - z), abs(x - y)) for x, y, z in zip(vd, vs, vg)]
 
 
 def excursions(time, value, limit):
@@ -81,10 +99,9 @@ def judge(nets, switch, limit=RATING_V):
     longest = 0.0
     total = 0.0
     for name, d, g, s in switch:
-        vd, vg, vs = column(nets, d), column(nets, g), column(nets, s)
-        stress = [max(abs(x - z), abs(y - z), abs(x - y)) for x, y, z in zip(vd, vs, vg)]
-        figures[f"v_{name}_v"] = max(stress)
-        for a, b in excursions(time, stress, limit + DURATION_FROM_V):
+        across = stress(column(nets, d), column(nets, g), column(nets, s))
+        figures[f"v_{name}_v"] = max(across)
+        for a, b in excursions(time, across, limit + DURATION_FROM_V):
             longest = max(longest, b - a)
             total += b - a
     figures["vmax_v"] = max(v for k, v in figures.items() if k.startswith("v_"))
@@ -95,18 +112,44 @@ def judge(nets, switch, limit=RATING_V):
     return figures
 
 
+def judge_mux(nets, mux, limit=RATING_V):
+    """mux_vmax_v and the time past the rating, and the worst device with its time."""
+    time = nets.get("time")
+    if time is None:
+        raise StressError("no time column in the mux's waveform data")
+    worst = (-1.0, "", 0.0)
+    longest = 0.0
+    total = 0.0
+    for name, d, g, s in mux:
+        across = stress(mux_column(nets, d), mux_column(nets, g), mux_column(nets, s))
+        i = max(range(len(across)), key=across.__getitem__)
+        worst = max(worst, (across[i], name, time[i]))
+        for a, b in excursions(time, across, limit + DURATION_FROM_V):
+            longest = max(longest, b - a)
+            total += b - a
+    figures = {"mux_vmax_v": worst[0], "mux_over_longest_ns": longest * 1e9,
+               "mux_over_total_ns": total * 1e9}
+    return figures, worst[1:]
+
+
 def main(argv):
     folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", "."))
     netlist = Path(argv[2]) if len(argv) > 2 else ROOT / "build" / "xschem" / "baize_bsw.spice"
+    mux_netlist = Path(argv[3]) if len(argv) > 3 else ROOT / "build" / "xschem" / "baize_mux.spice"
     try:
         data = (folder / "stress_nets.txt").read_text()
         switch = devices(netlist.read_text())
         figures = judge(read_nets(data), switch)
+        mux_data = (folder / "stress_mux_nets.txt").read_text()
+        mux = devices(mux_netlist.read_text(), "the mux")
+        mux_figures, (device, at) = judge_mux(read_nets(mux_data), mux)
     except (OSError, StressError) as e:
         print(f"stress_post: {e}", file=sys.stderr)
         return 1
+    figures.update(mux_figures)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"worst mux device: {device} at {at * 1e6:.4f} us")
     return 0
 
 

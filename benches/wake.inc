@@ -16,11 +16,13 @@ rti1 ti1_s ti1 1k
 rti2 ti2_s ti2 1k
 rti3 ti3_s ti3 1k
 rti4 ti4_s ti4 1k
-* electrode, rsol and cox from the including deck
+* single mode: electrode e0 with rsol and cox from the including deck, e1..e7 open
+rscan scan 0 1k
 rsol elec 0 {rsol}
 cox  elec 0 {cox}
 * the deck includes baize_channel and a view of baize_logic first
-xch vdd 0 en clk elec cal_skip ti0 ti1 ti2 ti3 ti4 bead valid tr0 tr1 tr2 tr3 tr4 baize_channel
+xch vdd 0 en clk elec e1 e2 e3 e4 e5 e6 e7 scan cal_skip ti0 ti1 ti2 ti3 ti4
++ bead bead1 bead2 bead3 bead4 bead5 bead6 bead7 valid tr0 tr1 tr2 tr3 tr4 baize_channel
 * host loads, about 10 fF each
 cb  bead  0 10f
 cv  valid 0 10f

@@ -21,7 +21,8 @@ vlo lo_s 0 0
 rlo lo_s lo 1k
 rsol elec 0 {rs}
 cox  elec 0 8p
-xch vdd 0 en clk elec lo lo lo lo lo lo bead valid tr0 tr1 tr2 tr3 tr4 baize_channel
+xch vdd 0 en clk elec e1 e2 e3 e4 e5 e6 e7 lo lo lo lo lo lo lo
++ bead bead1 bead2 bead3 bead4 bead5 bead6 bead7 valid tr0 tr1 tr2 tr3 tr4 baize_channel
 cb bead 0 10f
 cv valid 0 10f
 

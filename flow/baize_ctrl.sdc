@@ -14,8 +14,8 @@ set_timing_derate -late 1.05
 set_input_delay -max 200 -clock clk [get_ports cmp]
 set_input_delay -min 5 -clock clk [get_ports cmp]
 
-# host inputs, read at the end of the wake and held through it
-set host_inputs [get_ports {cal_skip trim_in[*]}]
+# host inputs, read once at the end of the wake count
+set host_inputs [get_ports {cal_skip trim_in[*] scan}]
 set_input_delay -max 250 -clock clk $host_inputs
 set_input_delay -min 0 -clock clk $host_inputs
 

@@ -6,9 +6,10 @@ import sys
 TOP = "baize_ctrl"
 # subckt port, baize_ctrl port, bit
 INPUTS = [("clk", "clk", 0), ("rst_n", "rst_n", 0), ("cmp", "cmp", 0), ("cal_skip", "cal_skip", 0)] + [
-    (f"ti{i}", "trim_in", i) for i in range(5)]
+    (f"ti{i}", "trim_in", i) for i in range(5)] + [("scan", "scan", 0)]
 OUTPUTS = [("chg", "chg", 0), ("dis", "dis", 0), ("sel", "sel", 0)] + [(f"t{i}", "trim", i) for i in range(5)] + [
-    ("half", "half", 0), ("smp", "smp", 0), ("strobe", "strobe", 0), ("bead", "bead", 0), ("valid", "valid", 0)]
+    ("half", "half", 0), ("smp", "smp", 0), ("strobe", "strobe", 0)] + [(f"es{i}", "esel", i) for i in range(8)] + [
+    (f"bead{i}", "bead", i) for i in range(8)] + [("valid", "valid", 0)]
 SUPPLY = {"VPWR": "vdd_d", "VPB": "vdd_d", "VGND": "vss", "VNB": "vss"}
 BUF = "sky130_fd_sc_hd__buf_2"
 # clk and rst_n reach the flip-flops through a buffer, because the bench's edges (ns, through
@@ -60,6 +61,10 @@ def main():
     declared = {name for _, name, _ in INPUTS + OUTPUTS}
     if set(ports) != declared:
         fail(f"ports differ: netlist {sorted(ports)}, expected {sorted(declared)}")
+    for name in declared:
+        listed = sorted(index for _, port, index in INPUTS + OUTPUTS if port == name)
+        if listed != list(range(len(ports[name]["bits"]))):
+            fail(f"{name} is {len(ports[name]['bits'])} bits wide, bits {listed} are listed")
 
     def net(bit):
         if isinstance(bit, str):

@@ -4,6 +4,7 @@ module baize_ctrl (
     input  logic       cmp,       // vbuf > vth
     input  logic       cal_skip,
     input  logic [4:0] trim_in,
+    input  logic       scan,      // 0 electrode 0 alone, 1 electrodes 0 to 7
     output logic       chg,
     output logic       dis,
     output logic       sel,       // 0 reference, 1 electrode
@@ -11,7 +12,8 @@ module baize_ctrl (
     output logic       half,
     output logic       smp,
     output logic       strobe,
-    output logic       bead,
+    output logic [7:0] esel,      // one-hot electrode select
+    output logic [7:0] bead,
     output logic       valid
 );
   localparam int WAKE_CYCLES = 24;  // 12 us against the 10 us start-up limit
@@ -30,7 +32,9 @@ module baize_ctrl (
   logic [4:0] cnt_q, cnt_d;
   logic [2:0] bit_q, bit_d;  // trial bit is 4 - bit_q
   logic [4:0] code_q, code_d;
-  logic       bead_q, bead_d, valid_q, valid_d;
+  logic       scan_q, scan_d;
+  logic [7:0] esel_q, esel_d, bead_q, bead_d;
+  logic       valid_q, valid_d;
   logic       chg_q, dis_n_q, sel_q, half_q, smp_q, strobe_q;
 
   // reset synchroniser
@@ -43,21 +47,27 @@ module baize_ctrl (
   endfunction
 
   // next state
+  // The one-hot select is also the electrode counter. Its bits change only on the edge that
+  // starts a decision conversion or ends the last one, so the mux switches in the discharge.
   always_comb begin
     phase_d = phase_q;
     cnt_d   = cnt_q;
     bit_d   = bit_q;
     code_d  = code_q;
+    scan_d  = scan_q;
+    esel_d  = esel_q;
     bead_d  = bead_q;
     valid_d = valid_q;
     case (phase_q)
       WAKE:
         if (sync_q[1]) begin
           if (cnt_q == 5'(WAKE_CYCLES - 1)) begin
-            cnt_d = '0;
+            cnt_d  = '0;
+            scan_d = scan;  // read once a wake, and held to its end
             if (cal_skip) begin
               phase_d = DEC;
               code_d  = trim_in;
+              esel_d  = 8'b0000_0001;
             end else begin
               phase_d = CAL;
               bit_d   = '0;
@@ -74,6 +84,7 @@ module baize_ctrl (
           code_d = cmp ? (code_q & ~bit_mask(bit_q)) : code_q;
           if (bit_q == 3'(CAL_BITS - 1)) begin
             phase_d = DEC;
+            esel_d  = 8'b0000_0001;
           end else begin
             bit_d  = bit_q + 3'd1;
             code_d = code_d | bit_mask(bit_q + 3'd1);
@@ -83,10 +94,15 @@ module baize_ctrl (
         end
       DEC:
         if (cnt_q == 5'(CONV_CYCLES - 1)) begin
-          cnt_d   = '0;
-          phase_d = DONE;
-          bead_d  = cmp;
-          valid_d = 1'b1;
+          cnt_d  = '0;
+          bead_d = bead_q | (cmp ? esel_q : 8'b0);
+          if (!scan_q || esel_q[7]) begin
+            phase_d = DONE;
+            esel_d  = '0;
+            valid_d = 1'b1;
+          end else begin
+            esel_d = esel_q << 1;
+          end
         end else begin
           cnt_d = cnt_q + 5'd1;
         end
@@ -106,7 +122,9 @@ module baize_ctrl (
       cnt_q    <= '0;
       bit_q    <= '0;
       code_q   <= '0;
-      bead_q   <= 1'b0;
+      scan_q   <= 1'b0;
+      esel_q   <= '0;
+      bead_q   <= '0;
       valid_q  <= 1'b0;
       chg_q    <= 1'b0;
       dis_n_q  <= 1'b0;
@@ -119,6 +137,8 @@ module baize_ctrl (
       cnt_q    <= cnt_d;
       bit_q    <= bit_d;
       code_q   <= code_d;
+      scan_q   <= scan_d;
+      esel_q   <= esel_d;
       bead_q   <= bead_d;
       valid_q  <= valid_d;
       chg_q    <= conv_d && (cnt_d >= 5'd2) && (cnt_d <= 5'd11);
@@ -136,6 +156,7 @@ module baize_ctrl (
   assign half   = half_q;
   assign smp    = smp_q;
   assign strobe = strobe_q;
+  assign esel   = esel_q;
   assign bead   = bead_q;
   assign valid  = valid_q;
 endmodule

@@ -26,7 +26,7 @@ def run_deck(deck_name, tmp_path, params, drop=()):
 
 BASE = dict(vdd=1.8, cox="7p", stub_valid_us=40, stub_code=19, stub_iload=100e-6,
             stub_pd_na=0, stub_pd_tail=0, stub_pd_tau=1e-6, stub_tr_mid=0, stub_smp_pd=0,
-            stub_strobe_us=30)
+            stub_strobe_us=30, stub_beads=0, stub_es_pd=0, stub_e_pd=0)
 
 
 @pytest.mark.parametrize("rsol,bead,ok", [("400k", 1, 1), ("50k", 0, 1), ("400k", 0, 0),
@@ -48,6 +48,17 @@ def test_decide_without_valid_fails_the_run(tmp_path):
     # the measure of t_valid fails (signoff voids such a run) and no figure is printed
     assert re.search(r"meas tran t_valid .* failed", proc.stdout + proc.stderr)
     assert "ok" not in f and "t_decide_us" not in f
+
+
+@pytest.mark.parametrize("es,e_open,off", [(0.3, 0.0, 300.0), (0.0, 0.12, 120.0),
+                                            (0.02, 0.07, 70.0), (0.07, 0.02, 70.0)])
+def test_pd_mux_nets(tmp_path, es, e_open, off):
+    proc, f = run_deck("pd.sp", tmp_path, dict(BASE, rsol="141k", stub_bead=0, stub_es_pd=es,
+                                                stub_e_pd=e_open))
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    assert f["es_mv"] == pytest.approx(es * 1e3, abs=0.5)
+    assert f["e_open_mv"] == pytest.approx(e_open * 1e3, abs=0.5)
+    assert f["off_rail_mv"] == pytest.approx(off, abs=0.5)
 
 
 @pytest.mark.parametrize("pd_na,smp,off", [(120, 0.0, 0.0), (35, 0.7, 700.0), (35, 1.75, 50.0)])
@@ -94,3 +105,29 @@ def test_wake_faults_figures(tmp_path, case, valid_us, bead, ok, early):
     assert proc.returncode == 0, proc.stdout + proc.stderr
     assert f["ok"] == ok
     assert f["early"] == early
+
+
+# the scan pattern's beads as bits 1 to 7 of stub_beads, bead0 from stub_bead
+SCAN_RIGHT = 2 + 4 + 32 + 128
+
+
+@pytest.mark.parametrize("bead0,beads,right", [(0, SCAN_RIGHT, 8), (1, SCAN_RIGHT, 7),
+                                               (0, SCAN_RIGHT - 4, 7), (1, 255 - SCAN_RIGHT, 0),
+                                               (1, 0, 3)])
+def test_scan_figures(tmp_path, bead0, beads, right):
+    proc, f = run_deck("scan.sp", tmp_path, dict(BASE, stub_bead=bead0, stub_beads=beads))
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    assert f["right"] == right
+    assert f["ok"] == (1 if right == 8 else 0)
+    assert f["beads"] == bead0 + (beads & 0xFE)
+    assert f["t_valid_us"] == pytest.approx(39.0, abs=0.05)
+    # 100 uA at 1.8 V for 39 us over eight decisions
+    assert f["e_dec_nj"] == pytest.approx(100e-6 * 1.8 * 39e-6 / 8 * 1e9, rel=0.01)
+    assert f["strobes"] == 1
+
+
+def test_scan_without_valid_fails_the_run(tmp_path):
+    proc, f = run_deck("scan.sp", tmp_path, dict(BASE, stub_bead=0, stub_beads=SCAN_RIGHT,
+                                                  stub_valid_us=120))
+    assert re.search(r"meas tran t_valid .* failed", proc.stdout + proc.stderr)
+    assert "ok" not in f and "e_dec_nj" not in f

@@ -64,9 +64,10 @@ def test_clean_netlist_passes(tmp_path):
     assert bad_seeds(gate_level_run(tmp_path, TB.read_text())) == 0
 
 
-def test_one_flop_without_reset_shows(tmp_path):
+@pytest.mark.parametrize("flop", ["\\bead[0]$_DFFE_PN0P_ ", "\\esel[3]$_DFFE_PN0P_ "])
+def test_one_flop_without_reset_shows(tmp_path, flop):
     netlist = NETLIST.read_text()
-    start = netlist.index("\\bead$_DFFE_PN0P_ ")
+    start = netlist.index(flop)
     end = netlist.index(");", start)
     cell = netlist[start:end]
     assert cell.count(".RESET_B(") == 1

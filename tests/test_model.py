@@ -175,8 +175,13 @@ def test_worst_error_needs_a_pair():
 
 CHANNEL_TEXT = """xcore vdd vss en ib_ota c_smp sense vbuf baize_core
 cw_sense sense vss 40f  $ sense mux
+cw_kel   kel   vss 250f
+cw_fel   fel   vss 240f
+cw_frefi fref_i vss 230f
+cw_krefi kref_i vss 220f
 cw_fref  fref  vss 30f
-cw_elec  elec  vss 60f
+cw_e0    e0    vss 60f
+cw_e1    e1    vss 61f
 cw_vbuf  vbuf  vss 20f  $ to the comparator
 cw_vth   vth   vss 20f
 """
@@ -184,10 +189,11 @@ cw_vth   vth   vss 20f
 
 def test_wire_loads():
     got = model.wire_loads(CHANNEL_TEXT)
-    assert got == ["cw_sense sense vss 40f", "cw_fref fref vss 30f", "cw_elec elec vss 60f",
-                   "cw_vbuf vbuf vss 20f"]
+    assert got == ["cw_sense sense vss 40f", "cw_fel fel vss 240f", "cw_kel kel vss 250f",
+                   "cw_frefi fref_i vss 230f", "cw_krefi kref_i vss 220f",
+                   "cw_fref fref vss 30f", "cw_e0 e0 vss 60f", "cw_vbuf vbuf vss 20f"]
     with pytest.raises(ChannelRunError):
-        model.wire_loads(CHANNEL_TEXT.replace("cw_elec", "* cw_elec"))
+        model.wire_loads(CHANNEL_TEXT.replace("cw_e0", "* cw_e0"))
 
 
 def test_wire_loads_of_the_channel():

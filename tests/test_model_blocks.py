@@ -15,7 +15,8 @@ from spice_run import run_ngspice  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 BASE = dict(vdd=1.8, stub_ib=1e-6, stub_delay="3u", stub_fc=1, stub_fo=1, stub_iu=77e-9,
             stub_n0=21, stub_msb=0, stub_gout=0, stub_isup=6e-6, stub_ipd=1e-9, stub_tdec="10n",
-            stub_cmpoff=0, stub_off=0, stub_offk=0, stub_leak=0, stub_leakk=0, stub_ped=0)
+            stub_cmpoff=0, stub_off=0, stub_offk=0, stub_leak=0, stub_leakk=0, stub_ped=0,
+            stub_slope=0, **{f"stub_ron{k}": 2e3 for k in range(8)})
 LOADS = model.wire_loads(model.CHANNEL.read_text())
 
 
@@ -23,7 +24,8 @@ def run_block(name, tmp_path, stub, params=None, loads=(), core="stub_model_core
     header = tmp_path / "header.spice"
     header.write_text("\n".join([".temp 27"] + [f".param {k}={v}" for k, v in stub.items()]
                                 + [f".include {CASES / 'stub_model_refz.spice'}",
-                                   f".include {CASES / core}"]) + "\n")
+                                   f".include {CASES / core}",
+                                   f".include {CASES / 'stub_mux.spice'}"]) + "\n")
     text = model.block_deck((model.BLOCKS / f"{name}.sp").read_text(), header,
                             CASES / "stub_blocks.spice", params, loads)
     deck = tmp_path / f"{name}.sp"
@@ -56,12 +58,13 @@ def test_node_capacitance(tmp_path):
     names = ["inode_ref1", "inode_ref2", "inode_el1", "inode_el2", "icore_ref1", "icore_ref2"]
     f = parse_figures(run_block("node", tmp_path, BASE, None, LOADS), names)
     s1, s2 = (s * 1e6 for s in model.SLOPES)
-    # the stub's sense pin is not switched to the force nodes: Cref and the wire loads alone
+    # the stub's sense pin is not switched to the force nodes: Cref and the wire loads alone,
+    # each pin with both of its mux's wires behind the selected slice
     c_ref = model.capacitance(f["inode_ref1"], f["inode_ref2"], s1, s2)
     c_el = model.capacitance(f["inode_el1"], f["inode_el2"], s1, s2)
     c_core = model.capacitance(f["icore_ref1"], f["icore_ref2"], s1, s2)
-    assert c_ref == pytest.approx(6.5e-12 + 30e-15, rel=0.01)
-    assert c_el == pytest.approx(60e-15, rel=0.02)
+    assert c_ref == pytest.approx(6.5e-12 + 30e-15 + 2 * 250e-15, rel=0.01)
+    assert c_el == pytest.approx(60e-15 + 2 * 250e-15, rel=0.02)
     assert c_core == pytest.approx(1e-12, rel=0.01)
 
 

@@ -83,12 +83,117 @@ def test_missing_file_fails(tmp_path):
 def test_main_prints_figures(tmp_path, capsys):
     net = tmp_path / "bsw.spice"
     net.write_text(NETLIST)
+    mux = tmp_path / "mux.spice"
+    mux.write_text(MUX_NETLIST)
     (tmp_path / "stress_nets.txt").write_text(waveform(2.2, -0.1))
-    assert stress_post.main(["stress_post", str(tmp_path), str(net)]) == 0
-    assert "vmax_v = 2.3" in capsys.readouterr().out
+    (tmp_path / "stress_mux_nets.txt").write_text(mux_waveform(-0.2, 1.9))
+    assert stress_post.main(["stress_post", str(tmp_path), str(net), str(mux)]) == 0
+    out = capsys.readouterr().out
+    # the sampler's figure stays its own
+    assert "\nvmax_v = 2.3\n" in out
+    assert "mux_vmax_v = 2\n" in out
+    assert "worst mux device: mip0" in out
+
+
+def test_main_fails_without_mux_data(tmp_path):
+    net = tmp_path / "bsw.spice"
+    net.write_text(NETLIST)
+    mux = tmp_path / "mux.spice"
+    mux.write_text(MUX_NETLIST)
+    (tmp_path / "stress_nets.txt").write_text(waveform(2.2, -0.1))
+    assert stress_post.main(["stress_post", str(tmp_path), str(net), str(mux)]) == 1
 
 
 def test_extracted_names():
     text = waveform(2.2, -0.1).replace("v(xcore.xx1.", "v(xcore.xx1_")
     f = stress_post.judge(stress_post.read_nets(text), stress_post.devices(NETLIST))
     assert f["vmax_v"] == pytest.approx(2.3, abs=1e-6)
+
+
+MUX_NETLIST = """.subckt baize_mux vdd vss s0 s1 s2 s3 s4 s5 s6 s7 fel kel e0 e1 e2 e3 e4 e5 e6 e7
+XRA0 in0 s0 vss sky130_fd_pr__res_high_po W=0.35 L=199 mult=1 m=1
+XCA0 in0 vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+XMIP0 inv0 in0 vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=2 nf=1
++ ps=1 pd=1
+XMFN0 fel gn0 e0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+XMH0 e0 gp0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
+.ends
+"""
+
+MUX_NAMES = ["time", "v(vdd)", "v(s0)", "v(fel)", "v(e0)", "v(xmux.in0)", "v(xmux.inv0)",
+             "v(xmux.gn0)", "v(xmux.gp0)"]
+
+
+def mux_waveform(inv_dip, gp_peak):
+    """inv dips below vss and gp rises above 1.8 V by 1 ns ramps from 2 ns, held 2 ns."""
+    rows = []
+    for i in range(101):
+        t = i * 0.1e-9
+        shape = min(max((t - 2e-9) / 1e-9, 0), 1) - min(max((t - 5e-9) / 1e-9, 0), 1)
+        gp = 1.8 + (gp_peak - 1.8) * shape
+        rows.append([t, 1.8, 1.8, 0.0, 0.0, 0.0, inv_dip * shape, 0.0, gp])
+    lines = [" ".join(MUX_NAMES)] + [" ".join(f"{x:.9e}" for x in r) for r in rows]
+    return "\n".join(lines) + "\n"
+
+
+def test_mux_devices_skip_resistors_and_capacitors():
+    assert stress_post.devices(MUX_NETLIST) == [
+        ("mip0", "inv0", "in0", "vdd"), ("mfn0", "fel", "gn0", "e0"), ("mh0", "e0", "gp0", "vss")]
+
+
+def test_mux_known_answer():
+    # mip0: vdd - inv = 1.8 + 0.05; mh0: gp - vss = 1.9
+    nets = stress_post.read_nets(mux_waveform(-0.05, 1.9))
+    f, (device, at) = stress_post.judge_mux(nets, stress_post.devices(MUX_NETLIST))
+    assert f["mux_vmax_v"] == pytest.approx(1.9, abs=1e-6)
+    assert device == "mh0"
+    assert 2e-9 < at < 6e-9
+
+
+@pytest.mark.parametrize("inv_dip,gp_peak,worst,device", [
+    (-0.30, 1.90, 2.10, "mip0"),
+    (-0.05, 2.00, 2.00, "mh0"),
+])
+def test_mux_worst_either_order(inv_dip, gp_peak, worst, device):
+    nets = stress_post.read_nets(mux_waveform(inv_dip, gp_peak))
+    f, (name, _) = stress_post.judge_mux(nets, stress_post.devices(MUX_NETLIST))
+    assert f["mux_vmax_v"] == pytest.approx(worst, abs=1e-6)
+    assert name == device
+
+
+def test_mux_excursion_duration():
+    # mh0 sees gp = 1.8 + 0.4 * shape, over 1.981 V from shape 0.4525 for 2.095 ns
+    nets = stress_post.read_nets(mux_waveform(0.0, 2.2))
+    f, _ = stress_post.judge_mux(nets, stress_post.devices(MUX_NETLIST))
+    rise = (1.981 - 1.8) / 0.4
+    assert f["mux_over_longest_ns"] == pytest.approx(6 - 2 * rise - 2, abs=1e-3)
+    assert f["mux_over_total_ns"] == pytest.approx(f["mux_over_longest_ns"], abs=1e-9)
+
+
+def test_mux_missing_net_fails():
+    text = mux_waveform(-0.02, 1.9).replace("v(xmux.gp0)", "v(xmux.other)")
+    with pytest.raises(stress_post.StressError, match="gp0"):
+        stress_post.judge_mux(stress_post.read_nets(text), stress_post.devices(MUX_NETLIST))
+
+
+def test_mux_garbled_data_fails():
+    text = mux_waveform(-0.02, 1.9).replace("1.800000000e+00", "1.8e+0x", 1)
+    with pytest.raises(stress_post.StressError):
+        stress_post.read_nets(text)
+
+
+def test_mux_nan_fails():
+    text = mux_waveform(-0.02, 1.9).replace("1.800000000e+00", "nan", 1)
+    with pytest.raises(stress_post.StressError, match="finite"):
+        stress_post.read_nets(text)
+
+
+def test_mux_netlist_without_transistors_fails():
+    with pytest.raises(stress_post.StressError, match="mux"):
+        stress_post.devices(".subckt baize_mux a b\nR1 a b 1k\n.ends\n", "the mux")
+
+
+def test_mux_extracted_names():
+    text = mux_waveform(-0.05, 1.9).replace("v(xmux.", "v(xmux_")
+    f, _ = stress_post.judge_mux(stress_post.read_nets(text), stress_post.devices(MUX_NETLIST))
+    assert f["mux_vmax_v"] == pytest.approx(1.9, abs=1e-6)

@@ -26,10 +26,15 @@ Rsmp smp_s c_smp 1k
 
 * the selected node is ramped to 0.45 V at slope V/us from t0, the other held at 0 V
 Vfr fref 0 pwl(0 0 {t0} 0 {t0 + 0.45/slope*1u} {(1 - path)*0.45})
-Vfe elec 0 pwl(0 0 {t0} 0 {t0 + 0.45/slope*1u} {path*0.45})
+Vfe e0 0 pwl(0 0 {t0} 0 {t0 + 0.45/slope*1u} {path*0.45})
+Rs0 sl_s c_es0 1k
 Xb vdd vss en ib_chg ib_ota baize_bias
-Xi vdd vss en ib_chg t0 t1 t2 t3 t4 c_half c_chgd c_dis c_sel fref elec fref elec sense baize_isrc
+Xi vdd vss en ib_chg t0 t1 t2 t3 t4 c_half c_chgd c_dis c_sel fref_i fel kref_i kel sense baize_isrc
 Xr fref vss baize_refz
+
+* e0 through the mux, the reference through its replica, as in the channel
+Xm vdd vss c_es0 vss vss vss vss vss vss vss fel kel e0 e1 e2 e3 e4 e5 e6 e7 baize_mux
+Xrp vdd vss vdd vss vss vss vss vss vss vss fref_i kref_i fref rp1 rp2 rp3 rp4 rp5 rp6 rp7 baize_mux
 Xc vdd vss en ib_ota c_smp sense vbuf baize_core
 
 * a second core alone, its input ramped alike

@@ -20,11 +20,13 @@ Rt4 hi_s t4 1k
 Rcg hi_s c_chgd 1k
 Vsmp smp_s 0 {vdd} ac 0
 Rsmp smp_s c_smp 1k
-Rel elec vss 141k
-Cel elec vss 5p
+Rel e0 vss 141k
+Cel e0 vss 5p
 xbias vdd vss en ib_chg ib_ota baize_bias
-xisrc vdd vss en ib_chg t0 t1 t2 t3 t4 c_half c_chgd c_dis c_sel fref elec fref elec sense baize_isrc
+xisrc vdd vss en ib_chg t0 t1 t2 t3 t4 c_half c_chgd c_dis c_sel fref_i fel kref_i kel sense baize_isrc
 xrefz fref vss baize_refz
+xmux vdd vss vss vss vss vss vss vss vss vss fel kel e0 e1 e2 e3 e4 e5 e6 e7 baize_mux
+xrep vdd vss vdd vss vss vss vss vss vss vss fref_i kref_i fref rp1 rp2 rp3 rp4 rp5 rp6 rp7 baize_mux
 xcore vdd vss en ib_ota c_smp sense vbuf baize_core
 .control
 set num_threads=1

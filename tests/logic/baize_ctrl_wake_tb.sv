@@ -7,18 +7,19 @@ module baize_ctrl_wake_tb;
   localparam real SETTLE     = 20.0; // gate netlists settle within a few unit delays
   localparam real CMP_DELAY  = 50.0;
 
-  logic clk = 1'b0, rst_n = 1'b1, cmp = 1'b0, cal_skip = 1'b0;
+  logic clk = 1'b0, rst_n = 1'b1, cmp = 1'b0, cal_skip = 1'b0, scan = 1'b0;
   logic [4:0] trim_in = 5'd0;
-  logic chg, dis, sel, half, smp, strobe, bead, valid;
+  logic chg, dis, sel, half, smp, strobe, valid;
   logic [4:0] trim;
+  logic [7:0] esel, bead;
 
   baize_ctrl dut (.*);
 
   `include "wake_flops.vh"
 
-  logic [12:0] outs;
-  assign outs = {chg, dis, sel, trim, half, smp, strobe, bead, valid};
-  localparam logic [12:0] RESET_OUTS = {1'b0, 1'b1, 1'b0, 5'd0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0};
+  logic [27:0] outs;
+  assign outs = {chg, dis, sel, trim, half, smp, strobe, esel, bead, valid};
+  localparam logic [27:0] RESET_OUTS = {1'b0, 1'b1, 1'b0, 5'd0, 1'b0, 1'b0, 1'b0, 8'd0, 8'd0, 1'b0};
 
   int unsigned state;
   int  current_seed;
@@ -27,7 +28,7 @@ module baize_ctrl_wake_tb;
   bit  watch = 1'b0, bad = 1'b0;
   logic [FLOPS-1:0] seen_high = '0, seen_low = '0;
   int  target;
-  bit  bead_target;
+  logic [7:0] bead_target;
 
   // with consecutive seeds one low bit of $urandom came out the same every time, so a draw
   // takes upper bits
@@ -48,10 +49,10 @@ module baize_ctrl_wake_tb;
                                  $time, outs));
     end
 
-  // comparator: the search must keep the target code; the electrode reads bead_target
+  // comparator: the search must keep the target code; electrode k reads bead_target[k]
   always @(posedge strobe) begin
     #(CMP_DELAY);
-    cmp = sel ? bead_target : (trim > target);
+    cmp = sel ? |(bead_target & esel) : (trim > target);
   end
 
   always @(posedge clk) edges++;
@@ -78,6 +79,7 @@ module baize_ctrl_wake_tb;
     logic [FLOPS-1:0] bits;
     real wake_reset, phase, t0, release_at, to_edge;
     logic [4:0] code;
+    logic [7:0] beads;
     int valid_edge;
 
     // power-up state, inputs and timing of this seed
@@ -85,8 +87,9 @@ module baize_ctrl_wake_tb;
     cal_skip    = draw(2);
     trim_in     = draw(32);
     target      = draw(32);
-    bead_target = draw(2);
+    bead_target = draw(256);
     cmp         = draw(2);
+    scan        = draw(2);
     wake_reset  = 60.0 + (draw(6000)) / 100.0;
     phase       = (draw(50000)) / 100.0;
     bad = 1'b0;
@@ -119,12 +122,12 @@ module baize_ctrl_wake_tb;
     watch = 1'b0;
     #(SETTLE);
     code = cal_skip ? trim_in : 5'b10000;
-    if ({smp, dis, chg, strobe, bead, valid} !== 6'b110000 || trim !== code || sel !== cal_skip
-        || half !== cal_skip)
+    if ({smp, dis, chg, strobe, bead, valid} !== {4'b1100, 8'd0, 1'b0} || trim !== code
+        || sel !== cal_skip || half !== cal_skip || esel !== {7'd0, cal_skip})
       fault(seed, $sformatf("first conversion not started at edge %0d: %b", FIRST_CONV, outs));
 
     // the whole sequence to the decision
-    valid_edge = FIRST_CONV + (cal_skip ? 1 : 6) * CONV;
+    valid_edge = FIRST_CONV + ((cal_skip ? 0 : 5) + (scan ? 8 : 1)) * CONV;
     while (edges < valid_edge - 1) begin
       @(posedge clk);
       #(SETTLE);
@@ -136,9 +139,10 @@ module baize_ctrl_wake_tb;
     wait_edges(valid_edge);
     #(SETTLE);
     code = cal_skip ? trim_in : target;
-    if (valid !== 1'b1 || bead !== bead_target || trim !== code)
-      fault(seed, $sformatf("decision at edge %0d: valid %b bead %b (want %b) trim %0d (want %0d)",
-                            edges, valid, bead, bead_target, trim, code));
+    beads = scan ? bead_target : {7'd0, bead_target[0]};
+    if (valid !== 1'b1 || bead !== beads || trim !== code || esel !== 8'd0)
+      fault(seed, $sformatf("decision at edge %0d: valid %b bead %b (want %b) trim %0d (want %0d) esel %b",
+                            edges, valid, bead, beads, trim, code, esel));
     running = 1'b0;
     wait fork;
     seeds_run++;

@@ -31,13 +31,16 @@ test: all
 	done
 	@echo "==== signoff/pending: what is not met or not built yet"; cat signoff/pending
 
-# decide runs at tt and the timeline of two of them
+# decide runs at tt and the timeline of two of them, and one scan wake at tt
 DEMO_RUNS := $(BUILD)/signoff/baize.sim.decide/spec/decide
+SCAN_RUNS := $(BUILD)/signoff/baize.sim.scan/spec/scan
 demo: all
 	signoff sim signoff/baize.toml decide --corner tt
+	signoff sim signoff/baize.toml scan --corner tt --at cox=8p --samples 0
 	@mkdir -p $(BUILD)/demo
 	python3 tools/timeline.py $(BUILD)/demo/timeline.png \
 	  $(DEMO_RUNS)/tt_cox_5p_rsol_50k $(DEMO_RUNS)/tt_cox_5p_rsol_400k
+	python3 tools/scan_timeline.py $(BUILD)/demo/scan_timeline.png $(SCAN_RUNS)/tt_cox_8p
 
 clean:
 	rm -rf $(BUILD)

@@ -235,3 +235,94 @@ Review of the second landing
        ``isrc_msb_15_units_model``; ``tests/test_model_blocks.py``
      - Met with the five blocks extracted: 0.002 LSB at tt (0.004 at ff_hot). With the fault the
        row reads 0.498 LSB at tt and fails at every corner, and isrc_dnl reads 0.996 LSB.
+
+Review of the scan-mode amendment
+---------------------------------
+
+The results of this table are with the five drawn blocks extracted and baize_mux, its replica,
+the bias and the power switch as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 16 20
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result
+   * - R15
+     - A force gate held under 10 kOhm up to vdd - 0.3 V at ss_cold needs about 45/90 um
+       devices, and seven idle gates of that size load each bus with about 0.5 pF.
+     - high
+     - The force gate (nfet W = 1, pfet W = 2, L = 0.15) is held under 10 kOhm only over the
+       decision range, 0 to 0.6 V. Above it, a 400 kOhm electrode at 8 pF charged at code 31
+       with the half unit must end above twice vth. The sense gate is half the force gate's
+       size, since it carries no DC current. An idle slice adds 1.7 fF to fel and 0.9 fF to kel
+       (AC run at tt).
+     - ``mux_ron``, rows ``mux_ron`` and ``mux_open_high``; ``tests/test_mux_ron.py``
+     - Met: Ron at most 5.36 kOhm (ss_cold; 2.00 tt, 1.42 ff_hot), and the open 400 kOhm
+       electrode ends at 1.42 times twice vth at ss_cold (1.53 tt, 1.84 ff_hot), in
+       ``signoff sim`` runs of ``mux_ron`` on the final schematic.
+   * - R16
+     - With 2 x 300 fF on the electrode's path and none on the reference's, the trip rises by
+       +0.70% at tt and +0.90% at ss_cold (7 pF), and calibration cannot remove it.
+     - medium
+     - The reference is reached through a second baize_mux with slice 0 held on, and the
+       replica's force and sense wires carry the buses' wire-load estimates (250 fF each). The
+       model's node runs place the mux and its replica too.
+     - ``trip`` at 7 pF (row ``trip``) and at 5 and 8 pF (``signoff sim`` runs), ``model_params``
+       for the two nodes' capacitance
+     - See the table after this one. With the code held, the trip moves with the electrode's
+       own load alone, so the trip moved up by one to three of the bisection's 0.39% steps at
+       both corners. The paths match: the mux adds 0.490 pF to the reference's node and
+       0.514 pF to the electrode's (``model_params`` at tt: 3.253 to 3.743 pF and 3.281 to
+       3.795 pF, the remaining 24 fF being the pads' wires), so a code chosen on the reference
+       carries the load with it.
+   * - R17
+     - A 50 kOhm electrode samples about 0.13 V against 0.35 V, so eight right decisions pass
+       with a residual of up to 0.2 V from an open electrode before it, while 35 mV would move
+       the next trip by 10%.
+     - medium
+     - The command bench ``carry`` bisects e1's trip at 8 pF in a stored-code scan wake right
+       after an open e0, and e0's own trip with the same code, to 0.1%.
+     - ``carry``, row ``scan_carry_over`` at ss_cold and ff_hot; ``tests/test_carry.py``
+     - CARRY_RESULT
+   * - R18
+     - Rail-to-rail stages driving the mux's gates overshoot the rail by 10 to 45 mV on edges,
+       so a device reaches 1.99 to 2.02 V at ff_hot.
+     - medium
+     - Each slice's gates are driven through rc stages (199 kOhm res_high_po with MIM): the
+       nfet gates straight from the select through an rc, the pfet gates and the hold from one
+       inverter behind an rc on each side. The edges take 74 to 117 ns (10 to 90%) and settle
+       within 0.35 us, inside the 1 us discharge.
+     - ``stress`` with its post script, row ``mux_stress`` at ss_cold and ff_hot, 1.98 V;
+       ``tests/test_stress_post.py``
+     - Unmet, out of reach after three recorded attempts: 1.9835 V at ff_hot and 1.9832 V at
+       ss_cold. The overshoot of the drive stage fell from 1.984 V (first cut) to 1.9801 V, and
+       what remains is fel dipping 3.5 mV below vss for 0.4 ns when the charge source's
+       discharge nfet lets go, with every idle force pfet's gate at vdd
+       (``doc/failures/mux-stress-fel-dip.md``).
+   * - R19
+     - The plan claimed an eighth of the energy a decision; eight decisions in one 103.75 us
+       wake against eight 54.75 us wakes is about a quarter.
+     - minor
+     - The scan bench prints the energy from en rising to valid divided by eight, and the row
+       ``scan_energy_per_decision`` holds it at half a single-mode wake's.
+     - ``scan``, row ``scan_energy_per_decision``
+     - ENERGY_RESULT
+
+Trip error (Rtrip / Rref - 1) with the code held, before the mux was placed (the channel with one
+electrode) and after (baize_mux and its replica), from ``signoff sim`` runs of ``trip`` on the
+same sources but for the mux, the logic and the channel (2026-12-23; 7 pF before: the sign-off
+run with the five blocks extracted). The bisection's step is 0.39%.
+
+========  ====  =======  =======  =======
+corner    code  5 pF     7 pF     8 pF
+========  ====  =======  =======  =======
+tt        12    -0.98%   +0.98%   +2.15%
+tt, mux   12    -0.59%   +1.76%   +3.32%
+ss_cold   14    -5.27%   -2.93%   -0.98%
+ss, mux   14    -4.49%   -1.76%   +0.20%
+========  ====  =======  =======  =======

@@ -20,31 +20,31 @@ results below. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 ```
  vdd ──┬────────────────────────────────────────────────────────────┬── header/clamp ── vdd_d
  en ───┼──────────── baize_pwr: wake reset iso_n (always-on) ◄──────┤                │
- ┌─────┴─────┐ ib_chg ┌──────────────────┐  fref   ┌────────────┐   │   ┌────────────┴────────┐
- │ baize_bias├───────►│ baize_isrc:      ├────────►│ baize_refz │   │   │ baize_ctrl (SV):    │
- │ beta mult.│        │ cascoded PMOS,   ├─ elec ─►│ electrode  │   │   │ wake count, SAR     │
- │ + start-up│ ib_ota │ 5-bit trim + half│         └────────────┘   │   │ trim, decision      │
- └─────┬─────┘        └──────┬───────────┘ sense (Kelvin, selected)  │   └──┬───────────────┬──┘
-       │                     ▼                                       │      │ kit cells     │ cmp
-       │     ┌───────── baize_core ─────────┐  vbuf ┌────────────┐   │      ▼               │
-       └────►│ baize_bsw (bootstrapped nfet)│──────►│ baize_cmp  ├───┼──► isolation ─► controls
-             │ Ch 2.5 pF MIM, baize_ota     │       │ StrongARM  │   │   bead, valid, trim[4:0]
-             └──────────────────────────────┘ vth ─►│ + SR latch │◄──┘ strobe (isolated)
+ ┌─────┴─────┐ ib_chg ┌──────────────────┐ fref_i ┌─────────┐ ┌──────────┐ ┌─────┴─────────────┐
+ │ baize_bias├───────►│ baize_isrc:      ├───────►│ replica ├►│baize_refz│ │ baize_ctrl (SV):  │
+ │ beta mult.│        │ cascoded PMOS,   │  fel   ├─────────┤ └──────────┘ │ wake count, SAR   │
+ │ + start-up│ ib_ota │ 5-bit trim + half├───────►│baize_mux├─► e0..e7     │ trim, electrodes  │
+ └─────┬─────┘        └──────┬───────────┘ kel    └────▲────┘               └──┬─────────────┬──┘
+       │                     ▼ sense (Kelvin)          └──── es0..es7 ◄────────┤ kit cells   │ cmp
+       │     ┌───────── baize_core ─────────┐  vbuf ┌────────────┐            ▼             │
+       └────►│ baize_bsw (bootstrapped nfet)│──────►│ baize_cmp  ├───────► isolation ─► controls
+             │ Ch 2.5 pF MIM, baize_ota     │       │ StrongARM  │   bead0..7, valid, trim[4:0]
+             └──────────────────────────────┘ vth ─►│ + SR latch │◄─── strobe (isolated)
                     baize_vth: res_high_po divider ─┘└────────────┘
 ```
-
 | cell | what |
 |---|---|
 | baize_bias | beta-multiplier current reference (res_high_po) with a start-up branch, en-gated |
 | baize_isrc | cascoded PMOS charge source, I = Iu (N0 + code + half/2), current steering, discharge, Kelvin sense switches |
 | baize_refz | the reference impedance: 141 kOhm res_high_po in parallel with 6.5 pF cap_mim_m3_1 |
+| baize_mux | eight electrode slices (force and sense transmission gates, a hold nfet to vss) with slow rc gate drive; placed a second time, slice 0 held on, as the reference's replica |
 | baize_bsw | bootstrapped nfet sampling switch, protecting nfet in the gate pull-down, boost pfets' wells on the boosted node (stress: see the results) |
 | baize_ota | two-stage Miller OTA with nulling resistor and pfet_01v8_lvt input pair: the hold buffer |
 | baize_core | bsw + 2.5 pF hold capacitor + ota in unity gain |
 | baize_cmp | StrongARM latch with pfet input pair and SR latch |
 | baize_vth | res_high_po divider (7/36 of vdd, 0.35 V at 1.8 V), cut off in power-down |
 | baize_pwr | always-on: header and clamp of the logic rail vdd_d, wake reset iso_n |
-| baize_ctrl | SystemVerilog sequencer and 5-bit SAR trim search (rtl/) |
+| baize_ctrl | SystemVerilog sequencer, 5-bit SAR trim search and electrode counter (rtl/) |
 
 Leaf cells are xschem schematics (`xschem/`), the channel above them is hand-written SPICE
 (`spice/baize_channel.spice`), the logic is `rtl/baize_ctrl.sv`, simulated inside the channel
@@ -57,9 +57,11 @@ through ngspice's d_cosim with Verilator, and as the kit's standard cells for po
 | vdd, vss | supply | 1.62 to 1.98 V, one supply |
 | en | in | 1 = awake, its rising edge is wake-up; 0 = powered down (the clock may stop, the logic rail is clamped off) |
 | clk | in | 2 MHz from the host |
-| elec | inout | the electrode (sensor between elec and vss), forced and sensed on separate wires |
+| e0..e7 | inout | the electrodes (sensor between ek and vss), each forced and sensed on separate wires through the mux; e0 is the electrode of single mode |
+| scan | in | 0 = one decision, on e0; 1 = eight decisions, e0 to e7, after one calibration |
 | cal_skip, ti0..ti4 | in | stored-code mode: at wake, load the code ti instead of calibrating (see below) |
-| bead, valid, tr0..tr4 | out | the decision, its strobe, the trim code in use |
+| bead0..bead7 | out | one decision an electrode; in single mode only bead0 is driven and bead1..bead7 stay 0 |
+| valid, tr0..tr4 | out | rises after the last decision of the wake; the trim code in use |
 
 The sequence after en rises, with a 2 MHz clock:
 
@@ -78,6 +80,20 @@ reading. A stored code may be used with cal_skip = 1 only while the supply is wi
 temperature within 10 C of those at its calibration. Otherwise the host wakes with cal_skip = 0
 and the channel calibrates, which takes about 35 us more. The bench `trip_drift` checks the
 trip window at those limits at every corner (see the results).
+
+**Scan mode.** With scan = 1 the channel calibrates once and then decides on the eight
+electrodes in turn, e0 first, each in a conversion of its own with the same code and the half
+unit on. bead_k is latched at the end of electrode k's conversion, and valid rises after the
+eighth, 103.75 us after en (68.75 us with cal_skip = 1). scan is read once a wake, at the end of
+the wake count, so a change of scan takes effect at the next wake. The one-hot selects es0..es7
+come from flip-flops and change on the clock edge that starts a discharge, so each electrode is
+connected only while the charge source's discharge holds the buses at vss. Every electrode that
+is not selected, and every electrode powered down, is held at vss by its slice's hold nfet.
+
+The reference is reached through a second baize_mux with slice 0 held on, and its force and
+sense wires are drawn beside the buses for their length, so the reference and the electrode see
+the same gates and the same wire loads, and these cancel at the trip. A decision in scan mode
+costs about a quarter of the energy of a single-mode wake (see the results).
 
 ## Results
 

@@ -62,11 +62,12 @@ isolation gate that holds the analog blocks in their safe state while the rail i
 | vss | ground | inout | 0 V | |
 | en | digital | input | 0 or vdd | 1 = awake; its rising edge is wake-up. 0 = powered down, clock may stop |
 | clk | digital | input | 0 or vdd, 2 MHz | conversion clock from the host |
-| elec | analog | inout | 0 to about vdd - 0.3 V | electrode, forced and sensed on separate wires inside the channel; the sensor lies between elec and vss |
+| e0..e7 | analog | inout | 0 to about vdd - 0.3 V | electrodes, each forced and sensed on separate wires through the mux; the sensor lies between ek and vss. e0 is the electrode of single mode. An electrode not selected, or powered down, is held at vss |
+| scan | digital | input | 0 or vdd | 0 = one decision, on e0; 1 = eight decisions, e0 to e7, after one calibration. Read once a wake |
 | cal_skip | digital | input | 0 or vdd | 1 = load ti0..ti4 at wake instead of calibrating (stored-code mode) |
 | ti0..ti4 | digital | input | 0 or vdd | stored trim code, ti0 the least significant bit |
-| bead | digital | output | 0 or vdd | 1 = the electrode's resistance is above the trip |
-| valid | digital | output | 0 or vdd | rises when bead is valid, and stays high until en falls |
+| bead0..bead7 | digital | output | 0 or vdd | 1 = electrode k's resistance is above the trip. In single mode only bead0 is driven, and bead1..bead7 stay 0 |
+| valid | digital | output | 0 or vdd | rises when the last decision of the wake is valid, and stays high until en falls |
 | tr0..tr4 | digital | output | 0 or vdd | trim code in use, to be stored by the host |
 
 Inputs must be held through a wake. The outputs are driven from the gated rail through the
@@ -115,6 +116,49 @@ calibration. Otherwise the host wakes with cal_skip = 0. In stored-code mode val
 20 us after en. The rule is checked by `trip_drift` at every corner: a code calibrated at the
 corner, read 3% of supply or 10 C away, reads no bead at 0.9 Rref and a bead at 1.1 Rref
 (12 of 12 cases right, run A).
+
+## Scan mode
+
+With scan = 1 the channel calibrates once and then decides on e0 to e7 in turn, each in a
+conversion of its own with the calibrated code and the half unit on. bead_k is latched at the
+end of electrode k's conversion and valid rises after the eighth. scan is read once a wake, at
+the end of the wake count, and a wake with cal_skip = 1 goes straight from the wake count to the
+eight decisions.
+
+| phase | length | what happens |
+|---|---|---|
+| wake reset and wake | 24 cycles (12 us) | as in single mode |
+| calibration | 5 conversions (35 us) | on the reference, through the mux's replica; skipped with cal_skip = 1 |
+| decisions | 8 conversions (56 us) | e0 to e7, each selected on the clock edge that starts its discharge |
+
+valid rises 103.75 us after en (68.75 us with cal_skip = 1). The one-hot selects es0..es7 come
+from flip-flops and reach the mux through isolation cells whose safe state is 0. Each slice's
+gates are driven through rc stages, slow on purpose (74 to 117 ns, 10 to 90%), so that a select
+settles inside the 1 us discharge and no mux device is driven past the rails on its edges. The
+reference is reached through a second baize_mux with slice 0 held on and its wires loaded as the
+buses are, so calibration and decision see the same gates and wire loads.
+
+![timeline of one scan wake at tt](scan_timeline.png)
+
+The timeline above shows one scan wake at tt over the pattern of the scan bench at 8 pF (50k,
+400k, open, 50k, shorted, 400k, 50k, 400k), drawn by `tools/scan_timeline.py` from the scan run
+at tt of run F.
+
+| parameter | unit | limit | tt | ss_cold | ff_hot | from |
+|---|---|---|---|---|---|---|
+| right decisions, the pattern at 5 and 8 pF | | 8 of 8 | SCAN_TT | SCAN_SS | SCAN_FF | run F |
+| en to valid | us | <= 120 | 103.75 | 103.75 | 103.75 | run F |
+| energy a decision, scan wake | nJ | <= 1.3 | E_TT | E_SS | E_FF | run F |
+| energy of a single-mode wake | nJ | | E1_TT | | | run F (decide) |
+| e1's trip after an open e0, against e0's own | % | +-0.5 | | CARRY_SS | CARRY_FF | run F |
+| right decisions, 8 mismatch seeds at 8 pF | | 8 of 8 | | MISMATCH | | run F |
+| force gate Ron, 0 to 0.6 V | kOhm | <= 10 | 2.00 | 5.36 | 1.42 | run F |
+| open 400 kOhm electrode at code 31, over twice vth | | >= 1 | 1.53 | 1.42 | 1.84 | run F |
+| largest device voltage of the mux, vdd 1.98 V | V | <= 1.98 | | 1.9832 | 1.9835 | run F |
+
+The mux's stress is unmet and out of reach after three recorded attempts
+(`failures/mux-stress-fel-dip.md`). Everything in this table places the five drawn blocks
+extracted, with baize_mux, baize_bias and baize_pwr as schematics.
 
 ## Electrical characteristics
 

@@ -288,7 +288,9 @@ the bias and the power switch as schematics.
      - The command bench ``carry`` bisects e1's trip at 8 pF in a stored-code scan wake right
        after an open e0, and e0's own trip with the same code, to 0.1%.
      - ``carry``, row ``scan_carry_over`` at ss_cold and ff_hot; ``tests/test_carry.py``
-     - CARRY_RESULT
+     - Met: +0.00% at ss_cold (code 14, both trips 153.38 kOhm) and +0.06% at ff_hot (code 9,
+       128.93 and 129.01 kOhm), the bisection's resolution being 0.1%. The held voltages of the
+       two electrodes at the same resistance differ by 0.04 mV at ss_cold.
    * - R18
      - Rail-to-rail stages driving the mux's gates overshoot the rail by 10 to 45 mV on edges,
        so a device reaches 1.99 to 2.02 V at ff_hot.
@@ -311,7 +313,9 @@ the bias and the power switch as schematics.
      - The scan bench prints the energy from en rising to valid divided by eight, and the row
        ``scan_energy_per_decision`` holds it at half a single-mode wake's.
      - ``scan``, row ``scan_energy_per_decision``
-     - ENERGY_RESULT
+     - Met: 0.60 nJ a decision at tt (0.44 ss_cold, 0.88 ff_hot), against 2.58 nJ for a
+       single-mode wake at tt (47.1 uW for 54.75 us), so a scan decision costs 23% of a single
+       one.
 
 Trip error (Rtrip / Rref - 1) with the code held, before the mux was placed (the channel with one
 electrode) and after (baize_mux and its replica), from ``signoff sim`` runs of ``trip`` on the

@@ -154,6 +154,14 @@ The project's own rows (design reviews, crossings and mismatch):
 | buffer_gain_high: loop gain at 0.6 V | >= 66 dB | 68.1 dB (68.4 tt, 69.8 ss_cold) | ff_hot | extracted blocks | met |
 | buffer_gain_low_fast_hot_low_supply | >= 50 dB | 50.8 dB | ff, 85 C, 1.62 V | extracted blocks | met |
 | sampler_stress: any device of the switch at 1.98 V | <= 1.98 V | 2.026 V (2.024 at ss_cold) | ff_hot | extracted blocks | unmet, out of reach after three recorded attempts, pending |
+| scan_decides: the scan pattern at 5 and 8 pF, eight right decisions | 1 | 1 (6 of 6) | all | extracted blocks | met |
+| scan_wake_to_valid | <= 120 us | 103.75 us | all | extracted blocks | met |
+| scan_energy_per_decision | <= 1.3 nJ | 0.88 nJ (0.60 tt, 0.44 ss_cold) | ff_hot | extracted blocks | met |
+| scan_mismatch: the scan pattern at 8 pF, 8 seeds | 1 | 1 (8 of 8) | ss_cold | extracted blocks | met |
+| scan_carry_over: e1's trip after an open e0 against e0's own | +-0.5% | +0.06% (+0.00 ss_cold) | ff_hot | extracted blocks | met |
+| mux_ron: force gate, 0 to 0.6 V | <= 10 kOhm | 5.36 kOhm (2.00 tt, 1.42 ff_hot) | ss_cold | schematic | met |
+| mux_open_high: open 400 kOhm at code 31 over twice vth | >= 1 | 1.42 (1.53 tt, 1.84 ff_hot) | ss_cold | schematic | met |
+| mux_stress: any device of the mux at 1.98 V | <= 1.98 V | 1.9835 V (1.9832 at ss_cold) | ff_hot | schematic | unmet, out of reach after three recorded attempts, pending |
 | cmp_decides (+-2 mV about vth) | 1 | 1 | all | extracted blocks | met |
 | isrc_half_unit | 0.4 to 0.6 LSB | 0.511 to 0.517 | all | extracted blocks | met |
 | isrc_dnl | <= 0.5 LSB | 0.008 | ff_hot | extracted blocks | met |

@@ -5,6 +5,19 @@ through the stock OpenROAD flow, the Icarus benches of the logic and the drawn c
 project's own tests, then `signoff run signoff/baize.toml` and `signoff run signoff/core.toml`.
 The aim is 30 minutes on 8 cores (design review R8). The limit of CI is 120 minutes.
 
+## Measured with the scan mode
+
+CI_RESULT
+
+The mux made every whole-channel run slower. The same 24 us stored-code wake at tt took 25.1 s
+of CPU without the mux and 42.3 s with it, run side by side (2026-12-23), with the same 6 257 and
+6 290 time points, so the extra time is the evaluation of the added devices (two baize_mux of
+56 transistors each, 16 more isolation cells and 15 more output buffers of the logic), not a
+smaller step. Replacing the mux's res_high_po and MIM devices by ideal ones changed nothing
+(42.5 s). The scan benches were kept short: the carry-over bench bisects in stored-code scan
+wakes that stop after the electrode in question (22.5 or 29.5 us), its two bisections run side
+by side, the scan mismatch row runs one Cox, and the scan wake runs once a corner and Cox.
+
 ## Measured with the five blocks drawn
 
 `.ci/run` on a clean clone, on 8 cores with nothing else running, after the charge source,

@@ -142,6 +142,24 @@ def spice_number(text):
     return float(m.group(1)) * scale[suffix]
 
 
+# largest time step after each strobe edge, in ns, as strobe_dt_ns
+STROBE_STEPS = """* largest step in the {window} ns after each strobe edge
+let n = length(time)
+let dt = time[1,n-1] - time[0,n-2]
+let high = v(xch.c_strobe) gt vmid
+let nedge = floor(mean(high[1,n-1] ne high[0,n-2])*(n-1) + 0.5)
+let strobe_dt_ns = 0
+let j = 1
+while j le nedge
+  meas tran t_strobe when v(xch.c_strobe) = vmid cross=$&j
+  let inside = (time[1,n-1] gt t_strobe) and (time[0,n-2] lt t_strobe + {window}n)
+  let worst = vecmax(dt*inside)*1e9
+  if worst gt strobe_dt_ns
+    let strobe_dt_ns = worst
+  end
+  let j = j + 1
+end"""
+
 WAKE_DECK = """* {title}
 .include {header}
 {overrides}
@@ -173,23 +191,7 @@ let bead = v_bead gt vmid
 let code = (v_t0 gt vmid) + 2*(v_t1 gt vmid) + 4*(v_t2 gt vmid) + 8*(v_t3 gt vmid) + 16*(v_t4 gt vmid)
 let t_valid_us = (t_valid - t_en)*1e6
 
-* largest step in the 40 ns after each strobe edge
-let n = length(time)
-let dt = time[1,n-1] - time[0,n-2]
-let high = v(xch.c_strobe) gt vmid
-let nedge = floor(mean(high[1,n-1] ne high[0,n-2])*(n-1) + 0.5)
-let strobe_dt_ns = 0
-let k = 1
-while k le nedge
-  meas tran t_strobe when v(xch.c_strobe) = vmid cross=$&k
-  let inside = (time[1,n-1] gt t_strobe) and (time[0,n-2] lt t_strobe + 40n)
-  let worst = vecmax(dt*inside)*1e9
-  if worst gt strobe_dt_ns
-    let strobe_dt_ns = worst
-  end
-  let k = k + 1
-end
-
+{strobe_steps}
 echo "bead = $&bead"
 echo "code = $&code"
 echo "t_valid_us = $&t_valid_us"
@@ -243,23 +245,7 @@ meas tran v_bead find v(bead{index}) at=t_look
 meas tran v_held find v(xch.vbuf) at=t_held
 let bead = v_bead gt vmid
 
-* largest step in the 200 ns after each strobe edge
-let n = length(time)
-let dt = time[1,n-1] - time[0,n-2]
-let high = v(xch.c_strobe) gt vmid
-let nedge = floor(mean(high[1,n-1] ne high[0,n-2])*(n-1) + 0.5)
-let strobe_dt_ns = 0
-let j = 1
-while j le nedge
-  meas tran t_strobe when v(xch.c_strobe) = vmid cross=$&j
-  let inside = (time[1,n-1] gt t_strobe) and (time[0,n-2] lt t_strobe + 200n)
-  let worst = vecmax(dt*inside)*1e9
-  if worst gt strobe_dt_ns
-    let strobe_dt_ns = worst
-  end
-  let j = j + 1
-end
-
+{strobe_steps}
 echo "bead = $&bead"
 echo "vhold = $&v_held"
 echo "strobe_dt_ns = $&strobe_dt_ns"
@@ -340,7 +326,8 @@ class Channel:
                                 header=self.header, overrides=overrides(vdd, temp),
                                 netlist=self.netlist, root=ROOT,
                                 rsol=f"{rsol:.6g}", cox=cox, skip=skip, code=code,
-                                tpoint_period=tpoint_period, stop=stop_us)
+                                tpoint_period=tpoint_period, stop=stop_us,
+                                strobe_steps=STROBE_STEPS.format(window=40))
         run = self._run(text, ["bead", "code", "t_valid_us", "vhold", "strobe_dt_ns"],
                         f"wake_s{skip}")
         check_strobe_step(run)
@@ -355,7 +342,8 @@ class Channel:
                                 overrides=overrides(), netlist=self.netlist, root=ROOT,
                                 cox=cox, code=code, tpoint_period=tpoint_period,
                                 electrodes=electrode_lines(rsol, cox), stop=f"{stop:g}",
-                                k=index + 1, index=index)
+                                k=index + 1, index=index,
+                                strobe_steps=STROBE_STEPS.format(window=200))
         run = self._run(text, ["bead", "vhold", "strobe_dt_ns"], f"scan_e{index}")
         check_strobe_step(run)
         return run

@@ -1,6 +1,7 @@
-* stress: device voltages of baize_bsw and baize_mux up to vdd - 0.3 V
+* stress: device voltages of baize_bsw and baize_mux with an open electrode at vdd
 .option num_threads=1 method=gear
-.param vtop={vdd-0.3}
+* an open electrode charges to within 25 mV of vdd in 5 us (the scan bench's e2)
+.param vtop={vdd}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 * en falls in the middle of a track
@@ -11,7 +12,7 @@ Ren en_s en 1k
 Xbias vdd vss en ib_chg ibn baize_bias
 Rchg ib_chg vss 300k
 
-* tracks from a discharged input, holds of 0 V and of vdd - 0.3 V against each other
+* tracks from a discharged input, holds of 0 V and of vdd against each other
 Vsmp smp_s 0 pwl(0 0 10n 0 12n {vdd} 6u {vdd} 6.002u 0 8u 0 8.002u {vdd} 9u {vdd} 9.002u 0 11u 0 11.002u {vdd})
 Rsmp smp_s smp 1k
 Vlev lev 0 pwl(0 0 1u 0 1.002u {vtop} 6.5u {vtop} 6.502u 0 9.5u 0 9.502u {vtop} 10.5u {vtop} 10.502u 0 11.5u 0 11.502u {vtop})
@@ -27,7 +28,7 @@ Xcmp vdd vss en clk vout vth cmpout baize_cmp
 Vclk clk_s 0 0
 Rclk clk_s clk 1k
 
-* mux: e0 and then e1, both open, charged to vdd - 0.3 V by a source through a resistor; at 5 us
+* mux: e0 and then e1, both open, charged to vdd by a source through a resistor; at 5 us
 * and 11 us dis pulls fel to vss while the select moves on, with kit-cell edges of 0.1 ns
 Vs0 s0 0 pwl(0 {vdd} 5u {vdd} 5.0001u 0)
 Vs1 s1 0 pwl(0 0 5u 0 5.0001u {vdd} 11u {vdd} 11.0001u 0)

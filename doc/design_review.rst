@@ -53,9 +53,11 @@ Review of the plan
      - Protecting nfet in the gate pull-down, the boost pfets' n-wells on the boosted node.
      - ``stress`` at ff_hot with ``benches/stress_post.py``, row ``sampler_stress``
      - Unmet, out of reach after three recorded attempts and in ``signoff/pending``
-       (``doc/failures/sampler-stress-edges.md``): 2.026 V at ff_hot and 2.023 V at ss_cold with the
-       supply at 1.98 V, on the extracted core. The excess lies on switching edges only, and the
-       longest excursion past 1.981 V lasts 3.2 ns (ff_hot) and 4.0 ns (ss_cold).
+       (``doc/failures/sampler-stress-edges.md``): 2.042 V at ff_hot and 2.025 V at ss_cold with the
+       supply at 1.98 V and an open electrode at vdd, on the extracted core (2.026 and 2.023 V
+       with the input up to vdd - 0.3 V, before the scan bench showed that an open electrode
+       charges to within 25 mV of vdd). The excess lies on switching edges only, and the
+       longest excursion past 1.981 V lasts 3.3 ns (ff_hot) and 4.1 ns (ss_cold).
    * - R4
      - Sampler budgets taken at typical: with cap low the pedestal grows about 1.45 times at
        ff_hot and the sampled error sums to 5.3 mV.

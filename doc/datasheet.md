@@ -62,7 +62,7 @@ isolation gate that holds the analog blocks in their safe state while the rail i
 | vss | ground | inout | 0 V | |
 | en | digital | input | 0 or vdd | 1 = awake; its rising edge is wake-up. 0 = powered down, clock may stop |
 | clk | digital | input | 0 or vdd, 2 MHz | conversion clock from the host |
-| e0..e7 | analog | inout | 0 to about vdd - 0.3 V | electrodes, each forced and sensed on separate wires through the mux; the sensor lies between ek and vss. e0 is the electrode of single mode. An electrode not selected, or powered down, is held at vss |
+| e0..e7 | analog | inout | 0 to vdd | electrodes, each forced and sensed on separate wires through the mux; the sensor lies between ek and vss. e0 is the electrode of single mode. An electrode not selected, or powered down, is held at vss |
 | scan | digital | input | 0 or vdd | 0 = one decision, on e0; 1 = eight decisions, e0 to e7, after one calibration. Read once a wake |
 | cal_skip | digital | input | 0 or vdd | 1 = load ti0..ti4 at wake instead of calibrating (stored-code mode) |
 | ti0..ti4 | digital | input | 0 or vdd | stored trim code, ti0 the least significant bit |

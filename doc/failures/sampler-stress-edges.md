@@ -37,3 +37,11 @@ The best figure is 2.026 V at ff_hot (2.023 V at ss_cold), on the extracted core
 **Status.** Open, and in the pending list with its best figure, as out of reach after the three
 recorded attempts. The row is held as written: every device at every instant, as the design
 review's finding R3 asks. The durations are resolved only to the bench's 0.5 ns step limit.
+
+**An open electrode at vdd.** The scan bench showed that an open electrode charges to within
+25 mV of vdd (`open-electrode-reaches-vdd.md`), so the stress bench's input now rises to vdd
+instead of vdd - 0.3 V. With the same sources, `signoff sim signoff/baize.toml stress` at 1.98 V
+(2026-12-23, extracted core) reads 2.042 V at ff_hot (m4, on the hold edge at 6.0 us, with vin
+at vdd) and 2.025 V at ss_cold; the longest excursion past 1.981 V lasts 3.3 and 4.1 ns. The
+excess is again on switching edges only, and the three attempts above were made at the old
+level.

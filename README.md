@@ -220,6 +220,11 @@ run above (extracted core). `make demo` draws the same from runs of its own.
 
 ![timeline](doc/timeline.png)
 
+One scan wake at tt over the scan bench's pattern at 8 pF (50k, 400k, open, 50k, shorted, 400k,
+50k, 400k), drawn by `tools/scan_timeline.py` from a `signoff sim` run of scan at tt and 8 pF (2026-12-23, five blocks extracted, the mux from its schematic).
+
+![scan timeline](doc/scan_timeline.png)
+
 ## The logic's flow
 
 baize_ctrl is taken through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in
@@ -294,7 +299,7 @@ Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FL
 | `make` | netlists, the logic's views, the logic's flow and the drawn blocks (`build/layout/`, `build/lef/`) |
 | `make test` | the project's own tests, `signoff run` on each configuration in `signoff/`, then the pending list |
 | `make flow` | the logic through the stock OpenROAD flow into `build/flow/` (also part of `make`) |
-| `make demo` | one wake each at tt for 50 and 400 kOhm, with the timeline drawn into `build/demo/timeline.png` |
+| `make demo` | one wake each at tt for 50 and 400 kOhm and one scan wake at tt and 8 pF, with their timelines drawn into `build/demo/timeline.png` and `build/demo/scan_timeline.png` |
 | `make layout` | each drawn block into `build/layout/NAME.gds` and its LEF into `build/lef/NAME.lef` (also part of `make`) |
 | `make layout-png` | `doc/NAME_layout.png` for each drawn block |
 | `make crossings` | each block's shortest bench at the four crossings, written into `doc/corners.md` (outside CI) |

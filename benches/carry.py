@@ -29,7 +29,7 @@ def trip_of(channel, cox, code, rref, index):
 
     rtrip, steps, verdict, _ = bisect_trip(
         decide, rref * (1 - WINDOW), rref * (1 + WINDOW), REL_TOL,
-        redecide=lambda r: decide(r, FINE_PERIOD))
+        redecide=lambda r: decide(r, FINE_PERIOD), guess=rref)
     if verdict != "inside":
         raise ChannelRunError(f"e{index}'s trip lies {verdict} Rref*(1+-{WINDOW:.0%})")
     return rtrip, steps

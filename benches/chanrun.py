@@ -9,6 +9,10 @@ ROOT = Path(__file__).resolve().parent.parent
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 STROBE_DT_NS = 0.5
+# valid rises 19.75 us (stored code) or 54.75 us (calibrated) after en, which rises at 1 us,
+# and the figures are read 0.2 us after it
+STORED_STOP_US = 21.5
+WAKE_STOP_US = 56.5
 
 
 class ChannelRunError(RuntimeError):
@@ -36,20 +40,47 @@ def parse_figures(text, names):
     return out
 
 
-def bisect_trip(decide, lo, hi, rel_tol, redecide=None):
-    """(trip, steps, verdict, bracket) where decide(r) turns from no bead to bead."""
+def bisect_trip(decide, lo, hi, rel_tol, redecide=None, guess=None, first_step=None):
+    """(trip, steps, verdict, bracket) where decide(r) turns from no bead to bead.
+
+    With a guess, the bracket is found by steps from the guess that double (first_step, by
+    default twice rel_tol), in place of deciding both ends of [lo, hi] first."""
     if lo <= 0 or hi <= lo:
         raise ValueError("need 0 < lo < hi")
+    if guess is not None and not lo < guess < hi:
+        raise ValueError("the guess must lie inside (lo, hi)")
     steps = 0
-    # a trip outside [lo, hi] is returned as that end, a bound and not a measurement
-    at_lo = decide(lo)
-    steps += 1
-    if at_lo:
-        return lo, steps, "below", (lo, lo)
-    at_hi = decide(hi)
-    steps += 1
-    if not at_hi:
-        return hi, steps, "above", (hi, hi)
+    if guess is None:
+        # a trip outside [lo, hi] is returned as that end, a bound and not a measurement
+        at_lo = decide(lo)
+        steps += 1
+        if at_lo:
+            return lo, steps, "below", (lo, lo)
+        at_hi = decide(hi)
+        steps += 1
+        if not at_hi:
+            return hi, steps, "above", (hi, hi)
+    else:
+        step = first_step if first_step is not None else 2 * rel_tol
+        if step <= 0:
+            raise ValueError("the first step must be positive")
+        near = guess
+        bead = decide(near)
+        steps += 1
+        # no bead: the trip lies above, so step up until a bead; a bead: step down
+        while True:
+            far = guess * (1 + step) if not bead else guess / (1 + step)
+            far = min(far, hi) if not bead else max(far, lo)
+            at_far = decide(far)
+            steps += 1
+            if at_far != bead:
+                lo, hi = (near, far) if not bead else (far, near)
+                break
+            if far in (lo, hi):
+                # the trip lies outside the window: that end is a bound
+                return far, steps, ("above" if not bead else "below"), (far, far)
+            near = far
+            step *= 2
     while (hi - lo) > rel_tol * 0.5 * (hi + lo):
         mid = 0.5 * (lo + hi)
         if decide(mid):
@@ -171,6 +202,7 @@ WAKE_DECK = """* {title}
 .include {root}/benches/strobe_steps.inc
 .param tpoint_period={tpoint_period}
 .option num_threads=1
+.options klu
 .tran 10n {stop}u
 .control
 set num_threads=1
@@ -211,6 +243,7 @@ SCAN_DECK = """* {title}
 .include {root}/benches/strobe_steps.inc
 .param tpoint_period={tpoint_period}
 .option num_threads=1
+.options klu
 vsup vdd 0 {{vdd}}
 ven  en_s  0 pwl(0 0 1u 0 1.002u {{vdd}})
 ren  en_s  en 1k
@@ -319,7 +352,7 @@ class Channel:
         deck.write_text(text)
         return parse_figures(run_ngspice(deck, self.folder, self.timeout_s), names)
 
-    def wake(self, rsol, cox, skip=0, code=0, stop_us=58, vdd=None, temp=None,
+    def wake(self, rsol, cox, skip=0, code=0, stop_us=WAKE_STOP_US, vdd=None, temp=None,
              tpoint_period="0.9n"):
         """bead, code, t_valid_us, vhold (0.3 us before valid) and strobe_dt_ns of one wake-up."""
         text = WAKE_DECK.format(title=f"wake rsol={rsol:.6g} skip={skip} code={code}",

@@ -7,8 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from chanrun import (ROOT, Channel, ChannelRunError, bench_main, bisect_trip, env,  # noqa: E402
-                     parse_figures, run_ngspice)
+from chanrun import (ROOT, STORED_STOP_US, Channel, ChannelRunError, bench_main,  # noqa: E402
+                     bisect_trip, env, parse_figures, run_ngspice)
 
 sys.path.insert(0, str(ROOT / "model"))
 import baize  # noqa: E402
@@ -20,7 +20,6 @@ RSOL_CAL = 141e3
 COX = {"5p": 5e-12, "8p": 8e-12}
 WINDOW = 0.12
 REL_TOL = 0.005
-STORED_STOP_US = 24
 FINE_PERIOD = "0.45n"
 
 # timeline of the logic at the bench's 2 MHz clock: 10 charge cycles
@@ -196,7 +195,7 @@ def run_blocks(runs, folder, runner=run_deck):
 
 # transistors
 
-def stored_trip(channel, code, cox, lo, hi):
+def stored_trip(channel, code, cox, lo, hi, guess=None):
     """(Rtrip, steps, verdict) with `code` held, bisected between lo and hi as the trip bench does."""
 
     def bead_at(r, **kw):
@@ -206,7 +205,8 @@ def stored_trip(channel, code, cox, lo, hi):
         return run["bead"] > 0.5
 
     rtrip, steps, verdict, _ = bisect_trip(
-        bead_at, lo, hi, REL_TOL, redecide=lambda r: bead_at(r, tpoint_period=FINE_PERIOD))
+        bead_at, lo, hi, REL_TOL, redecide=lambda r: bead_at(r, tpoint_period=FINE_PERIOD),
+        guess=guess)
     return rtrip, steps, verdict
 
 
@@ -295,7 +295,8 @@ def transistor_trips(corner, code, predicted):
 
     def chain(name):
         lo, hi = predicted[name] * (1 - WINDOW), predicted[name] * (1 + WINDOW)
-        return stored_trip(Channel(corner["folder"] / f"cox_{name}"), code, name, lo, hi)
+        return stored_trip(Channel(corner["folder"] / f"cox_{name}"), code, name, lo, hi,
+                           guess=predicted[name])
 
     names = list(predicted)
     with ThreadPoolExecutor(max_workers=corner["jobs"]) as pool:

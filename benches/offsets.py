@@ -2,14 +2,14 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from chanrun import Channel, ChannelRunError, bench_main, bisect_trip, trip_error_pct  # noqa: E402
+from chanrun import (STORED_STOP_US, Channel, ChannelRunError, bench_main,  # noqa: E402
+                     bisect_trip, trip_error_pct)
 
 RSOL_CAL = 141e3
 COX = "7p"
 MID_CODE = 16
 WINDOW = 0.40         # wider than in trip.py, because the untrimmed trip is far from Rref
 REL_TOL = 0.005
-STORED_STOP_US = 24
 FINE_PERIOD = "0.45n"
 
 

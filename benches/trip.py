@@ -2,13 +2,13 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from chanrun import Channel, ChannelRunError, bench_main, bisect_trip, trip_error_pct  # noqa: E402
+from chanrun import (STORED_STOP_US, Channel, ChannelRunError, bench_main,  # noqa: E402
+                     bisect_trip, trip_error_pct)
 
 RSOL_CAL = 141e3
 WINDOW = 0.25
 REL_TOL = 0.005
 AGREE_MARGIN = 0.03
-STORED_STOP_US = 24
 FINE_PERIOD = "0.45n"
 
 
@@ -51,7 +51,7 @@ def main():
     # the last bracket is decided again with half the step after each strobe edge
     rtrip, steps, verdict, bracket = bisect_trip(
         lambda r: stored(r)["bead"] > 0.5, rref * (1 - WINDOW), rref * (1 + WINDOW), REL_TOL,
-        redecide=lambda r: stored(r, tpoint_period=FINE_PERIOD)["bead"] > 0.5)
+        redecide=lambda r: stored(r, tpoint_period=FINE_PERIOD)["bead"] > 0.5, guess=rref)
     if verdict != "inside":
         print(f"trip: the trip lies {verdict} the window Rref*(1+-{WINDOW:.0%}); "
               f"err_pct is printed at the window's edge")

@@ -2,11 +2,10 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from chanrun import Channel, bench_main, env  # noqa: E402
+from chanrun import STORED_STOP_US, Channel, bench_main, env  # noqa: E402
 
 RSOL_CAL = 141e3
 COX = "7p"
-STORED_STOP_US = 24
 SUPPLY_STEP = 0.03    # allowance for reusing a stored code
 TEMP_STEP = 10.0
 # a reading past a range is put at its end and calibrated one step inside it

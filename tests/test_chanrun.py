@@ -143,3 +143,67 @@ def test_fault_lines_found_and_warnings_left():
     assert len(ngspice_faults(log)) == 2
     assert ngspice_faults("Error: x\n meas tran y failed!\n") == ["Error: x", "meas tran y failed!"]
     assert ngspice_faults("Warning: vector vb is not available\nall = 1\n") == []
+
+
+@pytest.mark.parametrize("true_trip", [141.4e3, 138.1e3, 152.3e3, 126.0e3])
+def test_search_from_guess_finds_known_trip(true_trip):
+    # trips above and below the guess, near and far
+    seen = []
+
+    def decide(r):
+        seen.append(r)
+        return r > true_trip
+    trip, steps, verdict, (lo, hi) = bisect_trip(decide, 105e3, 176e3, 0.005, guess=141e3)
+    assert verdict == "inside"
+    assert lo < true_trip < hi and (hi - lo) <= 0.005 * trip
+    assert abs(trip / true_trip - 1) < 0.005
+    assert steps == len(seen)
+
+
+def test_search_from_guess_takes_fewer_steps_near_the_guess():
+    near = bisect_trip(lambda r: r > 142.0e3, 105e3, 176e3, 0.005, guess=141e3)[1]
+    ends = bisect_trip(lambda r: r > 142.0e3, 105e3, 176e3, 0.005)[1]
+    assert near <= 6 and ends >= 10
+
+
+def test_search_first_step_and_doubling():
+    seen = []
+
+    def decide(r):
+        seen.append(r)
+        return r > 150e3
+    bisect_trip(decide, 105e3, 176e3, 0.005, guess=100e3 * 1.41, first_step=0.01)
+    assert seen[:4] == pytest.approx([141e3, 141e3 * 1.01, 141e3 * 1.02, 141e3 * 1.04])
+    assert seen[4] == pytest.approx(141e3 * 1.08)
+
+
+@pytest.mark.parametrize("decide,verdict,bound", [
+    (lambda r: r > 300e3, "above", 176e3),
+    (lambda r: r > 50e3, "below", 105e3),
+    (lambda r: r < 140e3, "above", 176e3),
+    (lambda r: r < 145e3, "below", 105e3),
+])
+def test_search_outside_window_or_swapped_gives_bound(decide, verdict, bound):
+    # a swapped sense never gives a trip inside the window, whichever side of the guess
+    trip, _, got, _ = bisect_trip(decide, 105e3, 176e3, 0.005, guess=141e3)
+    assert got == verdict and trip == bound
+
+
+def test_search_decides_again_and_fails_a_reversal():
+    seen = []
+
+    def again(r):
+        seen.append(r)
+        return r > 143.7e3
+    _, _, _, bracket = bisect_trip(lambda r: r > 143.7e3, 105e3, 176e3, 0.005, guess=141e3,
+                                   redecide=again)
+    assert seen == list(bracket)
+    with pytest.raises(ChannelRunError, match="reversed"):
+        bisect_trip(lambda r: r > 143.7e3, 105e3, 176e3, 0.005, guess=141e3,
+                    redecide=lambda r: r < 143.7e3)
+
+
+@pytest.mark.parametrize("guess", [105e3, 176e3, 90e3, 200e3])
+def test_search_guess_outside_window_fails(guess):
+    with pytest.raises(ValueError):
+        bisect_trip(lambda r: r > 141e3, 105e3, 176e3, 0.005, guess=guess)

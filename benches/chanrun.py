@@ -101,6 +101,14 @@ def bisect_trip(decide, lo, hi, rel_tol, redecide=None, guess=None, first_step=N
     return 0.5 * (lo + hi), steps, "inside", (lo, hi)
 
 
+def bracket_pct(bracket):
+    """Width of a bracket (lo, hi) in percent of its middle; 0 for a bound (lo == hi)."""
+    lo, hi = bracket
+    if lo <= 0 or hi < lo:
+        raise ValueError("need 0 < lo <= hi")
+    return 100.0 * (hi - lo) / (0.5 * (hi + lo))
+
+
 def ngspice_faults(text):
     """The lines of an ngspice log that void its figures: failed measures and errors."""
     return [line.strip() for line in text.splitlines()

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from chanrun import (ROOT, STORED_STOP_US, Channel, ChannelRunError, bench_main,  # noqa: E402
-                     bisect_trip, env, parse_figures, run_ngspice)
+                     bisect_trip, bracket_pct, env, parse_figures, run_ngspice)
 
 sys.path.insert(0, str(ROOT / "model"))
 import baize  # noqa: E402
@@ -196,7 +196,7 @@ def run_blocks(runs, folder, runner=run_deck):
 # transistors
 
 def stored_trip(channel, code, cox, lo, hi, guess=None):
-    """(Rtrip, steps, verdict) with `code` held, bisected between lo and hi as the trip bench does."""
+    """(Rtrip, steps, verdict, bracket %) with `code` held, found as the trip bench does."""
 
     def bead_at(r, **kw):
         run = channel.wake(r, cox, skip=1, code=code, stop_us=STORED_STOP_US, **kw)
@@ -204,10 +204,10 @@ def stored_trip(channel, code, cox, lo, hi, guess=None):
             raise ChannelRunError(f"stored-code run used code {run['code']}, not {code}")
         return run["bead"] > 0.5
 
-    rtrip, steps, verdict, _ = bisect_trip(
+    rtrip, steps, verdict, bracket = bisect_trip(
         bead_at, lo, hi, REL_TOL, redecide=lambda r: bead_at(r, tpoint_period=FINE_PERIOD),
         guess=guess)
-    return rtrip, steps, verdict
+    return rtrip, steps, verdict, bracket_pct(bracket)
 
 
 def params_figures(params):
@@ -301,7 +301,7 @@ def transistor_trips(corner, code, predicted):
     names = list(predicted)
     with ThreadPoolExecutor(max_workers=corner["jobs"]) as pool:
         found = dict(zip(names, pool.map(chain, names)))
-    for name, (_, _, verdict) in found.items():
+    for name, (_, _, verdict, _) in found.items():
         if verdict != "inside":
             print(f"model: at Cox {name} the transistors' trip lies {verdict} the model's "
                   f"window (1 +- {WINDOW:.0%}) x {predicted[name]:.6g} Ohm; the bound is printed")
@@ -321,13 +321,13 @@ def main():
     predicted = {name: baize.predict(params, cox)[1] for name, cox in COX.items()}
     tran = transistor_trips(corner, code_tran, predicted)
     trips = {name: (predicted[name], baize.predict(params, COX[name], code=code_tran)[1], rtrip)
-             for name, (rtrip, _, _) in tran.items()}
+             for name, (rtrip, _, _, _) in tran.items()}
 
     print_figures(summary(params, code_model, code_tran, trips, *noise, corner["temp"]))
     # the transistors' trip is the middle of its last bracket, so agreement finer than half
     # the bracket is not resolved
-    bracket = 100 * 2 * WINDOW / 2 ** math.ceil(math.log2(2 * WINDOW / REL_TOL))
-    wakes = 1 + sum(steps for _, steps, _ in tran.values())
+    bracket = max(width for _, _, _, width in tran.values())
+    wakes = 1 + sum(steps for _, steps, _, _ in tran.values())
     print_figures([("tran_bracket_pct", bracket), ("wakes", wakes),
                    ("bench_min", (time.monotonic() - start) / 60)])
     return 0

@@ -26,7 +26,7 @@ def record(corner, params, code_model, code_tran, tran, noise):
         "model": sweep(params, code_model),
         "model_tran_code": sweep(params, code_tran),
         "tran": {name: {"cox_pf": spice_number(name) * 1e12, "rtrip": r, "steps": steps,
-                        "verdict": verdict} for name, (r, steps, verdict) in tran.items()},
+                        "verdict": verdict} for name, (r, steps, verdict, _) in tran.items()},
         "ktc_uv": noise,
     }
 
@@ -50,7 +50,7 @@ def main():
 
     figures = [("code_model", code_model), ("code_tran", code_tran)]
     errors = []
-    for name, (rtrip, _, verdict) in tran.items():
+    for name, (rtrip, _, verdict, _) in tran.items():
         err = baize.error_pct(predicted[name], rtrip)
         errors.append(err)
         figures += [(f"rtrip_model_{name}_k", predicted[name] / 1e3),

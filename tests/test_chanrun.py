@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import chanrun  # noqa: E402
-from chanrun import (ChannelRunError, bisect_trip, check_strobe_step, code_of,  # noqa: E402
+from chanrun import (ChannelRunError, bisect_trip, bracket_pct, check_strobe_step, code_of,  # noqa: E402
                      ngspice_faults, parse_figures, run_ngspice, spice_number, trip_error_pct)
 
 
@@ -207,3 +207,17 @@ def test_search_decides_again_and_fails_a_reversal():
 def test_search_guess_outside_window_fails(guess):
     with pytest.raises(ValueError):
         bisect_trip(lambda r: r > 141e3, 105e3, 176e3, 0.005, guess=guess)
+
+
+def test_bracket_pct():
+    assert bracket_pct((100e3, 101e3)) == pytest.approx(0.995, abs=1e-3)
+    assert bracket_pct((141e3, 141e3)) == 0.0
+    # a bracket from a search: its width in percent of its middle
+    _, _, _, bracket = bisect_trip(lambda r: r > 143.7e3, 105e3, 176e3, 0.005, guess=141e3)
+    assert 0 < bracket_pct(bracket) <= 0.5
+
+
+@pytest.mark.parametrize("bad", [(101e3, 100e3), (0.0, 1e3), (-1e3, 1e3)])
+def test_bracket_pct_fails_on_a_bad_bracket(bad):
+    with pytest.raises(ValueError):
+        bracket_pct(bad)

@@ -92,7 +92,11 @@ The parameters in the same runs (Vt from the equation above):
 
 A corner takes 21 wakes (one calibrated wake and two bisections of ten stored-code wakes each)
 and the block decks. In that run they took 6.6 to 7.0 minutes a corner with the two bisections
-side by side, beside the rest of the sign-off run.
+side by side, beside the rest of the sign-off run. The search for each trip now starts from the
+model's trip and steps away from it by 1%, doubling, until the bead flips, then halves the
+bracket to 0.5% and decides its ends again: a corner took 11 wakes and 7.8 minutes at tt in a
+`signoff sim` run beside two other simulations (2026-12-23, five drawn blocks extracted, the
+mux placed), where the bracket is 0.5% wide.
 
 The input pair of the buffer was lengthened from L = 2 to L = 5 after the bench was first run
 (doc/failures/ota-gain-low-supply-fast-hot.md). Its larger gate adds about 0.17 pF to the hold

@@ -102,11 +102,15 @@ Review of the plan
    * - R8
      - About 180 whole-channel runs at an unmeasured simulator rate.
      - medium
-     - Bisection inside Rref (1 +- 25%) to 0.5%, stored-code runs ending at valid, the rate
-       measured and a CI-time budget kept.
+     - A search from a guess (Rref, or the model's trip) in steps that double until the bead
+       flips, then bisection to 0.5%; stored-code runs ending 0.55 us after valid; ngspice's
+       KLU solver; the rate measured and a CI-time budget kept.
      - ``doc/ci-time.md``, CI's own time
-     - Met: the whole ``.ci/run`` on a clean clone took 1 443 s (24 min) on 8 cores, against
-       the aim of 30 minutes. The trip chains are the long pole (``doc/ci-time.md``).
+     - Met with the core drawn: the whole ``.ci/run`` on a clean clone took 1 443 s (24 min)
+       on 8 cores, against the aim of 30 minutes. With the five blocks drawn and the mux placed
+       it took 5 110 s (85 min, run F), inside CI's 120 minutes and over the aim; three trip
+       chains had first timed out (``doc/failures/ci-trip-chains-time-out.md``). The trip
+       chains are the long pole (``doc/ci-time.md``).
 
 Second review of the plan
 -------------------------
@@ -223,8 +227,8 @@ Review of the second landing
        +-0.1%. A carried sample of 1.5 mV at 0.35 V reads 0.43% there.
      - row ``trip_flows_held_alike``; ``tests/test_trip.py`` (a carried sample reads 0.4286%)
      - On the extracted core the figure read -0.0014% at tt. With the five blocks extracted it
-       reads +0.124% at tt and ss_cold and +0.029% at ff_hot: unmet and in
-       ``signoff/pending``, cause not yet established
+       reads +0.124% at tt and ss_cold and +0.029% at ff_hot, and with the mux placed
+       +0.126%, +0.119% and +0.033% (run F): unmet and in ``signoff/pending``, cause not yet established
        (``doc/failures/trip-flows-held-drawn-blocks.md``). The trip row itself is met.
    * - R14
      - No planted circuit fault is shown to move a figure of the model.

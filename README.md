@@ -97,16 +97,15 @@ costs about a quarter of the energy of a single-mode wake (see the results).
 
 ## Results
 
-Figures from `signoff run signoff/baize.toml` in a run of `.ci/run` on a clean clone
-(2026-12-23) on the commit that drew the four blocks. That run stopped at the end of
-baize.toml on the two rows named below, so the drawn blocks' own configurations
-(`signoff/core.toml`, `isrc.toml`, `cmp.toml`, `refz.toml`, `vth.toml`) were each run alone on
-the same sources, and each ended SIGNOFF PASS. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+Figures from run F, `.ci/run` on a clean clone (2026-12-23) on the commit that built the scan
+mode: `signoff run signoff/baize.toml` ended SIGNOFF OPEN, with the three rows that fail all in
+`signoff/pending`, and `core.toml`, `isrc.toml`, `cmp.toml`, `refz.toml` and `vth.toml` each
+ended SIGNOFF PASS; CI took 85 minutes (`doc/ci-time.md`). Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 0 C, res and cap high), ff_hot (ff, 1.98 V, 85 C, res and cap low). Every bench simulates the
 five drawn blocks (baize_core, baize_isrc, baize_cmp, baize_refz, baize_vth) extracted from
-their layouts (Magic, capacitance only), with baize_bias and baize_pwr as schematics: the column
+their layouts (Magic, capacitance only), with baize_bias, baize_pwr and baize_mux as schematics: the column
 "from" says "extracted blocks" there. signoff labels such a row "met on the schematic" because
-the bias and the power switch are not drawn. "Schematic" means xschem leaf cells with junction
+the bias, the power switch and the mux are not drawn. "Schematic" means xschem leaf cells with junction
 areas and estimated wire loads, transistors throughout, with the logic in d_cosim (Verilator).
 The rows model_agreement and model_trim_error use the model (`doc/model.md`). "Flow" means the
 stock OpenROAD flow's own reports of the routed logic. What is not met or not built is in
@@ -118,21 +117,21 @@ stock OpenROAD flow's own reports of the routed logic. What is not met or not bu
 | decide: the same at every corner | 1 | 1 (12 of 12) | all | extracted blocks | met |
 | wake_to_decision | <= 120 us | 54.75 us | all | extracted blocks | met |
 | wake_to_decision_stretch | <= 60 us | 54.75 us | all | extracted blocks | met (stretch) |
-| trip: Rtrip / Rref - 1 at 7 pF | +-10% | -2.93% (tt code 12 +0.98, ss_cold code 14 -2.93, ff_hot code 8 +2.54) | all | extracted blocks | met |
-| trip_mismatch: 8 seeds | +-10% | +-1.37% (-1.37 to +1.37) | tt | extracted blocks | met |
-| trip_mismatch_stretch | +-5% | +-1.37% | tt | extracted blocks | met (stretch) |
+| trip: Rtrip / Rref - 1 at 7 pF | +-10% | +1.75% (tt code 12 +1.75, ss_cold code 14 -1.72, ff_hot code 9 -0.74) | all | extracted blocks | met |
+| trip_mismatch: 8 seeds | +-10% | +1.75% (-1.23 to +1.75) | tt | extracted blocks | met |
+| trip_mismatch_stretch | +-5% | +1.75% | tt | extracted blocks | met (stretch) |
 | sample_error, 0.1 to 0.6 V | <= 5 mV | 0.76 mV (0.50 tt, 0.34 ss_cold) | ff_hot | extracted blocks | met |
 | droop, 5 us at 85 C | <= 2 mV | 0.034 mV (0.029 tt, 0.026 ss_cold) | ff_hot | extracted blocks | met |
-| powerdown_current at 85 C, settled | <= 200 nA | 16.6 nA (2.9 tt, 1.1 ss_cold) | ff_hot | extracted blocks | met |
+| powerdown_current at 85 C, settled | <= 200 nA | 18.9 nA (3.4 tt, 1.4 ss_cold) | ff_hot | extracted blocks | met |
 | active_power | <= 180 uW | 47.1 uW | tt | extracted blocks | met |
 | buffer_phase_margin, 0.1 to 0.6 V | >= 60 deg | 66.5 deg (70.4 tt, 72.8 ss_cold) | ff_hot | extracted blocks | met |
 | reference_startup (en edge, supply ramp, preset states) | <= 10 us | 4.64 us (4.05 tt, 3.60 ff_hot) | ss_cold | extracted blocks | met |
-| model_agreement: trip at 5 and 8 pF, model against transistors | <= 5% | 0.19% (the transistors' bracket is 0.375%) | all | model, its parameters from the extracted blocks; transistors, extracted blocks | met |
-| logic_bench_failures / cases | 0 / >= 32 | 0 / 55 | RTL and gates | RTL | met |
+| model_agreement: trip at 5 and 8 pF, model against transistors | <= 5% | 0.25% (the transistors' bracket is 0.50%) | all | model, its parameters from the extracted blocks; transistors, extracted blocks | met |
+| logic_bench_failures / cases | 0 / >= 32 | 0 / 77 | RTL and gates | RTL | met |
 | logic_reset: unknown outputs | 0 | 0 | RTL and gates | RTL | met |
 | logic_route_violations | 0 | 0 | flow | flow | met |
-| logic_setup_slack, 5% derate | >= 0 ns | +17.77 ns | slow | flow | met |
-| logic_hold_slack, 5% derate | >= 0 ns | +0.114 ns | fast | flow | met |
+| logic_setup_slack, 5% derate | >= 0 ns | +17.64 ns | slow | flow | met |
+| logic_hold_slack, 5% derate | >= 0 ns | +0.107 ns | fast | flow | met |
 | logic_derate, early and late | >= 5% | 5% | flow | flow | met |
 
 The project's own rows (design reviews, crossings and mismatch):
@@ -142,23 +141,23 @@ The project's own rows (design reviews, crossings and mismatch):
 | wake_faults_decide: supply ramp with en high, en glitch, shorted electrode | 1 | 1 (9 of 9) | all | extracted blocks | met |
 | wake_faults_no_early_valid | 0 | 0 | all | extracted blocks | met |
 | wake_random_state: bad seeds of 64, the flow's gate netlist from random flip-flop states | 0 | 0 (64 run) | Icarus | flow's netlist | met |
-| pd_settled: two successive 2 us averages of the power-down current | <= 10% | 0.75% (0.42 tt, 0.04 ff_hot) | ss_cold | extracted blocks | met |
-| pd_nets_at_rails: crossing controls and the outputs powered down | <= 50 mV from a rail | 0.0005 mV | all | extracted blocks | met |
+| pd_settled: two successive 2 us averages of the power-down current | <= 10% | 0.61% (0.35 tt, 0.03 ff_hot) | ss_cold | extracted blocks | met |
+| pd_nets_at_rails: crossing controls and the outputs powered down | <= 50 mV from a rail | 0.0007 mV | all | extracted blocks | met |
 | trip_flows_agree: stored-code and calibrated flows at 3% outside the trip's bracket | 1 | 1 (3 of 3) | all | extracted blocks | met |
-| trip_flows_held_alike: held voltage, stored-code against calibrated flow | +-0.1% | +0.124% (tt and ss_cold; +0.029 ff_hot) | tt | extracted blocks | unmet, pending |
-| trip_range_slow_cold_high_supply (ss, 0 C, 1.98 V) | +-10% | +0.20% | ss_cold | extracted blocks | met |
-| trip_range_fast_hot_low_supply (ff, 85 C, 1.62 V) | +-10% | -0.20% | ff_hot | extracted blocks | met |
+| trip_flows_held_alike: held voltage, stored-code against calibrated flow | +-0.1% | +0.126% (+0.119 ss_cold, +0.033 ff_hot) | tt | extracted blocks | unmet, pending |
+| trip_range_slow_cold_high_supply (ss, 0 C, 1.98 V) | +-10% | -1.72% | ss_cold | extracted blocks | met |
+| trip_range_fast_hot_low_supply (ff, 85 C, 1.62 V) | +-10% | +0.25% | ff_hot | extracted blocks | met |
 | stored_code_* : a stored code read at supply +-3%, temperature +-10 C | 1 | 1 (12 of 12) | all | extracted blocks | met |
 | model_trim_error: the model's largest trim error | <= 0.25 LSB | 0.004 LSB (0.002 tt, 0.003 ss_cold) | ff_hot | model, its parameters from the extracted blocks | met |
 | buffer_gain_low: loop gain at 0.1 V | >= 50 dB | 52.7 dB (57.2 tt, 59.0 ss_cold) | ff_hot | extracted blocks | met |
 | buffer_gain_high: loop gain at 0.6 V | >= 66 dB | 68.1 dB (68.4 tt, 69.8 ss_cold) | ff_hot | extracted blocks | met |
 | buffer_gain_low_fast_hot_low_supply | >= 50 dB | 50.8 dB | ff, 85 C, 1.62 V | extracted blocks | met |
-| sampler_stress: any device of the switch at 1.98 V | <= 1.98 V | 2.026 V (2.024 at ss_cold) | ff_hot | extracted blocks | unmet, out of reach after three recorded attempts, pending |
+| sampler_stress: any device of the switch at 1.98 V | <= 1.98 V | 2.042 V (2.025 at ss_cold), the open electrode at vdd | ff_hot | extracted blocks | unmet, out of reach after three recorded attempts, pending |
 | scan_decides: the scan pattern at 5 and 8 pF, eight right decisions | 1 | 1 (6 of 6) | all | extracted blocks | met |
 | scan_wake_to_valid | <= 120 us | 103.75 us | all | extracted blocks | met |
 | scan_energy_per_decision | <= 1.3 nJ | 0.88 nJ (0.60 tt, 0.44 ss_cold) | ff_hot | extracted blocks | met |
 | scan_mismatch: the scan pattern at 8 pF, 8 seeds | 1 | 1 (8 of 8) | ss_cold | extracted blocks | met |
-| scan_carry_over: e1's trip after an open e0 against e0's own | +-0.5% | +0.06% (+0.00 ss_cold) | ff_hot | extracted blocks | met |
+| scan_carry_over: e1's trip after an open e0 against e0's own | +-0.5% | 0.00% at both corners (bracket 0.1%) | ff_hot | extracted blocks | met |
 | mux_ron: force gate, 0 to 0.6 V | <= 10 kOhm | 5.36 kOhm (2.00 tt, 1.42 ff_hot) | ss_cold | schematic | met |
 | mux_open_high: open 400 kOhm at code 31 over twice vth | >= 1 | 1.42 (1.53 tt, 1.84 ff_hot) | ss_cold | schematic | met |
 | mux_stress: any device of the mux at 1.98 V | <= 1.98 V | 1.9835 V (1.9832 at ss_cold) | ff_hot | schematic | unmet, out of reach after three recorded attempts, pending |
@@ -171,7 +170,8 @@ The project's own rows (design reviews, crossings and mismatch):
 | trim_unit_spread, sigma/mean | <= 3.9% | 2.98% | tt, 30 seeds | extracted blocks | met |
 | trim_step_mismatch at the 15-to-16 carry, mean +- 3 sigma | +-1 LSB | -0.49 to +0.62 LSB | tt, 30 seeds | extracted blocks | met |
 
-How each figure moved from the run with only the core drawn is in the datasheet. The trip moved
+How each figure moved from the run with only the core drawn, and from the run before the mux was
+placed, is in the datasheet. The trip moved
 by up to one code (`doc/failures/trip-code-drawn-blocks.md`), and the power-down current is now
 taken once settled (design review R12).
 
@@ -221,7 +221,8 @@ run above (extracted core). `make demo` draws the same from runs of its own.
 ![timeline](doc/timeline.png)
 
 One scan wake at tt over the scan bench's pattern at 8 pF (50k, 400k, open, 50k, shorted, 400k,
-50k, 400k), drawn by `tools/scan_timeline.py` from a `signoff sim` run of scan at tt and 8 pF (2026-12-23, five blocks extracted, the mux from its schematic).
+50k, 400k), drawn by `tools/scan_timeline.py` from the scan run at tt and 8 pF of run F (five blocks
+extracted, the mux from its schematic).
 
 ![scan timeline](doc/scan_timeline.png)
 
@@ -257,13 +258,14 @@ A report that is missing or cannot be parsed fails the bench with no figure.
 | derate_pct | the constraints as the final report applied them (`6_applied.sdc`), the smaller of the early and late derates |
 | logic_power_uw | the power section of `6_finish.rpt` at the worse corner, with the channel's activity set by `flow/activity.tcl` (cmp changes once a conversion, the host inputs hold) |
 
-Results of the bench `flow` in the whole sign-off run of `.ci/run` on a clean clone (2026-12-23):
+Results of the bench `flow` in run F, with the scan mode's logic (422 cells in all; the
+counts below are from the run before the scan mode):
 
 | figure | slow | fast |
 |---|---|---|
-| setup slack | +17.77 ns | +19.08 ns |
-| hold slack | +0.889 ns | +0.114 ns |
-| logic power (estimate) | 4.19 uW | 4.59 uW |
+| setup slack | +17.64 ns | +19.03 ns |
+| hold slack | +0.898 ns | +0.107 ns |
+| logic power (estimate) | 7.49 uW | 8.24 uW |
 
 Routing ends with no DRC or antenna violation. The die is 86.0 x 86.0 um. It holds 285 cells
 without fill in 1996 um² (26 flip-flops, 115 logic cells, 44 buffers added by the repairs, of

@@ -7,7 +7,29 @@ The aim is 30 minutes on 8 cores (design review R8). The limit of CI is 120 minu
 
 ## Measured with the scan mode
 
-CI_RESULT
+The first `.ci/run` on a clean clone after the scan mode was built (2026-12-23) failed: its rows
+of `signoff/baize.toml` took 6 129 s (102 min), and three trip_mismatch chains ran past
+signoff's 30 minutes (`failures/ci-trip-chains-time-out.md`). Each trip chain was 16 wakes and
+took 25 to 27 minutes under full load. Core-seconds of that run by bench, from the run
+folders' file times under full load: trip 19 900, scan 5 450, model 3 510, trip_drift 2 820,
+carry 2 650, decide 2 320, wake_faults 2 240, pd 1 130, the block benches and mismatch samples
+about 2 600: about 700 core-minutes in all.
+
+The searches now start from a guess and step out in doubling steps (five or six stored-code
+wakes a trip in place of eleven), the whole-channel decks use the KLU solver, and the
+stored-code wakes stop 0.55 us after their figures are read. Run F, `.ci/run` on a clean
+clone on 8 cores with nothing else running (2026-12-23), took 5 110 s (85 min) in all: the rows of
+`signoff/baize.toml` 4 602 s (77 min), its four planted faults 313 s, `make` with the own tests
+about 100 s, and the five drawn blocks' own configurations about 95 s, each ending SIGNOFF PASS. Core-seconds by bench in that run: trip
+15 300, scan 4 890, model 2 500, trip_drift 2 590, decide 2 310, wake_faults 2 090, carry
+1 480, pd 620, the rest about 2 700: about 580 core-minutes.
+
+The aim of 30 minutes is missed by 55 minutes; the limit of 120 minutes is kept. A trip chain is
+now 20 to 23 minutes under full load, three calibrated wakes of 200 to 260 s each (the
+calibration and the flows' agreement) and six stored-code wakes of about 55 s. The run's
+tail is its order: the two range rows' trip chains and the carry-over bench are listed late
+in `signoff/baize.toml`, started 50 and 65 minutes into the rows and ran with few other
+simulations beside them. Listing the long chains first is the next step towards the aim.
 
 The mux made every whole-channel run slower. The same 24 us stored-code wake at tt took 25.1 s
 of CPU without the mux and 42.3 s with it, run side by side (2026-12-23), with the same 6 257 and

@@ -146,15 +146,19 @@ at tt of run F.
 
 | parameter | unit | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|---|
-| right decisions, the pattern at 5 and 8 pF | | 8 of 8 | SCAN_TT | SCAN_SS | SCAN_FF | run F |
+| right decisions, the pattern at 5 and 8 pF | | 8 of 8 | 8 of 8 at each Cox | 8 of 8 at each Cox | 8 of 8 at each Cox | run F |
 | en to valid | us | <= 120 | 103.75 | 103.75 | 103.75 | run F |
-| energy a decision, scan wake | nJ | <= 1.3 | E_TT | E_SS | E_FF | run F |
-| energy of a single-mode wake | nJ | | E1_TT | | | run F (decide) |
-| e1's trip after an open e0, against e0's own | % | +-0.5 | | CARRY_SS | CARRY_FF | run F |
-| right decisions, 8 mismatch seeds at 8 pF | | 8 of 8 | | MISMATCH | | run F |
+| energy a decision, scan wake | nJ | <= 1.3 | 0.600 | 0.439 | 0.875 | run F |
+| energy of a single-mode wake (active power x 54.75 us) | nJ | | 2.58 | | | run F (decide) |
+| e1's trip after an open e0, against e0's own | % | +-0.5 | | 0.00 | 0.00 | run F |
+| right decisions, 8 mismatch seeds at 8 pF | | 8 of 8 | | 8 of 8 seeds | | run F |
 | force gate Ron, 0 to 0.6 V | kOhm | <= 10 | 2.00 | 5.36 | 1.42 | run F |
 | open 400 kOhm electrode at code 31, over twice vth | | >= 1 | 1.53 | 1.42 | 1.84 | run F |
 | largest device voltage of the mux, vdd 1.98 V | V | <= 1.98 | | 1.9832 | 1.9835 | run F |
+
+A decision in scan mode costs 0.60 nJ at tt against 2.58 nJ for a single-mode wake, since the
+wake and the calibration are shared by eight. e1's trip after an open e0 fell in the same 0.1%
+bracket as e0's own at both corners (153.41 kOhm at ss_cold, 128.94 kOhm at ff_hot).
 
 The mux's stress is unmet and out of reach after three recorded attempts
 (`failures/mux-stress-fel-dip.md`). Everything in this table places the five drawn blocks
@@ -263,6 +267,28 @@ flows is unmet (`failures/trip-flows-held-drawn-blocks.md`). The power-down figu
 taken while the divider's decoupling cap still charged. Run E takes them once settled (design
 review R12), so the worst corner is now ff_hot.
 
+## With the mux placed
+
+Run F places baize_mux and its replica (schematics) beside the five drawn blocks of run E; every
+single-mode bench runs with scan = 0 on e0 and the other electrodes held at vss by the mux.
+
+| parameter | unit | limit | tt (E) | tt (F) | ss_cold (E) | ss_cold (F) | ff_hot (E) | ff_hot (F) |
+|---|---|---|---|---|---|---|---|---|
+| right decisions, 50 and 400 kOhm at 5 and 8 pF |  | all | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 |
+| calibrated code |  |  | 12 | 12 | 14 | 14 | 8 | 9 |
+| trip at 7 pF, Rtrip / Rref - 1 | % | +-10 | +0.98 | +1.75 | -2.93 | -1.72 | +2.54 | -0.74 |
+| trip over 8 seeds at tt | % | +-10 | -1.37 to +1.37 | -1.23 to +1.75 | | | | |
+| held voltage, stored-code against calibrated flow | % | +-0.1 | +0.124 | +0.126 | +0.124 | +0.119 | +0.029 | +0.033 |
+| model against transistors, 5 and 8 pF | % | <= 5 | 0.19 | 0.25 | 0.19 | 0.25 | 0.19 | 0.25 |
+| active power, without the logic | uW | <= 180 | 47.1 | 47.1 | | | | |
+| power-down current at 85 C, settled | nA | <= 200 | 2.9 | 3.4 | 1.1 | 1.4 | 16.6 | 18.9 |
+| reference start-up | us | <= 10 | 4.05 | 4.05 | 4.64 | 4.64 | 3.60 | 3.60 |
+
+The trip's bracket is 0.5% wide in run F (0.39% in run E), since the search now starts from Rref
+(`failures/ci-trip-chains-time-out.md`); the trips moved by one to four of run E's steps and
+stay inside the half-unit window. The power-down current grew by the mux's and the isolation
+cells' leakage.
+
 ## Offsets before and after calibration
 
 The offsets between the impedance and the decision cancel at the trip point. Before
@@ -364,6 +390,7 @@ die, no routing or antenna violation, worst setup slack +17.77 ns (slow) and wor
 | C | `make offsets` (2026-12-23) | extracted core, 8 seeds at tt |
 | D | `make model-sweep` (2026-12-23) | the model at tt; transistors with the extracted core |
 | E | `.ci/run` on a clean clone (2026-12-23) after the four blocks were drawn: `signoff run signoff/baize.toml` | the five drawn blocks extracted; the model bench's model and its transistor bisections |
+| F | `.ci/run` on a clean clone (2026-12-23) after the scan mode was built: `signoff run` on each configuration in `signoff/` | the five drawn blocks extracted, baize_mux, baize_bias and baize_pwr as schematics; the model bench's model and its transistor searches |
 
 Runs B to D are kept outside CI. Every run simulates the logic through d_cosim (Verilator) in
 the whole channel.

@@ -210,7 +210,7 @@ WAKE_DECK = """* {title}
 .include {root}/benches/strobe_steps.inc
 .param tpoint_period={tpoint_period}
 .option num_threads=1
-.options klu
+.include {root}/benches/solver.inc
 .tran 10n {stop}u
 .control
 set num_threads=1
@@ -251,7 +251,7 @@ SCAN_DECK = """* {title}
 .include {root}/benches/strobe_steps.inc
 .param tpoint_period={tpoint_period}
 .option num_threads=1
-.options klu
+.include {root}/benches/solver.inc
 vsup vdd 0 {{vdd}}
 ven  en_s  0 pwl(0 0 1u 0 1.002u {{vdd}})
 ren  en_s  en 1k

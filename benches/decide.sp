@@ -5,8 +5,7 @@
 .include benches/wake.inc
 .include benches/strobe_steps.inc
 
-* klu: the same figures as the default solver in 10 to 15% less time on the whole channel
-.options klu
+.include benches/solver.inc
 .tran 50n 58u
 .control
 run

@@ -19,8 +19,7 @@ xch vdd 0 en clk elec e1 e2 e3 e4 e5 e6 e7 lo lo lo lo lo lo lo
 cb  bead  0 10f
 cv  valid 0 10f
 
-* klu: the same figures as the default solver in 10 to 15% less time on the whole channel
-.options klu
+.include benches/solver.inc
 .tran 10n 51u
 .control
 run

@@ -52,8 +52,7 @@ cb6 bead6 0 10f
 cb7 bead7 0 10f
 cv  valid 0 10f
 
-* klu: the same figures as the default solver in 10 to 15% less time on the whole channel
-.options klu
+.include benches/solver.inc
 .tran 50n 108u
 .control
 run

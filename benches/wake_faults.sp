@@ -30,8 +30,7 @@ cv valid 0 10f
 vtw tw 0 {t_wake}
 vwb wb 0 {want_bead}
 
-* klu: the same figures as the default solver in 10 to 15% less time on the whole channel
-.options klu
+.include benches/solver.inc
 .tran 50n 80u
 .control
 run

@@ -13,7 +13,7 @@ def run_deck(deck_name, tmp_path, params, drop=()):
     text = text.replace(".include spice/baize_logic_cosim.spice", "")
     text = text.replace(".include spice/baize_logic_cells.spice", "")
     text = text.replace(".include spice/baize_channel.spice", f".include {STUB}")
-    for name in ("wake.inc", "strobe_steps.inc"):
+    for name in ("wake.inc", "strobe_steps.inc", "solver.inc"):
         text = text.replace(f".include benches/{name}", f".include {ROOT / 'benches' / name}")
     for line in drop:
         text = text.replace(line, "")

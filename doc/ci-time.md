@@ -25,7 +25,7 @@ about 100 s, and the five drawn blocks' own configurations about 95 s, each endi
 1 480, pd 620, the rest about 2 700: about 580 core-minutes.
 
 The aim of 30 minutes is missed by 55 minutes; the limit of 120 minutes is kept. A trip chain is
-now 20 to 23 minutes under full load, three calibrated wakes of 200 to 260 s each (the
+now 20 to 23 minutes under full load, three calibrated wakes of about 200 to 260 s each (the
 calibration and the flows' agreement) and six stored-code wakes of about 55 s. The run's
 tail is its order: the two range rows' trip chains and the carry-over bench are listed late
 in `signoff/baize.toml`, started 50 and 65 minutes into the rows and ran with few other

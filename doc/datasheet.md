@@ -285,9 +285,10 @@ single-mode bench runs with scan = 0 on e0 and the other electrodes held at vss 
 | reference start-up | us | <= 10 | 4.05 | 4.05 | 4.64 | 4.64 | 3.60 | 3.60 |
 
 The trip's bracket is 0.5% wide in run F (0.39% in run E), since the search now starts from Rref
-(`failures/ci-trip-chains-time-out.md`); the trips moved by one to four of run E's steps and
-stay inside the half-unit window. The power-down current grew by the mux's and the isolation
-cells' leakage.
+(`failures/ci-trip-chains-time-out.md`). The trip moved by +0.77% at tt and +1.21% at ss_cold
+with the same codes, and at ff_hot the calibration keeps code 9, as in run A. The power-down
+current rose by 0.5 nA at tt and 2.3 nA at ff_hot with the mux and its isolation cells placed;
+how much of that each one draws was not measured.
 
 ## Offsets before and after calibration
 

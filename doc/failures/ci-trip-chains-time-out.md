@@ -17,7 +17,7 @@ at tt (`rusage all`): 48.6 s in all, 26.4 s of it loading the matrix, 7.2 s fact
 model's trip for the model bench, and steps away from it by 1% (0.2% for carry-over) doubling
 each time until the bead flips; the bracket is then halved to the same 0.5% (0.1%) and decided
 again as before. The trips of the last run lie within 2.2% of Rref, so a chain takes five or
-six stored-code wakes in place of eleven. The whole-channel decks use ngspice's KLU solver,
+six stored-code wakes in place of eleven. The whole-channel decks use ngspice's KLU solver (`benches/solver.inc`),
 which gave the same figures to six digits and took 10 to 15% less time (a stored-code wake at
 tt, a calibrated wake and a scan wake at ss_cold), and the stored-code wakes stop at 21.5 us,
 0.55 us after their figures are read, in place of 24 us.

@@ -4,13 +4,12 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from chanrun import (Channel, ChannelRunError, bench_main, bisect_trip, env,  # noqa: E402
+from chanrun import (Channel, ChannelRunError, bench_main, bisect_trip_refined, env,  # noqa: E402
                      trip_error_pct)
 
 RSOL_CAL = 141e3
 WINDOW = 0.08
 REL_TOL = 0.001
-FINE_PERIOD = "0.45n"
 
 
 def carry_pct(own, after):
@@ -27,9 +26,8 @@ def trip_of(channel, cox, code, rref, index):
         rsol[index] = r
         return channel.scan_wake(rsol, cox, code, index, tpoint_period=period)["bead"] > 0.5
 
-    rtrip, steps, verdict, _ = bisect_trip(
-        decide, rref * (1 - WINDOW), rref * (1 + WINDOW), REL_TOL,
-        redecide=lambda r: decide(r, FINE_PERIOD), guess=rref)
+    rtrip, steps, verdict, _ = bisect_trip_refined(
+        decide, rref * (1 - WINDOW), rref * (1 + WINDOW), REL_TOL, guess=rref)
     if verdict != "inside":
         raise ChannelRunError(f"e{index}'s trip lies {verdict} Rref*(1+-{WINDOW:.0%})")
     return rtrip, steps

@@ -13,10 +13,22 @@ STROBE_DT_NS = 0.5
 # and the figures are read 0.2 us after it
 STORED_STOP_US = 21.5
 WAKE_STOP_US = 56.5
+# longest step outside the fine windows: 50 ns moves the held voltages by under 0.05 mV
+# against 10 ns (make step-record)
+MAX_STEP = "50n"
 
 
 class ChannelRunError(RuntimeError):
     pass
+
+
+class BracketReversed(ChannelRunError):
+    """The last bracket decided again the other way at one end (end), after steps decisions."""
+
+    def __init__(self, message, end, steps):
+        super().__init__(message)
+        self.end = end
+        self.steps = steps
 
 
 def parse_figures(text, names):
@@ -95,10 +107,45 @@ def bisect_trip(decide, lo, hi, rel_tol, redecide=None, guess=None, first_step=N
     again_hi = again(hi)
     steps += 2
     if again_lo or not again_hi:
-        raise ChannelRunError(
-            f"decided again, the last bracket reversed: bead = {int(again_lo)} at "
-            f"{lo:.6g} Ohm, bead = {int(again_hi)} at {hi:.6g} Ohm")
+        message = (f"decided again, the last bracket reversed: bead = {int(again_lo)} at "
+                   f"{lo:.6g} Ohm, bead = {int(again_hi)} at {hi:.6g} Ohm")
+        if again_lo and not again_hi:
+            raise ChannelRunError(message)
+        raise BracketReversed(message, lo if again_lo else hi, steps)
     return 0.5 * (lo + hi), steps, "inside", (lo, hi)
+
+
+# ring periods of the fine-step windows, each deciding again the last bracket of the one before
+FINE_PERIODS = ("0.9n", "0.45n", "0.225n")
+
+
+def bisect_trip_refined(decide_at, lo, hi, rel_tol, guess=None, periods=FINE_PERIODS):
+    """bisect_trip with decide_at(r, period), its last bracket decided again at the next shorter
+    period. An end that reverses lies within the longer period's resolution of the trip, so the
+    search starts again from it at the shorter period; a reversal at the last pair fails."""
+    known = {}
+
+    def decided(r, period):
+        if (r, period) not in known:
+            known[(r, period)] = decide_at(r, period)
+        return known[(r, period)]
+
+    steps = 0
+    first_step = None
+    for coarse, fine in zip(periods, periods[1:]):
+        try:
+            rtrip, used, verdict, bracket = bisect_trip(
+                lambda r, p=coarse: decided(r, p), lo, hi, rel_tol,
+                redecide=lambda r, p=fine: decided(r, p), guess=guess, first_step=first_step)
+            return rtrip, steps + used, verdict, bracket
+        except BracketReversed as e:
+            steps += e.steps
+            last = e
+            print(f"{e}; searching again from {e.end:.6g} Ohm at {fine}", file=sys.stderr)
+            # the trip lies within the last bracket's width of the end that reversed
+            guess = e.end if lo < e.end < hi else None
+            first_step = rel_tol
+    raise ChannelRunError(f"{last} at the shortest period, {periods[-1]}")
 
 
 def bracket_pct(bracket):
@@ -147,10 +194,14 @@ def code_of(bits):
 
 
 def check_strobe_step(run):
-    # a decision taken across a coarse step in the comparator's regeneration is not trusted
+    # a decision taken across a coarse step in the comparator's regeneration is not trusted,
+    # nor one the latch had not reached when the fine window closed
     if run["strobe_dt_ns"] > STROBE_DT_NS:
         raise ChannelRunError(f"time step {run['strobe_dt_ns']:.3g} ns after a strobe edge, "
                               f"more than {STROBE_DT_NS} ns")
+    if run["unresolved"] != 0:
+        raise ChannelRunError(f"the latch had not decided when the fine window closed after "
+                              f"{run['unresolved']:g} strobe edge(s)")
 
 
 def bench_main(main, name):
@@ -181,24 +232,6 @@ def spice_number(text):
     return float(m.group(1)) * scale[suffix]
 
 
-# largest time step after each strobe edge, in ns, as strobe_dt_ns
-STROBE_STEPS = """* largest step in the {window} ns after each strobe edge
-let n = length(time)
-let dt = time[1,n-1] - time[0,n-2]
-let high = v(xch.c_strobe) gt vmid
-let nedge = floor(mean(high[1,n-1] ne high[0,n-2])*(n-1) + 0.5)
-let strobe_dt_ns = 0
-let j = 1
-while j le nedge
-  meas tran t_strobe when v(xch.c_strobe) = vmid cross=$&j
-  let inside = (time[1,n-1] gt t_strobe) and (time[0,n-2] lt t_strobe + {window}n)
-  let worst = vecmax(dt*inside)*1e9
-  if worst gt strobe_dt_ns
-    let strobe_dt_ns = worst
-  end
-  let j = j + 1
-end"""
-
 WAKE_DECK = """* {title}
 .include {header}
 {overrides}
@@ -209,17 +242,20 @@ WAKE_DECK = """* {title}
 .include {root}/benches/wake.inc
 .include {root}/benches/strobe_steps.inc
 .param tpoint_period={tpoint_period}
+{window}
 .option num_threads=1
 .include {root}/benches/solver.inc
-.tran 10n {stop}u
+.tran 10n {stop}u 0 {max_step}
 .control
 set num_threads=1
 run
 let vmid = 0.5*v(vdd)[0]
+let points = length(time)
 meas tran t_en    when v(en) = vmid rise=1
 meas tran t_valid when v(valid) = vmid rise=1
+meas tran t_strobe_last when v(xch.c_strobe) = vmid rise=last
 let t_look = t_valid + 0.2u
-let t_held = t_valid - 0.3u
+let t_held = t_strobe_last - 0.1u
 meas tran v_bead find v(bead) at=t_look
 meas tran v_held find v(xch.vbuf) at=t_held
 meas tran v_t0 find v(tr0) at=t_look
@@ -231,12 +267,15 @@ let bead = v_bead gt vmid
 let code = (v_t0 gt vmid) + 2*(v_t1 gt vmid) + 4*(v_t2 gt vmid) + 8*(v_t3 gt vmid) + 16*(v_t4 gt vmid)
 let t_valid_us = (t_valid - t_en)*1e6
 
-{strobe_steps}
+.include {root}/benches/strobe_check.ctl
 echo "bead = $&bead"
 echo "code = $&code"
 echo "t_valid_us = $&t_valid_us"
 echo "vhold = $&v_held"
 echo "strobe_dt_ns = $&strobe_dt_ns"
+echo "unresolved = $&unresolved"
+echo "t_dec_ns = $&t_dec_ns"
+echo "points = $&points"
 .endc
 .end
 """
@@ -273,7 +312,7 @@ rti4 ti4_s ti4 1k
 {electrodes}
 xch vdd 0 en clk e0 e1 e2 e3 e4 e5 e6 e7 scan cal_skip ti0 ti1 ti2 ti3 ti4
 + bead0 bead1 bead2 bead3 bead4 bead5 bead6 bead7 valid tr0 tr1 tr2 tr3 tr4 baize_channel
-.tran 10n {stop}u
+.tran 10n {stop}u 0 {max_step}
 .control
 set num_threads=1
 run
@@ -286,10 +325,12 @@ meas tran v_bead find v(bead{index}) at=t_look
 meas tran v_held find v(xch.vbuf) at=t_held
 let bead = v_bead gt vmid
 
-{strobe_steps}
+.include {root}/benches/strobe_check.ctl
 echo "bead = $&bead"
 echo "vhold = $&v_held"
 echo "strobe_dt_ns = $&strobe_dt_ns"
+echo "unresolved = $&unresolved"
+echo "t_dec_ns = $&t_dec_ns"
 .endc
 .end
 """
@@ -361,21 +402,22 @@ class Channel:
         return parse_figures(run_ngspice(deck, self.folder, self.timeout_s), names)
 
     def wake(self, rsol, cox, skip=0, code=0, stop_us=WAKE_STOP_US, vdd=None, temp=None,
-             tpoint_period="0.9n"):
-        """bead, code, t_valid_us, vhold (0.3 us before valid) and strobe_dt_ns of one wake-up."""
+             tpoint_period="0.9n", max_step=MAX_STEP, window=None):
+        """bead, code, t_valid_us, vhold (0.1 us before the last strobe), the step checks and
+        the points; window in place of strobe_steps.inc's own where given."""
         text = WAKE_DECK.format(title=f"wake rsol={rsol:.6g} skip={skip} code={code}",
                                 header=self.header, overrides=overrides(vdd, temp),
                                 netlist=self.netlist, root=ROOT,
                                 rsol=f"{rsol:.6g}", cox=cox, skip=skip, code=code,
-                                tpoint_period=tpoint_period, stop=stop_us,
-                                strobe_steps=STROBE_STEPS.format(window=40))
-        run = self._run(text, ["bead", "code", "t_valid_us", "vhold", "strobe_dt_ns"],
-                        f"wake_s{skip}")
+                                tpoint_period=tpoint_period, stop=stop_us, max_step=max_step,
+                                window=f".param tpoint_window={window}" if window else "")
+        names = ["bead", "code", "t_valid_us", "vhold", "strobe_dt_ns", "unresolved", "points"]
+        run = self._run(text, names, f"wake_s{skip}")
         check_strobe_step(run)
         return run
 
     def scan_wake(self, rsol, cox, code, index, tpoint_period="0.9n"):
-        """bead, vhold and strobe_dt_ns of electrode `index` in a stored-code scan wake."""
+        """bead, vhold and the step checks of electrode `index` in a stored-code scan wake."""
         if not 0 <= index < 8:
             raise ValueError("electrode index 0 to 7")
         stop = SCAN_FIRST_STOP_US + SCAN_CONV_US * index
@@ -383,9 +425,8 @@ class Channel:
                                 overrides=overrides(), netlist=self.netlist, root=ROOT,
                                 cox=cox, code=code, tpoint_period=tpoint_period,
                                 electrodes=electrode_lines(rsol, cox), stop=f"{stop:g}",
-                                k=index + 1, index=index,
-                                strobe_steps=STROBE_STEPS.format(window=200))
-        run = self._run(text, ["bead", "vhold", "strobe_dt_ns"], f"scan_e{index}")
+                                k=index + 1, index=index, max_step=MAX_STEP)
+        run = self._run(text, ["bead", "vhold", "strobe_dt_ns", "unresolved"], f"scan_e{index}")
         check_strobe_step(run)
         return run
 

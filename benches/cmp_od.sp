@@ -38,13 +38,23 @@ meas tran o8 find v(out) at=5.99u
 let hi = v(vdd)[0]*0.9
 let lo = v(vdd)[0]*0.1
 let ok = (o1 gt hi) and (o2 lt lo) and (o3 lt lo) and (o4 gt hi) and (o5 gt hi) and (o6 lt lo) and (o7 gt hi) and (o8 lt lo)
+* decision time: from the strobe's edge (clk at half supply) to out at half supply, for each
+* strobe that moves out: rises after strobes 1, 4 and 7, falls after strobes 2, 6 and 8
 let half = v(vdd)[0]*0.5
 meas tran tc1 when v(clk)=half rise=1
-meas tran tr1 when v(out)=half rise=1
 meas tran tc2 when v(clk)=half rise=2
+meas tran tc4 when v(clk)=half rise=4
+meas tran tc6 when v(clk)=half rise=6
+meas tran tc7 when v(clk)=half rise=7
+meas tran tc8 when v(clk)=half rise=8
+meas tran tr1 when v(out)=half rise=1
+meas tran tr2 when v(out)=half rise=2
+meas tran tr3 when v(out)=half rise=3
 meas tran tf1 when v(out)=half fall=1
-let t_rise_ns = (tr1 - tc1)*1e9
-let t_fall_ns = (tf1 - tc2)*1e9
+meas tran tf2 when v(out)=half fall=2
+meas tran tf3 when v(out)=half fall=3
+let t_rise_ns = max(max(tr1 - tc1, tr2 - tc4), tr3 - tc7)*1e9
+let t_fall_ns = max(max(tf1 - tc2, tf2 - tc6), tf3 - tc8)*1e9
 let t_dec_ns = max(t_rise_ns, t_fall_ns)
 echo "ok = $&ok"
 echo "out_v_p1mv = $&o1"

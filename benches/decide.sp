@@ -19,24 +19,9 @@ meas tran v_avg avg v(vdd) from=t_en to=t_valid
 let want = @rsol[resistance] gt 141e3
 let got  = v_bead gt vmid
 
-* largest step in the 200 ns after each strobe edge
-let n = length(time)
-let dt = time[1,n-1] - time[0,n-2]
-let high = v(xch.c_strobe) gt vmid
-let nedge = floor(mean(high[1,n-1] ne high[0,n-2])*(n-1) + 0.5)
-let strobe_dt_ns = 0
-let k = 1
-while k le nedge
-  meas tran t_strobe when v(xch.c_strobe) = vmid cross=$&k
-  let inside = (time[1,n-1] gt t_strobe) and (time[0,n-2] lt t_strobe + 200n)
-  let worst = vecmax(dt*inside)*1e9
-  if worst gt strobe_dt_ns
-    let strobe_dt_ns = worst
-  end
-  let k = k + 1
-end
+.include benches/strobe_check.ctl
 
-let ok = (want eq got) and (strobe_dt_ns le 0.5)
+let ok = (want eq got) and (strobe_dt_ns le 0.5) and (unresolved eq 0)
 let t_decide_us = (t_valid - t_en)*1e6
 let p_uw = -i_avg*v_avg*1e6
 meas tran v_t0 find v(tr0) at=t_look
@@ -50,6 +35,8 @@ echo "t_decide_us = $&t_decide_us"
 echo "p_uw = $&p_uw"
 echo "code = $&code"
 echo "strobe_dt_ns = $&strobe_dt_ns"
+echo "unresolved = $&unresolved"
+echo "t_dec_ns = $&t_dec_ns"
 * 50 ns grid for the timeline plot (make demo)
 set wr_singlescale
 set wr_vecnames

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from chanrun import (ROOT, STORED_STOP_US, Channel, ChannelRunError, bench_main,  # noqa: E402
-                     bisect_trip, bracket_pct, env, parse_figures, run_ngspice)
+                     bisect_trip_refined, bracket_pct, env, parse_figures, run_ngspice)
 
 sys.path.insert(0, str(ROOT / "model"))
 import baize  # noqa: E402
@@ -20,7 +20,6 @@ RSOL_CAL = 141e3
 COX = {"5p": 5e-12, "8p": 8e-12}
 WINDOW = 0.12
 REL_TOL = 0.005
-FINE_PERIOD = "0.45n"
 
 # timeline of the logic at the bench's 2 MHz clock: 10 charge cycles
 T_CHARGE = 5e-6
@@ -204,9 +203,8 @@ def stored_trip(channel, code, cox, lo, hi, guess=None):
             raise ChannelRunError(f"stored-code run used code {run['code']}, not {code}")
         return run["bead"] > 0.5
 
-    rtrip, steps, verdict, bracket = bisect_trip(
-        bead_at, lo, hi, REL_TOL, redecide=lambda r: bead_at(r, tpoint_period=FINE_PERIOD),
-        guess=guess)
+    rtrip, steps, verdict, bracket = bisect_trip_refined(
+        lambda r, period: bead_at(r, tpoint_period=period), lo, hi, REL_TOL, guess=guess)
     return rtrip, steps, verdict, bracket_pct(bracket)
 
 

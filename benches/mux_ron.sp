@@ -21,7 +21,8 @@ Xp vdd vss rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 fp kp ev ev ev ev ev ev ev ev baize_m
 In fn 0 1u
 Xn vdd vss rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 fn kn ev ev ev ev ev ev ev ev baize_mux
 
-* open electrode: the charge source at code 31 with the half unit, steered to e0 from 13 us for 5 us
+* open electrode: the charge source at code 31 with the half unit and its clamp, steered to e0
+* from 13 us for 5 us
 Ven en_s 0 pwl(0 0 1u 0 1.002u {vdd})
 Ren en_s en 1k
 Vhi hi_s 0 {vdd}
@@ -36,9 +37,10 @@ Vchg chg_s 0 pwl(0 0 13u 0 13.002u {vdd})
 Rchg chg_s chg 1k
 Vdis dis_s 0 pwl(0 {vdd} 12.99u {vdd} 12.992u 0)
 Rdis dis_s dis 1k
+Xcl vdd vss dis disg fel fref baize_clamp
 Xb vdd vss en ibc ibo baize_bias
 Rbo ibo vss 300k
-Xi vdd vss en ibc t0 t1 t2 t3 t4 half chg dis sel fref fel fref kel sense baize_isrc
+Xi vdd vss en ibc t0 t1 t2 t3 t4 half chg disg sel fref fel fref kel sense baize_isrc
 Vf fref 0 0.35
 Csense sense vss 2.5p
 Xm vdd vss hi_s vss vss vss vss vss vss vss fel kel e0 e1 e2 e3 e4 e5 e6 e7 baize_mux

@@ -3,14 +3,13 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from chanrun import (STORED_STOP_US, Channel, ChannelRunError, bench_main,  # noqa: E402
-                     bisect_trip, trip_error_pct)
+                     bisect_trip_refined, trip_error_pct)
 
 RSOL_CAL = 141e3
 COX = "7p"
 MID_CODE = 16
 WINDOW = 0.40         # wider than in trip.py, because the untrimmed trip is far from Rref
 REL_TOL = 0.005
-FINE_PERIOD = "0.45n"
 
 
 def stored_trip(ch, code, rref):
@@ -23,8 +22,8 @@ def stored_trip(ch, code, rref):
         return run["bead"] > 0.5
 
     # the last bracket is decided again with half the step after each strobe edge
-    rtrip, _, verdict, _ = bisect_trip(bead_at, rref * (1 - WINDOW), rref * (1 + WINDOW), REL_TOL,
-                                       redecide=lambda r: bead_at(r, tpoint_period=FINE_PERIOD))
+    rtrip, _, verdict, _ = bisect_trip_refined(lambda r, period: bead_at(r, tpoint_period=period),
+                                               rref * (1 - WINDOW), rref * (1 + WINDOW), REL_TOL)
     if verdict != "inside":
         raise ChannelRunError(f"code {code}: trip lies {verdict} Rref*(1+-{WINDOW:.0%})")
     return rtrip

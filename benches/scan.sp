@@ -78,25 +78,10 @@ let want = 2 + 4 + 32 + 128
 let right = (v_b0 lt vmid) + (v_b1 gt vmid) + (v_b2 gt vmid) + (v_b3 lt vmid)
 let right = right + (v_b4 lt vmid) + (v_b5 gt vmid) + (v_b6 lt vmid) + (v_b7 gt vmid)
 
-* largest step in the 200 ns after each strobe edge
-let n = length(time)
-let dt = time[1,n-1] - time[0,n-2]
-let high = v(xch.c_strobe) gt vmid
-let nedge = floor(mean(high[1,n-1] ne high[0,n-2])*(n-1) + 0.5)
-let strobe_dt_ns = 0
-let k = 1
-while k le nedge
-  meas tran t_strobe when v(xch.c_strobe) = vmid cross=$&k
-  let inside = (time[1,n-1] gt t_strobe) and (time[0,n-2] lt t_strobe + 200n)
-  let worst = vecmax(dt*inside)*1e9
-  if worst gt strobe_dt_ns
-    let strobe_dt_ns = worst
-  end
-  let k = k + 1
-end
+.include benches/strobe_check.ctl
 
 let strobes = nedge/2
-let ok = (right eq 8) and (strobe_dt_ns le 0.5)
+let ok = (right eq 8) and (strobe_dt_ns le 0.5) and (unresolved eq 0)
 let t_valid_us = (t_valid - t_en)*1e6
 let e_dec_nj = -i_avg*v_avg*(t_valid - t_en)/8*1e9
 let p_uw = -i_avg*v_avg*1e6
@@ -109,6 +94,8 @@ echo "t_valid_us = $&t_valid_us"
 echo "e_dec_nj = $&e_dec_nj"
 echo "p_uw = $&p_uw"
 echo "strobe_dt_ns = $&strobe_dt_ns"
+echo "unresolved = $&unresolved"
+echo "t_dec_ns = $&t_dec_ns"
 * 50 ns grid for the scan timeline plot (make demo)
 set wr_singlescale
 set wr_vecnames

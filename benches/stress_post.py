@@ -10,6 +10,12 @@ RATING_V = 1.98
 # durations count from 1 mV over the rating, because leakage holds some nodes up to 0.1 mV
 # past a rail for microseconds
 DURATION_FROM_V = 0.001
+
+# A device is off while its gate drive (gate over the lower of drain and source for an nfet,
+# the higher of them over the gate for a pfet) is under 0.3 V, below every threshold here at
+# every corner. Only then does its oxide see gate to bulk; while it conducts, the channel
+# stands between gate and bulk and gate to source and gate to drain are what the oxide sees.
+OFF_BELOW_V = 0.3
 PORTS = {"vdd": "v(vdd)", "en": "v(en)", "smp": "v(smp)", "vin": "v(vin)", "vh": "v(xcore.vh)"}
 MUX_PORTS = ["vdd", "fel", "kel"] + [f"s{k}" for k in range(8)] + [f"e{k}" for k in range(8)]
 
@@ -19,13 +25,20 @@ class StressError(RuntimeError):
 
 
 def devices(netlist_text, what="the switch"):
-    """Transistors of a subcircuit netlist as (name, drain, gate, source)."""
+    """Transistors of a subcircuit netlist as (name, kind, drain, gate, source, bulk)."""
     joined = re.sub(r"\n\+", " ", netlist_text)
     found = []
     for line in joined.splitlines():
         words = line.split()
         if len(words) > 5 and words[0][0] in "xX" and "fet" in words[5]:
-            found.append((words[0][1:].lower(), words[1], words[2], words[3]))
+            model = words[5].lower()
+            if "nfet" in model:
+                kind = "n"
+            elif "pfet" in model:
+                kind = "p"
+            else:
+                raise StressError(f"{words[0]}: neither an nfet nor a pfet ({words[5]})")
+            found.append((words[0][1:].lower(), kind, words[1], words[2], words[3], words[4]))
     if not found:
         raise StressError(f"no transistor in {what}'s netlist")
     return found
@@ -69,8 +82,24 @@ def mux_column(nets, net):
     raise StressError(f"mux net {net} ({names[0]}) is not in the waveform data")
 
 
-def stress(vd, vg, vs):
-    return [max(abs(x - z), abs(y - z), abs(x - y)) for x, y, z in zip(vd, vs, vg)]
+def drive(kind, d, g, s):
+    return g - min(d, s) if kind == "n" else max(d, s) - g
+
+
+def stress(kind, vd, vg, vs, vb):
+    """Gate-source, gate-drain, drain-source, and gate-bulk while off, at each point."""
+    out = []
+    for d, g, s, b in zip(vd, vg, vs, vb):
+        worst = max(abs(g - s), abs(g - d), abs(d - s))
+        if drive(kind, d, g, s) < OFF_BELOW_V:
+            worst = max(worst, abs(g - b))
+        out.append(worst)
+    return out
+
+
+def junctions(vd, vs, vb):
+    """Source and drain to bulk, and the bulk (a well, or the substrate itself) to vss."""
+    return max(max(abs(d - b), abs(s - b), abs(b)) for d, s, b in zip(vd, vs, vb))
 
 
 def excursions(time, value, limit):
@@ -98,13 +127,17 @@ def judge(nets, switch, limit=RATING_V):
     figures = {}
     longest = 0.0
     total = 0.0
-    for name, d, g, s in switch:
-        across = stress(column(nets, d), column(nets, g), column(nets, s))
+    vj = 0.0
+    for name, kind, d, g, s, b in switch:
+        vd, vg, vs, vb = (column(nets, n) for n in (d, g, s, b))
+        across = stress(kind, vd, vg, vs, vb)
         figures[f"v_{name}_v"] = max(across)
-        for a, b in excursions(time, across, limit + DURATION_FROM_V):
-            longest = max(longest, b - a)
-            total += b - a
+        vj = max(vj, junctions(vd, vs, vb))
+        for start, end in excursions(time, across, limit + DURATION_FROM_V):
+            longest = max(longest, end - start)
+            total += end - start
     figures["vmax_v"] = max(v for k, v in figures.items() if k.startswith("v_"))
+    figures["vj_max_v"] = vj
     figures["over_longest_ns"] = longest * 1e9
     figures["over_total_ns"] = total * 1e9
     figures["vg_max_v"] = max(column(nets, "vg"))
@@ -120,15 +153,19 @@ def judge_mux(nets, mux, limit=RATING_V):
     worst = (-1.0, "", 0.0)
     longest = 0.0
     total = 0.0
-    for name, d, g, s in mux:
-        across = stress(mux_column(nets, d), mux_column(nets, g), mux_column(nets, s))
+    vj = 0.0
+    for name, kind, d, g, s, b in mux:
+        vd, vg, vs, vb = (mux_column(nets, n) for n in (d, g, s, b))
+        across = stress(kind, vd, vg, vs, vb)
         i = max(range(len(across)), key=across.__getitem__)
         worst = max(worst, (across[i], name, time[i]))
-        for a, b in excursions(time, across, limit + DURATION_FROM_V):
-            longest = max(longest, b - a)
-            total += b - a
-    figures = {"mux_vmax_v": worst[0], "mux_over_longest_ns": longest * 1e9,
-               "mux_over_total_ns": total * 1e9}
+        vj = max(vj, junctions(vd, vs, vb))
+        for start, end in excursions(time, across, limit + DURATION_FROM_V):
+            longest = max(longest, end - start)
+            total += end - start
+    figures = {"mux_vmax_v": worst[0], "mux_vj_max_v": vj, "mux_over_longest_ns": longest * 1e9,
+               "mux_over_total_ns": total * 1e9,
+               "fel_min_mv": min(mux_column(nets, "fel")) * 1e3}
     return figures, worst[1:]
 
 

@@ -1,8 +1,9 @@
-* the drawn StrongARM regenerates up to about 160 ns after a strobe edge (ss_cold), and a 10 ns step there
-* resolves a few-mV input the wrong way, so a gated ring toggles every tpoint_period for
-* tpoint_window after each edge and each toggle is a breakpoint that holds the step under 0.5 ns
+* the drawn StrongARM decides a 1 mV input in up to 40 ns after a strobe edge (ss_cold), and a
+* 10 ns step there resolves a few-mV input the wrong way, so a gated ring toggles every
+* tpoint_period for tpoint_window after each edge and each toggle is a breakpoint that holds the
+* step under 0.5 ns; a latch still undecided when the window closes fails the run (strobe_check.ctl)
 * a deck may set tpoint_period again after this file
-.param tpoint_period=0.9n tpoint_window=240n
+.param tpoint_period=0.9n tpoint_window=100n
 
 atp_sense [%vd(xch.c_strobe 0)] [tp_strobe] tpoint_sense
 atp_delay tp_strobe tp_strobe_late tpoint_delay
@@ -17,3 +18,5 @@ rtpoint tpoint 0 1k
 .model tpoint_ring d_nand rise_delay={tpoint_period} fall_delay={tpoint_period}
 * edges of 1 ps merge with the toggle's own breakpoint
 .model tpoint_out dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
+* the window as a node, for the decks' checks
+vtpwin tpoint_win 0 {tpoint_window}

@@ -46,28 +46,15 @@ let early = v_early gt vmid
 let bead = v_bead gt vmid
 let late_enough = t_valid gt t_seq
 
-* largest step in the 40 ns after each strobe edge
-let n = length(time)
-let dt = time[1,n-1] - time[0,n-2]
-let high = v(xch.c_strobe) gt vmid
-let nedge = floor(mean(high[1,n-1] ne high[0,n-2])*(n-1) + 0.5)
-let strobe_dt_ns = 0
-let k = 1
-while k le nedge
-  meas tran t_strobe when v(xch.c_strobe) = vmid cross=$&k
-  let inside = (time[1,n-1] gt t_strobe) and (time[0,n-2] lt t_strobe + 40n)
-  let worst = vecmax(dt*inside)*1e9
-  if worst gt strobe_dt_ns
-    let strobe_dt_ns = worst
-  end
-  let k = k + 1
-end
+.include benches/strobe_check.ctl
 
-let ok = late_enough and (bead eq (v(wb)[0] gt 0.5)) and (strobe_dt_ns le 0.5)
+let ok = late_enough and (bead eq (v(wb)[0] gt 0.5)) and (strobe_dt_ns le 0.5) and (unresolved eq 0)
 let t_valid_us = (t_valid - tw)*1e6
 echo "ok = $&ok"
 echo "early = $&early"
 echo "t_valid_us = $&t_valid_us"
 echo "strobe_dt_ns = $&strobe_dt_ns"
+echo "unresolved = $&unresolved"
+echo "t_dec_ns = $&t_dec_ns"
 .endc
 .end

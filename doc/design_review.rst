@@ -294,9 +294,9 @@ the bias and the power switch as schematics.
      - The command bench ``carry`` bisects e1's trip at 8 pF in a stored-code scan wake right
        after an open e0, and e0's own trip with the same code, to 0.1%.
      - ``carry``, row ``scan_carry_over`` at ss_cold and ff_hot; ``tests/test_carry.py``
-     - Met: +0.00% at ss_cold (code 14, both trips 153.38 kOhm) and +0.06% at ff_hot (code 9,
-       128.93 and 129.01 kOhm), the bisection's resolution being 0.1%. The held voltages of the
-       two electrodes at the same resistance differ by 0.04 mV at ss_cold.
+     - Met in run H (``doc/ci-time.md``): +0.10% at ss_cold (code 14, 153.71 and 153.87 kOhm)
+       and 0.00% at ff_hot (code 9, both 129.07 kOhm), the bisection's resolution being 0.1%,
+       with the open electrode stopped by the compliance clamp. The README gives the same.
    * - R18
      - Rail-to-rail stages driving the mux's gates overshoot the rail by 10 to 45 mV on edges,
        so a device reaches 1.99 to 2.02 V at ff_hot.
@@ -336,3 +336,81 @@ tt, mux   12    -0.59%   +1.76%   +3.32%
 ss_cold   14    -5.27%   -2.93%   -0.98%
 ss, mux   14    -4.49%   -1.76%   +0.20%
 ========  ====  =======  =======  =======
+
+Review of the third landing and of the compact-drawing amendment
+----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - finding
+     - fix in this project
+     - covered by, and result
+   * - R20
+     - ``rtl/baize_ctrl.sv`` loads trim_in on the first clock edge of the wake count when
+       cal_skip = 1 and holds it to the next wake.
+     - ``logic_tb`` (0 failures of 77 cases, with five new broken-logic cases), ``logic_reset``
+       (0), ``logic_wake`` (0 bad seeds of 64), row ``trip_flows_held_alike``: -0.014% at one
+       point at tt in a partial trip run, then -0.0056% at tt, -0.0092% at ss_cold and +0.0065%
+       at ff_hot in run G (``doc/ci-time.md``).
+       The bias lines' shielding waits for the compact charge source.
+   * - R21
+     - ``layout/baize_cmp.tcl`` redrawn compact: 9.66 x 23.20 um (224 um2, against 4,284), the
+       input pair a common-centroid quad with dummies, op, xp, on and xn on local interconnect
+       and metal1 (op with xp 3.6 fF, on with xn 3.5 fF, against 51.8 fF). The fine window
+       follows it: 100 ns after each strobe edge, and ``flow/baize_ctrl.sdc`` lets cmp arrive
+       120 ns after the edge. The charge source and core are not redrawn yet.
+     - ``signoff run signoff/cmp.toml``: SIGNOFF PASS. Rows ``cmp_decision_time`` (17.8 ns at
+       tt, 10.2 ns at ff_hot, limit 25 ns) and ``cmp_decision_time_ss_cold`` (39.6 ns, limit
+       50 ns) on the extracted comparator, ``signoff sim`` of ``cmp_od`` at each corner.
+   * - R22
+     - The trip's mismatch runs and the range rows' own bench ``trip_range`` leave out the flows'
+       agreement; a 50 ns step outside the fine windows; the long chains listed first.
+     - ``make step-record``: held voltages moved by at most 0.028 mV with the same codes and
+       decisions at the three corners. Run H: the rows in 51.8 minutes (77 in run F), CI in 59
+       minutes; one run over 15 minutes (trip_drift at ff_hot, 16.2) and the aim of 30 minutes
+       still open (``doc/ci-time.md``).
+   * - R23
+     - ``baize_clamp``: a pfet on fel and one on fref_i (W = 2, L = 0.5, gate on vss, well on
+       vdd), and a 199 kOhm, 0.1 pF rc that slows the release of the discharge gates
+       (``doc/failures/open-electrode-reaches-vdd.md``, ``mux-stress-fel-dip.md``).
+     - Row ``clamp_leakage``: at most 0.0044% of the smallest charge current from 0 to 0.6 V at
+       85 C (limit 0.1%); an open electrode settles at 1.06 to 1.20 V at 85 C against twice vth
+       of 0.63 to 0.77 V (``signoff sim`` of ``clamp_leak``, schematic clamp). In the stress
+       bench fel no longer dips below vss. sampler_stress (2.0147 V at ff_hot, 2.0195 V at
+       ss_cold) and mux_stress (1.98010 and 1.98007 V) stay out of reach as recorded. The
+       steering edge still pulls fel 0.60 mV and fref_i 22.6 mV below vss in the channel at tt
+       (``doc/failures/isrc-steering-edge-kick.md``, open).
+   * - R24
+     - Every deck checks the step over the window the ring forces (240 ns) and fails a run whose
+       latch has not decided when it closes; the wake deck reads the held voltage 0.1 us before
+       the last strobe. A bracket end that reverses at half the ring period restarts the search
+       from it at that period, confirmed at a quarter (``doc/failures/trip-bracket-reversal-sub-mv.md``).
+     - ``tests/test_strobe_steps.py``, ``tests/test_chanrun.py``. The README labels active_power
+       as the transistors without the logic's own supply, with the flow's estimate of the logic
+       beside it. The README and this table give run H's carry-over figure.
+   * - R25
+     - ``benches/stress_post.py`` reads gate to bulk only while a device is off, and prints the
+       source, drain and well junctions to the substrate as vj_max_v and mux_vj_max_v apart.
+     - ``tests/test_stress_post.py``, with a device over the limit only on gate to bulk while
+       off; rows ``sampler_stress`` and ``mux_stress`` as in R23.
+   * - R26
+     - The compact comparator (R21) with the 2 uA tail unchanged; every deck fails a run whose
+       latch has not decided when the window closes, and prints its slowest decision
+       (t_dec_ns).
+     - As R21; ``tests/test_strobe_steps.py`` (a latch at 80 ns decided, at 130 ns undecided;
+       the slowest decision read to within the step).
+   * - R27
+     - The range rows on a bench of their own; the budget table of run H in ``doc/ci-time.md``,
+       by ``tools/bench_time.py``; a chain's wakes in one ngspice tried and left out, since it
+       saved 2.5% (``doc/failures/wake-chain-one-ngspice.md``).
+     - ``tests/test_bench_time.py``. 59 minutes against the 40 of the plan: open.
+   * - R28
+     - The random-state wake checks the new rule for trim (loaded on the first edge of the wake
+       count with cal_skip = 1, held while trim_in changes).
+     - ``logic_wake``: 0 bad seeds of 64; ``tests/test_logic_wake.py`` shows that flip-flops
+       following trim_in make all 64 bad.
+   * - R29
+     - The power-and-wake plan is not started.
+     - Open.

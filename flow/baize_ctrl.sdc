@@ -9,12 +9,13 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # The comparator answers once the strobe, due 20 ns after the edge, has risen and its latch has
-# regenerated (the drawn latch takes up to 162 ns at ss_cold), so cmp settles within 200 ns and
-# never moves within 5 ns of the edge.
-set_input_delay -max 200 -clock clk [get_ports cmp]
+# regenerated (the drawn latch decides a 1 mV input in 40 ns at ss_cold, and the benches hold
+# every decision within 100 ns), so cmp settles within 120 ns and never moves within 5 ns of the
+# edge.
+set_input_delay -max 120 -clock clk [get_ports cmp]
 set_input_delay -min 5 -clock clk [get_ports cmp]
 
-# host inputs, read once at the end of the wake count
+# host inputs: cal_skip and trim_in read on the first edge of the wake count, scan on its last
 set host_inputs [get_ports {cal_skip trim_in[*] scan}]
 set_input_delay -max 250 -clock clk $host_inputs
 set_input_delay -min 0 -clock clk $host_inputs

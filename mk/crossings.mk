@@ -2,7 +2,7 @@
 RECORDS      := $(BUILD)/records
 RECORD_JOBS  ?= 2
 
-.PHONY: crossings offsets schematic-record
+.PHONY: crossings offsets schematic-record step-record
 
 crossings: all
 	python3 tools/crossings.py --jobs $(RECORD_JOBS) --doc doc/corners.md
@@ -16,3 +16,8 @@ offsets: all
 schematic-record: all
 	signoff sim -j $(RECORD_JOBS) signoff/baize.toml decide trip sample_err droop pd ota_ac ref_start \
 	  --schematic --samples 0 --out $(RECORDS)/schematic
+
+# the decks' steps against the longer window and step they replaced, for doc/ci-time.md
+step-record: all
+	signoff sim -j $(RECORD_JOBS) benches/step_record.toml step_record --samples 0 \
+	  --out $(RECORDS)/steps

@@ -32,6 +32,7 @@ module baize_ctrl (
   logic [4:0] cnt_q, cnt_d;
   logic [2:0] bit_q, bit_d;  // trial bit is 4 - bit_q
   logic [4:0] code_q, code_d;
+  logic       skip_q, skip_d;
   logic       scan_q, scan_d;
   logic [7:0] esel_q, esel_d, bead_q, bead_d;
   logic       valid_q, valid_d;
@@ -54,6 +55,7 @@ module baize_ctrl (
     cnt_d   = cnt_q;
     bit_d   = bit_q;
     code_d  = code_q;
+    skip_d  = skip_q;
     scan_d  = scan_q;
     esel_d  = esel_q;
     bead_d  = bead_q;
@@ -61,12 +63,18 @@ module baize_ctrl (
     case (phase_q)
       WAKE:
         if (sync_q[1]) begin
+          // a stored code is loaded on the first edge of the wake count and held to the next
+          // wake, so that the charge source's bias settles through the wake, not in the first
+          // charge. cal_skip is read on the same edge.
+          if (cnt_q == '0) begin
+            skip_d = cal_skip;
+            if (cal_skip) code_d = trim_in;
+          end
           if (cnt_q == 5'(WAKE_CYCLES - 1)) begin
             cnt_d  = '0;
             scan_d = scan;  // read once a wake, and held to its end
-            if (cal_skip) begin
+            if (skip_q) begin
               phase_d = DEC;
-              code_d  = trim_in;
               esel_d  = 8'b0000_0001;
             end else begin
               phase_d = CAL;
@@ -122,6 +130,7 @@ module baize_ctrl (
       cnt_q    <= '0;
       bit_q    <= '0;
       code_q   <= '0;
+      skip_q   <= 1'b0;
       scan_q   <= 1'b0;
       esel_q   <= '0;
       bead_q   <= '0;
@@ -137,6 +146,7 @@ module baize_ctrl (
       cnt_q    <= cnt_d;
       bit_q    <= bit_d;
       code_q   <= code_d;
+      skip_q   <= skip_d;
       scan_q   <= scan_d;
       esel_q   <= esel_d;
       bead_q   <= bead_d;

@@ -6,7 +6,10 @@ xpwr vdd vss en vdd_d iso_n baize_pwr
 
 * analog blocks
 xbias vdd vss en ib_chg ib_ota baize_bias
-xisrc vdd vss en ib_chg tr0 tr1 tr2 tr3 tr4 c_half c_chgd c_dis c_sel fref_i fel kref_i kel sense baize_isrc
+xisrc vdd vss en ib_chg tr0 tr1 tr2 tr3 tr4 c_half c_chgd c_disg c_sel fref_i fel kref_i kel sense baize_isrc
+* clamps on both outputs of the charge source; its discharge gates take c_dis through the
+* clamp block's rc, so they let go slowly
+xclamp vdd vss c_dis c_disg fel fref_i baize_clamp
 xrefz fref vss baize_refz
 xcore vdd vss en ib_ota c_smp sense vbuf baize_core
 xvth vdd vss en vth baize_vth

@@ -8,25 +8,25 @@ ROOT = Path(__file__).resolve().parent.parent
 STUB = ROOT / "tests" / "cases" / "stub_channel.spice"
 
 
-def run_deck(deck_name, tmp_path, params, drop=()):
+def run_deck(deck_name, tmp_path, params, drop=(), extra=()):
     text = (ROOT / "benches" / deck_name).read_text()
     text = text.replace(".include spice/baize_logic_cosim.spice", "")
     text = text.replace(".include spice/baize_logic_cells.spice", "")
     text = text.replace(".include spice/baize_channel.spice", f".include {STUB}")
-    for name in ("wake.inc", "strobe_steps.inc", "solver.inc"):
+    for name in ("wake.inc", "strobe_steps.inc", "strobe_check.ctl", "solver.inc"):
         text = text.replace(f".include benches/{name}", f".include {ROOT / 'benches' / name}")
     for line in drop:
         text = text.replace(line, "")
     head = ".param " + " ".join(f"{k}={v}" for k, v in params.items()) + "\n"
     lines = text.splitlines()
     deck = tmp_path / deck_name
-    deck.write_text("\n".join([lines[0], head] + lines[1:]) + "\n")
+    deck.write_text("\n".join([lines[0], head, *extra] + lines[1:]) + "\n")
     return run_ngspice(deck, tmp_path)
 
 
 BASE = dict(vdd=1.8, cox="7p", stub_valid_us=40, stub_code=19, stub_iload=100e-6,
             stub_pd_na=0, stub_pd_tail=0, stub_pd_tau=1e-6, stub_tr_mid=0, stub_smp_pd=0,
-            stub_strobe_us=30, stub_beads=0, stub_es_pd=0, stub_e_pd=0)
+            stub_strobe_us=30, stub_latch_ns=10, stub_beads=0, stub_es_pd=0, stub_e_pd=0)
 
 
 @pytest.mark.parametrize("rsol,bead,ok", [("400k", 1, 1), ("50k", 0, 1), ("400k", 0, 0),

@@ -39,7 +39,8 @@ class FakeChannel:
     def scan_wake(self, rsol, cox, code, index, tpoint_period="0.9n"):
         assert all(r is None for k, r in enumerate(rsol) if k != index)
         self.seen.append(index)
-        return {"bead": float(rsol[index] > self.trip), "vhold": 0.35, "strobe_dt_ns": 0.3}
+        return {"bead": float(rsol[index] > self.trip), "vhold": 0.35, "strobe_dt_ns": 0.3,
+                "unresolved": 0}
 
 
 @pytest.mark.parametrize("index,trip", [(0, 139.2e3), (1, 143.9e3)])

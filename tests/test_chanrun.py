@@ -71,10 +71,15 @@ def test_bisect_outside_window_gives_bound():
 
 
 def test_strobe_step_limit():
-    check_strobe_step({"strobe_dt_ns": 0.48})
-    check_strobe_step({"strobe_dt_ns": 0.0})
+    check_strobe_step({"strobe_dt_ns": 0.48, "unresolved": 0})
+    check_strobe_step({"strobe_dt_ns": 0.0, "unresolved": 0})
     with pytest.raises(ChannelRunError):
-        check_strobe_step({"strobe_dt_ns": 0.96})
+        check_strobe_step({"strobe_dt_ns": 0.96, "unresolved": 0})
+
+
+def test_latch_undecided_in_its_window_fails():
+    with pytest.raises(ChannelRunError, match="latch"):
+        check_strobe_step({"strobe_dt_ns": 0.3, "unresolved": 1})
 
 
 def test_trip_error_sign_and_scale():
@@ -221,3 +226,66 @@ def test_bracket_pct():
 def test_bracket_pct_fails_on_a_bad_bracket(bad):
     with pytest.raises(ValueError):
         bracket_pct(bad)
+
+
+def period_trip(trips, seen=None):
+    def decide_at(r, period):
+        if seen is not None:
+            seen.append(period)
+        return r > trips[period]
+    return decide_at
+
+
+def test_refined_search_without_reversal_stays_at_the_first_period():
+    seen = []
+    trips = {"0.9n": 140e3, "0.45n": 140e3, "0.225n": 140e3}
+    trip, _, verdict, bracket = chanrun.bisect_trip_refined(
+        period_trip(trips, seen), 105e3, 176e3, 0.005, guess=141e3)
+    assert verdict == "inside" and bracket[0] < 140e3 < bracket[1]
+    assert trip == pytest.approx(140e3, rel=0.005)
+    assert "0.225n" not in seen
+
+
+@pytest.mark.parametrize("fine", [139.3e3, 140.7e3])
+def test_refined_search_follows_the_shorter_period_on_either_side(fine):
+    seen = []
+    trips = {"0.9n": 140e3, "0.45n": fine, "0.225n": fine}
+    trip, _, verdict, bracket = chanrun.bisect_trip_refined(
+        period_trip(trips, seen), 105e3, 176e3, 0.005, guess=141e3)
+    assert verdict == "inside" and bracket[0] < fine < bracket[1]
+    assert trip == pytest.approx(fine, rel=0.005)
+    assert "0.225n" in seen
+
+
+def test_refined_search_fails_when_the_shortest_pair_reverses():
+    trips = {"0.9n": 140e3, "0.45n": 139e3, "0.225n": 138e3}
+    with pytest.raises(ChannelRunError, match="shortest period"):
+        chanrun.bisect_trip_refined(period_trip(trips), 105e3, 176e3, 0.005, guess=141e3)
+
+
+def test_both_ends_reversed_fails_at_once():
+    def decide_at(r, period):
+        return r > 140e3 if period == "0.9n" else r < 140e3
+    with pytest.raises(ChannelRunError) as caught:
+        chanrun.bisect_trip_refined(decide_at, 105e3, 176e3, 0.005, guess=141e3)
+    assert not isinstance(caught.value, chanrun.BracketReversed)
+
+
+@pytest.mark.parametrize("fine,side", [(139.3e3, 0), (140.7e3, 1)])
+def test_reversal_names_the_end_that_reversed(fine, side):
+    with pytest.raises(chanrun.BracketReversed) as caught:
+        bisect_trip(lambda r: r > 140e3, 105e3, 176e3, 0.005, redecide=lambda r: r > fine,
+                    guess=141e3)
+    lo, hi = 140e3 * (1 - 0.004), 140e3 * (1 + 0.004)
+    end = caught.value.end
+    assert (lo < end < 140e3) if side == 0 else (140e3 < end < hi)
+
+
+def test_refined_search_decides_no_point_twice():
+    seen = []
+
+    def decide_at(r, period):
+        seen.append((r, period))
+        return r > {"0.9n": 140e3, "0.45n": 139.3e3, "0.225n": 139.3e3}[period]
+    chanrun.bisect_trip_refined(decide_at, 105e3, 176e3, 0.005, guess=141e3)
+    assert len(seen) == len(set(seen))

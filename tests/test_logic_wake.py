@@ -114,3 +114,15 @@ def test_runner_fails_without_a_figure(tmp_path, printed):
     run = runner(tmp_path, printed)
     assert run.returncode != 0
     assert run.stdout == ""
+
+
+def test_trim_following_its_input_shows(tmp_path):
+    netlist = NETLIST.read_text()
+    for k in range(5):
+        flop = f"\\trim[{k}]$_DFFE_PN0P_ "
+        start = netlist.index(flop)
+        end = netlist.index(");", start)
+        cell = netlist[start:end]
+        assert cell.count(".D(") == 1
+        netlist = netlist[:start] + re.sub(r"\.D\(\S+?\)", f".D(trim_in[{k}])", cell) + netlist[end:]
+    assert bad_seeds(gate_level_run(tmp_path, TB.read_text(), netlist)) == 64

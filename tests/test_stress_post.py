@@ -32,7 +32,13 @@ def waveform(sb_peak, vh_peak, smp_dip=0.0):
 
 
 def test_devices_skips_capacitors_and_reads_continuations():
-    assert stress_post.devices(NETLIST) == [("ma", "sb", "smp", "vdd"), ("mb", "vss", "sb", "vh")]
+    assert stress_post.devices(NETLIST) == [
+        ("ma", "p", "sb", "smp", "vdd", "vdd"), ("mb", "n", "vss", "sb", "vh", "vss")]
+
+
+def test_device_of_unknown_kind_fails():
+    with pytest.raises(stress_post.StressError, match="neither"):
+        stress_post.devices(".subckt s a b\nXM1 a b a b sky130_fd_pr__xfet_01v8 W=1\n.ends\n")
 
 
 @pytest.mark.parametrize("vh_peak,smp_dip", [(-0.1, 0.3), (-0.3, 0.1)])
@@ -138,7 +144,8 @@ def mux_waveform(inv_dip, gp_peak):
 
 def test_mux_devices_skip_resistors_and_capacitors():
     assert stress_post.devices(MUX_NETLIST) == [
-        ("mip0", "inv0", "in0", "vdd"), ("mfn0", "fel", "gn0", "e0"), ("mh0", "e0", "gp0", "vss")]
+        ("mip0", "p", "inv0", "in0", "vdd", "vdd"), ("mfn0", "n", "fel", "gn0", "e0", "vss"),
+        ("mh0", "n", "e0", "gp0", "vss", "vss")]
 
 
 def test_mux_known_answer():
@@ -197,3 +204,100 @@ def test_mux_extracted_names():
     text = mux_waveform(-0.05, 1.9).replace("v(xmux.", "v(xmux_")
     f, _ = stress_post.judge_mux(stress_post.read_nets(text), stress_post.devices(MUX_NETLIST))
     assert f["mux_vmax_v"] == pytest.approx(1.9, abs=1e-6)
+
+
+def test_mux_junctions_and_fel_dip():
+    # every well here sits on vdd (1.8 V); fel dips 0.5 mV under the hold's held slice
+    text = mux_waveform(-0.05, 1.9)
+    nets = stress_post.read_nets(text)
+    nets["v(fel)"] = [-0.0005 if 2e-9 < t < 3e-9 else 0.0 for t in nets["time"]]
+    f, _ = stress_post.judge_mux(nets, stress_post.devices(MUX_NETLIST))
+    assert f["mux_vj_max_v"] == pytest.approx(1.85, abs=1e-6)
+    assert f["fel_min_mv"] == pytest.approx(-0.5, abs=1e-9)
+
+
+# gate to bulk, counted only while a device is off
+BULK_NETLIST = """.subckt baize_bsw vdd vss en smp vin vh
+XMs vin vg vh vss sky130_fd_pr__nfet_01v8 L=0.3 W=1 nf=1
+XMw ctop z pp well sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1
+.ends
+"""
+
+BULK_NETS = {"vin": "v(vin)", "vh": "v(xcore.vh)", "vg": "v(xcore.xx1.vg)",
+             "ctop": "v(xcore.xx1.ctop)", "pp": "v(xcore.xx1.pp)", "z": "v(xcore.xx1.z)",
+             "well": "v(xcore.xx1.well)"}
+
+
+def levels(**held):
+    """Every net flat over 5 ns at its level (0 V unless given), vdd at 1.8 V; vh follows vin."""
+    held.setdefault("vh", held.get("vin", 0.0))
+    names = ["time", "v(vdd)", "v(en)", "v(smp)"] + list(BULK_NETS.values())
+    lines = [" ".join(names)]
+    for i in range(6):
+        row = [i * 1e-9, 1.8, 1.8, 0.0] + [held.get(net, 0.0) for net in BULK_NETS]
+        lines.append(" ".join(f"{x:.9e}" for x in row))
+    return "\n".join(lines) + "\n"
+
+
+def bulk_judge(text):
+    return stress_post.judge(stress_post.read_nets(text), stress_post.devices(BULK_NETLIST))
+
+
+def test_gate_to_bulk_caught_while_off():
+    # ms: gate 2.2 V over a channel at 2.0 V, a drive of 0.2 V, off: gate to bulk counts
+    f = bulk_judge(levels(vin=2.0, vg=2.2))
+    assert f["v_ms_v"] == pytest.approx(2.2, abs=1e-6)
+    assert f["vmax_v"] > stress_post.RATING_V
+
+
+def test_gate_to_bulk_not_counted_while_on():
+    # the same 2.2 V from gate to bulk with the channel at 1.0 V: on, so gate to source counts
+    f = bulk_judge(levels(vin=1.0, vg=2.2))
+    assert f["v_ms_v"] == pytest.approx(1.2, abs=1e-6)
+    assert f["vmax_v"] < stress_post.RATING_V
+
+
+@pytest.mark.parametrize("vin,on", [(2.2 - 0.29, False), (2.2 - 0.31, True)])
+def test_off_threshold_of_an_nfet(vin, on):
+    f = bulk_judge(levels(vin=vin, vg=2.2))
+    assert f["v_ms_v"] == pytest.approx(2.2 - vin if on else 2.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("z,on", [(0.5 - 0.29, False), (0.5 - 0.31, True)])
+def test_off_threshold_of_a_pfet_in_a_raised_well(z, on):
+    # mw: drain and source at 0.5 V, well at 2.5 V; off while its gate is within 0.3 V of them
+    f = bulk_judge(levels(ctop=0.5, pp=0.5, well=2.5, z=z))
+    assert f["v_mw_v"] == pytest.approx(0.5 - z if on else 2.5 - z, abs=1e-6)
+
+
+@pytest.mark.parametrize("vg,mw_level,worst,device", [
+    (2.2, 2.1, 2.2, "ms"),
+    (2.1, 2.2, 2.2, "mw"),
+])
+def test_worst_of_gate_to_bulk_and_gate_to_source_either_order(vg, mw_level, worst, device):
+    # ms off, its gate vg over a channel at 2.0 V; mw on, its gate at 0 V under mw_level
+    f = bulk_judge(levels(vin=2.0, vg=vg, ctop=mw_level, pp=mw_level, well=mw_level))
+    assert f["vmax_v"] == pytest.approx(worst, abs=1e-6)
+    assert max((v, k) for k, v in f.items() if k.startswith("v_m"))[1] == f"v_{device}_v"
+
+
+@pytest.mark.parametrize("vin,well,vj", [(2.0, 1.5, 2.0), (1.0, 2.4, 2.4)])
+def test_junctions_either_order_and_apart_from_vmax(vin, well, vj):
+    # ms on with 0.5 V of drive, its drain and source at vin over the substrate; mw off, all of
+    # it at its well's level over the substrate
+    f = bulk_judge(levels(vin=vin, vg=vin + 0.5, ctop=well, pp=well, z=well, well=well))
+    assert f["vj_max_v"] == pytest.approx(vj, abs=1e-6)
+    assert f["vmax_v"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_missing_bulk_net_fails():
+    text = levels(vin=1.0, vg=2.2).replace("v(xcore.xx1.well)", "v(xcore.xx1.other)")
+    with pytest.raises(stress_post.StressError, match="well"):
+        bulk_judge(text)
+
+
+def test_garbled_bulk_data_fails():
+    lines = levels(vin=1.0, vg=2.2).splitlines()
+    lines[2] = lines[2].rsplit(" ", 1)[0]
+    with pytest.raises(stress_post.StressError, match="columns"):
+        bulk_judge("\n".join(lines) + "\n")

@@ -57,3 +57,31 @@ def test_held_voltage_difference_of_a_carried_sample():
     def stored(r):
         return {"bead": float(r > 141e3), "code": 12.0, "vhold": 0.3515}
     assert trip.agreement(flow(141e3), stored, 12, (140.8e3, 141.5e3))[1] == pytest.approx(0.4286, abs=1e-3)
+
+
+@pytest.mark.parametrize("args,seed,compare", [([], "", True), ([], "3", False),
+                                               (["--range"], "", False),
+                                               (["--range"], "1", False)])
+def test_flows_compared_only_in_the_corner_runs(args, seed, compare):
+    assert trip.flows_compared(args, seed) is compare
+
+
+def test_unknown_argument_fails():
+    with pytest.raises(trip.ChannelRunError):
+        trip.flows_compared(["--rnage"], "")
+
+
+@pytest.mark.parametrize("workers", [1, 4])
+def test_agreement_side_by_side_gives_the_same(workers):
+    stored_a = flow(141.2e3, vhold=0.3535)
+    assert trip.agreement(flow(141.5e3), stored_a, 12, (141.0e3, 141.7e3),
+                          workers=workers) == (1, pytest.approx(1.0))
+    assert trip.agreement(flow(150e3), flow(141e3), 12, (140.8e3, 141.5e3),
+                          workers=workers)[0] == 0
+
+
+def test_agreement_fails_with_a_failed_wake():
+    def broken(r):
+        raise trip.ChannelRunError("ngspice failed")
+    with pytest.raises(trip.ChannelRunError):
+        trip.agreement(flow(141e3), broken, 12, (140.8e3, 141.5e3), workers=4)

@@ -25,6 +25,11 @@ bsup vdd vss i = v(en) > 0.5*v(vdd) ? stub_isup : stub_ipd
 rsense sense vss 1meg
 .ends baize_isrc
 
+* no clamp: the discharge control passes straight through
+.subckt baize_clamp vdd vss dis disg fel fref
+rdis dis disg 1
+.ends baize_clamp
+
 .subckt baize_refz p vss
 rref p vss 141k
 .ends baize_refz

@@ -42,6 +42,8 @@ vsmp c_smp vss {stub_smp_pd}
 * one strobe of 0.5 us
 vstr c_strobe vss pwl(0 0 {stub_strobe_us*1u} 0 {stub_strobe_us*1u + 1n} {vdd}
 + {stub_strobe_us*1u + 500n} {vdd} {stub_strobe_us*1u + 501n} 0)
+* the latch parts stub_latch_ns after the strobe rises
+xcmp stub_latch
 vchg c_chgd vss 0
 vdis c_dis vss {vdd}
 vsel c_sel vss 0
@@ -50,3 +52,9 @@ vsen sense vss 0.2
 vvb vbuf vss 0.2
 vvt vth vss 0.35
 .ends baize_channel
+
+.subckt stub_latch
+vop op 0 pwl(0 0 {stub_strobe_us*1u + stub_latch_ns*1n} 0 {stub_strobe_us*1u + stub_latch_ns*1n + 1n} {vdd}
++ {stub_strobe_us*1u + 500n} {vdd} {stub_strobe_us*1u + 501n} 0)
+von on 0 0
+.ends stub_latch

@@ -4,17 +4,21 @@ module baize_ctrl_reset_tb;
   localparam real TCHK = 20.0;  // after an edge or the reset, for the unit delays of gate netlists
   localparam int  OUTS = 28;
 
-  logic clk = 1'b0, rst_n = 1'b1, cmp = 1'b0, cal_skip = 1'b0;
-  logic [4:0] trim_in = 5'd0;
+  localparam int MODES = 4;     // {cal_skip, scan}
+  localparam logic [4:0] STORED = 5'b10110;
 
-  // one instance in each mode, both from unknown flip-flops
-  logic chg[2], dis[2], sel[2], half[2], smp[2], strobe[2], valid[2];
-  logic [4:0] trim[2];
-  logic [7:0] esel[2], bead[2];
-  logic [OUTS-1:0] outs[2], bad[2];  // bits seen unknown after the reset fell
-  for (genvar mode = 0; mode < 2; mode++) begin : g_mode
+  logic clk = 1'b0, rst_n = 1'b1, cmp = 1'b0;
+
+  // one instance in each mode, all from unknown flip-flops
+  logic chg[MODES], dis[MODES], sel[MODES], half[MODES], smp[MODES], strobe[MODES], valid[MODES];
+  logic [4:0] trim[MODES];
+  logic [7:0] esel[MODES], bead[MODES];
+  logic [OUTS-1:0] outs[MODES], bad[MODES];  // bits seen unknown after the reset fell
+  for (genvar mode = 0; mode < MODES; mode++) begin : g_mode
+    localparam bit SKIP = mode / 2;
+    localparam bit SCAN = mode % 2;
     baize_ctrl dut (
-        .clk, .rst_n, .cmp, .cal_skip, .trim_in, .scan(1'(mode)),
+        .clk, .rst_n, .cmp, .cal_skip(SKIP), .trim_in(SKIP ? STORED : 5'd0), .scan(SCAN),
         .chg(chg[mode]), .dis(dis[mode]), .sel(sel[mode]), .trim(trim[mode]), .half(half[mode]),
         .smp(smp[mode]), .strobe(strobe[mode]), .esel(esel[mode]), .bead(bead[mode]),
         .valid(valid[mode])
@@ -24,12 +28,12 @@ module baize_ctrl_reset_tb;
   end
 
   task automatic look(input string when);
-    for (int mode = 0; mode < 2; mode++)
+    for (int mode = 0; mode < MODES; mode++)
       for (int i = 0; i < OUTS; i++)
         if (outs[mode][i] === 1'bx || outs[mode][i] === 1'bz) begin
           if (!bad[mode][i])
-            $display("unknown output bit %0d (of {chg,dis,sel,trim,half,smp,strobe,esel,bead,valid}, LSB 0) with scan %0d %s",
-                     i, mode, when);
+            $display("unknown output bit %0d (of {chg,dis,sel,trim,half,smp,strobe,esel,bead,valid}, LSB 0) with cal_skip %0d scan %0d %s",
+                     i, mode / 2, mode % 2, when);
           bad[mode][i] = 1'b1;
         end
   endtask
@@ -38,12 +42,11 @@ module baize_ctrl_reset_tb;
   int n_before;
 
   initial begin
-    bad[0] = '0;
-    bad[1] = '0;
+    for (int mode = 0; mode < MODES; mode++) bad[mode] = '0;
     #(TCHK);
     // the flip-flops must be seen unknown before the reset, or the bench proves nothing
     n_before = 0;
-    for (int mode = 0; mode < 2; mode++)
+    for (int mode = 0; mode < MODES; mode++)
       for (int i = 0; i < OUTS; i++) if (outs[mode][i] === 1'bx) n_before++;
     if (n_before == 0) begin
       $display("no output unknown before the reset: flip-flops did not start unknown");
@@ -62,12 +65,14 @@ module baize_ctrl_reset_tb;
       #(TCHK) look("after the release");
       #(TCLK / 2 - TCHK) clk = 1'b0;
     end
-    if (valid[0] !== 1'b1 || valid[1] !== 1'b1) begin
-      $display("valid not high in both modes at the end: the run was too short");
-      $fatal(1, "bench broken");
-    end
+    for (int mode = 0; mode < MODES; mode++)
+      if (valid[mode] !== 1'b1 || (mode / 2 == 1 && trim[mode] !== STORED)) begin
+        $display("mode %0d at the end: valid %b, trim %b: the run was too short or the stored code was lost",
+                 mode, valid[mode], trim[mode]);
+        $fatal(1, "bench broken");
+      end
     n_unknown = 0;
-    for (int mode = 0; mode < 2; mode++)
+    for (int mode = 0; mode < MODES; mode++)
       for (int i = 0; i < OUTS; i++) if (bad[mode][i]) n_unknown++;
     $display("unknown_outputs = %0d", n_unknown);
     $display("reset tb finished");

@@ -3,6 +3,7 @@ module baize_ctrl_tb;
   localparam real TCLK = 500.0;  // 2 MHz
   localparam real N0   = 15.0;   // fixed units under the trim
   localparam int  WAKE_END = 26; // 2 synchroniser and 24 wake edges from release
+  localparam int  LOAD_EDGE = 3; // first edge of the wake count, where a stored code is loaded
   localparam real TCHK = 20.0;   // check delay, gate netlists settle within a few ns
 
   logic rst_n;  // starts unknown, and its fall at time 0 is the power-on reset
@@ -61,12 +62,16 @@ module baize_ctrl_tb;
   always @(esel)
     if ($realtime - last_edge > TCHK) fail($sformatf("esel moved to %b between clock edges", esel));
 
-  // safe state
+  // safe state, with trim at its reset value or at a stored code loaded in the wake
+  task automatic check_idle(input string when, input logic [4:0] trim_want);
+    if ({chg, dis, sel, smp, strobe, half, valid} !== 7'b0100_000 || trim !== trim_want
+        || esel !== 8'd0 || bead !== 8'd0)
+      fail($sformatf("%s: not the safe state with trim %b: chg=%b dis=%b sel=%b smp=%b strobe=%b trim=%b half=%b esel=%b bead=%b valid=%b",
+                     when, trim_want, chg, dis, sel, smp, strobe, trim, half, esel, bead, valid));
+  endtask
+
   task automatic check_safe(input string when);
-    if ({chg, dis, sel, smp, strobe, half, valid} !== 7'b0100_000 || trim !== 5'd0 || esel !== 8'd0
-        || bead !== 8'd0)
-      fail($sformatf("%s: not the safe state: chg=%b dis=%b sel=%b smp=%b strobe=%b trim=%b half=%b esel=%b bead=%b valid=%b",
-                     when, chg, dis, sel, smp, strobe, trim, half, esel, bead, valid));
+    check_idle(when, 5'd0);
   endtask
 
   // code that the search must keep
@@ -81,7 +86,8 @@ module baize_ctrl_tb;
   // One wake-up, checked at every edge. In single mode r is electrode 0's ratio and the other
   // electrodes would read a bead if they were ever decided. In scan mode electrode k has ratio r
   // where pattern[k] is set and 1/r where it is clear. abort_edge > 0 drops rst_n a quarter
-  // cycle after that edge and stops there. toggle inverts scan at edges where it must be ignored.
+  // cycle after that edge and stops there. toggle inverts scan at edges where it must be ignored,
+  // and cal_skip after LOAD_EDGE. trim_in carries ~tin but at LOAD_EDGE of a stored-code run.
   task automatic run(input real t, input real r, input bit skip, input logic [4:0] tin,
                      input int abort_edge = 0, input bit sc = 1'b0, input logic [7:0] pattern = 8'h00,
                      input bit toggle = 1'b0);
@@ -89,7 +95,7 @@ module baize_ctrl_tb;
     logic [7:0] bead_exp, esel_prev;
     target   = t;
     cal_skip = skip;
-    trim_in  = tin;
+    trim_in  = ~tin;
     scan     = sc;
     for (int k = 0; k < 8; k++)
       r_el[k] = sc ? (pattern[k] ? r : 1.0 / r) : (k == 0 ? r : 1.5);
@@ -124,9 +130,7 @@ module baize_ctrl_tb;
     for (int e = 1; e <= last; e++) begin
       int m, c, k, d, done;
       @(posedge clk);
-      if (e == 10 && skip) trim_in = ~tin;  // only the value at the end of the wake count
-      if (e == 20 && skip) trim_in = tin;   // is taken
-      if (toggle && e == 8) scan = ~sc;     // the same for scan
+      if (toggle && e == 8) scan = ~sc;     // only the value at the end of the wake count counts
       if (toggle && e == 20) scan = sc;
       if (toggle && e == WAKE_END + 14 * ncal + 3) scan = ~sc;  // and it is ignored afterwards
       if (abort_edge > 0 && e == abort_edge) begin
@@ -137,9 +141,14 @@ module baize_ctrl_tb;
         return;
       end
       #(TCHK);
+      // inputs moved clear of the edges; the stored code and cal_skip count only at LOAD_EDGE
+      if (skip && e == LOAD_EDGE - 1) trim_in = tin;
+      if (skip && e == LOAD_EDGE) trim_in = ~tin;
+      if (toggle && e == LOAD_EDGE) cal_skip = ~skip;
       m = e - WAKE_END;
       if (m < 0) begin
-        check_safe($sformatf("wake edge %0d", e));
+        if (e < LOAD_EDGE) check_safe($sformatf("wake edge %0d", e));
+        else check_idle($sformatf("wake edge %0d", e), skip ? tin : 5'd0);
         esel_prev = esel;
         continue;
       end
@@ -229,6 +238,7 @@ module baize_ctrl_tb;
     run(25.4, 1.25, 1'b0, 5'd0, WAKE_END + 14 * 3 + 13);
     run(25.4, 1.25, 1'b0, 5'd0, WAKE_END + 14 * 5 + 6);
     run(25.4, 1.25, 1'b1, 5'd7, WAKE_END + 3);
+    run(25.4, 1.25, 1'b1, 5'd19, LOAD_EDGE + 2);  // a stored code loaded, the wake cut short
     run(25.4, 1.25, 1'b0, 5'd0, WAKE_END + 14 * 6 + 2);
     run(25.4, 1.25, 1'b0, 5'd0);
     if (trim !== 5'd25 || bead !== 8'd1 || valid !== 1'b1) fail("full run after power-down");
@@ -273,7 +283,8 @@ module baize_ctrl_tb;
     run(3.0, 1.25, 1'b1, 5'd31, 0, 1'b1, 8'b0011_1100);
     run(3.0, 1.25, 1'b1, 5'b10101, 0, 1'b1, 8'b1001_0110);
 
-    // scan toggled within a wake: it counts only at the end of the wake count
+    // scan and cal_skip toggled within a wake: scan counts only at the end of the wake count,
+    // cal_skip only at the first edge of the wake count
     run(14.3, 1.25, 1'b0, 5'd0, 0, 1'b1, 8'b0111_0110, 1'b1);
     run(14.3, 1.25, 1'b1, 5'd14, 0, 1'b1, 8'b1000_1001, 1'b1);
     run(14.3, 1.25, 1'b0, 5'd0, 0, 1'b0, 8'b0000_0000, 1'b1);

@@ -3,6 +3,7 @@ module baize_ctrl_wake_tb;
   localparam int  SEEDS      = 64;
   localparam real TCLK       = 500.0;
   localparam int  FIRST_CONV = 26;   // 2 synchroniser and 24 wake edges from the release
+  localparam int  LOAD_EDGE  = 3;    // first edge of the wake count, where a stored code is loaded
   localparam int  CONV       = 14;
   localparam real SETTLE     = 20.0; // gate netlists settle within a few unit delays
   localparam real CMP_DELAY  = 50.0;
@@ -20,6 +21,10 @@ module baize_ctrl_wake_tb;
   logic [27:0] outs;
   assign outs = {chg, dis, sel, trim, half, smp, strobe, esel, bead, valid};
   localparam logic [27:0] RESET_OUTS = {1'b0, 1'b1, 1'b0, 5'd0, 1'b0, 1'b0, 1'b0, 8'd0, 8'd0, 1'b0};
+  localparam int TRIM_LSB = 20;
+
+  // outputs wanted in the wake, and the bits that may leave their reset value on the way
+  logic [27:0] want, may_move;
 
   int unsigned state;
   int  current_seed;
@@ -41,9 +46,17 @@ module baize_ctrl_wake_tb;
     bad = 1'b1;
   endtask
 
-  // every output at its reset value from the reset to the first conversion
+  function automatic bit off_course(input logic [27:0] o);
+    for (int i = 0; i < 28; i++)
+      if (o[i] !== RESET_OUTS[i] && !(may_move[i] && o[i] === want[i])) return 1'b1;
+    return 1'b0;
+  endfunction
+
+  // Every output at its reset value from the reset to the first conversion, but trim, which
+  // takes a stored code on LOAD_EDGE and holds it. The bits of a vector move one by one, so
+  // each is judged alone.
   always @(outs or watch)
-    if (watch && outs !== RESET_OUTS) begin
+    if (watch && off_course(outs)) begin
       watch = 1'b0;
       fault(current_seed, $sformatf("output left its reset state at %0t before the first conversion: %b",
                                  $time, outs));
@@ -78,7 +91,7 @@ module baize_ctrl_wake_tb;
   task automatic wake(input int seed);
     logic [FLOPS-1:0] bits;
     real wake_reset, phase, t0, release_at, to_edge;
-    logic [4:0] code;
+    logic [4:0] code, stored;
     logic [7:0] beads;
     int valid_edge;
 
@@ -92,7 +105,10 @@ module baize_ctrl_wake_tb;
     scan        = draw(2);
     wake_reset  = 60.0 + (draw(6000)) / 100.0;
     phase       = (draw(50000)) / 100.0;
+    stored      = trim_in;
     bad = 1'b0;
+    want        = RESET_OUTS;
+    may_move    = '0;
 
     clk = 1'b0;
     rst_n = 1'b1;
@@ -116,12 +132,25 @@ module baize_ctrl_wake_tb;
     #(SETTLE) watch = 1'b1;
     #(release_at - $realtime) rst_n = 1'b1;
 
-    // edges counted from the release
+    // edges counted from the release; trim_in moves after LOAD_EDGE and must be ignored
     edges = 0;
-    wait_edges(FIRST_CONV);
-    watch = 1'b0;
-    #(SETTLE);
-    code = cal_skip ? trim_in : 5'b10000;
+    for (int e = 1; e <= FIRST_CONV; e++) begin
+      @(posedge clk);
+      if (e == FIRST_CONV) watch = 1'b0;
+      #(SETTLE);
+      if (e == FIRST_CONV) break;
+      if (outs !== want) fault(seed, $sformatf("outputs %b at edge %0d, want %b", outs, e, want));
+      if (e == LOAD_EDGE - 1 && cal_skip) begin
+        want[TRIM_LSB +: 5] = stored;
+        may_move = want ^ RESET_OUTS;
+      end
+      if (e == LOAD_EDGE) trim_in = ~stored;
+    end
+    if (edges != FIRST_CONV) begin
+      $display("seed %0d: %0d edges counted, %0d stepped", seed, edges, FIRST_CONV);
+      $fatal(1, "bench broken");
+    end
+    code = cal_skip ? stored : 5'b10000;
     if ({smp, dis, chg, strobe, bead, valid} !== {4'b1100, 8'd0, 1'b0} || trim !== code
         || sel !== cal_skip || half !== cal_skip || esel !== {7'd0, cal_skip})
       fault(seed, $sformatf("first conversion not started at edge %0d: %b", FIRST_CONV, outs));
@@ -138,7 +167,7 @@ module baize_ctrl_wake_tb;
     end
     wait_edges(valid_edge);
     #(SETTLE);
-    code = cal_skip ? trim_in : target;
+    code = cal_skip ? stored : target;
     beads = scan ? bead_target : {7'd0, bead_target[0]};
     if (valid !== 1'b1 || bead !== beads || trim !== code || esel !== 8'd0)
       fault(seed, $sformatf("decision at edge %0d: valid %b bead %b (want %b) trim %0d (want %0d) esel %b",

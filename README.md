@@ -36,6 +36,7 @@ results below. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 |---|---|
 | baize_bias | beta-multiplier current reference (res_high_po) with a start-up branch, en-gated |
 | baize_isrc | cascoded PMOS charge source, I = Iu (N0 + code + half/2), current steering, discharge, Kelvin sense switches |
+| baize_clamp | compliance clamps on the charge source's two outputs (a pfet each, gate on vss, well on vdd) and the rc that slows the release of its discharge gates |
 | baize_refz | the reference impedance: 141 kOhm res_high_po in parallel with 6.5 pF cap_mim_m3_1 |
 | baize_mux | eight electrode slices (force and sense transmission gates, a hold nfet to vss) with slow rc gate drive; placed a second time, slice 0 held on, as the reference's replica |
 | baize_bsw | bootstrapped nfet sampling switch, protecting nfet in the gate pull-down, boost pfets' wells on the boosted node (stress: see the results) |
@@ -74,12 +75,15 @@ The sequence after en rises, with a 2 MHz clock:
 
 valid rises about 55 us after en, or about 20 us after it in stored-code mode.
 
-**Stored-code mode.** The threshold is 7/36 of the supply while the charge current hardly moves
-with it, so the trip point moves with the supply and the temperature between calibration and
-reading. A stored code may be used with cal_skip = 1 only while the supply is within 3% and the
-temperature within 10 C of those at its calibration. Otherwise the host wakes with cal_skip = 0
-and the channel calibrates, which takes about 35 us more. The bench `trip_drift` checks the
-trip window at those limits at every corner (see the results).
+**Stored-code mode.** With cal_skip = 1, tr0..tr4 take ti0..ti4 on the first clock edge after the
+wake reset (the first edge of the wake count, where cal_skip is read too) and hold them to the next
+wake, so the charge source settles through the wake before its first charge. The threshold is 7/36
+of the supply while the charge current hardly moves with it, so the trip point moves with the
+supply and the temperature between calibration and reading. A stored code may be used with
+cal_skip = 1 only while the supply is within 3% and the temperature within 10 C of those at its
+calibration. Otherwise the host wakes with cal_skip = 0 and the channel calibrates, which takes
+about 35 us more. The bench `trip_drift` checks the trip window at those limits at every corner
+(see the results).
 
 **Scan mode.** With scan = 1 the channel calibrates once and then decides on the eight
 electrodes in turn, e0 first, each in a conversion of its own with the same code and the half
@@ -97,15 +101,16 @@ costs about a quarter of the energy of a single-mode wake (see the results).
 
 ## Results
 
-Figures from run F, `.ci/run` on a clean clone (2026-12-23) on the commit that built the scan
-mode: `signoff run signoff/baize.toml` ended SIGNOFF OPEN, with the three rows that fail all in
-`signoff/pending`, and `core.toml`, `isrc.toml`, `cmp.toml`, `refz.toml` and `vth.toml` each
-ended SIGNOFF PASS; CI took 85 minutes (`doc/ci-time.md`). Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+Figures from run H, `.ci/run` on a clean clone (2026-12-24) on the commit that drew the
+comparator compact and added the compliance clamps: `signoff run signoff/baize.toml` ended
+SIGNOFF OPEN, with the two rows that fail (sampler_stress and mux_stress, out of reach) and the
+listed miss in `signoff/pending`, and `core.toml`, `isrc.toml`, `cmp.toml`, `refz.toml` and
+`vth.toml` each ended SIGNOFF PASS; CI took 59 minutes (`doc/ci-time.md`). Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 0 C, res and cap high), ff_hot (ff, 1.98 V, 85 C, res and cap low). Every bench simulates the
 five drawn blocks (baize_core, baize_isrc, baize_cmp, baize_refz, baize_vth) extracted from
-their layouts (Magic, capacitance only), with baize_bias, baize_pwr and baize_mux as schematics: the column
+their layouts (Magic, capacitance only), with baize_bias, baize_pwr, baize_mux and baize_clamp as schematics: the column
 "from" says "extracted blocks" there. signoff labels such a row "met on the schematic" because
-the bias, the power switch and the mux are not drawn. "Schematic" means xschem leaf cells with junction
+the bias, the power switch, the mux and the clamps are not drawn. "Schematic" means xschem leaf cells with junction
 areas and estimated wire loads, transistors throughout, with the logic in d_cosim (Verilator).
 The rows model_agreement and model_trim_error use the model (`doc/model.md`). "Flow" means the
 stock OpenROAD flow's own reports of the routed logic. What is not met or not built is in
@@ -123,15 +128,15 @@ stock OpenROAD flow's own reports of the routed logic. What is not met or not bu
 | sample_error, 0.1 to 0.6 V | <= 5 mV | 0.76 mV (0.50 tt, 0.34 ss_cold) | ff_hot | extracted blocks | met |
 | droop, 5 us at 85 C | <= 2 mV | 0.034 mV (0.029 tt, 0.026 ss_cold) | ff_hot | extracted blocks | met |
 | powerdown_current at 85 C, settled | <= 200 nA | 18.9 nA (3.4 tt, 1.4 ss_cold) | ff_hot | extracted blocks | met |
-| active_power | <= 180 uW | 47.1 uW | tt | extracted blocks | met |
+| active_power: the transistors, without the logic's own supply | <= 180 uW | 47.1 uW; with the flow's estimate of the logic (at most 7.65 uW) about 55 uW (estimate) | tt | extracted blocks | met |
 | buffer_phase_margin, 0.1 to 0.6 V | >= 60 deg | 66.5 deg (70.4 tt, 72.8 ss_cold) | ff_hot | extracted blocks | met |
 | reference_startup (en edge, supply ramp, preset states) | <= 10 us | 4.64 us (4.05 tt, 3.60 ff_hot) | ss_cold | extracted blocks | met |
-| model_agreement: trip at 5 and 8 pF, model against transistors | <= 5% | 0.25% (the transistors' bracket is 0.50%) | all | model, its parameters from the extracted blocks; transistors, extracted blocks | met |
+| model_agreement: trip at 5 and 8 pF, model against transistors | <= 5% | 3.75% at ff_hot, where the model calibrates to code 8 and the transistors to 9 (0.07% with the transistors' code); 0.25% at tt and ss_cold (the transistors' bracket is 0.50%) | ff_hot | model, its parameters from the extracted blocks; transistors, extracted blocks | met |
 | logic_bench_failures / cases | 0 / >= 32 | 0 / 77 | RTL and gates | RTL | met |
 | logic_reset: unknown outputs | 0 | 0 | RTL and gates | RTL | met |
 | logic_route_violations | 0 | 0 | flow | flow | met |
 | logic_setup_slack, 5% derate | >= 0 ns | +17.64 ns | slow | flow | met |
-| logic_hold_slack, 5% derate | >= 0 ns | +0.107 ns | fast | flow | met |
+| logic_hold_slack, 5% derate | >= 0 ns | +0.105 ns | fast | flow | met |
 | logic_derate, early and late | >= 5% | 5% | flow | flow | met |
 
 The project's own rows (design reviews, crossings and mismatch):
@@ -144,7 +149,7 @@ The project's own rows (design reviews, crossings and mismatch):
 | pd_settled: two successive 2 us averages of the power-down current | <= 10% | 0.61% (0.35 tt, 0.03 ff_hot) | ss_cold | extracted blocks | met |
 | pd_nets_at_rails: crossing controls and the outputs powered down | <= 50 mV from a rail | 0.0007 mV | all | extracted blocks | met |
 | trip_flows_agree: stored-code and calibrated flows at 3% outside the trip's bracket | 1 | 1 (3 of 3) | all | extracted blocks | met |
-| trip_flows_held_alike: held voltage, stored-code against calibrated flow | +-0.1% | +0.126% (+0.119 ss_cold, +0.033 ff_hot) | tt | extracted blocks | unmet, pending |
+| trip_flows_held_alike: held voltage, stored-code against calibrated flow | +-0.1% | -0.0083% (-0.0056 tt, +0.0068 ff_hot), the stored code loaded at the wake's start (+0.126% in run F before) | ss_cold | extracted blocks | met |
 | trip_range_slow_cold_high_supply (ss, 0 C, 1.98 V) | +-10% | -1.72% | ss_cold | extracted blocks | met |
 | trip_range_fast_hot_low_supply (ff, 85 C, 1.62 V) | +-10% | +0.25% | ff_hot | extracted blocks | met |
 | stored_code_* : a stored code read at supply +-3%, temperature +-10 C | 1 | 1 (12 of 12) | all | extracted blocks | met |
@@ -152,19 +157,21 @@ The project's own rows (design reviews, crossings and mismatch):
 | buffer_gain_low: loop gain at 0.1 V | >= 50 dB | 52.7 dB (57.2 tt, 59.0 ss_cold) | ff_hot | extracted blocks | met |
 | buffer_gain_high: loop gain at 0.6 V | >= 66 dB | 68.1 dB (68.4 tt, 69.8 ss_cold) | ff_hot | extracted blocks | met |
 | buffer_gain_low_fast_hot_low_supply | >= 50 dB | 50.8 dB | ff, 85 C, 1.62 V | extracted blocks | met |
-| sampler_stress: any device of the switch at 1.98 V | <= 1.98 V | 2.042 V (2.025 at ss_cold), the open electrode at vdd | ff_hot | extracted blocks | unmet, out of reach after three recorded attempts, pending |
+| sampler_stress: any device of the switch at 1.98 V | <= 1.98 V | 2.0195 V (2.0147 at ff_hot), the open electrode stopped by the compliance clamp | ss_cold | extracted blocks | unmet, out of reach after the recorded attempts, pending |
 | scan_decides: the scan pattern at 5 and 8 pF, eight right decisions | 1 | 1 (6 of 6) | all | extracted blocks | met |
 | scan_wake_to_valid | <= 120 us | 103.75 us | all | extracted blocks | met |
 | scan_energy_per_decision | <= 1.3 nJ | 0.88 nJ (0.60 tt, 0.44 ss_cold) | ff_hot | extracted blocks | met |
 | scan_mismatch: the scan pattern at 8 pF, 8 seeds | 1 | 1 (8 of 8) | ss_cold | extracted blocks | met |
-| scan_carry_over: e1's trip after an open e0 against e0's own | +-0.5% | 0.00% at both corners (bracket 0.1%) | ff_hot | extracted blocks | met |
+| scan_carry_over: e1's trip after an open e0 against e0's own | +-0.5% | +0.10% at ss_cold, 0.00% at ff_hot (bracket 0.1%) | ss_cold | extracted blocks | met |
 | mux_ron: force gate, 0 to 0.6 V | <= 10 kOhm | 5.36 kOhm (2.00 tt, 1.42 ff_hot) | ss_cold | schematic | met |
 | mux_open_high: open 400 kOhm at code 31 over twice vth | >= 1 | 1.42 (1.53 tt, 1.84 ff_hot) | ss_cold | schematic | met |
-| mux_stress: any device of the mux at 1.98 V | <= 1.98 V | 1.9835 V (1.9832 at ss_cold) | ff_hot | schematic | unmet, out of reach after three recorded attempts, pending |
+| mux_stress: any device of the mux at 1.98 V | <= 1.98 V | 1.98010 V (1.98007 at ss_cold) | ff_hot | schematic | unmet, out of reach after three recorded attempts, pending |
 | cmp_decides (+-2 mV about vth) | 1 | 1 | all | extracted blocks | met |
+| cmp_decision_time at 1 mV overdrive, strobe to out | <= 25 ns (tt, ff_hot), <= 50 ns (ss_cold) | 39.6 ns at ss_cold (17.8 tt, 10.2 ff_hot) | all | extracted comparator | met |
+| clamp_leakage: either clamp from 0 to 0.6 V, 85 C, 1.62 and 1.98 V | <= 0.1% of the smallest charge current | 0.0044% | ff_hot, 1.62 V | schematic | met |
 | isrc_half_unit | 0.4 to 0.6 LSB | 0.511 to 0.517 | all | extracted blocks | met |
 | isrc_dnl | <= 0.5 LSB | 0.008 | ff_hot | extracted blocks | met |
-| cmp_offset_mismatch, mean +- 3 sigma | +-25 mV | -15.7 to +19.8 mV | tt, 30 seeds | extracted blocks | met |
+| cmp_offset_mismatch, mean +- 3 sigma | +-25 mV | -19.4 to +22.2 mV | tt, 30 seeds | extracted blocks | met |
 | buffer_offset_mismatch at 0.35 V, mean +- 3 sigma | +-12.5 mV | -10.1 to +9.1 mV | tt, 30 seeds | extracted blocks | met |
 | pedestal_mismatch at 0.35 V, mean +- 3 sigma | +-6 mV | -0.47 to -0.43 mV | tt, 30 seeds | extracted blocks | met |
 | trim_unit_spread, sigma/mean | <= 3.9% | 2.98% | tt, 30 seeds | extracted blocks | met |
@@ -198,8 +205,8 @@ schematic's.
 
 ## The drawn blocks
 
-Five blocks are drawn, each by a short Magic script in `layout/` (sharing the row and channel
-procedures of `layout/rows.tcl`), and each is checked alone by a configuration of its own that
+Five blocks are drawn, each by a short Magic script in `layout/` (four of them sharing the row
+and channel procedures of `layout/rows.tcl`), and each is checked alone by a configuration of its own that
 ends SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched in Netgen against the schematic,
 capacitance extracted, its LEF abstract, and one row on the block at the three corners. Every
 bench of the channel simulates the five extracted blocks, with baize_bias and baize_pwr as
@@ -209,7 +216,7 @@ schematics. Floorplans, matching, ports and figures are in `doc/layout.md`.
 |---|---|---|---|
 | baize_core | `signoff/core.toml` | 22 999 um² | sampled error at most 5 mV, and the planted layout fault caught by LVS |
 | baize_isrc | `signoff/isrc.toml` | 40 317 um² | step error over the 32 codes at most 0.5 LSB |
-| baize_cmp | `signoff/cmp.toml` | 4 284 um² | right decisions of +-1 mV about 7/36 of the supply |
+| baize_cmp | `signoff/cmp.toml` | 224 um² | right decisions of +-1 mV about 7/36 of the supply |
 | baize_refz | `signoff/refz.toml` | 4 990 um² | voltage after 5 us at 2.5 uA within 1% of the kit's devices of its sizes |
 | baize_vth | `signoff/vth.toml` | 5 587 um² | vth within 0.5% of 7/36 of the supply, settled to 0.1% within 5 us |
 
@@ -243,7 +250,7 @@ the supply is at 1.95 V, 30 mV under the channel's 1.98 V.
 |---|---|---|
 | clk | 500 ns, 0.25 ns uncertainty | the host's 2 MHz clock |
 | derate | 0.95 early, 1.05 late, every cell and net delay | the specification's 5% |
-| cmp | arrives 5 to 200 ns after the edge | the comparator answers once the strobe (due 20 ns after the edge) has risen and its latch has regenerated, within 162 ns at ss_cold as drawn |
+| cmp | arrives 5 to 120 ns after the edge | the comparator answers once the strobe (due 20 ns after the edge) has risen and its latch has regenerated, within 40 ns at ss_cold as drawn (1 mV), and every bench holds a decision within 100 ns |
 | cal_skip, trim_in | 0 to 250 ns | host inputs, held through the wake |
 | rst_n | not timed | released at any phase of clk, and every flip-flop but the synchroniser's first holds its reset value through the release |
 | outputs | settled 20 ns after the edge, 10 fF each | the isolation cells and the analog blocks act on them within the cycle |
@@ -258,14 +265,14 @@ A report that is missing or cannot be parsed fails the bench with no figure.
 | derate_pct | the constraints as the final report applied them (`6_applied.sdc`), the smaller of the early and late derates |
 | logic_power_uw | the power section of `6_finish.rpt` at the worse corner, with the channel's activity set by `flow/activity.tcl` (cmp changes once a conversion, the host inputs hold) |
 
-Results of the bench `flow` in run F, with the scan mode's logic (422 cells in all; the
-counts below are from the run before the scan mode):
+Results of the bench `flow` in run H, with the stored code loaded at the wake's start (441 cells
+in all; the counts below are from the run before the scan mode):
 
 | figure | slow | fast |
 |---|---|---|
 | setup slack | +17.64 ns | +19.03 ns |
-| hold slack | +0.898 ns | +0.107 ns |
-| logic power (estimate) | 7.49 uW | 8.24 uW |
+| hold slack | +0.889 ns | +0.105 ns |
+| logic power (estimate) | 7.15 uW | 7.65 uW |
 
 Routing ends with no DRC or antenna violation. The die is 86.0 x 86.0 um. It holds 285 cells
 without fill in 1996 um² (26 flip-flops, 115 logic cells, 44 buffers added by the repairs, of
@@ -276,17 +283,18 @@ tables at those activities, and is not part of the active_power row.
 
 ### Wake from random state
 
-The bench `logic_wake` simulates the flow's gate netlist (`6_final.v`) in Icarus with the
-kit's functional cell models, over 64 fixed seeds. Each seed loads every flip-flop with a
-random value, picks the wake reset's length (60 to 120 ns), its phase against the clock,
-cal_skip, trim_in and the comparator's answers, and then wakes as the channel does. Every
-output must stay at its reset value from the wake reset to the first conversion, the first
-conversion must start on the 26th clock edge after the release, and valid, bead and the code
-must be right at the decision. The bench prints the seeds run and the bad seeds, and fails if
-no seed ran. In the whole sign-off run of `.ci/run` (2026-12-23) it ran 64 seeds, none of
-them bad. The tests in `tests/test_logic_wake.py` show that
-the random start reaches the flip-flops: without the wake reset every seed is bad, and with one
-flip-flop's reset removed 34 of the 64 are.
+The bench `logic_wake` simulates the flow's gate netlist (`6_final.v`) in Icarus with the kit's
+functional cell models, over 64 fixed seeds. Each seed loads every flip-flop with a random value,
+picks the wake reset's length (60 to 120 ns), its phase against the clock, cal_skip, trim_in and
+the comparator's answers, and then wakes as the channel does. Every output must stay at its reset
+value from the wake reset to the first conversion, but for the code, which with cal_skip = 1 must
+take trim_in on the third clock edge after the release (the first of the wake count) and hold it
+while trim_in changes. The first conversion must start on the 26th clock edge after the release,
+and valid, bead and the code must be right at the decision. The bench prints the seeds run and the
+bad seeds, and fails if no seed ran. In the whole sign-off run of `.ci/run` (2026-12-23) it ran 64
+seeds, none of them bad. The tests in `tests/test_logic_wake.py` show that the random start reaches
+the flip-flops: without the wake reset every seed is bad, with one flip-flop's reset removed 34 of
+the 64 are, and with the code's flip-flops following trim_in all 64 are.
 
 ## Use
 

@@ -5,6 +5,127 @@ through the stock OpenROAD flow, the Icarus benches of the logic and the drawn c
 project's own tests, then `signoff run signoff/baize.toml` and `signoff run signoff/core.toml`.
 The aim is 30 minutes on 8 cores (design review R8). The limit of CI is 120 minutes.
 
+## Measured with the compact comparator
+
+Run H, `.ci/run` on a clean clone with an empty HOME on 8 cores (2026-12-24), on the commit that
+drew the comparator compact, set the fine window to 100 ns and added the compliance clamps, was
+green and took 3 565 s (59 min). A trip chain of another checkout ran beside it for its first
+15 minutes, otherwise nothing else ran. The aim of 30 minutes and the 40 minutes of the lean-bench
+plan are missed; CI's limit of 120 minutes is kept.
+
+| part | minutes |
+|---|---|
+| installs, `make` (netlists, layouts, logic, flow) and the own tests | 1.9 |
+| `signoff run signoff/baize.toml`, its rows | 51.8 |
+| its four planted faults | 4.7 |
+| `cmp.toml`, `core.toml`, `isrc.toml`, `refz.toml`, `vth.toml` | 1.0 |
+| all | 59.4 |
+
+The rows by bench, from `python3 tools/bench_time.py build/signoff/baize/spec` on that run's
+folders. A run's minutes are the wall time of each of its ngspice runs, added up, so the
+agreement wakes, the model's second chain and the carry-over bench's two searches each count
+while they run beside the others. The rows ran 9.1 simulations at a time on average (471.7
+minutes over 51.8), more than the 8 cores, so these are minutes under load and over the CPU that
+they took; the CPU itself was not counted.
+
+| bench | runs | minutes of simulation | longest run | its minutes | started, ended (minutes into CI) |
+|---|---|---|---|---|---|
+| trip | 11 | 122.5 | tt | 11.9 | 4.8, 24.5 |
+| scan | 14 | 80.3 | tt, 5 pF | 6.9 | 26.5, 44.7 |
+| model | 3 | 58.0 | ff_hot | 11.6 | 17.8, 31.3 |
+| trip_drift | 3 | 42.7 | ff_hot | 16.2 | 21.0, 37.3 |
+| carry | 2 | 36.5 | ss_cold | 12.3 | 38.5, 51.4 |
+| wake_faults | 9 | 34.5 | tt, case 2 | 4.9 | 44.1, 52.6 |
+| decide | 12 | 31.6 | tt, 8 pF, 400 kOhm | 2.8 | 2.1, 7.4 |
+| trip_range | 2 | 17.2 | ss_cold, 1.98 V | 9.2 | 23.4, 32.6 |
+| pd | 3 | 13.1 | tt, 85 C | 4.4 | 16.6, 21.1 |
+| model_params | 3 | 10.5 | ff_hot | 4.0 | 42.0, 47.2 |
+| cmp_offset, isrc_step, core_offset | 90 | 14.0 | | 0.3 | 50.1, 53.0 |
+| the other 15 benches | 43 | 11.4 | ref_start, ff_hot | 1.1 | |
+| all | 189 | 471.7 | | | |
+
+The rows took 51.8 minutes against 77 in run F. The trip bench fell from 15 300 core-seconds
+(255 minutes) to 122.5 minutes: at tt a calibrated wake now takes 11 790 points and a
+stored-code wake 3 023, against 23 440 and 5 721 in the profile with the 240 ns window, and the
+mismatch and range chains leave out the flows' agreement. The slowest decision that any
+whole-channel run printed was 47.7 ns (the carry-over bench at ss_cold, e0's own search), 2.1
+times inside the window; the largest step in a window was 0.480 ns, and no latch was left
+undecided (224 runs).
+
+Not met: one run over 15 minutes (trip_drift at ff_hot, 16.2), and 30 minutes in all. The rows'
+tail is the carry-over bench, which starts after the scan runs, 38.5 minutes in. Reaching 30
+minutes needs about 230 minutes of simulation at this load, half of run H's.
+
+Run I, the next `.ci/run` on a clean clone (2026-12-24), tried the drift bench's four conditions
+side by side, each in a folder of its own, and the carry-over searches listed ahead of the scan
+runs. Alone, a drift chain at ff_hot took 4.2 minutes that way (`signoff sim`). Under full load
+it made CI slower: the machine carried up to 20 simulations at a time, and 52 minutes into the
+rows the longest runs were 17.2 minutes for a drift chain, 21.2 for the model at ff_hot, 18.2 for
+a range chain and 15.1 for a carry-over search, against 16.2, 11.6, 9.2 and 12.3 in run H. Run I
+was green but took 3 801 s (63 min), its rows 3 397 s against 3 108. Both changes were taken back, so the benches are those of run H. Running
+more wakes side by side helps only where cores stand idle, and run H's rows already ran 9.1
+simulations at a time on average. What is left to try is less simulation: a trip
+search that interpolates on the held margin, which would save two or three stored-code wakes a
+chain, and a calibration that starts nearer its code. Running a chain's wakes in one ngspice was measured to
+save 2.5% and is not used (`failures/wake-chain-one-ngspice.md`).
+
+## Lean benches
+
+Each run now simulates only the wakes whose figures its rows read. The trip bench's corner runs
+keep the flows' agreement (two calibrated and two stored-code wakes), and its eight mismatch
+runs, which signoff starts with a seed, leave it out. The two range rows read a bench of their
+own, `trip_range` (`benches/trip.py --range`), which leaves it out too, and are listed with the
+scan and carry-over benches ahead of the shorter benches in `signoff/baize.toml`.
+
+The whole-channel wakes of the command benches take at most 50 ns a step outside the fine
+windows, where they took 10 ns (the plain decks already ran at 50 ns). `make step-record`
+compares both on the same sources. Its run of 2026-12-24 on the five drawn blocks extracted,
+at 141 kOhm and 7 pF, was made while the decks' fine window was 240 ns, in both wakes of each
+pair:
+
+| corner | code | held voltage moved, calibrated / stored-code wake | points, calibrated / stored-code | largest step in a window |
+|---|---|---|---|---|
+| tt | 12 | -0.024 / +0.004 mV | 84% / 75% | 0.480 ns |
+| ss_cold | 14 | -0.023 / +0.003 mV | 84% / 75% | 0.480 ns |
+| ff_hot | 9 | -0.028 / +0.004 mV | 84% / 75% | 0.478 ns |
+
+Codes and decisions were the same in every pair. A stored-code wake at tt with a longer ring
+period gave 3 906 points for 1.1 ns and 3 745 for 1.2 ns against 4 318 for 0.9 ns, but its
+largest step in a window was 0.585 and 0.639 ns, over the 0.5 ns that the decks check, so the
+ring stays at 0.9 ns.
+
+Fewer points a toggle are not to be had from the ring. Each toggle is a breakpoint, and
+ngspice's transient loop cuts the first step after a breakpoint to a tenth of the smaller of
+the step before it and the time to the next breakpoint, then lets the step grow about twofold a
+point. A 0.9 ns period thus takes steps of about 0.09, 0.18, 0.36 and the rest, 4.4 points a
+toggle on average, and a longer period brings the largest step over 0.5 ns, as above. A
+shorter window, from a faster comparator, is what cuts these points.
+
+The fine window is 100 ns, about two and a half times the compact comparator's slowest decision
+of a 1 mV input (39.6 ns at ss_cold, extracted), where it was 240 ns for the first layout
+(162 ns). Every deck checks the step over the same window as the ring forces
+(`benches/strobe_check.ctl`), fails a run in which the latch's op and on have not parted by half
+the supply when the window closes, and prints the slowest decision it saw (t_dec_ns).
+
+A clean-clone `.ci/run` of 2026-12-24 (run G) on the lean benches with a 300 ns window failed on
+one trip chain, the bracket reversal of mismatch sample 1 (`failures/trip-bracket-reversal-sub-mv.md`).
+Its rows of `signoff/baize.toml` took 6 395 s (107 min), with up to three other simulations of
+this work beside signoff's eight workers from about 15 to 65 minutes into the rows, so it is not
+a measure of the benches alone. The whole-channel wakes ran about 1.5 times as long as in run F
+(a decide run 5 min against 3.2), before any other simulation was started beside them. In it
+every latch had decided inside its window (unresolved = 0 in every deck and wake), and the trip
+chains took 23 to 24 minutes at the corners and 10 to 14 minutes in the mismatch samples under
+that load; the stored-code drift chains, then listed late, started 80 minutes into the rows.
+The window went back to 240 ns and the drift chains were listed ahead of the range, scan and
+carry-over runs after it.
+
+The wakes of a chain in one ngspice were tried (`failures/wake-chain-one-ngspice.md`). Once
+ngspice's Verilator shim was rebuilt so that it forgets the last run's outputs, a second wake in
+one ngspice gave exactly the figures of a fresh run, but a trip chain at tt took 15.9 minutes
+against 16.3 as separate runs, since reading and expanding the netlist costs 1.3 to 3.2 s a run.
+The benches keep a fresh ngspice a wake. A search that interpolates on the held margin was not
+tried.
+
 ## Measured with the scan mode
 
 The first `.ci/run` on a clean clone after the scan mode was built (2026-12-23) failed: its rows

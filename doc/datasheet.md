@@ -23,7 +23,7 @@ corner.
 | sensor | Rsol 50 kOhm (clean) or 400 kOhm (bead), parallel to Cox of 5 to 8 pF |
 | wake to decision | 54.75 us at every corner (limit 120 us) |
 | trip | within 2.2% of the reference resistor at 7 pF, calibrated (+2.15% at tt, the worst corner; limit 10%) |
-| active power | 46.9 uW at tt, plus about 4.6 uW of logic (estimate) |
+| active power | 46.9 uW at tt without the logic's own supply, which the simulation does not draw; with the flow's estimate of the logic (7.2 to 7.7 uW, run H) about 55 uW (estimate) |
 | power-down current | at most 28.2 nA at 85 C (limit 200 nA) |
 | drawn core | baize_core, 22 999 um² |
 
@@ -100,7 +100,11 @@ After en rises the channel runs a fixed sequence on the host's clock.
 A conversion takes 14 cycles: discharge for 2 (the hold capacitor is cleared too), charge and
 track for 10 (5 us), hold and buffer settling for 1 and the strobe for 1. A trial keeps its
 bit while the buffered sample is below vth. The sampling switch opens on the clock edge that
-ends the charge, ahead of the current steering.
+ends the charge, ahead of the current steering. The discharge lets go of the charge source's
+outputs over about 20 ns, through an rc beside the compliance clamps.
+
+An open electrode stops at the compliance clamp, about 1.06 to 1.34 V over the corners, well
+above twice vth, so it reads as a bead. From 0 to 0.6 V each clamp leaks under 0.1 nA at 85 C.
 
 ![timeline of two wakes at tt](timeline.png)
 
@@ -150,7 +154,7 @@ at tt of run F.
 | en to valid | us | <= 120 | 103.75 | 103.75 | 103.75 | run F |
 | energy a decision, scan wake | nJ | <= 1.3 | 0.600 | 0.439 | 0.875 | run F |
 | energy of a single-mode wake (active power x 54.75 us) | nJ | | 2.58 | | | run F (decide) |
-| e1's trip after an open e0, against e0's own | % | +-0.5 | | 0.00 | 0.00 | run F |
+| e1's trip after an open e0, against e0's own | % | +-0.5 | | +0.10 | 0.00 | run H |
 | right decisions, 8 mismatch seeds at 8 pF | | 8 of 8 | | 8 of 8 seeds | | run F |
 | force gate Ron, 0 to 0.6 V | kOhm | <= 10 | 2.00 | 5.36 | 1.42 | run F |
 | open 400 kOhm electrode at code 31, over twice vth | | >= 1 | 1.53 | 1.42 | 1.84 | run F |

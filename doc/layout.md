@@ -1,12 +1,14 @@
 # Layout
 
-Five blocks are drawn, each by one short Magic script in `layout/` with the kit's device
-generators: baize_core (the bootstrapped switch, the 2.5 pF hold cap and the buffer), baize_isrc,
-baize_cmp, baize_refz and baize_vth. The scripts share `layout/rows.tcl`, which places devices in
-rows left to right, drops each source and drain on metal1 into a channel of metal3 tracks below
-its row and each gate into the channel above, joins the tracks of a net by metal4 spines beside
-the rows, and labels the ports on metal4. Each script places its own devices and draws its own
-wires. `make layout` writes `build/layout/NAME.gds` and the LEF abstract `build/lef/NAME.lef`
+Five blocks are drawn, each by one short Magic script in `layout/`: baize_core (the
+bootstrapped switch, the 2.5 pF hold cap and the buffer), baize_isrc, baize_cmp, baize_refz and
+baize_vth. Four of them use the kit's device generators and share `layout/rows.tcl`, which places
+devices in rows left to right, drops each source and drain on metal1 into a channel of metal3
+tracks below its row and each gate into the channel above, joins the tracks of a net by metal4
+spines beside the rows, and labels the ports on metal4. Each script places its own devices and
+draws its own wires. baize_cmp is painted shape by shape instead, with diffusion shared between
+devices, its inner nets on local interconnect, metal1 and metal2, and its ports on metal2 at its
+edges. `make layout` writes `build/layout/NAME.gds` and the LEF abstract `build/lef/NAME.lef`
 (every pin on its own metal, every other shape under OBS) for each block, and `make layout-png`
 draws `doc/NAME_layout.png` from the GDS (`tools/layout_png.py`, KLayout).
 
@@ -21,12 +23,12 @@ schematics. No drawn block keeps a wire-load estimate in its schematic.
 |---|---|---|---|---|---|
 | baize_core | 164.2 x 140.1 um | 22 999 um² | 94 transistors, 3 MIM caps, 1 resistor | 1 529 fF | `core_layout.png` |
 | baize_isrc | 203.9 x 197.8 um | 40 317 um² | 196 transistors | 3 415 fF | `isrc_layout.png` |
-| baize_cmp | 59.6 x 71.8 um | 4 284 um² | 36 transistors | 312 fF | `cmp_layout.png` |
+| baize_cmp | 9.7 x 23.2 um | 224 um² | 38 transistors | 53 fF | `cmp_layout.png` |
 | baize_refz | 79.7 x 62.5 um | 4 990 um² | 4 resistor units and 2 dummies, 4 MIM units | 305 fF | `refz_layout.png` |
 | baize_vth | 88.7 x 62.9 um | 5 587 um² | 36 resistor units and 2 dummies, 1 transistor, 1 MIM | 192 fF | `vth_layout.png` |
 
 Areas and wiring are the figures `CELL.area_um2` and `CELL.wiring_fF` of each block's own
-`signoff run signoff/NAME.toml` (2026-12-23), each ending SIGNOFF PASS.
+`signoff run signoff/NAME.toml` (2026-12-23, baize_cmp's 2026-12-24), each ending SIGNOFF PASS.
 
 Note that Magic counts the metal4 over metal3 overlap inside each MIM as wiring capacitance,
 which the kit's MIM model already holds: about 71 fF for each 28.35 um unit. Of the 301 fF that
@@ -64,25 +66,54 @@ parallel devices of equal width, which LVS merges.
 
 ![baize_cmp](cmp_layout.png)
 
-| row, bottom up | contents |
+The comparator measures 9.66 x 23.20 um (224 um²). Its analog part is mirror-symmetric about a
+vertical axis, with the p side (inp's units, xp, op) on the left, and stands above the logic.
+
+| band, top down | contents |
 |---|---|
-| 1 | the strobe gating, the SR latch and the output driver (nfets) |
-| 2 | the same logic's hvt pfets in an n-well at vdd |
-| 3 | the latch nfets M5/M6, the resets MR1 to MR4 and the output inverters' nfets |
-| 4 | the tail, the latch pfets M3/M4, the inverters' pfets and the input pair, in one n-well at vdd |
+| 1 | the tail switch MT at the axis, the tail pfet MTL (L = 8) standing at the right edge |
+| 2 | the input pair as a quad of W = 2 units, A (M1) B (M2) in the upper row and B A in the lower, each row between two vdd dummies of the same size |
+| 3 | a vdd shield on metal1, then the latch pfets M3/M4 and the output inverters' pfets |
+| 4 | the latch nfets M5/M6 and the resets MR1 to MR4 on one diffusion, `xp MR3 vss M5 op MR1 vss MR2 on M6 vss MR4 xn`, the inverters' nfets outside them |
+| 5 | a grounded rail, then the strobe NAND, the SR latch and the output inverter in one n row and one hvt p row with seven metal1 tracks between them |
 
-The input pair is four W = 2 units in the order ABBA between two dummies of the same size, each
-unit's drain facing the other side's, so xp and xn have the same neighbours. The latch row is
-shifted so that its axis, between M5 and M6, lies under the pair's, and every pair of devices is
-mirrored about it. Each side's metal3 track is painted over the same span as its mirror's, the
-tracks are ordered so that each side's metal1 stubs add up to the same length, and the latch's
-spines stand in mirror order (opb xp op on xn onb). The strobe never runs beside inp or inn: a
-grounded shield separates it from the inputs and from the latch's tracks.
+Read around the quad, the units follow ABBA, and the pair is common-centroid in both directions.
+The four units share the tail at the axis, and their drains meet in the gap between the rows,
+where xp crosses the axis on metal1 and xn over it on a metal2 bridge. Each latch pfet shares its
+gate poly with the nfet below it, and a short poly stub takes each gate across to the other side's
+drain. op, on, xp and xn never leave the analog part, and none of them reaches metal3. The input
+lines below the quad run on past xn's metal2 drop, and vdd-tied metal2 lines on the right mirror
+the inputs' risers on the left, so that xp's and xn's drops have the same neighbours. The strobe reaches the resets
+through one poly bar under the latch nfets and the tail switch through a metal2 riser at the
+right edge, with a grounded metal2 line between that riser and the block. vdd, inp, inn and vss
+leave at the top edge and en, clk and out at the bottom edge, all on metal2.
 
-Extracted, op and on carry 31.0 and 31.3 fF and xp and xn 20.8 and 20.2 fF. With the 2 uA
-tail this makes the drawn latch decide in 81 ns at tt and 162 ns at ss_cold, against 15 ns on
-the schematic (`doc/failures/cmp-drawn-decision-time.md`). The benches hold the step under 0.5 ns
-for 240 ns after each strobe edge for that reason.
+Extracted wiring of the latch's nodes, from `signoff extract signoff/cmp.toml baize_cmp` of the
+layout signed off below (2026-12-24):
+
+| net | wiring | largest parts |
+|---|---|---|
+| op | 1.72 fF | vss 0.60, on 0.36, vdd 0.29, xp 0.21 fF |
+| on | 1.71 fF | vss 0.64, op 0.36, vdd 0.23, xn 0.21 fF |
+| xp | 2.26 fF | vdd 0.63, xn 0.46, inp 0.24, tail 0.23, inn 0.23 fF |
+| xn | 2.25 fF | vdd 0.78, xp 0.46, inn 0.21, on 0.21, tail 0.20 fF |
+
+op and xp together carry 3.6 fF (on and xn 3.5 fF), against 51.8 fF in the earlier row-and-channel
+layout. The tail stays at 2 uA. Decision times of cmp_od (1 mV overdrive, the longest of three
+rising and three falling decisions, from the strobe's edge to out at half supply) are from
+`signoff sim signoff/baize.toml cmp_od` for the extracted layout and `signoff sim
+signoff/cmp.toml cmp_od --schematic` for the schematic (both 2026-12-24):
+
+| corner | schematic | extracted | row |
+|---|---|---|---|
+| tt | 14.9 ns | 17.8 ns | cmp_decision_time, at most 25 ns |
+| ss_cold | 32.9 ns | 39.6 ns | cmp_decision_time_ss_cold, at most 50 ns |
+| ff_hot | 8.3 ns | 10.2 ns | cmp_decision_time, at most 25 ns |
+
+`signoff sim signoff/baize.toml cmp_tran cmp_offset --corner tt` on the extracted block
+(2026-12-24) gives cmp_decides met and cmp_offset_mismatch from -19.4 to +22.2 mV (mean +1.4 mV,
+sigma 6.9 mV over the 30 seeds, limit +-25 mV). The whole-channel benches hold the step under 0.5 ns for 100 ns after each strobe
+edge, about two and a half times the slowest decision of a 1 mV input.
 
 ## baize_refz and baize_vth
 
@@ -103,7 +134,8 @@ tabbed to the vth spine.
 
 ## Rows on each block alone
 
-Each figure is from the configuration's own `signoff run` (2026-12-23), on the extracted block.
+Each figure is from the configuration's own `signoff run` (2026-12-23, cmp.toml's 2026-12-24), on
+the extracted block.
 
 | configuration | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|

@@ -59,20 +59,30 @@ there and read 1.9 mV high, and the model calibrated to code 13 at tt against th
 
 ## Agreement at the sign-off corners
 
-Figures from the whole sign-off run of `.ci/run` on a clean clone (2026-12-23), where the bench
-`model` runs at the three corners. The model's parameters come from the block decks with the
-drawn core extracted from its layout, and the transistor trips from stored-code wakes of the
-whole channel (extracted core, the other cells as schematics, logic in d_cosim). The
-transistors' trip is the middle of the last bisection bracket, 0.375% wide, so an agreement of
-about 0.19% means that the model lies inside that bracket.
+Figures from run H, the sign-off run of `.ci/run` on a clean clone (2026-12-24), where the bench
+`model` runs at the three corners. The model's parameters come from the block decks with the five
+drawn blocks extracted from their layouts, and the transistor trips from stored-code wakes of the
+whole channel (the same blocks extracted, the other cells as schematics, logic in d_cosim). The
+transistors' trip is the middle of the last bisection bracket, 0.5% wide, so an agreement of
+0.25% means that the model lies inside that bracket.
 
 | corner | code, model / transistors | Rref (kOhm) | 5 pF, model / transistors (kOhm) | 8 pF, model / transistors (kOhm) | trip_err_pct |
 |---|---|---|---|---|---|
-| tt | 12 / 12 | 141.00 | 141.06 / 140.79 | 145.95 / 146.22 | 0.19 |
-| ss_cold | 14 / 14 | 153.33 | 147.25 / 147.53 | 153.39 / 153.68 | 0.19 |
-| ff_hot | 9 / 9 | 128.49 | 126.94 / 126.70 | 129.79 / 129.55 | 0.19 |
+| tt | 12 / 12 | 141.00 | 139.97 / 140.32 | 145.45 / 145.81 | 0.25 |
+| ss_cold | 14 / 14 | 153.33 | 146.31 / 146.67 | 153.10 / 153.48 | 0.25 |
+| ff_hot | 8 / 9 | 128.49 | 129.79 / 125.11 | 133.55 / 128.73 | 3.75 |
 
-The parameters in the same runs (Vt from the equation above):
+At ff_hot the model's calibration ends one code below the transistors', so its trips lie one
+code step (about 3.7%) above theirs. With the transistors' code 9 the model gives 125.41 and
+128.64 kOhm, 0.2% and 0.07% from the transistors. The comparator's offset in the model's
+parameters moved from -0.431 to -0.551 mV at ff_hot when the comparator was drawn compact. Which
+parameter moved the model's code was not run apart; a calibration that ends close to a code edge
+can take either code for a fraction of a millivolt. The
+row's 5% holds one code step; the agreement of the prediction itself is the figure with the
+transistors' code.
+
+The parameters in the earlier run (2026-12-23, first comparator layout; Vt from the equation
+above):
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|

@@ -1,4 +1,4 @@
-# baize_bsw: stress row missed by 46 mV on switching edges (open, out of reach)
+# baize_bsw: stress row missed on switching edges (open, out of reach)
 
 **Seen.** stress at ff_hot (vdd 1.98 V, vin 0 to vdd - 0.3 V): vmax_v = 2.032 V against 1.98 V.
 The devices that pass the input or the boosted gate stay well inside for the whole run
@@ -32,16 +32,37 @@ beyond the rail for a few ns through its own gate-drain capacitance, and at the 
 supply the rail is the device rating itself. A gate-drive chain without that overshoot would
 need edges so slow that the hold edge moves, and the three changes that slowed or weakened a
 stage (M4 at 2 um, M8 at L = 1, M6 at L = 0.5) each raised another device's stress instead.
-The best figure is 2.026 V at ff_hot (2.023 V at ss_cold), on the extracted core.
+With the input up to vdd - 0.3 V the best figure was 2.026 V at ff_hot (2.023 V at ss_cold),
+on the extracted core.
 
-**Status.** Open, and in the pending list with its best figure, as out of reach after the three
-recorded attempts. The row is held as written: every device at every instant, as the design
+**Status.** Open, and in the pending list, as out of reach after the three recorded attempts.
+The best figure is now 2.0147 V at ff_hot and 2.0195 V at ss_cold with the compliance clamp
+(below). The row is held as written: every device at every instant, as the design
 review's finding R3 asks. The durations are resolved only to the bench's 0.5 ns step limit.
 
 **An open electrode at vdd.** The scan bench showed that an open electrode charges to within
-25 mV of vdd (`open-electrode-reaches-vdd.md`), so the stress bench's input now rises to vdd
+25 mV of vdd (`open-electrode-reaches-vdd.md`), so the stress bench's input was raised to vdd
 instead of vdd - 0.3 V. With the same sources, `signoff sim signoff/baize.toml stress` at 1.98 V
-(2026-12-23, extracted core) reads 2.042 V at ff_hot (m4, on the hold edge at 6.0 us, with vin
+(2026-12-23, extracted core) read 2.042 V at ff_hot (m4, on the hold edge at 6.0 us, with vin
 at vdd) and 2.025 V at ss_cold; the longest excursion past 1.981 V lasts 3.3 and 4.1 ns. The
 excess is again on switching edges only, and the three attempts above were made at the old
 level.
+
+**With the compliance clamp.** baize_clamp now stops an open electrode at 1.21 V at ff_hot and
+1.33 V at ss_cold (1.98 V, the largest charge current), and the stress bench's input rises to
+that level (`open-electrode-reaches-vdd.md`). benches/stress_post.py also reads each device's
+bulk now, as design review R25 asks: gate to bulk counts while a device is off (a gate drive under
+0.3 V), and the junctions to the substrate are a figure of their own (vj_max_v), outside vmax_v.
+`signoff sim signoff/baize.toml stress` at 1.98 V, extracted core:
+
+| corner | vmax_v | worst devices | longest past 1.981 V | in all | vj_max_v |
+|---|---|---|---|---|---|
+| ff_hot | 2.0147 V | mprot and mchg, vg 35 mV under vss at the hold edge (6.006 us) | 3.2 ns | 299 ns | 2.41 V |
+| ss_cold | 2.0195 V | mn3 and mn4, st as en falls mid-track (12.002 us) | 4.0 ns | 450 ns | 2.38 V |
+
+The sampling nfet itself falls to 1.679 V at ff_hot and 1.509 V at ss_cold (2.031 V with the
+input at vdd). Gate to bulk while off adds nothing to either figure: the old post-processing
+gives the same 2.0147 and 2.0195 V on the same waveforms. The excess is still on switching edges
+only, in the inverters of the delay chain and at the boosted gate's hold edge, as above, and the
+row stays out of reach. The largest junction voltage is the protecting nfet's drain (vg, up to
+2.41 V) over the substrate.

@@ -240,7 +240,7 @@ WAKE_DECK = """* {title}
 .include {root}/spice/baize_channel.spice
 .param rsol={rsol} cox={cox} skip={skip} code={code}
 .include {root}/benches/wake.inc
-.include {root}/benches/strobe_steps.inc
+.include {root}/benches/{steps}
 .param tpoint_period={tpoint_period}
 {window}
 .option num_threads=1
@@ -258,6 +258,7 @@ let t_look = t_valid + 0.2u
 let t_held = t_strobe_last - 0.1u
 meas tran v_bead find v(bead) at=t_look
 meas tran v_held find v(xch.vbuf) at=t_held
+meas tran v_thr find v(xch.vth) at=t_held
 meas tran v_t0 find v(tr0) at=t_look
 meas tran v_t1 find v(tr1) at=t_look
 meas tran v_t2 find v(tr2) at=t_look
@@ -272,6 +273,7 @@ echo "bead = $&bead"
 echo "code = $&code"
 echo "t_valid_us = $&t_valid_us"
 echo "vhold = $&v_held"
+echo "vthr = $&v_thr"
 echo "strobe_dt_ns = $&strobe_dt_ns"
 echo "unresolved = $&unresolved"
 echo "t_dec_ns = $&t_dec_ns"
@@ -323,11 +325,13 @@ let t_look = t_fall + 0.2u
 let t_held = t_rise - 0.1u
 meas tran v_bead find v(bead{index}) at=t_look
 meas tran v_held find v(xch.vbuf) at=t_held
+meas tran v_thr find v(xch.vth) at=t_held
 let bead = v_bead gt vmid
 
 .include {root}/benches/strobe_check.ctl
 echo "bead = $&bead"
 echo "vhold = $&v_held"
+echo "vthr = $&v_thr"
 echo "strobe_dt_ns = $&strobe_dt_ns"
 echo "unresolved = $&unresolved"
 echo "t_dec_ns = $&t_dec_ns"
@@ -402,22 +406,26 @@ class Channel:
         return parse_figures(run_ngspice(deck, self.folder, self.timeout_s), names)
 
     def wake(self, rsol, cox, skip=0, code=0, stop_us=WAKE_STOP_US, vdd=None, temp=None,
-             tpoint_period="0.9n", max_step=MAX_STEP, window=None):
-        """bead, code, t_valid_us, vhold (0.1 us before the last strobe), the step checks and
-        the points; window in place of strobe_steps.inc's own where given."""
+             tpoint_period="0.9n", max_step=MAX_STEP, window=None, steps="strobe_steps.inc"):
+        """bead, code, t_valid_us, vhold and the threshold vthr (0.1 us before the last strobe),
+        the step checks and
+        the points; window in place of strobe_steps.inc's own where given, steps another file
+        of fine windows in benches/."""
         text = WAKE_DECK.format(title=f"wake rsol={rsol:.6g} skip={skip} code={code}",
                                 header=self.header, overrides=overrides(vdd, temp),
                                 netlist=self.netlist, root=ROOT,
                                 rsol=f"{rsol:.6g}", cox=cox, skip=skip, code=code,
                                 tpoint_period=tpoint_period, stop=stop_us, max_step=max_step,
+                                steps=steps,
                                 window=f".param tpoint_window={window}" if window else "")
-        names = ["bead", "code", "t_valid_us", "vhold", "strobe_dt_ns", "unresolved", "points"]
+        names = ["bead", "code", "t_valid_us", "vhold", "vthr", "strobe_dt_ns", "unresolved",
+                 "points"]
         run = self._run(text, names, f"wake_s{skip}")
         check_strobe_step(run)
         return run
 
     def scan_wake(self, rsol, cox, code, index, tpoint_period="0.9n"):
-        """bead, vhold and the step checks of electrode `index` in a stored-code scan wake."""
+        """bead, vhold, vthr and the step checks of electrode `index` in a stored-code scan wake."""
         if not 0 <= index < 8:
             raise ValueError("electrode index 0 to 7")
         stop = SCAN_FIRST_STOP_US + SCAN_CONV_US * index
@@ -426,7 +434,8 @@ class Channel:
                                 cox=cox, code=code, tpoint_period=tpoint_period,
                                 electrodes=electrode_lines(rsol, cox), stop=f"{stop:g}",
                                 k=index + 1, index=index, max_step=MAX_STEP)
-        run = self._run(text, ["bead", "vhold", "strobe_dt_ns", "unresolved"], f"scan_e{index}")
+        run = self._run(text, ["bead", "vhold", "vthr", "strobe_dt_ns", "unresolved"],
+                        f"scan_e{index}")
         check_strobe_step(run)
         return run
 

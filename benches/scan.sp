@@ -80,7 +80,7 @@ let right = right + (v_b4 lt vmid) + (v_b5 gt vmid) + (v_b6 lt vmid) + (v_b7 gt 
 
 .include benches/strobe_check.ctl
 
-let strobes = nedge/2
+let strobes = nrise
 let ok = (right eq 8) and (strobe_dt_ns le 0.5) and (unresolved eq 0)
 let t_valid_us = (t_valid - t_en)*1e6
 let e_dec_nj = -i_avg*v_avg*(t_valid - t_en)/8*1e9

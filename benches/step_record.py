@@ -6,8 +6,9 @@ from chanrun import STORED_STOP_US, Channel, ChannelRunError, bench_main  # noqa
 
 RSOL = 141e3
 COX = "7p"
-# the step the wakes took outside the fine windows before; the windows are the decks' own
-BEFORE = dict(max_step="10n")
+# the steps the wakes took before: 10 ns outside the fine windows, and the windows for their
+# whole span after both strobe edges
+BEFORE = dict(max_step="10n", steps="strobe_steps_full.inc")
 
 
 def compare(before, after):

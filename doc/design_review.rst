@@ -359,8 +359,8 @@ Review of the third landing and of the compact-drawing amendment
      - ``layout/baize_cmp.tcl`` redrawn compact: 9.66 x 23.20 um (224 um2, against 4,284), the
        input pair a common-centroid quad with dummies, op, xp, on and xn on local interconnect
        and metal1 (op with xp 3.6 fF, on with xn 3.5 fF, against 51.8 fF). The fine window
-       follows it: 100 ns after each strobe edge, and ``flow/baize_ctrl.sdc`` lets cmp arrive
-       120 ns after the edge. The charge source and core are not redrawn yet.
+       follows it: from each rising strobe edge until the latch has decided, at most 100 ns,
+       and ``flow/baize_ctrl.sdc`` lets cmp arrive 120 ns after the edge. The charge source and core are not redrawn yet.
      - ``signoff run signoff/cmp.toml``: SIGNOFF PASS. Rows ``cmp_decision_time`` (17.8 ns at
        tt, 10.2 ns at ff_hot, limit 25 ns) and ``cmp_decision_time_ss_cold`` (39.6 ns, limit
        50 ns) on the extracted comparator, ``signoff sim`` of ``cmp_od`` at each corner.
@@ -383,8 +383,9 @@ Review of the third landing and of the compact-drawing amendment
        steering edge still pulls fel 0.60 mV and fref_i 22.6 mV below vss in the channel at tt
        (``doc/failures/isrc-steering-edge-kick.md``, open).
    * - R24
-     - Every deck checks the step over the window the ring forces (240 ns) and fails a run whose
-       latch has not decided when it closes; the wake deck reads the held voltage 0.1 us before
+     - Every deck checks the step over the span the ring forces (from each rising strobe edge to
+       the latch's decision, at most 100 ns) and fails a run whose latch has not decided when it
+       closes; the wake deck reads the held voltage 0.1 us before
        the last strobe. A bracket end that reverses at half the ring period restarts the search
        from it at that period, confirmed at a quarter (``doc/failures/trip-bracket-reversal-sub-mv.md``).
      - ``tests/test_strobe_steps.py``, ``tests/test_chanrun.py``. The README labels active_power

@@ -21,7 +21,7 @@ def test_coarse_step_after_strobe_fails_the_decision(tmp_path, deck, params):
     proc, f = run_deck(deck, tmp_path, dict(BASE, **params), drop=[STEPS],
                        extra=["vtpwin tpoint_win 0 100n"])
     assert proc.returncode == 0, proc.stdout + proc.stderr
-    assert f["strobe_dt_ns"] > 5
+    assert f["strobe_dt_ns"] > 2
     assert f["ok"] == 0
 
 
@@ -40,7 +40,7 @@ def test_no_strobe_edge_in_the_run(tmp_path):
     assert f["ok"] == 1
 
 
-# the fine window is 100 ns: a latch that parts at 80 ns has decided inside it, at 130 ns not
+# the fine window is at most 100 ns: a latch that parts at 80 ns has decided inside it, at 130 ns not
 @pytest.mark.parametrize("deck,params", DECKS)
 @pytest.mark.parametrize("latch_ns,unresolved", [(80, 0), (130, 1)])
 def test_latch_undecided_when_the_window_closes(tmp_path, deck, params, latch_ns, unresolved):
@@ -50,13 +50,15 @@ def test_latch_undecided_when_the_window_closes(tmp_path, deck, params, latch_ns
     assert f["ok"] == 1 - unresolved
 
 
-def test_strobe_too_late_for_its_window_counts_as_undecided(tmp_path):
-    # decide runs to 58 us: a strobe at 57.9 us leaves its window open at the end
+# decide runs to 58 us: a strobe at 57.9 us whose latch parts 150 ns later is still undecided
+# when the run ends, one that parts after 10 ns has decided
+@pytest.mark.parametrize("latch_ns,unresolved", [(150, 1), (10, 0)])
+def test_strobe_too_late_for_its_latch_counts_as_undecided(tmp_path, latch_ns, unresolved):
     proc, f = run_deck("decide.sp", tmp_path, dict(BASE, rsol="400k", stub_bead=1,
-                                                    stub_strobe_us=57.9))
+                                                    stub_strobe_us=57.9, stub_latch_ns=latch_ns))
     assert proc.returncode == 0, proc.stdout + proc.stderr
-    assert f["unresolved"] == 1
-    assert f["ok"] == 0
+    assert f["unresolved"] == unresolved
+    assert f["ok"] == 1 - unresolved
 
 
 # the stub's op rises over 1 ns from stub_latch_ns after the strobe, so it passes half the

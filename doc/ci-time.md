@@ -5,6 +5,41 @@ through the stock OpenROAD flow, the Icarus benches of the logic and the drawn c
 project's own tests, then `signoff run signoff/baize.toml` and `signoff run signoff/core.toml`.
 The aim is 30 minutes on 8 cores (design review R8). The limit of CI is 120 minutes.
 
+## Windows that close at the decision
+
+The fine window now opens only at a rising strobe edge, where the StrongARM evaluates, and
+closes as soon as the latch's op and on have parted by half the supply, or after 100 ns at
+most (`benches/strobe_steps.inc`). The falling edge only resets the latch and gets no window,
+and once op and on have parted the decision cannot turn. Every deck and `benches/chanrun.py`
+check the step over that same span, from the rising edge to the decision
+(`benches/strobe_check.ctl`), and a latch that has not parted within 100 ns, or before the run
+ends, fails the run as before.
+
+`make step-record` (`benches/step_record.toml`, outside CI) compares the decks' steps with the
+finer ones that they replaced: a 10 ns step outside the windows and the full 100 ns window after
+both strobe edges. Its run of 2026-12-25, on the five drawn blocks extracted and the other
+leaves' schematics, at 141 kOhm and 7 pF:
+
+| corner | code | held voltage moved, calibrated / stored-code wake | points, calibrated / stored-code | largest step in a window |
+|---|---|---|---|---|
+| tt | 12 | -0.025 / +0.002 mV | 6 667 (43%) / 2 186 (49%) | 0.472 ns |
+| ss_cold | 14 | -0.024 / +0.002 mV | 7 052 (46%) / 2 221 (50%) | 0.467 ns |
+| ff_hot | 9 | -0.027 / +0.003 mV | 6 416 (41%) / 2 125 (48%) | 0.466 ns |
+
+The percentages are of the reference's points. Codes and decisions were the same in every pair.
+Against the decks as they stood in run H (50 ns outside, 100 ns after both edges), a calibrated
+wake at tt fell from 11 790 points to 6 667 and from 101 s to 64 s of one core with nothing else
+running, a stored-code wake from 3 032 points to 2 186 and from 34 s to 23 s (`signoff sim` of
+a single wake, 2026-12-25).
+
+What a wake's points now go to, from the time points of that stored-code wake at tt: the host
+clock's edges take 14 points each (a breakpoint at both ends of each 2 ns ramp, ngspice cutting
+the step to a tenth after each and letting it double from there to 50 ns), 68 points a
+microsecond through the whole wake, some 1 460 of its 2 186; the other 730 or so go to the
+wake's start, the drive, the sampling and the window after the strobe. A clock of smooth edges without
+breakpoints (a tanh of a sine) took 1 267 points but 30 s against 23, since ngspice then
+rejected steps at each edge, and moved the valid edge by 38 ns; it was not used.
+
 ## Measured with the compact comparator
 
 Run H, `.ci/run` on a clean clone with an empty HOME on 8 cores (2026-12-24), on the commit that

@@ -24,10 +24,12 @@ def trip_of(channel, cox, code, rref, index):
     def decide(r, period="0.9n"):
         rsol = [None] * 8
         rsol[index] = r
-        return channel.scan_wake(rsol, cox, code, index, tpoint_period=period)["bead"] > 0.5
+        run = channel.scan_wake(rsol, cox, code, index, tpoint_period=period)
+        return run["bead"] > 0.5, run["vhold"] - run["vthr"]
 
+    # at a tenth of a percent, the held margins save about half the wakes of bisection
     rtrip, steps, verdict, _ = bisect_trip_refined(
-        decide, rref * (1 - WINDOW), rref * (1 + WINDOW), REL_TOL, guess=rref)
+        decide, rref * (1 - WINDOW), rref * (1 + WINDOW), REL_TOL, guess=rref, margins=True)
     if verdict != "inside":
         raise ChannelRunError(f"e{index}'s trip lies {verdict} Rref*(1+-{WINDOW:.0%})")
     return rtrip, steps

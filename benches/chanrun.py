@@ -52,16 +52,40 @@ def parse_figures(text, names):
     return out
 
 
-def bisect_trip(decide, lo, hi, rel_tol, redecide=None, guess=None, first_step=None):
+def secant_root(a, b):
+    """Rsol where the held margin crosses zero, on the line through the points a and b, each
+    (r, margin); None unless the margin rises with r, as the held voltage does."""
+    (ra, ma), (rb, mb) = a, b
+    if None in (ma, mb) or ra == rb:
+        return None
+    slope = (mb - ma) / (rb - ra)
+    if not slope > 0:
+        return None
+    root = ra - ma / slope
+    return root if root > 0 else None
+
+
+def bisect_trip(decide, lo, hi, rel_tol, redecide=None, guess=None, first_step=None,
+                margin=None):
     """(trip, steps, verdict, bracket) where decide(r) turns from no bead to bead.
 
     With a guess, the bracket is found by steps from the guess that double (first_step, by
-    default twice rel_tol), in place of deciding both ends of [lo, hi] first."""
+    default twice rel_tol), in place of deciding both ends of [lo, hi] first.
+
+    margin(r), where given, is the held voltage less the threshold of a point already decided.
+    Decisions alone set the bracket; the margins only choose where to decide next: past the
+    zero that the last two points point to, and, in a bracket over four times rel_tol, just
+    either side of the zero between its ends. The comparator's offset moves the trip off that
+    zero, and bisection takes over wherever a probe halves nothing."""
     if lo <= 0 or hi <= lo:
         raise ValueError("need 0 < lo < hi")
     if guess is not None and not lo < guess < hi:
         raise ValueError("the guess must lie inside (lo, hi)")
     steps = 0
+
+    def held(r):
+        return (r, margin(r)) if margin else (r, None)
+
     if guess is None:
         # a trip outside [lo, hi] is returned as that end, a bound and not a measurement
         at_lo = decide(lo)
@@ -79,9 +103,19 @@ def bisect_trip(decide, lo, hi, rel_tol, redecide=None, guess=None, first_step=N
         near = guess
         bead = decide(near)
         steps += 1
-        # no bead: the trip lies above, so step up until a bead; a bead: step down
+        before = None
+        # no bead: the trip lies above, so step up until a bead; a bead: step down; each step
+        # doubles the distance from the guess
         while True:
-            far = guess * (1 + step) if not bead else guess / (1 + step)
+            if not bead:
+                far = guess * (1 + (step if near == guess else 2 * (near / guess - 1)))
+            else:
+                far = guess / (1 + (step if near == guess else 2 * (guess / near - 1)))
+            root = secant_root(held(before), held(near)) if before is not None else None
+            if root is not None and (root > near if not bead else root < near):
+                # just past the zero that the last two points point to
+                far = max(root * (1 + 0.5 * rel_tol), near * (1 + rel_tol)) if not bead else \
+                    min(root / (1 + 0.5 * rel_tol), near / (1 + rel_tol))
             far = min(far, hi) if not bead else max(far, lo)
             at_far = decide(far)
             steps += 1
@@ -91,15 +125,30 @@ def bisect_trip(decide, lo, hi, rel_tol, redecide=None, guess=None, first_step=N
             if far in (lo, hi):
                 # the trip lies outside the window: that end is a bound
                 return far, steps, ("above" if not bead else "below"), (far, far)
-            near = far
-            step *= 2
+            before, near = near, far
+    halved = True
     while (hi - lo) > rel_tol * 0.5 * (hi + lo):
-        mid = 0.5 * (lo + hi)
-        if decide(mid):
-            hi = mid
+        width = hi - lo
+        root = secant_root(held(lo), held(hi)) if margin and halved else None
+        if root is not None and lo < root < hi and width > 4 * rel_tol * 0.5 * (hi + lo):
+            # just below and just above the zero, each while it still narrows the bracket
+            # a probe within a tenth of rel_tol of an end would decide that end again
+            for probe in (root / (1 + 0.5 * rel_tol), root * (1 + 0.5 * rel_tol)):
+                inside = lo * (1 + 0.1 * rel_tol) < probe < hi / (1 + 0.1 * rel_tol)
+                if inside and (hi - lo) > rel_tol * 0.5 * (hi + lo):
+                    if decide(probe):
+                        hi = probe
+                    else:
+                        lo = probe
+                    steps += 1
         else:
-            lo = mid
-        steps += 1
+            mid = 0.5 * (lo + hi)
+            if decide(mid):
+                hi = mid
+            else:
+                lo = mid
+            steps += 1
+        halved = (hi - lo) <= 0.5 * width
 
     # both ends of the last bracket are decided again, and a reversal fails the run
     again = redecide or decide
@@ -119,15 +168,22 @@ def bisect_trip(decide, lo, hi, rel_tol, redecide=None, guess=None, first_step=N
 FINE_PERIODS = ("0.9n", "0.45n", "0.225n")
 
 
-def bisect_trip_refined(decide_at, lo, hi, rel_tol, guess=None, periods=FINE_PERIODS):
+def bisect_trip_refined(decide_at, lo, hi, rel_tol, guess=None, periods=FINE_PERIODS,
+                        margins=False):
     """bisect_trip with decide_at(r, period), its last bracket decided again at the next shorter
     period. An end that reverses lies within the longer period's resolution of the trip, so the
-    search starts again from it at the shorter period; a reversal at the last pair fails."""
+    search starts again from it at the shorter period; a reversal at the last pair fails.
+    With margins, decide_at returns (bead, held margin) and the margins guide the search."""
     known = {}
 
-    def decided(r, period):
+    def run(r, period):
         if (r, period) not in known:
-            known[(r, period)] = decide_at(r, period)
+            out = decide_at(r, period)
+            if margins:
+                bead, held = out
+                known[(r, period)] = (bool(bead), float(held))
+            else:
+                known[(r, period)] = (bool(out), None)
         return known[(r, period)]
 
     steps = 0
@@ -135,8 +191,9 @@ def bisect_trip_refined(decide_at, lo, hi, rel_tol, guess=None, periods=FINE_PER
     for coarse, fine in zip(periods, periods[1:]):
         try:
             rtrip, used, verdict, bracket = bisect_trip(
-                lambda r, p=coarse: decided(r, p), lo, hi, rel_tol,
-                redecide=lambda r, p=fine: decided(r, p), guess=guess, first_step=first_step)
+                lambda r, p=coarse: run(r, p)[0], lo, hi, rel_tol,
+                redecide=lambda r, p=fine: run(r, p)[0], guess=guess, first_step=first_step,
+                margin=(lambda r, p=coarse: run(r, p)[1]) if margins else None)
             return rtrip, steps + used, verdict, bracket
         except BracketReversed as e:
             steps += e.steps

@@ -20,7 +20,8 @@ cb  bead  0 10f
 cv  valid 0 10f
 
 .include benches/solver.inc
-.tran 10n 51u
+* at most 50 ns a step: against 10 ns, i_na moved 0.08% and the run took 43% of the time (tt, 85 C)
+.tran 10n 51u 0 50n
 .control
 run
 * the divider's decoupling cap charges through the upper units for several

@@ -30,7 +30,8 @@ def test_electrode_lines_refuse_bad_lists(bad):
 
 
 class FakeChannel:
-    """Decides bead above a known trip on the electrode asked for, the others open."""
+    """Decides bead above a known trip on the electrode asked for, the others open, its held
+    voltage rising 2.12 uV an Ohm through a threshold of 0.35 V at the trip."""
 
     def __init__(self, trip):
         self.trip = trip
@@ -39,8 +40,9 @@ class FakeChannel:
     def scan_wake(self, rsol, cox, code, index, tpoint_period="0.9n"):
         assert all(r is None for k, r in enumerate(rsol) if k != index)
         self.seen.append(index)
-        return {"bead": float(rsol[index] > self.trip), "vhold": 0.35, "strobe_dt_ns": 0.3,
-                "unresolved": 0}
+        return {"bead": float(rsol[index] > self.trip),
+                "vhold": 0.35 + 2.12e-6 * (rsol[index] - self.trip), "vthr": 0.35,
+                "strobe_dt_ns": 0.3, "unresolved": 0}
 
 
 @pytest.mark.parametrize("index,trip", [(0, 139.2e3), (1, 143.9e3)])
@@ -49,6 +51,8 @@ def test_trip_of_bisects_the_asked_electrode(index, trip):
     got, steps = trip_of(ch, "8p", 12, 141e3, index)
     assert got == pytest.approx(trip, rel=0.001)
     assert set(ch.seen) == {index}
+    # the margins bring the bracket of a tenth of a percent in six wakes
+    assert steps == len(ch.seen) <= 6
 
 
 def test_trip_outside_the_window_fails():

@@ -289,3 +289,67 @@ def test_refined_search_decides_no_point_twice():
         return r > {"0.9n": 140e3, "0.45n": 139.3e3, "0.225n": 139.3e3}[period]
     chanrun.bisect_trip_refined(decide_at, 105e3, 176e3, 0.005, guess=141e3)
     assert len(seen) == len(set(seen))
+
+
+def held_channel(trip, offset_v=0.0, slope=2.12e-6, seen=None):
+    """decide and margin of a channel whose held voltage rises slope V/Ohm through the
+    threshold at trip, with a comparator offset_v that moves its decisions."""
+    def decide(r):
+        if seen is not None:
+            seen.append(r)
+        return slope * (r - trip) > offset_v
+
+    def margin(r):
+        return slope * (r - trip)
+    return decide, margin
+
+
+@pytest.mark.parametrize("trip", [138.6e3, 143.4e3])
+def test_margins_find_the_bisection_trip_in_fewer_steps(trip):
+    decide, margin = held_channel(trip)
+    plain = bisect_trip(decide, 129.7e3, 152.3e3, 0.001, guess=141e3)
+    held = bisect_trip(decide, 129.7e3, 152.3e3, 0.001, guess=141e3, margin=margin)
+    for _, _, verdict, (lo, hi) in (plain, held):
+        assert verdict == "inside" and lo < trip < hi
+        assert (hi - lo) <= 0.001 * 0.5 * (hi + lo) * 1.0001
+    assert held[1] <= 6 < plain[1]
+
+
+@pytest.mark.parametrize("offset_mv", [-20.0, -3.0, 3.0, 20.0])
+def test_margins_with_an_offset_still_give_the_decisions_trip(offset_mv):
+    # the decisions' trip lies offset / slope from the margin's zero
+    decide, margin = held_channel(143.4e3, offset_mv * 1e-3)
+    true_trip = 143.4e3 + offset_mv * 1e-3 / 2.12e-6
+    trip, steps, verdict, (lo, hi) = bisect_trip(decide, 105e3, 176e3, 0.005, guess=141e3,
+                                                 margin=margin)
+    assert verdict == "inside" and lo < true_trip < hi
+    assert (hi - lo) <= 0.005 * 0.5 * (hi + lo) * 1.0001
+    plain = bisect_trip(decide, 105e3, 176e3, 0.005, guess=141e3)[1]
+    assert steps <= plain + 3
+
+
+def test_margins_that_fall_with_r_are_not_followed():
+    decide, _ = held_channel(143.4e3)
+    trip, _, verdict, (lo, hi) = bisect_trip(decide, 105e3, 176e3, 0.005, guess=141e3,
+                                             margin=lambda r: -2.12e-6 * (r - 143.4e3))
+    assert verdict == "inside" and lo < 143.4e3 < hi
+
+
+def test_secant_root_known_and_refused():
+    assert chanrun.secant_root((140e3, -0.002), (142e3, 0.002)) == pytest.approx(141e3)
+    assert chanrun.secant_root((142e3, 0.002), (140e3, -0.002)) == pytest.approx(141e3)
+    assert chanrun.secant_root((140e3, 0.002), (142e3, -0.002)) is None
+    assert chanrun.secant_root((140e3, 0.002), (140e3, 0.003)) is None
+    assert chanrun.secant_root((140e3, None), (142e3, 0.002)) is None
+
+
+def test_refined_search_passes_the_margins():
+    seen = []
+
+    def decide_at(r, period):
+        seen.append(r)
+        return r > 143.4e3, 2.12e-6 * (r - 143.4e3)
+    trip, steps, verdict, (lo, hi) = chanrun.bisect_trip_refined(
+        decide_at, 129.7e3, 152.3e3, 0.001, guess=141e3, margins=True)
+    assert verdict == "inside" and lo < 143.4e3 < hi
+    assert steps == len(seen) <= 6

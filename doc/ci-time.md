@@ -40,6 +40,23 @@ wake's start, the drive, the sampling and the window after the strobe. A clock o
 breakpoints (a tanh of a sine) took 1 267 points but 30 s against 23, since ngspice then
 rejected steps at each edge, and moved the valid edge by 38 ns; it was not used.
 
+The carry-over bench bisects to a tenth of a percent, which from a trip 1.7% off Rref took
+twelve scan wakes a search. Its searches now also read the held voltage less the threshold at
+each decided point and decide next just past the zero that the margins point to, and just
+either side of it once a bracket is wider than four times the tolerance; the decisions alone
+set the bracket and the comparator's offset moves the trip off that zero, so bisection takes
+over where a probe halves nothing (`bisect_trip` in `benches/chanrun.py`; its tests take six
+decisions where bisection takes twelve for a trip 1.7% off, and give the decisions' trip with
+offsets of -20 to +20 mV). In `signoff sim` of the bench at ss_cold (2026-12-25) each search
+took six wakes, as bisection would have, since e0's trip lay only 0.25% above Rref; the
+comparator's systematic offset there read +0.31 to +0.56 mV on e0 and +0.38 to +0.63 mV on
+e1, and carry_pct was +0.0998% as in run H. The trip, drift and model chains, at half a
+percent, bisect as before: there the margins save nothing on average.
+
+The power-down deck took a 10 ns step through its 48 us powered down, 5 273 points; at most
+50 ns a step it takes 1 221, and at tt and 85 C its run fell from 176 s to 76 s with i_na at
+3.38705 nA against 3.38974 (`signoff sim`, 2026-12-25).
+
 ## Measured with the compact comparator
 
 Run H, `.ci/run` on a clean clone with an empty HOME on 8 cores (2026-12-24), on the commit that

@@ -28,6 +28,22 @@ Xcmp vdd vss en clk vbuf vth cmpout baize_cmp
 Xload cmpout vss vss vdd vdd cmpbuf sky130_fd_sc_hd__buf_2
 Vclk clk_s 0 pwl(0 0 1.5u 0 1.502u {vdd})
 Rclk clk_s clk 1k
+
+* from just before the reading of vbuf until the latch's op and on have parted by half the
+* supply, a ring toggles every tick_period; each toggle is a breakpoint that holds the step
+* under 0.5 ns, because a longer step decides a few mV by itself. Before it, up to 50 ns
+.param tick_period=0.9n
+Vtick_on tick_on 0 pwl(0 0 1.489u 0 1.49u {vdd})
+atick_on [%v(tick_on)] [t_on] tick_sense
+atick_parted [%vd(xcmp.op xcmp.on) %vd(xcmp.on xcmp.op)] [t_opp t_onp] tick_sense
+atick_gate [t_on ~t_opp ~t_onp] t_window tick_gate
+atick_ring [t_window t_ring] t_ring tick_ring
+atick_out [t_ring] [tick] tick_out
+rtick tick 0 1k
+.model tick_sense adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
+.model tick_gate d_and rise_delay=1p fall_delay=1p
+.model tick_ring d_nand rise_delay={tick_period} fall_delay={tick_period}
+.model tick_out dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
 .control
 set num_threads=1
 op
@@ -35,7 +51,6 @@ let half = v(vdd)*0.5
 set s_half = "$&half"
 destroy all
 
-* every run holds its step at 0.5 ns, because a longer step decides a few mV by itself
 * each run gives (vbuf - vth) at the strobe and the decision
 let lo = -40m
 let hi = 40m
@@ -56,7 +71,7 @@ while k < 13
   set s_dv = "$&dvk"
   alterparam dv = $s_dv
   reset
-  tran 0.5n 1.7u 0 0.5n
+  tran 0.5n 1.7u 0 50n
   meas tran vb find v(vbuf) at=1.495u
   meas tran vt find v(vth) at=1.495u
   meas tran vo find v(cmpbuf) at=1.65u

@@ -57,6 +57,31 @@ The power-down deck took a 10 ns step through its 48 us powered down, 5 273 poin
 50 ns a step it takes 1 221, and at tt and 85 C its run fell from 176 s to 76 s with i_na at
 3.38705 nA against 3.38974 (`signoff sim`, 2026-12-25).
 
+## The comparator's block deck
+
+The model's comparator deck (`benches/model_blocks/cmp.sp`) bisects the input that the latch
+reads as the threshold in thirteen transient runs of 1.7 us. It held 0.5 ns a step through all
+of each run. It now carries the gated ring of the whole-channel decks, from just before the held
+voltage is read until the latch's op and on have parted by half the supply, and takes up to
+50 ns a step outside it. In `signoff sim signoff/baize.toml model_params` (2026-12-25, the five
+drawn blocks extracted) a run took about 410 points against 3 400, the largest step in the ring's
+window was 0.45 to 0.47 ns, the deck took 45 s against 130 s of one core at tt, and the bench's
+three corners side by side took 78 s of wall time. A plain pulse source in place of the ring did
+not hold the step (`failures/cmp-block-deck-pulse-ring.md`).
+
+The comparator's offset moved with it:
+
+| deck | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.5 ns a step throughout, no ring (before) | -0.016 mV | +0.425 mV | -0.551 mV |
+| ring, up to 50 ns outside it (now) | +0.140 mV | +0.466 mV | -0.628 mV |
+
+At tt the same decks run by hand from that bench's folder tell which is converged: the ring's
+deck gave +0.1397 mV with a 0.2 ns ring period, +0.1393 mV with 0.5 ns a step throughout and
++0.1392 mV with 0.1 ns throughout; the former deck gave -0.0163 mV at 0.5 ns and +0.1391 mV at
+0.1 ns. The former figure was the step's, by 0.155 mV, about four of the bisection's 0.04 mV
+steps; the threshold (vth_ratio 0.19473, 0.19472, 0.19479) did not move.
+
 ## Measured with the compact comparator
 
 Run H, `.ci/run` on a clean clone with an empty HOME on 8 cores (2026-12-24), on the commit that

@@ -368,9 +368,9 @@ Review of the third landing and of the compact-drawing amendment
      - The trip's mismatch runs and the range rows' own bench ``trip_range`` leave out the flows'
        agreement; a 50 ns step outside the fine windows; the long chains listed first.
      - ``make step-record``: held voltages moved by at most 0.028 mV with the same codes and
-       decisions at the three corners. Run H: the rows in 51.8 minutes (77 in run F), CI in 59
-       minutes; one run over 15 minutes (trip_drift at ff_hot, 16.2) and the aim of 30 minutes
-       still open (``doc/ci-time.md``).
+       decisions at the three corners. Run J: the rows in 32.1 minutes (51.8 in run H, 77 in run
+       F), CI in 38.7 minutes, the longest run 10.2 minutes (trip_drift at ss_cold); the aim of
+       30 minutes still open (``doc/ci-time.md``).
    * - R23
      - ``baize_clamp``: a pfet on fel and one on fref_i (W = 2, L = 0.5, gate on vss, well on
        vdd), and a 199 kOhm, 0.1 pF rc that slows the release of the discharge gates
@@ -406,7 +406,8 @@ Review of the third landing and of the compact-drawing amendment
      - The range rows on a bench of their own; the budget table of run H in ``doc/ci-time.md``,
        by ``tools/bench_time.py``; a chain's wakes in one ngspice tried and left out, since it
        saved 2.5% (``doc/failures/wake-chain-one-ngspice.md``).
-     - ``tests/test_bench_time.py``. 59 minutes against the 40 of the plan: open.
+     - ``tests/test_bench_time.py``. Run J's budget table: 38.7 minutes, within the plan's 40;
+       the aim of 30 open.
    * - R28
      - The random-state wake checks the new rule for trim (loaded on the first edge of the wake
        count with cal_skip = 1, held while trim_in changes).

@@ -101,11 +101,11 @@ costs about a quarter of the energy of a single-mode wake (see the results).
 
 ## Results
 
-Figures from run H, `.ci/run` on a clean clone (2026-12-24) on the commit that drew the
-comparator compact and added the compliance clamps: `signoff run signoff/baize.toml` ended
+Figures from run J, `.ci/run` on a clean clone (2026-12-25) on the commit that made the benches
+lean, after the comparator was drawn compact and the compliance clamps added: `signoff run signoff/baize.toml` ended
 SIGNOFF OPEN, with the two rows that fail (sampler_stress and mux_stress, out of reach) and the
 listed miss in `signoff/pending`, and `core.toml`, `isrc.toml`, `cmp.toml`, `refz.toml` and
-`vth.toml` each ended SIGNOFF PASS; CI took 59 minutes (`doc/ci-time.md`). Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+`vth.toml` each ended SIGNOFF PASS; CI took 39 minutes (`doc/ci-time.md`). Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 0 C, res and cap high), ff_hot (ff, 1.98 V, 85 C, res and cap low). Every bench simulates the
 five drawn blocks (baize_core, baize_isrc, baize_cmp, baize_refz, baize_vth) extracted from
 their layouts (Magic, capacitance only), with baize_bias, baize_pwr, baize_mux and baize_clamp as schematics: the column
@@ -149,7 +149,7 @@ The project's own rows (design reviews, crossings and mismatch):
 | pd_settled: two successive 2 us averages of the power-down current | <= 10% | 0.61% (0.35 tt, 0.03 ff_hot) | ss_cold | extracted blocks | met |
 | pd_nets_at_rails: crossing controls and the outputs powered down | <= 50 mV from a rail | 0.0007 mV | all | extracted blocks | met |
 | trip_flows_agree: stored-code and calibrated flows at 3% outside the trip's bracket | 1 | 1 (3 of 3) | all | extracted blocks | met |
-| trip_flows_held_alike: held voltage, stored-code against calibrated flow | +-0.1% | -0.0083% (-0.0056 tt, +0.0068 ff_hot), the stored code loaded at the wake's start (+0.126% in run F before) | ss_cold | extracted blocks | met |
+| trip_flows_held_alike: held voltage, stored-code against calibrated flow | +-0.1% | -0.0080% (-0.0056 tt, +0.0068 ff_hot), the stored code loaded at the wake's start (+0.126% in run F before) | ss_cold | extracted blocks | met |
 | trip_range_slow_cold_high_supply (ss, 0 C, 1.98 V) | +-10% | -1.72% | ss_cold | extracted blocks | met |
 | trip_range_fast_hot_low_supply (ff, 85 C, 1.62 V) | +-10% | +0.25% | ff_hot | extracted blocks | met |
 | stored_code_* : a stored code read at supply +-3%, temperature +-10 C | 1 | 1 (12 of 12) | all | extracted blocks | met |
@@ -164,7 +164,7 @@ The project's own rows (design reviews, crossings and mismatch):
 | scan_mismatch: the scan pattern at 8 pF, 8 seeds | 1 | 1 (8 of 8) | ss_cold | extracted blocks | met |
 | scan_carry_over: e1's trip after an open e0 against e0's own | +-0.5% | +0.10% at ss_cold, 0.00% at ff_hot (bracket 0.1%) | ss_cold | extracted blocks | met |
 | mux_ron: force gate, 0 to 0.6 V | <= 10 kOhm | 5.36 kOhm (2.00 tt, 1.42 ff_hot) | ss_cold | schematic | met |
-| mux_open_high: open 400 kOhm at code 31 over twice vth | >= 1 | 1.42 (1.53 tt, 1.84 ff_hot) | ss_cold | schematic | met |
+| mux_open_high: open 400 kOhm at code 31 over twice vth | >= 1 | 1.41 (1.51 tt, 1.46 ff_hot) | ss_cold | schematic | met |
 | mux_stress: any device of the mux at 1.98 V | <= 1.98 V | 1.98010 V (1.98007 at ss_cold) | ff_hot | schematic | unmet, out of reach after three recorded attempts, pending |
 | cmp_decides (+-2 mV about vth) | 1 | 1 | all | extracted blocks | met |
 | cmp_decision_time at 1 mV overdrive, strobe to out | <= 25 ns (tt, ff_hot), <= 50 ns (ss_cold) | 39.6 ns at ss_cold (17.8 tt, 10.2 ff_hot) | all | extracted comparator | met |

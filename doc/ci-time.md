@@ -5,6 +5,58 @@ through the stock OpenROAD flow, the Icarus benches of the logic and the drawn c
 project's own tests, then `signoff run signoff/baize.toml` and `signoff run signoff/core.toml`.
 The aim is 30 minutes on 8 cores (design review R8). The limit of CI is 120 minutes.
 
+## Measured with the lean benches
+
+Run J, `.ci/run` on a clean clone with an empty HOME on 8 cores with nothing else running
+(2026-12-25), on the commit that gave the comparator's block deck its gated ring, was green and
+took 2 321 s (38.7 min). Beside it ran only editing and a few single-core runs of Magic and
+ngspice on small blocks, each of seconds. `signoff run signoff/baize.toml` ended SIGNOFF OPEN with sampler_stress
+and mux_stress (out of reach as recorded) and the listed miss in `signoff/pending`, its four
+planted faults caught, and `cmp.toml`, `core.toml`, `isrc.toml`, `refz.toml` and `vth.toml`
+each ended SIGNOFF PASS. The plan's 40 minutes are met, and the aim of 30 is missed by 8.7.
+
+| part | minutes |
+|---|---|
+| installs, `make` (netlists, layouts, logic, flow) and the own tests | 2.5 |
+| `signoff run signoff/baize.toml`, its rows | 32.1 |
+| its four planted faults | 3.0 |
+| `cmp.toml`, `core.toml`, `isrc.toml`, `refz.toml`, `vth.toml` | 1.2 |
+| all | 38.7 |
+
+The rows by bench, from `python3 tools/bench_time.py build/signoff/baize/spec` on that run's
+folders. A run's minutes are the wall time of its ngspice runs added up, under the load of the
+others (8.8 simulations at a time on average, 283.1 minutes over 32.1).
+
+| bench | runs | minutes of simulation | longest run | its minutes |
+|---|---|---|---|---|
+| trip | 11 | 69.8 | ss_cold | 6.6 |
+| scan | 14 | 47.0 | ss_cold, 8 pF, sample 5 | 3.7 |
+| model | 3 | 32.0 | ff_hot | 6.3 |
+| trip_drift | 3 | 26.4 | ss_cold | 10.2 |
+| carry | 2 | 19.9 | ss_cold | 7.0 |
+| wake_faults | 9 | 19.6 | ff_hot, case 2 | 2.5 |
+| decide | 12 | 16.3 | ss_cold, 5 pF, 400 kOhm | 1.6 |
+| cmp_offset, isrc_step, core_offset | 90 | 20.6 | | 0.4 |
+| trip_range | 2 | 9.2 | ss_cold, 1.98 V | 4.9 |
+| ref_start, model_params, pd, clamp_leak | 15 | 14.8 | ref_start, ff_hot | 1.8 |
+| the other 12 benches | 28 | 7.6 | sample_err, tt | 0.7 |
+| all | 189 | 283.1 | | |
+
+Against run H the rows fell from 51.8 to 32.1 minutes and the simulation from 471.7 to 283.1
+minutes. The longest run is a drift chain at ss_cold, 10.2 minutes, so no run of a bench took
+over 15 minutes. The decks' windows close at the latch's decision, the comparator's block deck
+steps at up to 50 ns outside its ring, the power-down deck at up to 50 ns, and the carry-over
+searches are guided by the held margins. The slowest decision that any whole-channel run
+printed was 47.7 ns (the carry-over bench at ss_cold, e0's own search), the largest step in a
+window 0.480 ns, and no latch was left undecided (224 runs). Every figure of the README's
+tables of results was the same in run J but two: trip_flows_held_alike at ss_cold (-0.0080%
+where the README gave -0.0083%) and mux_open_high (1.41 at ss_cold, 1.51 at tt and 1.46 at
+ff_hot, where it gave 1.42, 1.53 and 1.84). The model's comparator offset moved with its block
+deck's step (above), and the model's agreement did not.
+
+Reaching 30 minutes needs about 75% of this simulation. The trip chains are still the largest
+part, and a stored-code wake spends most of its points on the host clock's edges.
+
 ## Windows that close at the decision
 
 The fine window now opens only at a rising strobe edge, where the StrongARM evaluates, and

@@ -209,11 +209,38 @@ C {lab_pin.sym} 430 1250 0 0 {name=l122 lab=enb}
 C {lab_pin.sym} 470 1280 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 470 1250 0 0 {name=l124 lab=vss}
 T {en=0: s to vss, injector off (it cannot fight MEP)} 490 1190 0 0 0.2 0.2 {}
-C {capa.sym} 900 1250 0 0 {name=Cw1 m=1 value=5f device="wire-load estimate"}
-C {lab_pin.sym} 900 1220 0 0 {name=l125 lab=pg}
-C {lab_pin.sym} 900 1280 0 0 {name=l126 lab=vss}
-T {wire-load estimate} 940 1190 0 0 0.2 0.2 {}
-C {capa.sym} 1350 1250 0 0 {name=Cw2 m=1 value=3f device="wire-load estimate"}
-C {lab_pin.sym} 1350 1220 0 0 {name=l127 lab=n1}
-C {lab_pin.sym} 1350 1280 0 0 {name=l128 lab=vss}
-T {wire-load estimate} 1390 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1250 0 0 {name=MND1 L=4 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 920 1220 0 0 {name=l125 lab=vss}
+C {lab_pin.sym} 880 1250 0 0 {name=l126 lab=vss}
+C {lab_pin.sym} 920 1280 0 0 {name=l127 lab=vss}
+C {lab_pin.sym} 920 1250 0 0 {name=l128 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 1250 0 0 {name=MND2 L=4 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1370 1220 0 0 {name=l129 lab=vss}
+C {lab_pin.sym} 1330 1250 0 0 {name=l130 lab=vss}
+C {lab_pin.sym} 1370 1280 0 0 {name=l131 lab=vss}
+C {lab_pin.sym} 1370 1250 0 0 {name=l132 lab=vss}
+T {dummies at both ends of the nfet mirror's row, all terminals on vss} 940 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1250 0 0 {name=MPD1 L=8 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1820 1220 0 0 {name=l133 lab=vdd}
+C {lab_pin.sym} 1780 1250 0 0 {name=l134 lab=vdd}
+C {lab_pin.sym} 1820 1280 0 0 {name=l135 lab=vdd}
+C {lab_pin.sym} 1820 1250 0 0 {name=l136 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2250 1250 0 0 {name=MPD2 L=8 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2270 1220 0 0 {name=l137 lab=vdd}
+C {lab_pin.sym} 2230 1250 0 0 {name=l138 lab=vdd}
+C {lab_pin.sym} 2270 1280 0 0 {name=l139 lab=vdd}
+C {lab_pin.sym} 2270 1250 0 0 {name=l140 lab=vdd}
+T {dummies at both ends of the pfet mirror's row, all terminals on vdd} 1840 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1500 0 0 {name=RBD1 W=0.35 L=32.15 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1470 0 0 {name=l141 lab=vss}
+C {lab_pin.sym} 0 1530 0 0 {name=l142 lab=vss}
+C {lab_pin.sym} -20 1500 0 0 {name=l143 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 450 1500 0 0 {name=RBD2 W=0.35 L=32.15 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 450 1470 0 0 {name=l144 lab=vss}
+C {lab_pin.sym} 450 1530 0 0 {name=l145 lab=vss}
+C {lab_pin.sym} 430 1500 0 0 {name=l146 lab=vss}
+T {dummy sections at both ends of Rb, on vss} 40 1440 0 0 0.2 0.2 {}

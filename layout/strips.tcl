@@ -167,6 +167,29 @@ proc place_risers {x nets} {
     }
     return $x
 }
+proc via2_pad {x y} {
+    paint_box m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    paint_box via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    paint_box m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+# a riser carried up to y
+proc rise_to {net x y} {
+    global reach
+    lappend reach($net,$x) $y
+    set ys $reach($net,$x)
+    paint_box m2 [expr {$x - 0.13}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.13}] [tcl::mathfunc::max {*}$ys]
+}
+# a MIM's top plate out over its top edge on metal4 at x, down to metal3 and the riser below.
+# The kit's drawing leaves the top plate 0.4 inside the cell's top and left edges and 1.86
+# inside its right edge, where the bottom plate comes up to metal4.
+proc plate_tab {cb x y} {
+    lassign $cb x1 y1 x2 y2
+    if {$x < $x1 + 0.7 || $x > $x2 - 2.2} { error "tab at $x is off the top plate ($x1 to $x2)" }
+    paint_box m4 [expr {$x - 0.3}] [expr {$y2 - 1.9}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    paint_box via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    paint_box m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+
 proc port_labels {ports ytop} {
     global risers reach
     set i 0

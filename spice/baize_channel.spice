@@ -88,4 +88,5 @@ cw_vbuf  vbuf  vss 20f  $ buffer output to the comparator
 cw_vth   vth   vss 20f  $ divider to the comparator
 cw_strb  c_strobe vss 10f $ strobe to the comparator
 cw_smp   c_smp vss 10f  $ smp to the sampling switch
+cw_iso   iso_n vss 60f  $ iso_n to every isolation gate, about 300 um of met1 and met2
 .ends baize_channel

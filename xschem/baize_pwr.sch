@@ -110,7 +110,3 @@ minimum-length pfet_01v8 leaks about 57 nA/um at ff 85 C (2 pA/um at L=0.35)} 60
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 250 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 220 0 0 {name=l61 lab=a1}
 C {lab_pin.sym} 700 280 0 0 {name=l62 lab=vss}
-C {capa.sym} 1200 50 0 0 {name=C2 m=1 value=60f device="wire-load estimate"}
-C {lab_pin.sym} 1200 20 0 0 {name=l59 lab=iso_n}
-C {lab_pin.sym} 1200 80 0 0 {name=l60 lab=vss}
-T {C2 wire-load estimate, iso_n to every isolation gate (about 300 um of met1 and met2)} 1220 40 0 0 0.2 0.2 {}

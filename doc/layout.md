@@ -132,10 +132,45 @@ alike (the two groups' centroids lie 0.09 of a unit pitch apart). The foot switc
 (W = 8, L = 0.5, two fingers) sits at the right end of the row, and the 30 um decoupling MIM is
 tabbed to the vth spine.
 
+## baize_bias and baize_pwr
+
+![baize_bias](bias_layout.png) ![baize_pwr](pwr_layout.png)
+
+Both are drawn by `layout/strips.tcl`, which paints islands of shared diffusion in horizontal
+strips. In each strip the sources and drains leave on local interconnect towards the channel on
+one side and the gates on poly towards the channel on the other, so in a channel the tracks that
+the strip below reaches lie under those of the strip above and no column meets another's pad.
+Each terminal lands on a metal1 track of its net in that channel, and the tracks of a net in
+different channels are joined by a metal2 riser at the strips' right end, where the ports are
+labelled at the top edge. Every island has a substrate or well tap beside it, so no diffusion
+lies more than 15 um from a tap.
+
+baize_bias measures 85.9 x 39.7 um (3 432 um2, 275 fF of wiring). Its schematic gained the
+dummies that the drawing places: two nfets of the mirror's size on vss, two pfets of the
+mirror's size on vdd and two sections of Rb on vss.
+
+| strip, bottom up | contents |
+|---|---|
+| 1 | the nfet mirror as dummy and MSD, MN2 x 4 (drains pg, sources rs shared in pairs), MN1, MN2 x 4, dummy, each W = 16, L = 4; then the enable, injector and detector nfets |
+| 2 | the pfet mirror (W = 4, L = 8): dummy, MPC1, MPC2, MP1 and MP2, MPO1, MPO2, dummy, on shared vdd sources, two devices to an island |
+| 3 | the start-up pull-up MPU1 to MPU6 as three stacks of two (W = 0.42, L = 10), then the hvt enable pfets MIP and MEP |
+| right | Rb as four res_high_po sections (L = 32.15) between two dummy sections, standing from channel 0 to channel 3 |
+
+MN1 stands in the middle of the eight MN2 units, and the two output pairs of the pfet mirror
+stand either side of the diode MP2, so the mirror ratios keep a common centre along the row.
+
+baize_pwr measures 37.9 x 27.0 um (1 023 um2, 147 fF of wiring). Its fourteen transistors
+take one nfet and one pfet strip (the header M3, hvt, W = 4, at the right end), and the 22 um
+decoupling MIM (vdd_d) stands over them with the 10 um delay MIM (a1) beside it. The bottom
+plates reach vss through a metal2 line under the block's lower edge, and each top plate leaves
+over its top edge by a metal4 tab onto its net's riser. The schematic's 60 fF estimate on iso_n
+was the wire to the isolation cells, which is outside the block, and moved to the channel's
+netlist.
+
 ## Rows on each block alone
 
-Each figure is from the configuration's own `signoff run` (2026-12-23, cmp.toml's 2026-12-24), on
-the extracted block.
+Each figure is from the configuration's own `signoff run` (2026-12-23, cmp.toml's 2026-12-24,
+bias.toml's and pwr.toml's 2026-12-25), on the extracted block.
 
 | configuration | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -145,6 +180,8 @@ the extracted block.
 | refz.toml | refz_charge_err (refz_charge.err_pct), 5 us at 2.5 uA against the kit's devices | +-1% | -0.118 | -0.225 | -0.046 |
 | vth.toml | vth_ratio (vth_settle.ratio_err_pct), vth/vdd against 7/36 | +-0.5% | +0.148 | +0.142 | +0.178 |
 | vth.toml | vth_settling (vth_settle.t_settle_us), to 0.1% | <= 5 us | 1.84 | 2.23 | 1.49 |
+| bias.toml | bias_outputs_alike (bias_alone.split_pct), the two outputs apart | <= 1% | 0.019 | 0.023 | 0.015 |
+| pwr.toml | pwr_rail_dip (pwr_alone.dip_mv), 10 uA and one 100 fC edge | <= 100 mV | 73.8 | 75.1 | 84.8 |
 
 The isrc_alone bench feeds the drawn charge source from ideal PTAT currents in place of
 baize_bias, which is not drawn, and loads it with the extracted core. It runs the code sweep of

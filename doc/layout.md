@@ -156,8 +156,10 @@ mirror's size on vdd and two sections of Rb on vss.
 | 3 | the start-up pull-up MPU1 to MPU6 as three stacks of two (W = 0.42, L = 10), then the hvt enable pfets MIP and MEP |
 | right | Rb as four res_high_po sections (L = 32.15) between two dummy sections, standing from channel 0 to channel 3 |
 
-MN1 stands in the middle of the eight MN2 units, and the two output pairs of the pfet mirror
-stand either side of the diode MP2, so the mirror ratios keep a common centre along the row.
+MN1 stands in the middle of the eight MN2 units, so the 1 : 8 pair shares its centre along the
+row. In the pfet row MP1 and the diode MP2 stand in the middle, with the charge source's pair
+left of them and the buffer's right, so each output pair lies one pair's width off the diode's
+centre, on opposite sides.
 
 baize_pwr measures 37.9 x 27.0 um (1 023 um2, 147 fF of wiring). Its fourteen transistors
 take one nfet and one pfet strip (the header M3, hvt, W = 4, at the right end), and the 22 um

@@ -1,5 +1,12 @@
 source [file join [file dirname [info script]] rows.tcl]
 set cell baize_core
+set dry 0
+proc rect {layer x1 y1 x2 y2} {
+    global dry
+    if {$dry} return
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
 
 mim baize_core_ch 35.2 35.2
 mim baize_core_cc 21 21
@@ -7,173 +14,648 @@ mim baize_core_cb 5 5
 load $cell -force
 box 0 0 0 0
 
-# rows: tap KIND NET | ring KIND NET ... end | well NET ... end |
-# dev NAME MODEL W L NF {S/D nets left to right} GATE | res NAME L BOTTOM TOP
-set row(1) {
+# pitch of metal1 tracks and metal2 spines
+set P 0.46
+array set layers {
+    n {ndiff ndc nfet} nlvt {ndiff ndc nfetlvt}
+    p {pdiff pdc pfet} plvt {pdiff pdc pfetlvt}
+    tapp {psd psc} tapn {nsd nsc}
+}
+
+# rows: {tap p|n NET} {mos KIND W {NET {NAME L GATE} NET ...}} {res NAME L BOTTOM TOP}
+# {gap D} {nwell} ... {endwell}; a net of "-" is a diffusion node with no contact.
+# sources and drains drop on local interconnect into the channel below their row,
+# gates rise into the channel above
+
+# buffer: bias and enable switches, the nfet mirror AABBBBAA sharing its sources with
+# the output stage's 20 fingers, a dummy at each end
+set rowsA(1) {
     {tap p vss}
-    {dev MNe nfet_01v8 0.42 0.15 1 {enb vss} en}
-    {dev Mx1 nfet_01v8 0.42 0.15 1 {ibn vss} enb}
-    {dev Mx3 nfet_01v8 0.42 0.15 1 {o1 vss} enb}
-    {dev Mx4 nfet_01v8 0.42 0.15 1 {vout vss} enb}
-    {dev Mn0 nfet_01v8 2 2 1 {ibn vss} ibn}
-    {dev Mn1 nfet_01v8 2 2 1 {pb vss} ibn}
+    {mos n 0.42 {enb {MNe 0.15 en} vss {Mx1 0.15 enb} ibn}}
+    {mos n 0.42 {o1 {Mx3 0.15 enb} vss {Mx4 0.15 enb} vout}}
+    {mos n 2 {ibn {Mn0 2 ibn} vss {Mn1 2 ibn} pb}}
     {tap p vss}
-    {dev MD1 nfet_01v8_lvt 5 1 1 {vss vss} vss}
-    {dev M3a nfet_01v8_lvt 5 1 1 {od1 vss} od1}
-    {dev M4a nfet_01v8_lvt 5 1 1 {o1 vss} od1}
-    {dev M3b nfet_01v8_lvt 5 1 1 {od1 vss} od1}
-    {dev M4b nfet_01v8_lvt 5 1 1 {o1 vss} od1}
-    {dev M3c nfet_01v8_lvt 5 1 1 {od1 vss} od1}
-    {dev M4c nfet_01v8_lvt 5 1 1 {o1 vss} od1}
-    {dev M3d nfet_01v8_lvt 5 1 1 {od1 vss} od1}
-    {dev M4d nfet_01v8_lvt 5 1 1 {o1 vss} od1}
-    {dev MD2 nfet_01v8_lvt 5 1 1 {vss vss} vss}
+    {mos nlvt 5 {vss {MD1 1 vss} vss {M3a 1 od1} od1 {M3b 1 od1} vss {M4a 1 od1} o1 {M4b 1 od1}
+        vss {M4c 1 od1} o1 {M4d 1 od1} vss {M3c 1 od1} od1 {M3d 1 od1} vss
+        {M5a 1 o1} vout {M5b 1 o1} vss {M5c 1 o1} vout {M5d 1 o1} vss {M5e 1 o1} vout
+        {M5f 1 o1} vss {M5g 1 o1} vout {M5h 1 o1} vss {M5i 1 o1} vout {M5j 1 o1} vss
+        {M5k 1 o1} vout {M5l 1 o1} vss {M5m 1 o1} vout {M5n 1 o1} vss {M5o 1 o1} vout
+        {M5p 1 o1} vss {M5q 1 o1} vout {M5r 1 o1} vss {M5s 1 o1} vout {M5t 1 o1} vss
+        {MD2 1 vss} vss}}
     {tap p vss}
-    {dev M5a nfet_01v8_lvt 5 1 4 {vss vout vss vout vss} o1}
-    {dev M5b nfet_01v8_lvt 5 1 4 {vss vout vss vout vss} o1}
-    {dev M5c nfet_01v8_lvt 5 1 4 {vss vout vss vout vss} o1}
-    {dev M5d nfet_01v8_lvt 5 1 4 {vss vout vss vout vss} o1}
-    {dev M5e nfet_01v8_lvt 5 1 4 {vss vout vss vout vss} o1}
-    {tap p vss}
+}
+# pfet mirror: the diode unit, then output and tail units in drain-sharing pairs
+set rowsA(2) {
+    {nwell}
+    {tap n vdd}
+    {mos p 0.42 {enb {MPe 0.15 en} vdd {Mx2 0.15 en} pb}}
+    {tap n vdd}
+    {mos p 2 {pb {Mp0 2 pb} vdd {Mp2a 2 pb} vout {Mp2b 2 pb} vdd {Mp1a 2 pb} tail {Mp1b 2 pb}
+        vdd {Mp2c 2 pb} vout {Mp2d 2 pb} vdd {Mp2e 2 pb} vout {Mp2f 2 pb} vdd {Mp1c 2 pb} tail
+        {Mp1d 2 pb} vdd {Mp2g 2 pb} vout {Mp2h 2 pb} vdd {Mp2i 2 pb} vout {Mp2j 2 pb} vdd
+        {MD3 2 vdd} vdd}}
+    {tap n vdd}
+    {endwell}
+}
+# input pair ABBAABBA (A = M1 on vout, B = M2 on vh) between dummies; Rz outside the well
+set rowsA(3) {
+    {nwell}
+    {tap n vdd}
+    {mos plvt 10 {vdd {MD5 5 vdd} vdd}}
+    {mos plvt 10 {od1 {M1a 5 vout} tail {M2a 5 vh} o1 {M2b 5 vh} tail {M1b 5 vout} od1
+        {M1c 5 vout} tail {M2c 5 vh} o1 {M2d 5 vh} tail {M1d 5 vout} od1}}
+    {mos plvt 10 {vdd {MD6 5 vdd} vdd}}
+    {tap n vdd}
+    {endwell}
     {res Rz 5 o1 cz}
-    {tap p vss}
-}
-# mirror units interdigitated about the diode unit, input pair as ABBAABBA
-# about one centroid with dummies at the ends, in a guard ring of its own
-set row(2) {
-    {well vdd}
-    {tap n vdd}
-    {dev MPe pfet_01v8 0.42 0.15 1 {enb vdd} en}
-    {dev Mx2 pfet_01v8 0.42 0.15 1 {pb vdd} en}
-    {tap n vdd}
-    {dev MD3 pfet_01v8 2 2 1 {vdd vdd} vdd}
-    {dev Mp2a pfet_01v8 2 2 1 {vout vdd} pb}
-    {dev Mp1a pfet_01v8 2 2 1 {tail vdd} pb}
-    {dev Mp2b pfet_01v8 2 2 1 {vout vdd} pb}
-    {dev Mp2c pfet_01v8 2 2 1 {vout vdd} pb}
-    {dev Mp1b pfet_01v8 2 2 1 {tail vdd} pb}
-    {dev Mp2d pfet_01v8 2 2 1 {vout vdd} pb}
-    {dev Mp2e pfet_01v8 2 2 1 {vout vdd} pb}
-    {dev Mp0 pfet_01v8 2 2 1 {pb vdd} pb}
-    {dev Mp2f pfet_01v8 2 2 1 {vout vdd} pb}
-    {dev Mp2g pfet_01v8 2 2 1 {vout vdd} pb}
-    {dev Mp1c pfet_01v8 2 2 1 {tail vdd} pb}
-    {dev Mp2h pfet_01v8 2 2 1 {vout vdd} pb}
-    {dev Mp2i pfet_01v8 2 2 1 {vout vdd} pb}
-    {dev Mp1d pfet_01v8 2 2 1 {tail vdd} pb}
-    {dev Mp2j pfet_01v8 2 2 1 {vout vdd} pb}
-    {dev MD4 pfet_01v8 2 2 1 {vdd vdd} vdd}
-    {tap n vdd}
-    {ring n vdd}
-    {dev MD5 pfet_01v8_lvt 10 5 1 {vdd vdd} vdd}
-    {dev M1a pfet_01v8_lvt 10 5 1 {od1 tail} vout}
-    {dev M2a pfet_01v8_lvt 10 5 1 {o1 tail} vh}
-    {dev M2b pfet_01v8_lvt 10 5 1 {o1 tail} vh}
-    {dev M1b pfet_01v8_lvt 10 5 1 {od1 tail} vout}
-    {dev M1c pfet_01v8_lvt 10 5 1 {od1 tail} vout}
-    {dev M2c pfet_01v8_lvt 10 5 1 {o1 tail} vh}
-    {dev M2d pfet_01v8_lvt 10 5 1 {o1 tail} vh}
-    {dev M1d pfet_01v8_lvt 10 5 1 {od1 tail} vout}
-    {dev MD6 pfet_01v8_lvt 10 5 1 {vdd vdd} vdd}
-    {end}
-    {end}
-}
-# switch first, in its own ring, next to the bootstrap cap on the left
-set row(3) {
-    {ring p vss}
-    {dev Msw nfet_01v8 1 0.3 1 {vin vh} vg}
-    {end}
-    {dev Mb nfet_01v8 0.5 0.15 1 {cbot vin} vg}
-    {dev M4 nfet_01v8 1 0.15 1 {cbot vss} sbdd}
-    {dev Mprot nfet_01v8 1 0.15 1 {vg pp} vdd}
-    {dev Mpd nfet_01v8 1 0.15 1 {pp vss} sbd}
-    {dev M8 nfet_01v8 0.42 0.5 1 {z vin} st}
-    {tap p vss}
-    {dev MN1 nfet_01v8 0.84 0.15 1 {sb x1} smp}
-    {dev MN2 nfet_01v8 0.84 0.15 1 {x1 vss} en}
-    {dev MN3 nfet_01v8 0.5 0.15 1 {st vss} sb}
-    {dev MN4 nfet_01v8 0.5 0.15 1 {sbd vss} st}
-    {dev MN5 nfet_01v8 0.42 0.15 1 {sd1 vss} sbd}
-    {dev MN6 nfet_01v8 0.42 0.15 1 {sd2 vss} sd1}
-    {dev MN7 nfet_01v8 0.42 0.15 1 {sd3 vss} sd2}
-    {dev MN8 nfet_01v8 0.42 0.15 1 {sd4 vss} sd3}
-    {dev MN9 nfet_01v8 0.42 0.15 1 {sd5 vss} sd4}
-    {dev MN10 nfet_01v8 0.42 0.15 1 {sbdd vss} sd5}
-    {tap p vss}
-}
-# bootstrap pfets sit in their own well on the boosted node
-set row(4) {
-    {well vdd}
-    {tap n vdd}
-    {dev MP1 pfet_01v8 0.84 0.15 1 {sb vdd} smp}
-    {dev MP2 pfet_01v8 0.84 0.15 1 {sb vdd} en}
-    {dev MP3 pfet_01v8 0.84 0.35 1 {st vdd} sb}
-    {dev MP4 pfet_01v8 1 0.15 1 {sbd vdd} st}
-    {dev MP5 pfet_01v8 0.42 0.15 1 {sd1 vdd} sbd}
-    {dev MP6 pfet_01v8 0.42 0.15 1 {sd2 vdd} sd1}
-    {dev MP7 pfet_01v8 0.42 0.15 1 {sd3 vdd} sd2}
-    {dev MP8 pfet_01v8 0.42 0.15 1 {sd4 vdd} sd3}
-    {dev MP9 pfet_01v8 0.42 0.15 1 {sd5 vdd} sd4}
-    {dev MP10 pfet_01v8 0.42 0.15 1 {sbdd vdd} sd5}
-    {dev M6 pfet_01v8 0.42 0.15 1 {z vdd} st}
-    {tap n vdd}
-    {end}
-    {skip 2.0}
-    {well ctop}
-    {tap n ctop}
-    {dev Mtop pfet_01v8 1 0.25 1 {vg ctop} z}
-    {dev Mchg pfet_01v8 0.42 0.5 1 {ctop vdd} vg}
-    {tap n ctop}
-    {end}
 }
 
-# channels, bottom up: tracks for the gates of the row below, one track
-# both rows reach, tracks for the sources and drains of the row above
-set chan(0) {{} {} {enb vss ibn o1 vout pb od1}}
-set chan(1) {{en enb ibn vss od1 cz} {o1} {enb vdd pb tail od1 vout}}
-# hold node fenced by quiet tracks and kept far from vin
-# a grounded shield (=vss) runs between successive stages of the gate-drive
-# chain, whose edges are opposite, and on both sides of z
-set chan(2) {{en pb vout vdd} {vh} {vss cbot vg =vss z =vss pp x1 sb =vss st =vss sbd =vss sd1 =vss sd2 =vss sd3 =vss sd4 =vss sd5 =vss sbdd vin}}
-set chan(3) {{vg =vss sbdd vdd sbd =vss st smp sb en sd1 =vss sd2 =vss sd3 =vss sd4 =vss sd5} {} {sb vdd st =vss sbd =vss sd1 =vss sd2 =vss sd3 =vss sd4 =vss sd5 =vss sbdd =vss z =vss vg ctop}}
-set chan(4) {{smp en sb =vss st =vss sbd =vss sd1 =vss sd2 =vss sd3 =vss sd4 =vss sd5 =vss z =vss vg} {} {}}
-
-# metal4 spines by group, as rows beside, channels served, nets left to right
-# the switch's nets and supplies stay beside its rows, so that the hold cap
-# sits over nothing
-set spine_groups {
-    {3 4} {2 3 4} {z - smp vin cbot ctop vg sb - st - sbd - sd1 - sd2 - sd3 - sd4 - sd5 - sbdd en vdd vss}
-    {1 2} {0 1 2} {ibn enb pb o1 od1 cz}
-    {1 2} {0 1 2} {vss vdd en vout}
+# switch: the sampling nfet at the left end, beside the hold cap; the gate-drive
+# chain; the bottom plate's switches at the right end, beside the bootstrap cap
+set rowsB(1) {
+    {mos n 1 {vh {Msw 0.3 vg} vin}}
+    {tap p vss}
+    {mos n 0.84 {sb {MN1 0.15 smp} - {MN2 0.15 en} vss}}
+    {mos n 0.5 {st {MN3 0.15 sb} vss {MN4 0.15 st} sbd}}
+    {mos n 0.42 {d1 {MN5 0.15 sbd} vss {MN6 0.15 d1} d2}}
+    {mos n 0.42 {d3 {MN7 0.15 d2} vss {MN8 0.15 d3} d4}}
+    {mos n 0.42 {d5 {MN9 0.15 d4} vss {MN10 0.15 d5} sbdd}}
+    {tap p vss}
+    {mos n 1 {vss {M4 0.15 sbdd} cbot}}
+    {mos n 0.5 {cbot {Mb 0.15 vg} vin}}
+    {mos n 0.42 {vin {M8 0.5 st} z}}
+    {mos n 1 {vss {Mpd 0.15 sbd} - {Mprot 0.15 vdd} vg}}
+    {tap p vss}
 }
+# the bootstrap pfets in a well of their own on the boosted node, at the right end
+set rowsB(2) {
+    {gap 0.5}
+    {nwell}
+    {tap n vdd}
+    {mos p 0.84 {st {MP3 0.35 sb} vdd {MP1 0.15 smp} sb {MP2 0.15 en} vdd}}
+    {mos p 1 {sbd {MP4 0.15 st} vdd}}
+    {mos p 0.42 {z {M6 0.15 st} vdd {MP5 0.15 sbd} d1}}
+    {mos p 0.42 {d2 {MP6 0.15 d1} vdd {MP7 0.15 d2} d3}}
+    {mos p 0.42 {d4 {MP8 0.15 d3} vdd {MP9 0.15 d4} d5}}
+    {mos p 0.42 {sbdd {MP10 0.15 d5} vdd}}
+    {tap n vdd}
+    {endwell}
+    {gap 1.0}
+    {nwell}
+    {tap n ctop}
+    {mos p 0.42 {vdd {Mchg 0.5 vg} ctop}}
+    {mos p 1 {ctop {Mtop 0.25 z} vg}}
+    {tap n ctop}
+    {endwell}
+}
+
 set ports {vdd vss en ibn smp vin vout}
+# nets of the switch's drive: kept apart from each other and from vh
+set drive {smp sb st sbd d1 d2 d3 d4 d5 sbdd z vg ctop cbot pp}
 
-set prows {1 3}
-place_rows {1 2 3 4} $prows
-route
-paint_tracks
+# terminal count of every net, so that a net met once gets no track
+proc count_terms {rows} {
+    global uses
+    foreach item $rows {
+        switch [lindex $item 0] {
+            tap { incr uses([lindex $item 2]) }
+            res { incr uses([lindex $item 3]); incr uses([lindex $item 4]) }
+            mos {
+                foreach {net g} [lindex $item 3] {
+                    if {$net ne "-"} { incr uses($net) }
+                    if {$g ne ""} { incr uses([lindex $g 2]) }
+                }
+            }
+        }
+    }
+}
+proc routed {net} {
+    global uses ports
+    expr {$net ne "-" && ($net in $ports || ([info exists uses($net)] && $uses($net) > 1))}
+}
 
-# hold and compensation caps over nothing above the buffer, bootstrap cap
-# left of the switch, bottom plates to spines on metal3, top plates by metal4 tabs
-lassign $band(3) b3 t3
-set xc [expr {$group_end(1) + 3.0}]
-set ch [place_cap baize_core_ch $xc [expr {$b3 + 1.5}] 0]
-connector vss [lindex $ch 0] [expr {[lindex $ch 1] + 3.0}]
-# hold node straight down to its track in channel 2
-set xv [expr {[lindex $ch 0] + 3.0}]
-set yv [track_y 2 vh up]
-rect m4 [expr {$xv - 0.3}] [expr {$yv - 0.3}] [expr {$xv + 0.3}] [expr {[lindex $ch 1] + 2.0}]
-rect via3 [expr {$xv - 0.16}] [expr {$yv - 0.16}] [expr {$xv + 0.16}] [expr {$yv + 0.16}]
-box [g [expr {$xv - 0.3}]]um [g [expr {$yv - 0.3}]]um [g [expr {$xv + 0.3}]]um [g [expr {$yv + 0.3}]]um
-label vh c metal4
+# nets that a row drops below and raises above, and its height
+proc row_nets {rows} {
+    set down {}
+    set up {}
+    set h 0.6
+    foreach item $rows {
+        switch [lindex $item 0] {
+            tap { lappend down [lindex $item 2] }
+            res {
+                lappend down [lindex $item 3]
+                lappend up [lindex $item 4]
+                set h [expr {max($h, [lindex $item 2] + 5.2)}]
+            }
+            mos {
+                lassign $item - kind w seq
+                set stag 0
+                foreach {net g} $seq {
+                    lappend down $net
+                    if {$g ne ""} {
+                        lappend up [lindex $g 2]
+                        if {[lindex $g 1] < 0.3} { set stag 1 }
+                    }
+                }
+                set h [expr {max($h, $w + ($stag ? 1.075 : 0.525))}]
+            }
+        }
+    }
+    set down [lsearch -all -inline -not -exact [lsort -unique [lmap n $down { expr {[routed $n] ? $n : "-"} }]] -]
+    set up [lsearch -all -inline -not -exact [lsort -unique [lmap n $up { expr {[routed $n] ? $n : "-"} }]] -]
+    list $down $up $h
+}
 
-set cc [place_cap baize_core_cc $xc [expr {[lindex $ch 3] + 2.0}] 1]
-connector cz [top_tab $cc right [expr {[lindex $cc 1] + 3.0}]] [expr {[lindex $cc 1] + 3.0}]
-connector vout [lindex $cc 2] [expr {[lindex $cc 3] - 3.0}]
+# track order of a channel: the row below's gates, the shared nets, the row above's
+# sources and drains; a set order(CHAN) overrides it; grounded shields (=vss) go
+# between two drive nets and beside vh
+proc chan_order {c lower upper} {
+    global order drive drystubs
+    set shared [lmap n $lower { expr {$n in $upper ? $n : [continue]} }]
+    set lo [lmap n $lower { expr {$n in $shared ? [continue] : $n} }]
+    set hi [lmap n $upper { expr {$n in $shared ? [continue] : $n} }]
+    if {[info exists order($c)]} {
+        set want [lsort [concat $lower $hi]]
+        set have [lsort -unique [lmap n $order($c) { expr {[string index $n 0] eq "=" ? [continue] : $n} }]]
+        if {$want ne $have} { error "order($c): $have against $want" }
+        set pref $order($c)
+    } else {
+        set pref [concat $lo $shared $hi]
+    }
+    # a stub rising from below must end under one dropping from above at the same x
+    set ups {}
+    set downs {}
+    foreach s $drystubs {
+        lassign $s x y net ch dir
+        if {$ch ne $c} continue
+        if {$dir eq "up"} { lappend ups [list $x $net] } else { lappend downs [list $x $net] }
+    }
+    foreach u $ups {
+        foreach d $downs {
+            if {[lindex $u 1] ne [lindex $d 1] && abs([lindex $u 0] - [lindex $d 0]) < 0.345} {
+                lappend below([lindex $d 1]) [lindex $u 1]
+            }
+        }
+    }
+    set list {}
+    set left [lmap n $pref { expr {[string index $n 0] eq "=" ? [continue] : $n} }]
+    while {[llength $left]} {
+        set pick ""
+        foreach n $left {
+            set ok 1
+            if {[info exists below($n)]} {
+                foreach m $below($n) { if {$m in $left} { set ok 0 } }
+            }
+            if {$ok} { set pick $n; break }
+        }
+        if {$pick eq ""} { error "$c: no track order for $left" }
+        lappend list $pick
+        set left [lsearch -all -inline -not -exact $left $pick]
+    }
+    set bare [lmap n $pref { expr {[string index $n 0] eq "=" ? [continue] : $n} }]
+    if {[info exists order($c)] && $list ne $bare} { error "order($c) breaks a stub: $list" }
+    set out {}
+    foreach n $list {
+        set prev [lindex $out end]
+        if {$prev ne ""} {
+            if {($n in $drive && $prev in $drive) || ($n eq "vh" && $prev ni {vss vdd}) \
+                    || ($prev eq "vh" && $n ni {vss vdd})} {
+                lappend out =vss
+            }
+        }
+        lappend out $n
+    }
+    return $out
+}
 
-set cb [place_cap baize_core_cb [expr {$x0 - 11.0}] [expr {($b3 + $t3) / 2 - 3.0}] 1]
-connector ctop [top_tab $cb right [expr {$b3 + 0.5}]] [expr {$b3 + 0.5}]
-connector cbot [lindex $cb 2] [expr {$t3 - 0.5}]
+# channels of a column, bottom up, from the rows' nets
+proc plan_column {col} {
+    global tracks
+    upvar #0 rows$col rows
+    set prev_up {}
+    set n [llength [array names rows]]
+    for {set r 1} {$r <= $n + 1} {incr r} {
+        set down {}
+        set up {}
+        if {$r <= $n} { lassign [row_nets $rows($r)] down up }
+        set c $col:[expr {$r - 1}]
+        set tracks($c) [chan_order $c $prev_up $down]
+        set prev_up $up
+    }
+}
+proc chan_h {c} {
+    global tracks P
+    expr {([llength $tracks($c)] + 1) * $P}
+}
 
-finish $cell $ports
+proc stub {x y net c dir} {
+    global stubs
+    if {[routed $net]} { lappend stubs [list $x $y $net $c $dir] }
+}
+
+# transistors of one diffusion, left to right; returns the right edge
+proc draw_mos {kind w seq x base cdown cup} {
+    global layers
+    lassign $layers($kind) diff cont gate
+    set xs $x
+    set last [expr {[llength $seq] - 1}]
+    set prev {}
+    for {set i 0} {$i <= $last} {incr i 2} {
+        set net [lindex $seq $i]
+        set wd [expr {$net eq "-" ? 0.28 : 0.30}]
+        set xc [expr {$x + $wd / 2}]
+        if {$net ne "-"} {
+            set y1 [expr {$base + 0.12}]
+            set y2 [expr {max($base + $w - 0.12, $y1 + 0.17)}]
+            rect $cont [expr {$xc - 0.085}] $y1 [expr {$xc + 0.085}] $y2
+            rect li [expr {$xc - 0.085}] [expr {$y1 - 0.05}] [expr {$xc + 0.085}] [expr {$y2 + 0.08}]
+            stub $xc $y1 $net $cdown down
+        }
+        set x [expr {$x + $wd}]
+        if {$i == $last} break
+        lassign [lindex $seq [expr {$i + 1}]] name l gnet
+        set xg [expr {$x + $l / 2.0}]
+        set level 0
+        if {$l < 0.3 && $prev ne "" && [lindex $prev 2] < 0.3 && $xg - [lindex $prev 0] < 0.75} {
+            set level [expr {1 - [lindex $prev 1]}]
+        }
+        set prev [list $xg $level $l]
+        set yp [expr {$base + $w + 0.35 + 0.55 * $level}]
+        set hw [expr {max(0.135, $l / 2.0)}]
+        rect poly $x [expr {$base - 0.13}] [expr {$x + $l}] $yp
+        rect poly [expr {$xg - $hw}] [expr {$yp - 0.165}] [expr {$xg + $hw}] [expr {$yp + 0.165}]
+        rect $gate $x $base [expr {$x + $l}] [expr {$base + $w}]
+        rect pc [expr {$xg - 0.085}] [expr {$yp - 0.085}] [expr {$xg + 0.085}] [expr {$yp + 0.085}]
+        rect li [expr {$xg - 0.085}] [expr {$yp - 0.175}] [expr {$xg + 0.085}] [expr {$yp + 0.175}]
+        stub $xg $yp $gnet $cup up
+        set x [expr {$x + $l}]
+    }
+    rect $diff $xs $base $x [expr {$base + $w}]
+    return $x
+}
+
+proc draw_row {col r x base} {
+    global layers
+    upvar #0 rows$col rows
+    set cdown $col:[expr {$r - 1}]
+    set cup $col:$r
+    set wtop 0.6
+    foreach item $rows($r) {
+        switch [lindex $item 0] {
+            tap {
+                lassign $layers(tap[lindex $item 1]) d c
+                rect $d $x $base [expr {$x + 0.45}] [expr {$base + 0.6}]
+                set xc [expr {$x + 0.225}]
+                rect $c [expr {$xc - 0.085}] [expr {$base + 0.12}] [expr {$xc + 0.085}] [expr {$base + 0.48}]
+                rect li [expr {$xc - 0.085}] [expr {$base + 0.07}] [expr {$xc + 0.085}] [expr {$base + 0.56}]
+                stub $xc [expr {$base + 0.12}] [lindex $item 2] $cdown down
+                set x [expr {$x + 0.45 + 0.5}]
+            }
+            mos {
+                lassign $item - kind w seq
+                set x [expr {[draw_mos $kind $w $seq $x $base $cdown $cup] + 0.5}]
+                set wtop [expr {max($wtop, $w)}]
+            }
+            res {
+                lassign $item - name l bot top
+                set cb [place_res $name $l $x $base]
+                set mid [expr {([lindex $cb 1] + [lindex $cb 3]) / 2}]
+                set b [bound xpc [lindex $cb 0] [lindex $cb 1] [lindex $cb 2] $mid]
+                set t [bound xpc [lindex $cb 0] $mid [lindex $cb 2] [lindex $cb 3]]
+                stub [expr {([lindex $b 0] + [lindex $b 2]) / 2}] [expr {[lindex $b 3] - 0.1}] $bot $cdown down
+                stub [expr {([lindex $t 0] + [lindex $t 2]) / 2}] [expr {[lindex $t 1] + 0.1}] $top $cup up
+                set x [expr {[lindex $cb 2] + 0.5}]
+                if {$::dry} { select cell $name; delete; select clear }
+            }
+            gap { set x [expr {$x + [lindex $item 1]}] }
+            nwell {
+                set ws $x
+                set wtop 0.6
+                set x [expr {$x + 0.25}]
+            }
+            endwell {
+                set we [expr {$x - 0.5 + 0.25}]
+                rect nwell $ws [expr {$base - 0.4}] $we [expr {$base + $wtop + 0.3}]
+                set x [expr {$we + 0.5}]
+            }
+        }
+    }
+    return [expr {$x - 0.5}]
+}
+
+# a column of rows from x0, y0 upwards; returns its right and top edges
+proc draw_column {col x0 y0} {
+    global chan_y
+    upvar #0 rows$col rows
+    set n [llength [array names rows]]
+    set y $y0
+    set right $x0
+    for {set r 1} {$r <= $n} {incr r} {
+        set c $col:[expr {$r - 1}]
+        set chan_y($c) $y
+        set base [expr {$y + [chan_h $c] + 0.45}]
+        set right [expr {max($right, [draw_row $col $r $x0 $base])}]
+        set y [expr {$base + [lindex [row_nets $rows($r)] 2] + 0.1}]
+    }
+    set chan_y($col:$n) $y
+    list $right [expr {$y + [chan_h $col:$n]}]
+}
+
+proc track_y {c i} {
+    global chan_y P
+    expr {$chan_y($c) + $P * ($i + 1)}
+}
+proc mcon_at {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.145}] [expr {$y - 0.13}] [expr {$x + 0.145}] [expr {$y + 0.13}]
+}
+proc via1_at {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+proc via2_at {x y} {
+    rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+proc via3_at {x y} {
+    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+
+# stubs to their tracks; a list of local-interconnect stubs for the clash check
+proc drop_stubs {} {
+    global stubs tracks span lis
+    set lis {}
+    foreach s $stubs {
+        lassign $s x y net c dir
+        set i [lsearch -exact $tracks($c) $net]
+        if {$i < 0} { error "$net has no track in $c" }
+        set ty [track_y $c $i]
+        set y1 [expr {min($y, $ty - 0.085)}]
+        set y2 [expr {max($y, $ty + 0.085)}]
+        rect li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+        # a stub of the same net close by shares its contact to the track
+        set near ""
+        if {[info exists span($c,$i)]} {
+            foreach xo $span($c,$i) { if {abs($xo - $x) < 0.36} { set near $xo } }
+        }
+        if {$near eq ""} {
+            mcon_at $x $ty
+            lappend span($c,$i) $x
+        } else {
+            rect li [expr {min($x, $near) - 0.085}] [expr {$ty - 0.085}] [expr {max($x, $near) + 0.085}] [expr {$ty + 0.085}]
+        }
+        lappend lis [list $x $y1 $y2 $net]
+    }
+    set bad 0
+    set n [llength $lis]
+    for {set a 0} {$a < $n} {incr a} {
+        lassign [lindex $lis $a] xa a1 a2 na
+        for {set b [expr {$a + 1}]} {$b < $n} {incr b} {
+            lassign [lindex $lis $b] xb b1 b2 nb
+            if {$na eq $nb || abs($xa - $xb) >= 0.34} continue
+            if {$a1 < $b2 + 0.17 && $b1 < $a2 + 0.17} {
+                puts "li clash: $na at $xa and $nb at $xb"
+                incr bad
+            }
+        }
+    }
+    return $bad
+}
+
+# one metal2 spine for each net on more than one track, each port and each net
+# a cap joins; placed from the net's preferred x outwards, clear of the others
+proc place_spines {} {
+    global tracks span spine spx pins ports drive P edge porty
+    set need {}
+    foreach c [array names tracks] {
+        set i 0
+        foreach n $tracks($c) {
+            if {[string index $n 0] eq "="} { set n [string range $n 1 end] }
+            if {[info exists span($c,$i)] || [string index [lindex $tracks($c) $i] 0] eq "="} {
+                lappend ys($n) [track_y $c $i]
+                if {[info exists span($c,$i)]} { lappend xs($n) {*}$span($c,$i) }
+            }
+            incr i
+        }
+    }
+    foreach n [array names ys] {
+        if {[llength $ys($n)] > 1 || $n in $ports || [info exists pins($n)]} { lappend need $n }
+    }
+    foreach n $ports { if {$n ni $need} { error "port $n has no track" } }
+    set first [lmap n [array names spx] { expr {$n in $need ? $n : [continue]} }]
+    set rest {}
+    foreach n $need { if {$n ni $first} { lappend rest [list $n [llength $ys($n)]] } }
+    set rest [lmap e [lsort -integer -decreasing -index 1 $rest] { lindex $e 0 }]
+    set placed {}
+    foreach n [concat $first $rest] {
+        set lo [tcl::mathfunc::min {*}$ys($n)]
+        set hi [tcl::mathfunc::max {*}$ys($n)]
+        if {[info exists pins($n)]} {
+            set lo [tcl::mathfunc::min $lo {*}$pins($n)]
+            set hi [tcl::mathfunc::max $hi {*}$pins($n)]
+        }
+        if {[info exists porty($n)]} {
+            set lo [expr {min($lo, $porty($n))}]
+            set hi [expr {max($hi, $porty($n))}]
+        }
+        if {[info exists spx($n)]} {
+            set x0 $spx($n)
+        } else {
+            set sx [lsort -real $xs($n)]
+            set x0 [lindex $sx [expr {[llength $sx] / 2}]]
+        }
+        set x0 [expr {round($x0 / 0.005) * 0.005}]
+        for {set k 0} {$k < 400} {incr k} {
+            set x [expr {$x0 + (($k % 2) ? 1 : -1) * (($k + 1) / 2) * $P}]
+            if {[info exists spx($n)] && $k > 0} { error "spine of $n at $x0 is not clear" }
+            set ok 1
+            foreach s $placed {
+                lassign $s m xm mlo mhi
+                set d $P
+                if {($m in $drive || $m eq "vh") && ($n in $drive || $n eq "vh")} { set d [expr {3 * $P}] }
+                if {abs($xm - $x) < $d - 0.001 && $lo < $mhi + 0.6 && $mlo < $hi + 0.6} { set ok 0; break }
+            }
+            if {$ok} break
+        }
+        lappend placed [list $n $x $lo $hi]
+        set spine($n) [list $x $lo $hi]
+    }
+}
+
+# tracks out to their spines, shields across their channel, spines
+proc paint_routes {} {
+    global tracks span spine
+    foreach c [array names tracks] {
+        set all {}
+        foreach k [array names span $c,*] { lappend all {*}$span($k) }
+        if {![llength $all]} continue
+        set xa [expr {[tcl::mathfunc::min {*}$all] - 0.3}]
+        set xb [expr {[tcl::mathfunc::max {*}$all] + 0.3}]
+        set i 0
+        foreach n $tracks($c) {
+            set ty [track_y $c $i]
+            if {[string index $n 0] eq "="} {
+                set n [string range $n 1 end]
+                set a $xa
+                set b $xb
+            } elseif {[info exists span($c,$i)]} {
+                set a [expr {[tcl::mathfunc::min {*}$span($c,$i)] - 0.145}]
+                set b [expr {[tcl::mathfunc::max {*}$span($c,$i)] + 0.145}]
+            } else {
+                incr i
+                continue
+            }
+            if {[info exists spine($n)]} {
+                set xs [lindex $spine($n) 0]
+                set a [expr {min($a, $xs - 0.16)}]
+                set b [expr {max($b, $xs + 0.16)}]
+                via1_at $xs $ty
+            }
+            rect m1 $a [expr {$ty - 0.13}] $b [expr {$ty + 0.13}]
+            incr i
+        }
+    }
+    foreach n [array names spine] {
+        lassign $spine($n) x lo hi
+        rect m2 [expr {$x - 0.13}] [expr {$lo - 0.16}] [expr {$x + 0.13}] [expr {$hi + 0.16}]
+    }
+}
+
+# a via stack from a track up to metal3, and metal3 on to y
+proc drop {x ty y} {
+    via1_at $x $ty
+    via2_at $x $ty
+    rect m3 [expr {$x - 0.3}] [expr {min($ty, $y) - 0.3}] [expr {$x + 0.3}] [expr {max($ty, $y) + 0.3}]
+}
+# the capm area of a placed cap: the cell's metal3 reaches 0.2 beyond it on the
+# left, top and bottom
+proc capm {cb w} {
+    lassign $cb x1 y1
+    list [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x1 + 0.2 + $w}] [expr {$y1 + 0.2 + $w}]
+}
+proc label_at {net layer x y} {
+    box [g [expr {$x - 0.1}]]um [g [expr {$y - 0.1}]]um [g [expr {$x + 0.1}]]um [g [expr {$y + 0.1}]]um
+    label $net c $layer
+}
+
+# placement: the buffer's column at the bottom, the hold cap above its left part with
+# the switch's column beside it, the compensation cap right of the buffer and the
+# bootstrap cap right of the switch
+set order(A:3) {cz vdd vout vh}
+set order(B:0) {vh vss vin sb st sbd d1 d2 d3 d4 d5 sbdd cbot vg z}
+foreach col {A B} {
+    upvar #0 rows$col rows
+    foreach r [array names rows] { count_terms $rows($r) }
+}
+incr uses(cz)
+set xb [expr {0.5 + 35.2 + 1.86 + 2.5}]
+set dry 1
+set stubs {}
+foreach {col x0} [list A 0.5 B $xb] {
+    upvar #0 rows$col rows
+    foreach r [lsort -integer [array names rows]] { draw_row $col $r $x0 0 }
+}
+set drystubs $stubs
+set dry 0
+plan_column A
+plan_column B
+set stubs {}
+lassign [draw_column A 0.5 0.5] a_right a_top
+
+set ch [place_cap baize_core_ch 0.5 [expr {$a_top + 2.0}] 0]
+if {abs([lindex $ch 2] + 2.5 - $xb) > 0.01} { error "hold cap is [lindex $ch 2]" }
+lassign [draw_column B $xb $a_top] b_right b_top
+set i [lsearch -exact $tracks(A:3) cz]
+set cc [place_cap baize_core_cc [expr {$a_right + 3.0}] [expr {[track_y A:3 $i] - 19.0}] 0]
+set cb [place_cap baize_core_cb [expr {$b_right + 5.0}] [expr {$a_top + 4.0}] 0]
+foreach c {ch cc cb} { puts "$c [set $c]" }
+foreach c [lsort [array names tracks]] { puts "chan $c [format %.2f $chan_y($c)] $tracks($c)" }
+puts "columns: A $a_right $a_top B $xb $b_right $b_top"
+
+# hold node: the cap's top plate down a metal4 tab to metal3 between the columns,
+# over to the spine that joins the pair's gates (A:3) and the switch (B:0)
+set y_vh $a_top
+set x_vh [expr {$xb - 0.8}]
+set spx(vh) $x_vh
+set pins(vh) [list $y_vh]
+# supplies and enable at the right, clear of the switch
+set x_sup [expr {max($a_right, $b_right) + 0.8}]
+set spx(vss) $x_sup
+set spx(vdd) [expr {$x_sup + $P}]
+set spx(en) [expr {$x_sup + 2 * $P}]
+set top [expr {max([lindex $ch 3], $b_top, [lindex $cb 3]) + 0.5}]
+foreach n {vdd vss en ibn vout} { set porty($n) 0.16 }
+foreach n {smp vin} { set porty($n) [expr {$top - 0.16}] }
+# the caps' other plates: cz and vout of Cc, ctop and cbot of Cb
+set i [lsearch -exact $tracks(A:3) cz]
+set pins(cz) [list [track_y A:3 $i]]
+set pins(vout) [list [expr {[lindex $cc 1] + 2.0}]]
+set pins(ctop) [list [expr {[lindex $cb 1] + 1.0}]]
+set pins(cbot) [list [expr {[lindex $cb 3] - 1.0}]]
+
+set bad [drop_stubs]
+place_spines
+paint_routes
+foreach n [lsort [array names spine]] { puts "spine $n $spine($n)" }
+
+# hold cap: tab and strap
+lassign [capm $ch 35.2] mx1 my1 mx2 my2
+set xt [expr {$mx2 - 3.0}]
+rect m4 [expr {$xt - 0.3}] [expr {$y_vh - 0.3}] [expr {$xt + 0.3}] [expr {$my1 + 1.5}]
+via3_at $xt $y_vh
+rect m3 [expr {$xt - 0.3}] [expr {$y_vh - 0.3}] [expr {$x_vh + 0.3}] [expr {$y_vh + 0.3}]
+via2_at $x_vh $y_vh
+label_at vh metal4 $xt [expr {$y_vh + 0.5}]
+# its bottom plate down to the grounded shield under vh
+set i [lsearch -exact $tracks(A:3) =vss]
+drop [expr {$mx1 + 10.0}] [track_y A:3 $i] [expr {$my1 + 0.2}]
+
+# compensation cap: cz on a metal4 tab left, vout on metal3 left
+lassign [capm $cc 21] mx1 my1 mx2 my2
+set y [lindex $pins(cz) 0]
+lassign $spine(cz) x
+rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$mx1 + 1.5}] [expr {$y + 0.3}]
+via3_at $x $y
+via2_at $x $y
+set y [lindex $pins(vout) 0]
+lassign $spine(vout) x
+rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {[lindex $cc 0] + 0.3}] [expr {$y + 0.3}]
+via2_at $x $y
+
+# bootstrap cap: ctop on a metal4 tab left, cbot on metal3 left
+lassign [capm $cb 5] mx1 my1 mx2 my2
+set y [lindex $pins(ctop) 0]
+lassign $spine(ctop) x
+rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$mx1 + 1.5}] [expr {$y + 0.3}]
+via3_at $x $y
+via2_at $x $y
+set y [lindex $pins(cbot) 0]
+lassign $spine(cbot) x
+rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {[lindex $cb 0] + 0.3}] [expr {$y + 0.3}]
+via2_at $x $y
+
+# ports on metal2 at the edges
+set k 0
+foreach n $ports {
+    lassign $spine($n) x
+    box [g [expr {$x - 0.13}]]um [g [expr {$porty($n) - 0.16}]]um [g [expr {$x + 0.13}]]um [g [expr {$porty($n) + 0.16}]]um
+    label $n c metal2
+    port make [incr k]
+}
+
+select top cell
+puts "$cell: [lmap v [box values] { expr {$v / 200.0} }] um, li clashes $bad"
+drc on
+drc check
+drc catchup
+set n [drc listall count total]
+puts "$cell DRC: $n"
+if {$n > 0} { puts [drc listall why] }
+writeall force
+gds write $cell
+lef write $cell -hide
 quit -noprompt

@@ -30,6 +30,7 @@ array set layers {
 # buffer: bias and enable switches, the nfet mirror AABBBBAA sharing its sources with
 # the output stage's 20 fingers, a dummy at each end
 set rowsA(1) {
+    {strip p vss}
     {tap p vss}
     {mos n 0.42 {enb {MNe 0.15 en} vss {Mx1 0.15 enb} ibn}}
     {mos n 0.42 {o1 {Mx3 0.15 enb} vss {Mx4 0.15 enb} vout}}
@@ -43,10 +44,12 @@ set rowsA(1) {
         {M5p 1 o1} vss {M5q 1 o1} vout {M5r 1 o1} vss {M5s 1 o1} vout {M5t 1 o1} vss
         {MD2 1 vss} vss}}
     {tap p vss}
+    {endstrip}
 }
 # pfet mirror: the diode unit, then output and tail units in drain-sharing pairs
 set rowsA(2) {
     {nwell}
+    {strip n vdd}
     {tap n vdd}
     {mos p 0.42 {enb {MPe 0.15 en} vdd {Mx2 0.15 en} pb}}
     {tap n vdd}
@@ -55,18 +58,22 @@ set rowsA(2) {
         {Mp1d 2 pb} vdd {Mp2g 2 pb} vout {Mp2h 2 pb} vdd {Mp2i 2 pb} vout {Mp2j 2 pb} vdd
         {MD3 2 vdd} vdd}}
     {tap n vdd}
+    {endstrip}
     {endwell}
 }
 # input pair ABBAABBA (A = M1 on vout, B = M2 on vh) between dummies; Rz outside the well
 set rowsA(3) {
     {nwell}
+    {strip n vdd}
     {tap n vdd}
     {mos plvt 10 {vdd {MD5 5 vdd} vdd}}
     {mos plvt 10 {od1 {M1a 5 vout} tail {M2a 5 vh} o1 {M2b 5 vh} tail {M1b 5 vout} od1
         {M1c 5 vout} tail {M2c 5 vh} o1 {M2d 5 vh} tail {M1d 5 vout} od1}}
     {mos plvt 10 {vdd {MD6 5 vdd} vdd}}
     {tap n vdd}
+    {endstrip}
     {endwell}
+    {gap 0.6}
     {res Rz 5 o1 cz}
 }
 
@@ -294,12 +301,53 @@ proc draw_mos {kind w seq x base cdown cup} {
     return $x
 }
 
+proc has_strip {rows} { expr {[lsearch -index 0 $rows strip] >= 0} }
+
+# a body strip under a row: tap diffusion with contacts between the row's stubs,
+# joined on metal1 and to the row's own taps, so that no device is far from a tap
+proc draw_strip {kind net x1 x2 base from} {
+    global stubs layers
+    lassign $layers(tap$kind) d c
+    set busy {}
+    set ties {}
+    foreach s [lrange $stubs $from end] {
+        lassign $s x y n ch dir
+        if {$dir ne "down" || $x < $x1 - 0.5 || $x > $x2 + 0.5} continue
+        lappend busy $x
+        if {$n eq $net} { lappend ties $x }
+    }
+    rect $d $x1 [expr {$base - 0.86}] $x2 [expr {$base - 0.45}]
+    set yc [expr {$base - 0.655}]
+    set xs {}
+    for {set x [expr {$x1 + 0.3}]} {$x <= $x2 - 0.3} {set x [expr {$x + 0.05}]} {
+        set free 1
+        foreach b [concat $busy $xs] {
+            if {abs($b - $x) < ([lsearch -exact $xs $b] >= 0 ? 1.5 : 0.45)} { set free 0; break }
+        }
+        if {$free} { lappend xs $x }
+    }
+    foreach x $xs {
+        rect $c [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
+        rect li [expr {$x - 0.085}] [expr {$yc - 0.165}] [expr {$x + 0.085}] [expr {$yc + 0.165}]
+        mcon_at $x $yc
+    }
+    foreach x $ties { mcon_at $x $yc }
+    set all [concat $xs $ties]
+    if {[llength $all]} {
+        rect m1 [expr {[tcl::mathfunc::min {*}$all] - 0.145}] [expr {$yc - 0.13}] \
+                [expr {[tcl::mathfunc::max {*}$all] + 0.145}] [expr {$yc + 0.13}]
+    }
+}
+
 proc draw_row {col r x base} {
-    global layers
+    global layers stubs
     upvar #0 rows$col rows
     set cdown $col:[expr {$r - 1}]
     set cup $col:$r
     set wtop 0.6
+    set from [llength $stubs]
+    set strips {}
+    set wb [expr {[has_strip $rows($r)] ? 1.05 : 0.4}]
     foreach item $rows($r) {
         switch [lindex $item 0] {
             tap {
@@ -335,10 +383,19 @@ proc draw_row {col r x base} {
             }
             endwell {
                 set we [expr {$x - 0.5 + 0.25}]
-                rect nwell $ws [expr {$base - 0.4}] $we [expr {$base + $wtop + 0.3}]
+                rect nwell $ws [expr {$base - $wb}] $we [expr {$base + $wtop + 0.3}]
                 set x [expr {$we + 0.5}]
             }
+            strip { set sx [lrange $item 1 2]; lappend sx $x }
+            endstrip {
+                lassign $sx kind net x1
+                lappend strips [list $kind $net $x1 [expr {$x - 0.5}]]
+            }
         }
+    }
+    foreach st $strips {
+        lassign $st kind net x1 x2
+        draw_strip $kind $net $x1 $x2 $base $from
     }
     return [expr {$x - 0.5}]
 }
@@ -353,7 +410,7 @@ proc draw_column {col x0 y0} {
     for {set r 1} {$r <= $n} {incr r} {
         set c $col:[expr {$r - 1}]
         set chan_y($c) $y
-        set base [expr {$y + [chan_h $c] + 0.45}]
+        set base [expr {$y + [chan_h $c] + ([has_strip $rows($r)] ? 0.95 : 0.45)}]
         set right [expr {max($right, [draw_row $col $r $x0 $base])}]
         set y [expr {$base + [lindex [row_nets $rows($r)] 2] + 0.1}]
     }

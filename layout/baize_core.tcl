@@ -77,37 +77,28 @@ set rowsA(3) {
     {res Rz 5 o1 cz}
 }
 
-# switch: the sampling nfet at the left end, beside the hold cap; the gate-drive
-# chain; the bottom plate's switches at the right end, beside the bootstrap cap
+# switch: the sampling nfet at the left end, beside the hold cap, the gate-drive logic
+# (nand, the level shifter's inverter, the delay chain), the bottom plate's switches,
+# the gate's pull-down and the bootstrap pfets in a well of their own on the boosted node
 set rowsB(1) {
     {mos n 1 {vh {Msw 0.3 vg} vin}}
     {tap p vss}
-    {mos n 0.84 {sb {MN1 0.15 smp} - {MN2 0.15 en} vss}}
-    {mos n 0.5 {st {MN3 0.15 sb} vss {MN4 0.15 st} sbd}}
-    {mos n 0.42 {d1 {MN5 0.15 sbd} vss {MN6 0.15 d1} d2}}
-    {mos n 0.42 {d3 {MN7 0.15 d2} vss {MN8 0.15 d3} d4}}
-    {mos n 0.42 {d5 {MN9 0.15 d4} vss {MN10 0.15 d5} sbdd}}
+    {cmos {
+        {0.84 0.84 {sb - vss} {sb vdd sb*} {{0.15 0.15 smp H} {0.15 0.15 en L}}}
+        {0.5 0.84 {st vss} {st vdd} {{0.15 0.35 sb H}}}
+        {0.42 0.42 {<vin z} {vdd >z} {{0.5 0.15 st L}}}
+        {0.5 1 {vss sbd} {vdd >sbd} {{0.15 0.15 st L}}}
+        {0.42 0.42 {d1 vss d2} {d1 vdd d2} {{0.15 0.15 sbd H} {0.15 0.15 d1 L}}}
+        {0.42 0.42 {d3 vss d4} {d3 vdd d4} {{0.15 0.15 d2 H} {0.15 0.15 d3 L}}}
+        {0.42 0.42 {d5 vss sbdd} {d5 vdd >sbdd} {{0.15 0.15 d4 H} {0.15 0.15 d5 L}}}
+    }}
+    {gap 0.3}
     {tap p vss}
     {mos n 1 {vss {M4 0.15 sbdd} cbot}}
     {mos n 0.5 {cbot {Mb 0.15 vg} vin}}
-    {mos n 0.42 {vin {M8 0.5 st} z}}
     {mos n 1 {vss {Mpd 0.15 sbd} - {Mprot 0.15 vdd} vg}}
     {tap p vss}
-}
-# the bootstrap pfets in a well of their own on the boosted node, at the right end
-set rowsB(2) {
-    {gap 0.5}
-    {nwell}
-    {tap n vdd}
-    {mos p 0.84 {st {MP3 0.35 sb} vdd {MP1 0.15 smp} sb {MP2 0.15 en} vdd}}
-    {mos p 1 {sbd {MP4 0.15 st} vdd}}
-    {mos p 0.42 {z {M6 0.15 st} vdd {MP5 0.15 sbd} d1}}
-    {mos p 0.42 {d2 {MP6 0.15 d1} vdd {MP7 0.15 d2} d3}}
-    {mos p 0.42 {d4 {MP8 0.15 d3} vdd {MP9 0.15 d4} d5}}
-    {mos p 0.42 {sbdd {MP10 0.15 d5} vdd}}
-    {tap n vdd}
-    {endwell}
-    {gap 1.0}
+    {gap 0.3}
     {nwell}
     {tap n ctop}
     {mos p 0.42 {vdd {Mchg 0.5 vg} ctop}}
@@ -126,6 +117,10 @@ proc count_terms {rows} {
     foreach item $rows {
         switch [lindex $item 0] {
             tap { incr uses([lindex $item 2]) }
+            cmos {
+                lassign [cmos_nets [lindex $item 1]] d u
+                foreach n [concat $d $u] { incr uses($n) }
+            }
             res { incr uses([lindex $item 3]); incr uses([lindex $item 4]) }
             mos {
                 foreach {net g} [lindex $item 3] {
@@ -149,6 +144,12 @@ proc row_nets {rows} {
     foreach item $rows {
         switch [lindex $item 0] {
             tap { lappend down [lindex $item 2] }
+            cmos {
+                lassign [cmos_nets [lindex $item 1]] d u
+                lappend down {*}$d
+                lappend up {*}$u
+                set h [expr {max($h, [cmos_height [lindex $item 1]])}]
+            }
             res {
                 lappend down [lindex $item 3]
                 lappend up [lindex $item 4]
@@ -301,6 +302,176 @@ proc draw_mos {kind w seq x base cdown cup} {
     return $x
 }
 
+# logic drawn as in a standard cell: nfets below, pfets above, one vertical poly a gate,
+# outputs on local interconnect straps across the gap, inputs on metal1 at one of two
+# levels in the gap. A group is {WN WP {N-SIDE NETS} {P-SIDE NETS} {{LN LP GATE LEVEL} ...}};
+# a net marked < drops into the channel below, > rises into the channel above, * reaches
+# into the gap; vss below and vdd above go to their channels anyway
+proc cmos_nets {groups} {
+    set down {}
+    set up {}
+    set ext {}
+    set outs {}
+    foreach grp $groups {
+        lassign $grp wn wp nn pn gates
+        foreach n $nn p $pn {
+            set bn [string trim $n "<>*"]
+            set bp [string trim $p "<>*"]
+            if {$bn eq "vss" || [string index $n 0] eq "<"} { lappend down $bn }
+            if {$bp eq "vdd" || [string index $p 0] eq ">"} { lappend up $bp }
+            if {$bn eq $bp || [string index $p end] eq "*"} { lappend outs $bp }
+        }
+    }
+    foreach grp $groups {
+        foreach gt [lindex $grp 4] {
+            if {[lindex $gt 2] ni $outs} { lappend ext [lindex $gt 2] }
+        }
+    }
+    list $down [concat $up [lsort -unique $ext]] [lsort -unique $ext]
+}
+proc cmos_height {groups} {
+    set wn 0
+    set wp 0
+    foreach grp $groups {
+        set wn [expr {max($wn, [lindex $grp 0])}]
+        set wp [expr {max($wp, [lindex $grp 1])}]
+    }
+    expr {$wn + 1.3 + $wp}
+}
+proc draw_cmos {groups x base cdown cup} {
+    global layers
+    set wn 0
+    foreach grp $groups { set wn [expr {max($wn, [lindex $grp 0])}] }
+    set yt [expr {$base + $wn}]
+    set yp [expr {$yt + 1.3}]
+    set lev(L) [expr {$yt + 0.35}]
+    set lev(H) [expr {$yt + 0.95}]
+    lassign [cmos_nets $groups] - - ext
+    # exits of the outside inputs, at the left end
+    set xe $x
+    foreach n $ext {
+        set exit($n) [expr {$xe + 0.15}]
+        set xe [expr {$xe + 0.4}]
+    }
+    set x [expr {$xe + 0.3}]
+    set xw1 [expr {$x - 0.2}]
+    set gap {}
+    set pcs {}
+    set pmax 0
+    foreach grp $groups {
+        lassign $grp wn1 wp nn pn gates
+        set pmax [expr {max($pmax, $wp)}]
+        set xs $x
+        set cols {}
+        for {set i 0} {$i < [llength $nn]} {incr i} {
+            set n [lindex $nn $i]
+            set p [lindex $pn $i]
+            set xc [expr {$x + 0.2}]
+            lappend cols $xc
+            set bn [string trim $n "<>*"]
+            set bp [string trim $p "<>*"]
+            if {$bn ne "-"} {
+                set y1 [expr {$yt - $wn1 + 0.12}]
+                set y2 [expr {max($yt - 0.12, $y1 + 0.17)}]
+                rect ndc [expr {$xc - 0.085}] $y1 [expr {$xc + 0.085}] $y2
+                rect li [expr {$xc - 0.085}] [expr {$y1 - 0.08}] [expr {$xc + 0.085}] [expr {$y2 + 0.08}]
+                if {$bn eq "vss" || [string index $n 0] eq "<"} { stub $xc $y1 $bn $cdown down }
+            }
+            set y1 [expr {$yp + 0.12}]
+            set y2 [expr {max($yp + $wp - 0.12, $y1 + 0.17)}]
+            rect pdc [expr {$xc - 0.085}] $y1 [expr {$xc + 0.085}] $y2
+            rect li [expr {$xc - 0.085}] [expr {$y1 - 0.08}] [expr {$xc + 0.085}] [expr {$y2 + 0.08}]
+            if {$bp eq "vdd" || [string index $p 0] eq ">"} { stub $xc $y2 $bp $cup up }
+            if {$bn eq $bp} {
+                rect li [expr {$xc - 0.085}] [expr {$yt - 0.2}] [expr {$xc + 0.085}] [expr {$yp + 0.2}]
+                lappend gap [list $xc $bp]
+            } elseif {[string index $p end] eq "*"} {
+                rect li [expr {$xc - 0.085}] [expr {$lev(H) - 0.085}] [expr {$xc + 0.085}] [expr {$yp + 0.2}]
+                lappend gap [list $xc $bp]
+            }
+            set x [expr {$x + 0.4}]
+            if {$i == [llength $gates]} break
+            lassign [lindex $gates $i] ln lp gnet level
+            set lm [expr {max($ln, $lp)}]
+            rect poly $x [expr {$yt - $wn1 - 0.13}] [expr {$x + $ln}] [expr {$yt + 0.65}]
+            rect poly $x [expr {$yt + 0.65}] [expr {$x + $lp}] [expr {$yp + $wp + 0.13}]
+            rect [lindex $layers(n) 2] $x [expr {$yt - $wn1}] [expr {$x + $ln}] $yt
+            rect [lindex $layers(p) 2] $x $yp [expr {$x + $lp}] [expr {$yp + $wp}]
+            set l [expr {$level eq "L" ? $ln : $lp}]
+            lappend pcs [list $x $l $gnet $level [llength $cols]]
+            set x [expr {$x + $lm}]
+        }
+        rect ndiff $xs [expr {$yt - $wn1}] $x $yt
+        rect pdiff $xs $yp $x [expr {$yp + $wp}]
+        # contacts of one net on one side, joined on metal1
+        foreach side {n p} nets [list $nn $pn] y [list [expr {$yt - $wn1 / 2.0}] [expr {$yp + $wp / 2.0}]] {
+            array unset at
+            foreach net $nets xc $cols {
+                set b [string trim $net "<>*"]
+                if {$b ni {vss vdd -}} { lappend at($b) $xc }
+            }
+            foreach b [array names at] {
+                if {[llength $at($b)] < 2} continue
+                foreach xc $at($b) { mcon_at $xc $y }
+                rect m1 [expr {[lindex $at($b) 0] - 0.145}] [expr {$y - 0.13}] [expr {[lindex $at($b) end] + 0.145}] [expr {$y + 0.13}]
+            }
+        }
+        set x [expr {$x + 0.6}]
+    }
+    # the well's tap
+    rect nsd $x $yp [expr {$x + 0.45}] [expr {$yp + 0.6}]
+    set xc [expr {$x + 0.225}]
+    rect nsc [expr {$xc - 0.085}] [expr {$yp + 0.12}] [expr {$xc + 0.085}] [expr {$yp + 0.48}]
+    rect li [expr {$xc - 0.085}] [expr {$yp + 0.04}] [expr {$xc + 0.085}] [expr {$yp + 0.56}]
+    stub $xc [expr {$yp + 0.48}] vdd $cup up
+    set x [expr {$x + 0.45 + 0.6}]
+    set xw2 [expr {$x - 0.6 + 0.2}]
+    rect nwell $xw1 [expr {$yt + 0.65}] $xw2 [expr {$yp + $pmax + 0.3}]
+
+    # gate contacts, offset away from a strap beside them, and the inputs' metal1
+    set xgap [lmap g $gap { lindex $g 0 }]
+    foreach pc $pcs {
+        lassign $pc xg l gnet level
+        set y $lev($level)
+        set xc [expr {$xg + $l / 2.0}]
+        set off 0
+        foreach xs $xgap {
+            if {$xs < $xg && $xg - $xs < 0.5} { set off 0.115 }
+            if {$xs > $xg && $xs - $xg - $l < 0.5} { set off -0.115 }
+        }
+        set xc [expr {$xc + $off}]
+        rect poly [expr {$xc - 0.135}] [expr {$y - 0.165}] [expr {$xc + 0.135}] [expr {$y + 0.165}]
+        rect pc [expr {$xc - 0.085}] [expr {$y - 0.085}] [expr {$xc + 0.085}] [expr {$y + 0.085}]
+        rect li [expr {$xc - 0.085}] [expr {$y - 0.175}] [expr {$xc + 0.085}] [expr {$y + 0.175}]
+        mcon_at $xc $y
+        lappend span($gnet,$level) $xc
+    }
+    foreach key [array names span] {
+        lassign [split $key ,] gnet level
+        set y $lev($level)
+        set xs $span($key)
+        if {[info exists exit($gnet)]} {
+            set xe $exit($gnet)
+            rect li [expr {$xe - 0.085}] [expr {$y - 0.085}] [expr {$xe + 0.085}] [expr {$y + 0.085}]
+            mcon_at $xe $y
+            stub $xe [expr {$y - 0.085}] $gnet $cup up
+            lappend xs $xe
+        } else {
+            set src ""
+            foreach g $gap {
+                lassign $g xq n
+                if {$n eq $gnet && $xq < [tcl::mathfunc::min {*}$xs]} { set src $xq }
+            }
+            if {$src eq ""} { error "no source of $gnet" }
+            mcon_at $src $y
+            lappend xs $src
+        }
+        rect m1 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}] [expr {$y - 0.13}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.145}] [expr {$y + 0.13}]
+    }
+    return $xw2
+}
+
 proc has_strip {rows} { expr {[lsearch -index 0 $rows strip] >= 0} }
 
 # a body strip under a row: tap diffusion with contacts between the row's stubs,
@@ -358,6 +529,9 @@ proc draw_row {col r x base} {
                 rect li [expr {$xc - 0.085}] [expr {$base + 0.07}] [expr {$xc + 0.085}] [expr {$base + 0.56}]
                 stub $xc [expr {$base + 0.12}] [lindex $item 2] $cdown down
                 set x [expr {$x + 0.45 + 0.5}]
+            }
+            cmos {
+                set x [expr {[draw_cmos [lindex $item 1] $x $base $cdown $cup] + 0.5}]
             }
             mos {
                 lassign $item - kind w seq
@@ -603,7 +777,7 @@ proc label_at {net layer x y} {
 # the switch's column beside it, the compensation cap right of the buffer and the
 # bootstrap cap right of the switch
 set order(A:3) {cz vdd vout vh}
-set order(B:0) {vh vss vin sb st sbd d1 d2 d3 d4 d5 sbdd cbot vg z}
+set order(B:0) {vh vss vin cbot vg ctop vdd}
 foreach col {A B} {
     upvar #0 rows$col rows
     foreach r [array names rows] { count_terms $rows($r) }

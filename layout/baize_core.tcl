@@ -763,9 +763,10 @@ proc drop {x ty y} {
     rect m3 [expr {$x - 0.3}] [expr {min($ty, $y) - 0.3}] [expr {$x + 0.3}] [expr {max($ty, $y) + 0.3}]
 }
 # the capm area of a placed cap: the cell's metal3 reaches 0.2 beyond it on the
-# left, top and bottom
-proc capm {cb w} {
-    lassign $cb x1 y1
+# left (the right when flipped), top and bottom
+proc capm {cb w {flip 0}} {
+    lassign $cb x1 y1 x2
+    if {$flip} { set x1 [expr {$x2 - 0.4 - $w}] }
     list [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x1 + 0.2 + $w}] [expr {$y1 + 0.2 + $w}]
 }
 proc label_at {net layer x y} {
@@ -801,11 +802,8 @@ set ch [place_cap baize_core_ch 0.5 [expr {$a_top + 2.0}] 0]
 if {abs([lindex $ch 2] + 2.5 - $xb) > 0.01} { error "hold cap is [lindex $ch 2]" }
 lassign [draw_column B $xb $a_top] b_right b_top
 set i [lsearch -exact $tracks(A:3) cz]
-set cc [place_cap baize_core_cc [expr {$a_right + 3.0}] [expr {[track_y A:3 $i] - 19.0}] 0]
-set cb [place_cap baize_core_cb [expr {$b_right + 5.0}] [expr {$a_top + 4.0}] 0]
-foreach c {ch cc cb} { puts "$c [set $c]" }
-foreach c [lsort [array names tracks]] { puts "chan $c [format %.2f $chan_y($c)] $tracks($c)" }
-puts "columns: A $a_right $a_top B $xb $b_right $b_top"
+set cc [place_cap baize_core_cc [expr {$xb + 0.5}] [expr {$b_top + 1.0}] 1]
+set cb [place_cap baize_core_cb [expr {[lindex $cc 2] + 1.8}] [expr {$b_top + 2.0}] 0]
 
 # hold node: the cap's top plate down a metal4 tab to metal3 between the columns,
 # over to the spine that joins the pair's gates (A:3) and the switch (B:0)
@@ -818,20 +816,23 @@ set x_sup [expr {max($a_right, $b_right) + 0.8}]
 set spx(vss) $x_sup
 set spx(vdd) [expr {$x_sup + $P}]
 set spx(en) [expr {$x_sup + 2 * $P}]
-set top [expr {max([lindex $ch 3], $b_top, [lindex $cb 3]) + 0.5}]
 foreach n {vdd vss en ibn vout} { set porty($n) 0.16 }
-foreach n {smp vin} { set porty($n) [expr {$top - 0.16}] }
-# the caps' other plates: cz and vout of Cc, ctop and cbot of Cb
-set i [lsearch -exact $tracks(A:3) cz]
-set pins(cz) [list [track_y A:3 $i]]
-set pins(vout) [list [expr {[lindex $cc 1] + 2.0}]]
-set pins(ctop) [list [expr {[lindex $cb 1] + 1.0}]]
-set pins(cbot) [list [expr {[lindex $cb 3] - 1.0}]]
+# the caps' other plates: cz and vout of Cc at the right edge, ctop and cbot of Cb
+# straight down to their spines
+set spx(cz) [expr {$x_sup + 3 * $P}]
+set spx(vout) [expr {$x_sup + 4 * $P}]
+lassign [capm $cc 21 1] mx1 my1 mx2 my2
+set pins(cz) [list [expr {$my2 - 2.0}]]
+set pins(vout) [list [expr {$my2 - 4.0}]]
+lassign [capm $cb 5] mx1 my1 mx2 my2
+set spx(ctop) [expr {$mx1 + 1.0}]
+set spx(cbot) [expr {$mx1 + 3.0}]
+set pins(ctop) [list [expr {$my1 - 1.8}]]
+set pins(cbot) [list [expr {$my1 - 1.0}]]
 
 set bad [drop_stubs]
 place_spines
 paint_routes
-foreach n [lsort [array names spine]] { puts "spine $n $spine($n)" }
 
 # hold cap: tab and strap
 lassign [capm $ch 35.2] mx1 my1 mx2 my2
@@ -845,36 +846,44 @@ label_at vh metal4 $xt [expr {$y_vh + 0.5}]
 set i [lsearch -exact $tracks(A:3) =vss]
 drop [expr {$mx1 + 10.0}] [track_y A:3 $i] [expr {$my1 + 0.2}]
 
-# compensation cap: cz on a metal4 tab left, vout on metal3 left
-lassign [capm $cc 21] mx1 my1 mx2 my2
+# compensation cap: cz on a metal4 tab right, vout on metal3 right
+lassign [capm $cc 21 1] mx1 my1 mx2 my2
 set y [lindex $pins(cz) 0]
 lassign $spine(cz) x
-rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$mx1 + 1.5}] [expr {$y + 0.3}]
+rect m4 [expr {$mx2 - 1.5}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 via3_at $x $y
 via2_at $x $y
 set y [lindex $pins(vout) 0]
 lassign $spine(vout) x
-rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {[lindex $cc 0] + 0.3}] [expr {$y + 0.3}]
+rect m3 [expr {[lindex $cc 2] - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 via2_at $x $y
 
-# bootstrap cap: ctop on a metal4 tab left, cbot on metal3 left
+# bootstrap cap: ctop on a metal4 tab down, cbot on metal3 down
 lassign [capm $cb 5] mx1 my1 mx2 my2
 set y [lindex $pins(ctop) 0]
-lassign $spine(ctop) x
-rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$mx1 + 1.5}] [expr {$y + 0.3}]
+set x $spx(ctop)
+rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$my1 + 1.0}]
 via3_at $x $y
 via2_at $x $y
 set y [lindex $pins(cbot) 0]
-lassign $spine(cbot) x
-rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {[lindex $cb 0] + 0.3}] [expr {$y + 0.3}]
+set x $spx(cbot)
+rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {[lindex $cb 1] + 0.3}]
 via2_at $x $y
 
-# ports on metal2 at the edges
+# ports at the edges: on metal2 at the bottom, smp and vin on metal3 at the right
+set right [expr {max([lindex $cb 2], $spx(vout) + 0.13) + 0.5}]
 set k 0
 foreach n $ports {
-    lassign $spine($n) x
-    box [g [expr {$x - 0.13}]]um [g [expr {$porty($n) - 0.16}]]um [g [expr {$x + 0.13}]]um [g [expr {$porty($n) + 0.16}]]um
-    label $n c metal2
+    lassign $spine($n) x lo hi
+    if {[info exists porty($n)]} {
+        box [g [expr {$x - 0.13}]]um [g [expr {$porty($n) - 0.16}]]um [g [expr {$x + 0.13}]]um [g [expr {$porty($n) + 0.16}]]um
+        label $n c metal2
+    } else {
+        via2_at $x $hi
+        rect m3 $x [expr {$hi - 0.3}] $right [expr {$hi + 0.3}]
+        box [g [expr {$right - 0.3}]]um [g [expr {$hi - 0.3}]]um [g $right]um [g [expr {$hi + 0.3}]]um
+        label $n c metal3
+    }
     port make [incr k]
 }
 

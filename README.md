@@ -205,7 +205,7 @@ schematic's.
 
 ## The drawn blocks
 
-Five blocks are drawn, each by a short Magic script in `layout/` (four of them sharing the row
+Five blocks are drawn, each by a short Magic script in `layout/` (three of them sharing the row
 and channel procedures of `layout/rows.tcl`), and each is checked alone by a configuration of its own that
 ends SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched in Netgen against the schematic,
 capacitance extracted, its LEF abstract, and one row on the block at the three corners. Every
@@ -214,7 +214,7 @@ schematics. Floorplans, matching, ports and figures are in `doc/layout.md`.
 
 | block | configuration | area | row on the block alone |
 |---|---|---|---|
-| baize_core | `signoff/core.toml` | 22 999 um² | sampled error at most 5 mV, and the planted layout fault caught by LVS |
+| baize_core | `signoff/core.toml` | 5 418 um² | sampled error at most 5 mV, and the planted layout fault caught by LVS |
 | baize_isrc | `signoff/isrc.toml` | 40 317 um² | step error over the 32 codes at most 0.5 LSB |
 | baize_cmp | `signoff/cmp.toml` | 224 um² | right decisions of +-1 mV about 7/36 of the supply |
 | baize_refz | `signoff/refz.toml` | 4 990 um² | voltage after 5 us at 2.5 uA within 1% of the kit's devices of its sizes |

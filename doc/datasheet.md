@@ -25,7 +25,7 @@ corner.
 | trip | within 2.2% of the reference resistor at 7 pF, calibrated (+2.15% at tt, the worst corner; limit 10%) |
 | active power | 46.9 uW at tt without the logic's own supply, which the simulation does not draw; with the flow's estimate of the logic (7.2 to 7.7 uW, run H) about 55 uW (estimate) |
 | power-down current | at most 28.2 nA at 85 C (limit 200 nA) |
-| drawn core | baize_core, 22 999 um² |
+| drawn core | baize_core, 5 418 um² (`signoff run signoff/core.toml`, 2026-12-25) |
 
 The figures above are from run A, the sign-off run with the core extracted from its layout
 (the runs are listed at the end of this page).
@@ -365,11 +365,13 @@ calibration on the reference (6.5 pF) leaves it near Rref between 3 and 6 pF. Ru
 
 ![baize_core layout](core_layout.png)
 
-baize_core is drawn by `layout/baize_core.tcl` with the kit's device generators, 164.2 x 140.1
-um (22 999 um²). The buffer's input pair is a common centroid with dummies in an n-tap
-guard ring, the first-stage mirror interleaved, and the hold node on the MIM top plate with the
-bottom plate at vss. `signoff run signoff/core.toml` (run A) ends SIGNOFF PASS: DRC clean in
-KLayout and Magic, LVS matched in Netgen, capacitance extracted. The floorplan is in
+baize_core is drawn compact by `layout/baize_core.tcl`, 72.6 x 74.5 um (5 418 um²): devices
+on shared diffusion, the switch's gate-drive logic as standard-cell pairs, local interconnect
+stubs into metal1 channels and metal2 spines. The buffer's input pair is ABBAABBA on one
+diffusion between dummies, the first-stage mirror AABBBBAA, and the hold node on the MIM top
+plate with the bottom plate at vss. `signoff run signoff/core.toml` (2026-12-25) ends SIGNOFF
+PASS: DRC clean in KLayout and Magic, LVS matched in Netgen, capacitance extracted. The figures
+of run A above are from the earlier row-and-channel core (22 999 um²). The floorplan is in
 `layout.md`, with the four other drawn blocks.
 
 | port | direction |

@@ -2,12 +2,13 @@
 
 Five blocks are drawn, each by one short Magic script in `layout/`: baize_core (the
 bootstrapped switch, the 2.5 pF hold cap and the buffer), baize_isrc, baize_cmp, baize_refz and
-baize_vth. Four of them use the kit's device generators and share `layout/rows.tcl`, which places
-devices in rows left to right, drops each source and drain on metal1 into a channel of metal3
-tracks below its row and each gate into the channel above, joins the tracks of a net by metal4
-spines beside the rows, and labels the ports on metal4. Each script places its own devices and
-draws its own wires. baize_cmp is painted shape by shape instead, with diffusion shared between
-devices, its inner nets on local interconnect, metal1 and metal2, and its ports on metal2 at its
+baize_vth. Three of them (baize_isrc, baize_refz, baize_vth) use the kit's device generators and
+share `layout/rows.tcl`, which places devices in rows left to right, drops each source and drain
+on metal1 into a channel of metal3 tracks below its row and each gate into the channel above,
+joins the tracks of a net by metal4 spines beside the rows, and labels the ports on metal4. Each
+script places its own devices and draws its own wires. baize_cmp and baize_core are painted shape
+by shape instead, with diffusion shared between devices, their inner nets on local interconnect,
+metal1 and metal2, and their ports on metal2 or metal3 at their
 edges. `make layout` writes `build/layout/NAME.gds` and the LEF abstract `build/lef/NAME.lef`
 (every pin on its own metal, every other shape under OBS) for each block, and `make layout-png`
 draws `doc/NAME_layout.png` from the GDS (`tools/layout_png.py`, KLayout).
@@ -21,14 +22,15 @@ schematics. No drawn block keeps a wire-load estimate in its schematic.
 
 | block | size | area | devices (dummies included) | wiring | picture |
 |---|---|---|---|---|---|
-| baize_core | 164.2 x 140.1 um | 22 999 um² | 94 transistors, 3 MIM caps, 1 resistor | 1 529 fF | `core_layout.png` |
+| baize_core | 72.6 x 74.5 um | 5 418 um² | 93 transistors, 3 MIM caps, 1 resistor | 519 fF | `core_layout.png` |
 | baize_isrc | 203.9 x 197.8 um | 40 317 um² | 196 transistors | 3 415 fF | `isrc_layout.png` |
 | baize_cmp | 9.7 x 23.2 um | 224 um² | 38 transistors | 53 fF | `cmp_layout.png` |
 | baize_refz | 79.7 x 62.5 um | 4 990 um² | 4 resistor units and 2 dummies, 4 MIM units | 305 fF | `refz_layout.png` |
 | baize_vth | 88.7 x 62.9 um | 5 587 um² | 36 resistor units and 2 dummies, 1 transistor, 1 MIM | 192 fF | `vth_layout.png` |
 
 Areas and wiring are the figures `CELL.area_um2` and `CELL.wiring_fF` of each block's own
-`signoff run signoff/NAME.toml` (2026-12-23, baize_cmp's 2026-12-24), each ending SIGNOFF PASS.
+`signoff run signoff/NAME.toml` (2026-12-23, baize_cmp's 2026-12-24, baize_core's 2026-12-25),
+each ending SIGNOFF PASS.
 
 Note that Magic counts the metal4 over metal3 overlap inside each MIM as wiring capacitance,
 which the kit's MIM model already holds: about 71 fF for each 28.35 um unit. Of the 301 fF that
@@ -134,12 +136,12 @@ tabbed to the vth spine.
 
 ## Rows on each block alone
 
-Each figure is from the configuration's own `signoff run` (2026-12-23, cmp.toml's 2026-12-24), on
-the extracted block.
+Each figure is from the configuration's own `signoff run` (2026-12-23, cmp.toml's 2026-12-24,
+core.toml's 2026-12-25), on the extracted block.
 
 | configuration | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| core.toml | sample_error (core_err.max_abs_mv) | <= 5 mV | 0.50 | 0.33 | 0.76 |
+| core.toml | sample_error (core_err.max_abs_mv) | <= 5 mV | 0.48 | 0.35 | 0.68 |
 | isrc.toml | isrc_dnl (isrc_alone.dnl_lsb) | <= 0.5 LSB | 0.003 | 0.004 | 0.009 |
 | cmp.toml | cmp_decides_1mv (cmp_od.ok), decisions of +-1 mV | 1 | 1 | 1 | 1 |
 | refz.toml | refz_charge_err (refz_charge.err_pct), 5 us at 2.5 uA against the kit's devices | +-1% | -0.118 | -0.225 | -0.046 |
@@ -150,106 +152,113 @@ The isrc_alone bench feeds the drawn charge source from ideal PTAT currents in p
 baize_bias, which is not drawn, and loads it with the extracted core. It runs the code sweep of
 isrc_dc (`benches/isrc_codes.inc`), which the channel's configuration runs behind the real bias.
 
+
 ## baize_core
 
 ![baize_core](core_layout.png)
 
+The core measures 72.6 x 74.5 um (5 418 um²). The buffer is drawn as three rows at the bottom,
+the hold cap Ch sits above its left part and the switch's row above its right part, beside Ch,
+with the compensation cap Cc and the bootstrap cap Cb above the switch. The script paints every
+transistor itself. Devices on one diffusion share their sources and drains, each source and drain
+drops on local interconnect into a channel of metal1 tracks below its row, and each gate rises
+into the channel above. A net on more than one track is joined by a metal2 spine. The script
+orders each channel's tracks so that no two local interconnect stubs cross, and it stops if they
+would.
+
 ### Floorplan
 
-The rows run left to right, bottom up, with a routing channel below each. The buffer takes
-rows 1 and 2, the switch rows 3 and 4.
-
-| row | contents |
+| region, bottom up | contents |
 |---|---|
-| 1 | buffer nfets: enable pull-downs, bias mirror Mn0/Mn1, first-stage mirror M3/M4, output stage M5, zero resistor Rz |
-| 2 | buffer pfets in one n-well at vdd: enable pfets, the pfet mirror, the input pair in its guard ring |
-| 3 | switch nfets: Msw in its own guard ring at the left end, Mb, M4, Mprot, Mpd, M8, the level logic and delay chain |
-| 4 | switch pfets: logic and delay chain in an n-well at vdd, Mtop and Mchg in a second n-well on ctop |
+| buffer row 1 | MNe, Mx1, Mx3 and Mx4, the bias mirror Mn0/Mn1 on one diffusion, then one diffusion of 30 fingers (W = 5, L = 1): a dummy, the first-stage mirror M3/M4 as AABBBBAA, the output stage M5 as 20 fingers on the mirror's last source, a dummy; a p-tap body strip underneath |
+| buffer row 2 | in an n-well at vdd: MPe/Mx2, and the pfet mirror on one diffusion, the diode unit Mp0 first, then output and tail units in drain-sharing pairs and a dummy; an n-tap body strip |
+| buffer row 3 | in an n-well at vdd: the input pair as eight W = 10, L = 5 units on one diffusion between two dummies of the same size; an n-tap body strip; Rz outside the well at the right end |
+| Ch | 35.2 um MIM above the buffer's left part; top plate vh, bottom plate vss |
+| switch row | Msw at the left end beside Ch, the gate-drive logic, M4, Mb, Mpd/Mprot, and Mchg/Mtop in an n-well on ctop |
+| Cc and Cb | above the switch's row; Cc's top plate cz and bottom plate vout leave at the right edge, Cb's plates drop straight to their spines |
 
-The bootstrap cap Cb sits left of the switch. Ch and the compensation cap Cc sit right of the
-switch's rows, above the buffer, where no wire runs under them. Ch's top plate is the hold node
-(vh), tied straight down to its track in the channel under the switch, and its bottom plate goes
-to vss.
-
-Each source and drain drops on metal1 into the channel below its row, and each gate rises into
-the channel above. A channel holds one metal3 track for each net it carries. Nets that reach more
-than one channel are joined by vertical metal4 spines: the switch's nets beside the switch's rows,
-the buffer's beside the buffer's rows, and the shared nets at the right edge. The switch has
-supply spines of its own, joined to the right-hand ones in the channel under it.
+The gate-drive logic (the nand MN1/MN2/MP1/MP2, INV1 and INV2, the level shifter's M8/M6 and the six
+delay inverters to sbdd) is drawn as in a standard cell: the nfets below, the pfets above, one
+vertical poly for each gate, every output on a local interconnect strap across the 1.3 um gap
+and every input on metal1 at one of two levels in the gap. Only smp, en, sbd, sbdd, z and the
+supplies leave it. The body strips keep every device within the kit's 15 um of a tap.
 
 ### Matching and shielding
 
-The input pair XM1/XM2 (W = 40, L = 5) is drawn as eight units of W = 10 in the order
-ABBAABBA, with a common centroid for both halves, a dummy at each end and an n-tap guard ring at
-vdd. The first-stage mirror M3/M4 is eight units of W = 5 interleaved ABABABAB between dummies.
-The pfet mirror's fifteen W = 2 units are interleaved about the diode unit Mp0 (tail and output
-units in a symmetric order) between dummies. Msw has a p-tap guard ring at vss.
+The input pair XM1/XM2 (W = 40, L = 5) is drawn as eight units of W = 10 in the order ABBAABBA
+(A = M1 on vout, B = M2 on vh), on one diffusion, so both halves share one centroid and each pair
+of units shares a drain or the tail. A dummy of the same size stands at each end. The
+first-stage mirror's eight W = 5 units follow AABBBBAA, again about one centroid, between a dummy
+and the output stage's fingers of the same size.
 
-The hold node's track has only quiet tracks beside it, and vin runs at the far edge of the same
-channel (`doc/failures/core-hold-node-coupling.md`). A grounded shield track runs between each
-pair of successive stages of the switch's gate-drive chain and on both sides of z
-(doc/failures/core-drive-chain-coupling.md).
+The hold node's track is the top one of the channel above the pair, with a grounded shield
+below it and nothing above it but Ch's grounded bottom plate, 2.5 um away. Its spine to the switch is 1 um long, and in the
+channel under the switch vh is the bottom track, joined only by Msw's own stub, which no other
+track crosses but grounded shields. A grounded shield track runs between any two tracks of the
+switch's drive (smp, the logic's outputs, vg, ctop, cbot, z) and beside vh, and drive spines
+keep three pitches apart. No wire runs over a MIM's top plate but its own.
+
+Extracted couplings, from `signoff extract signoff/core.toml baize_core` (2026-12-25):
+
+| net | wiring | largest parts |
+|---|---|---|
+| vh | 127.7 fF | vss 120.0 fF (about 109 fF of it Ch's own metal4 over metal3), vdd 3.2, the buffer's tail and o1 1.8 each, vout 0.5, vin 0.24 (Msw's terminals) fF |
+| vh to the switch's drive | 0.02 fF | vg 0.019 fF, every other drive net under 0.005 fF |
+| vg | 11.3 fF | vss 7.1, vdd 2.5, ctop 0.6 fF |
+| successive delay stages (d1 to d2) | 0.09 fF | against 3 fF with the shielded channels of the earlier core |
 
 ### Ports
 
-Ports are labelled on metal4 at the upper end of their spines, in the top cell. vh is labelled
-on the metal4 tab from Ch down to its track, so benches can probe it as xcore.vh.
-
-| port | direction | spine group |
-|---|---|---|
-| vdd | supply | shared (and the switch's own) |
-| vss | ground | shared (and the switch's own) |
-| en | input | shared (and the switch's own) |
-| ibn | bias | buffer |
-| smp | input | switch |
-| vin | input | switch |
-| vout | output | shared |
-
-The only substrate tie is vss. The body strip under each row and the guard rings are tied to
-their row's supply through taps.
+vdd, vss, en, ibn and vout leave at the bottom edge on metal2, smp and vin at the right edge on
+metal3. vh is labelled on the metal4 tab from Ch down to its track, so benches probe it as
+xcore.vh. The only substrate tie is vss, and every well is tied to its own net by taps.
 
 ### Results
 
-`signoff run signoff/core.toml` ends SIGNOFF PASS. It checks DRC in KLayout and Magic, LVS in
-Magic and Netgen against the xschem netlists, extraction (capacitance only), the row below and
-the layout fault. The row's bench `benches/core_err.sp` drives the extracted core alone with an
-ideal PTAT bias of 1.07 uA at 27 C and a 20 fF load in place of the comparator. The figures are
-from the whole sign-off run of `.ci/run` on a clean clone (2026-12-23).
+`signoff run signoff/core.toml` (2026-12-25) ends SIGNOFF PASS: DRC in KLayout and Magic, LVS in
+Magic and Netgen against the xschem netlists, capacitance extraction, the LEF, the row below and
+the layout fault. The bench `benches/core_err.sp` drives the extracted core alone with an ideal
+PTAT bias of 1.07 uA at 27 C and a 20 fF load in place of the comparator.
 
 | figure | value |
 |---|---|
-| area | 22 999 um² (164.2 x 140.1 um) |
-| extracted wiring capacitance | 1 529 fF in all (vh 159 fF, 131 fF of it to vss) |
-| devices | 94 transistors (dummies included), 3 MIM caps, 1 resistor |
-| core_err, worst of 0.1 to 0.6 V | 0.50 mV (tt), 0.33 mV (ss_cold), 0.76 mV (ff_hot), at most 5 |
+| area | 5 418 um² (72.6 x 74.5 um), against 22 999 um² for the row-and-channel core |
+| extracted wiring | 519 fF in all, against 1 529 fF |
+| devices | 93 transistors (5 dummies), 3 MIM caps, 1 resistor |
+| core_err, worst of 0.1 to 0.6 V | 0.48 mV (tt), 0.35 mV (ss_cold), 0.68 mV (ff_hot), at most 5 |
 
-The same extracted core inside the channel's benches, from `signoff run signoff/baize.toml` of
-the same run (the bias, threshold divider and comparator as schematics). The schematic column
-is from `make schematic-record` (2026-12-23), where the core's schematic has no wire-load
-estimates, and for stress from the crossings' schematic runs before the core was drawn.
+The core's rows of `signoff/baize.toml`, each from `signoff sim signoff/baize.toml BENCH` at the
+row's corners (2026-12-25) with the extracted core and baize_bias as a schematic. The schematic
+column is from `make schematic-record` (2026-12-23) but for stress (`--schematic`, 2026-12-25),
+and the row-and-channel column from run H but for stress at ff_hot (`signoff sim` on that core,
+2026-12-25).
 
-| bench | corner | schematic | extracted core |
-|---|---|---|---|
-| sample_err, max_abs_mv | tt | 0.56 | 0.50 |
-| sample_err, max_abs_mv | ss_cold | 0.46 | 0.34 |
-| sample_err, max_abs_mv | ff_hot | 0.75 | 0.76 |
-| droop, droop_mv (85 C) | tt | 0.003 | 0.029 |
-| droop, droop_mv (85 C) | ss_cold | 0.002 | 0.026 |
-| droop, droop_mv (85 C) | ff_hot | 0.006 | 0.034 |
-| stress, vmax_v (1.98 V) | ff_hot | 2.032 | 2.026 |
-| stress, vmax_v (1.98 V) | ss_cold | | 2.023 |
+| row (bench figure) | corner | schematic | row-and-channel core | compact core |
+|---|---|---|---|---|
+| sample_error (sample_err.max_abs_mv) | tt | 0.56 | 0.50 | 0.48 |
+| | ss_cold | 0.46 | 0.34 | 0.35 |
+| | ff_hot | 0.75 | 0.76 | 0.67 |
+| droop (droop.droop_mv, 85 C) | tt | 0.003 | 0.029 | 0.023 |
+| | ss_cold | 0.002 | 0.026 | 0.021 |
+| | ff_hot | 0.006 | 0.034 | 0.027 |
+| buffer_phase_margin (ota_ac.pm_deg) | tt / ss_cold / ff_hot | | 70.4 / 72.8 / 66.5 | 73.7 / 74.5 / 70.0 |
+| buffer_gain_low (ota_ac.a0_db_mv100) | tt / ss_cold / ff_hot | | 57.2 / 59.0 / 52.7 | 57.2 / 59.0 / 52.7 |
+| buffer_gain_low, ff_hot at 1.62 V | ff_hot | | 50.8 | 50.8 |
+| buffer_gain_high (ota_ac.a0_db_mv600) | tt / ss_cold / ff_hot | | 68.4 / 69.8 / 68.1 | 68.4 / 69.8 / 68.1 |
+| buffer_offset_mismatch (core_offset, 30 seeds, mean +- 3 sigma) | tt | | -10.1 to +9.1 | -9.5 to +10.1 (sigma 3.27) |
+| pedestal_mismatch (core_offset, 30 seeds, mean +- 3 sigma) | tt | | -0.47 to -0.43 | -0.49 to -0.41 |
+| sampler_stress (stress.vmax_v, 1.98 V) | ff_hot | 2.0341 | 2.0147 | 2.0482 |
+| | ss_cold | 2.0472 | 2.0195 | 2.1607 |
 
-Every bench that places the core ran on it in that run: decide, wake_faults, trip, trip_drift,
-pd and model at the three corners, and the buffer's and pedestal's mismatch rows over 30 seeds at
-tt. The buffer's offset spreads more on the drawn core (sigma 3.20 mV against 2.36 mV on the
-schematic with the pair at L = 2, `doc/corners.md`).
-
-The input pair was lengthened from L = 2 to L = 5 after the core was first drawn, to hold the
-buffer's gain at 0.1 V at ff, 85 C and 1.62 V (doc/failures/ota-gain-low-supply-fast-hot.md). Its
-row of the layout grew by 30 um, and the area from 18 796 um² to 22 999 um².
+Every row is met but sampler_stress, which stays open and out of reach. On the compact core the
+boosted node is left above vdd for about 0.15 ns at the hold edge
+(`doc/failures/core-compact-hold-edge-stress.md`). The whole-channel benches (decide, trip,
+scan, model, carry, wake_faults, trip_drift, pd) and isrc.toml, whose bench loads the charge
+source with the extracted core, were not rerun on the compact core.
 
 ### Layout fault
 
-`tests/faults/core_pair_gate.patch` moves the gate of one input-pair unit (M2b) from the hold
-node's track to the output's, a slip in the row table. LVS catches it (a pfet_01v8_lvt the
-schematic does not have, and xx2/tail and xx2/o1 unmatched).
+`tests/faults/core_pair_gate.patch` puts the gate of one input-pair unit (M2b) on vout in place
+of vh in the script's row list, as if its stub were dropped on the wrong track. LVS catches it
+in the same `signoff run` (a third pfet_01v8_lvt class, vout with an extra gate, the schematic's
+xx2/tail and xx2/o1 unmatched).

@@ -66,3 +66,8 @@ gives the same 2.0147 and 2.0195 V on the same waveforms. The excess is still on
 only, in the inverters of the delay chain and at the boosted gate's hold edge, as above, and the
 row stays out of reach. The largest junction voltage is the protecting nfet's drain (vg, up to
 2.41 V) over the substrate.
+
+**With the compact core.** The core redrawn compact gives 2.0482 V at ff_hot and 2.1607 V at
+ss_cold (`signoff sim signoff/baize.toml stress`, 2026-12-25), mtop and mchg at the hold edge:
+with 11 fF on vg in place of 46 fF the gate falls to vss while Cb still holds ctop above vdd
+(`core-compact-hold-edge-stress.md`). The schematic reads 2.0341 and 2.0472 V the same day.

@@ -1,5 +1,7 @@
 source [file join [file dirname [info script]] rows.tcl]
 set cell baize_core
+
+# a dry pass places nothing, so that the stubs are known before the channels are sized
 set dry 0
 proc rect {layer x1 y1 x2 y2} {
     global dry
@@ -23,7 +25,8 @@ array set layers {
 }
 
 # rows: {tap p|n NET} {mos KIND W {NET {NAME L GATE} NET ...}} {res NAME L BOTTOM TOP}
-# {gap D} {nwell} ... {endwell}; a net of "-" is a diffusion node with no contact.
+# {cmos GROUPS} {gap D} {nwell} ... {endwell} {strip p|n NET} ... {endstrip}; a net of "-"
+# is a diffusion node with no contact.
 # sources and drains drop on local interconnect into the channel below their row,
 # gates rise into the channel above
 
@@ -109,7 +112,7 @@ set rowsB(1) {
 
 set ports {vdd vss en ibn smp vin vout}
 # nets of the switch's drive: kept apart from each other and from vh
-set drive {smp sb st sbd d1 d2 d3 d4 d5 sbdd z vg ctop cbot pp}
+set drive {smp sb st sbd sbdd z vg ctop cbot}
 
 # terminal count of every net, so that a net met once gets no track
 proc count_terms {rows} {
@@ -783,6 +786,7 @@ foreach col {A B} {
     upvar #0 rows$col rows
     foreach r [array names rows] { count_terms $rows($r) }
 }
+# cz reaches Cc's top plate too; the switch's column starts right of the hold cap
 incr uses(cz)
 set xb [expr {0.5 + 35.2 + 1.86 + 2.5}]
 set dry 1

@@ -252,9 +252,10 @@ and the row-and-channel column from run H but for stress at ff_hot (`signoff sim
 
 Every row is met but sampler_stress, which stays open and out of reach. On the compact core the
 boosted node is left above vdd for about 0.15 ns at the hold edge
-(`doc/failures/core-compact-hold-edge-stress.md`). The whole-channel benches (decide, trip,
-scan, model, carry, wake_faults, trip_drift, pd) and isrc.toml, whose bench loads the charge
-source with the extracted core, were not rerun on the compact core.
+(`doc/failures/core-compact-hold-edge-stress.md`). The charge source's own bench, which loads it
+with the extracted core, gives the same isrc_dnl on the compact core (0.003, 0.004 and 0.009 LSB,
+`signoff sim signoff/isrc.toml isrc_alone`, 2026-12-25). The whole-channel benches (decide, trip,
+trip_drift, scan, model, carry, wake_faults, pd) were not rerun on the compact core.
 
 ### Layout fault
 

@@ -34,7 +34,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 450 400 0 0 {name=CD model=cap_mim_m3_1 W=7 L=
 C {lab_pin.sym} 450 370 0 0 {name=l12 lab=disg}
 C {lab_pin.sym} 450 430 0 0 {name=l13 lab=vss}
 T {MIM 7 x 7 um, 0.1 pF, ten times the two discharge gates} 490 340 0 0 0.2 0.2 {}
-C {capa.sym} 900 400 0 0 {name=Cw1 m=1 value=10f device="wire-load estimate"}
-C {lab_pin.sym} 900 370 0 0 {name=l14 lab=disg}
-C {lab_pin.sym} 900 430 0 0 {name=l15 lab=vss}
-T {wire-load estimate, disg to the charge source's two discharge gates (about 100 um of met2)} 940 340 0 0 0.2 0.2 {}

@@ -1,0 +1,163 @@
+source [file join [file dirname [info script]] rows.tcl]
+set cell baize_clamp
+
+# RD as twelve 16.585 um fingers in series, CD over them
+set rl 16.585
+set fp 0.83
+set yres 4.6
+set width 10.1
+
+mim baize_clamp_c 7 7
+load baize_clamp_r -force
+box 0 0 0 0
+sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
+    [list l $rl nx 12 guard 0]]
+save baize_clamp_r
+
+load $cell -force
+box 0 0 0 0
+
+proc R {layer x1 y1 x2 y2} {
+    box [g [expr {min($x1, $x2)}]]um [g [expr {min($y1, $y2)}]]um \
+        [g [expr {max($x1, $x2)}]]um [g [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+# a rectangle and its mirror about the clamps' shared drain at x = 1.45
+proc M {layer x1 y1 x2 y2} {
+    R $layer $x1 $y1 $x2 $y2
+    R $layer [expr {2.9 - $x1}] $y1 [expr {2.9 - $x2}] $y2
+}
+proc ct {type x y1 y2} {
+    R $type [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    R li [expr {$x - 0.085}] [expr {$y1 - 0.08}] [expr {$x + 0.085}] [expr {$y2 + 0.08}]
+}
+proc pcon {x y} {
+    R poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    R pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    R li [expr {$x - 0.085}] [expr {$y - 0.175}] [expr {$x + 0.085}] [expr {$y + 0.175}]
+}
+proc mc {x y} {
+    R mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    R m1 [expr {$x - 0.145}] [expr {$y - 0.13}] [expr {$x + 0.145}] [expr {$y + 0.13}]
+}
+proc v1 {x y} {
+    R m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    R via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    R m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+proc v2 {x y} {
+    R m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    R via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    R m3 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
+}
+proc v3 {x y} {
+    R m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    R via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    R m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+proc hw {layer x1 x2 y {w 0.26}} { R $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}] }
+proc vw {layer x y1 y2 {w 0.26}} { R $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2 }
+proc xf {i} { global fp; expr {0.5 + ($i - 1) * $fp} }
+
+# substrate tap and vss rail
+R psd 0.1 0.2 [expr {$width - 0.1}] 0.6
+R psc 0.22 0.315 [expr {$width - 0.22}] 0.485
+R li 0.14 0.315 [expr {$width - 0.14}] 0.485
+for {set x 0.5} {$x < $width - 0.3} {set x [expr {$x + 1.0}]} { mc $x 0.4 }
+hw m1 0.0 $width 0.4 0.36
+
+# MCE [fel | vss] and its mirror MCR [vss | fref]: W = 2, L = 0.5, the drain shared, both gates
+# tied to it above the row
+R nwell 0.2 1.1 3.4 3.7
+M pdiff 0.455 1.4 1.45 3.4
+M poly 0.775 1.27 1.275 3.915
+ct pdc 0.6 1.46 3.34
+ct pdc 2.3 1.46 3.34
+ct pdc 1.45 1.46 3.34
+pcon 1.025 3.75
+pcon 1.875 3.75
+R li 0.94 3.665 1.96 3.835
+R li 1.365 3.42 1.535 3.665
+R li 1.365 0.4 1.535 1.38
+# the well's tap
+R nsd 2.75 1.6 3.15 3.2
+ct nsc 2.95 1.75 3.05
+
+# fel and fref out on metal2 at their own edges, vdd on metal1
+mc 0.6 1.8
+v1 0.6 1.8
+hw m2 0.0 0.6 1.8 0.26
+mc 2.3 1.8
+v1 2.3 1.8
+hw m2 2.3 $width 1.8 0.26
+mc 2.95 3.0
+hw m1 2.95 $width 3.0 0.3
+
+# RD: a serpentine of twelve fingers, both ends at the bottom
+set top [expr {$yres + $rl - 0.155 + 4.32}]
+box [g [expr {[xf 1] - 0.175}]]um [g $yres]um [g [expr {[xf 1] - 0.175}]]um [g $yres]um
+getcell baize_clamp_r
+identify rd
+select cell rd
+move to [g [expr {[xf 1] - 0.175}]]um [g $yres]um
+select clear
+foreach i {2 4 6 8 10} {
+    hw m1 [expr {[xf $i] - 0.125}] [expr {[xf [expr {$i + 1}]] + 0.125}] [expr {$yres + 0.25}] 0.3
+}
+foreach i {1 3 5 7 9 11} {
+    hw m1 [expr {[xf $i] - 0.125}] [expr {[xf [expr {$i + 1}]] + 0.125}] [expr {$top - 0.25}] 0.3
+}
+# dis in from the left edge, disg out at the right edge
+vw m1 [xf 1] 4.25 [expr {$yres + 0.3}] 0.25
+v1 [xf 1] 4.25
+hw m2 0.0 [xf 1] 4.25 0.26
+vw m1 [xf 12] 4.25 [expr {$yres + 0.3}] 0.25
+v1 [xf 12] 4.25
+hw m2 6.8 $width 4.25 0.26
+
+# CD over the resistor's upper end, its top plate down to disg, its bottom plate to vss at the
+# left edge
+set ycap [expr {$top - 7.45}]
+box 0.3um [g $ycap]um 0.3um [g $ycap]um
+getcell baize_clamp_c
+identify cd
+select cell cd
+move to 0.3um [g $ycap]um
+select clear
+set cb [cellbox cd]
+set yp [expr {$ycap - 1.8}]
+R m4 6.5 [expr {$yp - 0.3}] 7.1 [expr {$ycap + 0.7}]
+v3 6.8 $yp
+v2 6.8 $yp
+vw m2 6.8 4.25 $yp 0.26
+R m3 0.0 0.2 0.5 [expr {$ycap + 1.0}]
+v2 0.25 0.4
+v1 0.25 0.4
+
+# ports in the schematic's order
+set i 0
+proc pin {net layer x1 y1 x2 y2} {
+    global i
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    label $net c $layer
+    port make [incr i]
+}
+pin vdd metal1 [expr {$width - 0.3}] 2.85 $width 3.15
+pin vss metal1 [expr {$width - 0.3}] 0.22 $width 0.58
+pin dis metal2 0.0 4.12 0.3 4.38
+pin disg metal2 [expr {$width - 0.3}] 4.12 $width 4.38
+pin fel metal2 0.0 1.67 0.3 1.93
+pin fref metal2 [expr {$width - 0.3}] 1.67 $width 1.93
+
+select top cell
+puts "$cell: [lmap v [box values] { expr {$v / 200.0} }] um"
+drc on
+drc check
+drc catchup
+set n [drc listall count total]
+puts "$cell DRC: $n"
+if {$n > 0} { puts [drc listall why] }
+writeall force
+gds write $cell
+lef write $cell -hide
+quit -noprompt

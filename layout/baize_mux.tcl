@@ -3,7 +3,8 @@ set cell baize_mux
 
 # slice pitch and the resistor unit: each 199 um resistor is six 33.165 um fingers in series
 set pitch 16.2
-set x0 0.3
+set x0 1.2
+set xd 15.755
 set rl 33.165
 set fp 0.83
 set ybus 0.0
@@ -13,6 +14,11 @@ set ysheet 9.2
 # the slice's two cells, drawn once and placed in every slice
 mim baize_mux_c14 14 14
 mim baize_mux_c10 10 10
+load baize_mux_d -force
+box 0 0 0 0
+sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
+    [list l $rl nx 1 guard 0]]
+save baize_mux_d
 load baize_mux_r -force
 box 0 0 0 0
 sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
@@ -76,9 +82,12 @@ proc xf {i} { global fp; expr {0.6 + ($i - 1) * $fp} }
 proc bot {} { global yres; return $yres }
 proc top {} { global yres rl; expr {$yres + $rl - 0.155 + 4.32} }
 
-# one electrode slice: gates at the bus, the gate drive above them, the rc's under the caps
+# one electrode slice: gates at the bus, the gate drive above them, the rc's under the caps.
+# gp is held at a rail only through RS, so every fF from a node that moves while gp is held
+# lifts it past the rail (about 5 mV a fF from in, 10 mV from gn): gp has no route of its own,
+# only drops from CS, and the lanes of in and gn pass CS behind its grounded edge.
 proc slice {k} {
-    global ox x0 pitch ysheet
+    global ox x0 pitch ysheet xd
     set ox [expr {$x0 + $k * $pitch}]
 
     # transmission gates, n row [fel MFN e MKN kel] and p row [fel MFP e MKP kel]
@@ -100,129 +109,177 @@ proc slice {k} {
     R poly 6.975 3.39 8.925 3.54
     pcon 7.05 6.05
 
-    # hold and the inverter's nfet [e MH vss MIN inv], its hvt pfet [vdd MIP inv]
-    R ndiff 8.455 2.05 9.25 2.55
-    R ndiff 9.005 2.05 9.795 3.05
-    R pdiff 9.005 3.65 9.795 5.65
-    ct ndc 8.6 2.11 2.49
-    ct ndc 9.15 2.11 2.99
-    ct ndc 9.65 2.11 2.99
-    ct pdc 9.15 3.71 5.59
-    ct pdc 9.65 3.71 5.59
-    R poly 8.775 1.92 8.925 3.54
-    R poly 9.325 1.92 9.475 5.9
-    R pfethvt 9.325 3.65 9.475 5.65
-    pcon 9.4 6.05
-    # the well and its tap beside the inverter's source
-    R nwell 6.35 3.4 10.0 5.95
-    R nsd 8.35 3.85 8.7 5.45
-    ct nsc 8.525 4.0 5.3
-    R li 8.44 3.92 9.235 4.09
+    # hold [e MH vss], top-aligned so that its gate ends clear of gn's line below
+    R ndiff 8.455 2.55 9.25 3.05
+    ct ndc 8.6 2.61 2.99
+    ct ndc 9.1 2.61 2.99
+    R poly 8.775 2.42 8.925 3.54
+    R li 9.015 0.3 9.185 2.61
+
+    # inverter under in's lane: nfet [vss MIN inv], hvt pfet [vdd MIP inv]
+    R ndiff 13.455 2.05 14.245 3.05
+    R pdiff 13.455 3.65 14.245 5.65
+    ct ndc 13.6 2.11 2.99
+    ct ndc 14.1 2.11 2.99
+    ct pdc 13.6 3.71 5.59
+    ct pdc 14.1 3.71 5.59
+    R poly 13.775 1.92 13.925 5.9
+    R pfethvt 13.775 3.65 13.925 5.65
+    pcon 13.85 6.05
+    R li 13.515 0.3 13.685 2.11
+
+    # one well for every pfet, its tap beside the inverter's source
+    R nwell 6.35 3.4 14.45 5.95
+    R nsd 12.75 3.85 13.1 5.45
+    ct nsc 12.925 4.0 5.3
+    R li 12.84 3.92 13.685 4.09
 
     # fel: n and p on metal1, down to its bus
     mc 6.8 2.5
     mc 6.8 4.6
     vw m1 6.8 2.5 4.6
     v1 6.8 2.5
-    vw m2 6.8 0.4 2.5 0.2
-    v2 6.8 0.4
+    vw m2 6.8 1.14 2.5 0.2
+    v2 6.8 1.14
     # e: n and p on metal1, the hold across the kel column, down to the port
     mc 7.3 2.8
     mc 7.3 4.6
     vw m1 7.3 2.8 4.6
-    mc 8.6 2.3
-    vw m1 8.6 2.3 2.8
+    mc 8.6 2.8
     hw m1 7.3 8.6 2.8 0.23
     v1 7.3 2.8
-    vw m2 7.3 0.0 2.8 0.2
+    vw m2 7.3 -0.8 2.8 0.2
     # kel: n and p on local interconnect, down to its bus
     R li 7.815 2.49 7.985 3.71
     mc 7.9 2.3
     v1 7.9 2.3
-    vw m2 7.9 1.14 2.3 0.2
-    v2 7.9 1.14
-    # vss down to the tap, vdd down to its rail
-    R li 9.065 0.3 9.235 2.11
-    mc 9.15 4.6
-    v1 9.15 4.6
-    vw m2 9.15 1.04 4.6 0.2
-    v1 9.15 1.04
-    # inv: n and p drains, over to its resistor
-    R li 9.565 2.99 9.735 3.71
-    R li 9.565 4.915 10.335 5.085
-    mc 10.25 5.0
-    vw m1 10.25 5.0 7.75 0.23
-    hw m1 10.25 [xf 13] 7.75 0.23
-    vw m1 [xf 13] 7.75 [expr {[bot] + 0.3}] 0.25
+    vw m2 7.9 -0.4 2.3 0.2
+    v2 7.9 -0.4
+    # vdd down to its rail
+    mc 13.6 4.6
+    v1 13.6 4.6
+    vw m2 13.6 1.04 4.6 0.2
+    v1 13.6 1.04
 
-    # gn: the n gates' bar to a drop from CG
+    # gn: RG's end and the lane from CG to the n gates' bar, along the bottom of the rows
+    vw m1 [xf 7] 6.2 [expr {[bot] + 0.3}] 0.25
+    v1 [xf 7] 6.2
+    vw m2 [xf 7] 1.65 6.2 0.2
+    v1 [xf 7] 1.65
+    # gn on metal1 under a grounded patch where inv crosses it
+    R m2 5.3 6.5 6.2 7.3
+    R m2 6.0 6.5 6.2 8.95
+    v2 6.1 8.8
     mc 7.35 1.65
-    hw m1 6.3 7.35 1.65
-    v1 6.3 1.65
-    vw m2 6.3 1.65 7.7 0.2
-    v2 6.3 7.7
-    v3 6.3 7.7
-    R m4 6.0 7.4 6.6 9.8
-    # gn: RG's end to a second drop from CG
-    vw m1 [xf 1] 7.7 [expr {[bot] + 0.3}] 0.25
-    hw m1 [xf 1] 0.9 7.7 0.26
-    v1 0.9 7.7
-    v2 0.9 7.7
-    v3 0.9 7.7
-    R m4 0.6 7.4 1.2 9.8
-    # gp: the p gates to RS's end and the lane from CS
+    hw m1 [xf 7] 12.65 1.65
+    v1 12.65 1.65
+    vw m2 12.65 1.65 7.75 0.2
+    v2 12.65 7.75
+    v3 12.65 7.75
+    # gp: drops from CS to the p gates and to RS's end
     mc 7.05 6.05
-    v1 7.05 6.3
-    vw m1 7.05 6.05 6.3 0.26
-    vw m2 7.05 6.3 6.9 0.2
-    hw m2 7.05 [xf 18] 6.9 0.2
-    v2 12.65 6.9
-    v3 12.65 6.9
-    vw m1 [xf 18] 6.9 [expr {[bot] + 0.3}] 0.25
-    v1 [xf 18] 6.9
+    vw m1 7.05 6.05 7.75 0.26
+    v1 7.05 7.75
+    v2 7.05 7.75
+    v3 7.05 7.75
+    R m4 6.75 7.45 7.35 [expr {$ysheet + 0.8}]
+    vw m1 [xf 1] 7.75 [expr {[bot] + 0.3}] 0.25
+    hw m1 [xf 1] 0.9 7.75 0.26
+    v1 0.9 7.75
+    v2 0.9 7.75
+    v3 0.9 7.75
+    R m4 0.6 7.45 1.2 [expr {$ysheet + 0.8}]
     # in: the inverter's gate to RA's end and the lane from CA
-    mc 9.4 6.05
-    vw m1 9.4 6.05 7.75 0.23
-    hw m1 9.4 [xf 12] 7.75 0.23
-    vw m1 [xf 12] 7.75 [expr {[bot] + 0.3}] 0.25
-    v1 9.55 7.75
-    v2 9.55 7.75
-    hw m3 9.55 13.9 7.75 0.5
+    mc 13.85 6.05
+    vw m1 13.85 6.05 7.75 0.23
+    hw m1 13.6 [xf 18] 7.75 0.26
+    vw m1 [xf 18] 7.75 [expr {[bot] + 0.3}] 0.25
+    v1 13.6 7.75
+    v2 13.6 7.75
     v3 13.6 7.75
-    # s: the join of RG and RA to the port
-    set xs [expr {([xf 6] + [xf 7]) / 2}]
-    vw m1 $xs 7.6 [expr {[bot] + 0.3}] 0.25
-    v1 $xs 7.6
-    vw m2 $xs 0.0 7.6 0.2
+    # inv: the drains over to RS's end on metal3
+    R li 14.015 2.99 14.185 3.71
+    R li 14.015 4.915 14.635 5.085
+    mc 14.55 5.0
+    vw m1 14.55 5.0 6.9 0.26
+    v1 14.55 6.9
+    v2 14.55 6.9
+    hw m3 [xf 6] 14.55 6.9 0.3
+    v2 [xf 6] 6.9
+    v1 [xf 6] 6.9
+    vw m1 [xf 6] 6.9 [expr {[bot] + 0.3}] 0.25
+    # s: the join of RG and RA to the port, on metal1 under a grounded patch where it crosses
+    # inv, since the select's edge would lift inv past the rail
+    set xs [expr {([xf 12] + [xf 13]) / 2}]
+    vw m1 $xs 6.2 [expr {[bot] + 0.3}] 0.25
+    v1 $xs 6.2
+    vw m2 $xs -0.8 6.2 0.2
+    R m2 9.3 6.5 10.9 7.95
+    R m2 10.7 6.5 10.9 9.6
+    v2 10.8 9.45
 
-    # resistor array: RG fingers 1 to 6, RA 7 to 12, RS 13 to 18, each a serpentine whose two
-    # ends are at the bottom
+    # resistor array: RS fingers 1 to 6 (gp at the array's edge, inv beside RG's gn end), RG 7
+    # to 12, RA 13 to 18, each a serpentine whose two ends are at the bottom
     place baize_mux_r r$k [expr {[xf 1] - 0.175}] [bot]
-    foreach i {2 4 8 10 14 16} {
+    foreach i {2 4 8 10 12 14 16} {
         hw m1 [expr {[xf $i] - 0.125}] [expr {[xf [expr {$i + 1}]] + 0.125}] [expr {[bot] + 0.25}] 0.3
     }
-    hw m1 [expr {[xf 6] - 0.125}] [expr {[xf 7] + 0.125}] [expr {[bot] + 0.25}] 0.3
     foreach i {1 3 5 7 9 11 13 15 17} {
         hw m1 [expr {[xf $i] - 0.125}] [expr {[xf [expr {$i + 1}]] + 0.125}] [expr {[top] - 0.25}] 0.3
     }
 
-    # caps over the array: CG (gn) and CS (gp, mirrored) at the bottom and middle, CA (in) on top
-    set cg [place baize_mux_c10 cg$k 0.2 $ysheet]
-    set cs [place baize_mux_c10 cs$k 0.2 [expr {[lindex $cg 3] + 0.5}] 1]
-    set ca [place baize_mux_c14 ca$k 0.2 [expr {[lindex $cs 3] + 0.5}]]
-    # gp lane beside CG, in lane beside CG and CS
-    set ym [expr {([lindex $cs 1] + [lindex $cs 3]) / 2}]
+    # caps over the array: CS (gp) at the bottom with its grounded edge towards the lanes, CG (gn,
+    # mirrored) above it, CA (in) on top
+    set cs [place baize_mux_c10 cs$k 0.2 $ysheet]
+    set cg [place baize_mux_c10 cg$k 0.2 [expr {[lindex $cs 3] + 0.5}] 1]
+    set ca [place baize_mux_c14 ca$k 0.2 [expr {[lindex $cg 3] + 0.5}]]
+    set ym [expr {([lindex $cg 1] + [lindex $cg 3]) / 2}]
+    # a grounded line between the plates of CS and CG
+    set yg [expr {([lindex $cs 3] + [lindex $cg 1]) / 2}]
+    R m4 1.0 [expr {$yg - 0.15}] 11.2 [expr {$yg + 0.15}]
+    foreach x {3.0 6.0 9.0} {
+        R via3 [expr {$x - 0.16}] [expr {$yg - 0.16}] [expr {$x + 0.16}] [expr {$yg + 0.16}]
+        R m4 [expr {$x - 0.2}] [expr {$yg - 0.2}] [expr {$x + 0.2}] [expr {$yg + 0.2}]
+    }
     R m4 11.5 [expr {$ym - 0.5}] 12.9 [expr {$ym + 0.5}]
-    R m4 12.4 6.6 12.9 [expr {$ym + 0.5}]
+    R m4 12.4 7.45 12.9 [expr {$ym + 0.5}]
     R m4 13.3 7.45 13.9 [expr {[lindex $ca 1] + 0.8}]
+    # a grounded line between the lanes and the next slice, on the sheet
+    R m4 15.24 [expr {$ysheet + 0.3}] 15.6 [expr {[lindex $ca 1] + 0.8}]
+    foreach y [list [expr {$ysheet + 1.0}] [expr {[lindex $cg 1] - 0.0}] [expr {[lindex $ca 1] - 0.3}]] {
+        R via3 15.26 [expr {$y - 0.16}] 15.58 [expr {$y + 0.16}]
+    }
 
-    # bottom plates to vss: the sheet down to the rail at the slice's right edge
-    v2 15.6 [expr {$ysheet + 0.3}]
-    vw m2 15.6 0.38 [expr {$ysheet + 0.3}] 0.26
-    v1 15.6 0.38
+    # a grounded finger between this slice's array and the next one's; bottom plates, the
+    # finger and the bus shield to vss at the slice's right edge
+    dummy [expr {$ox + $xd}]
+    v2 $xd [expr {$ysheet + 0.3}]
+    vw m2 $xd 0.38 [expr {$ysheet + 0.3}] 0.26
+    v1 $xd 0.38
+    v2 $xd 0.4
 }
 
+# a resistor finger with both ends on vss (dropped by LVS as a shorted dummy)
+proc dummy {x} {
+    global ox
+    set o $ox
+    set ox 0.0
+    place baize_mux_d d[incr ::nd] [expr {$x - 0.175}] [bot]
+    vw m1 $x [bot] [expr {[bot] + 1.0}] 0.25
+    v1 $x [expr {[bot] + 0.5}]
+    v1 $x [expr {[top] - 1.0}]
+    v2 $x [expr {[top] - 1.0}]
+    set ox $o
+}
+set nd 0
+
+
 for {set k 0} {$k < 8} {incr k} { slice $k }
+# the first slice's grounded finger on its left, tied down the row's left edge
+set ox 0.0
+dummy [expr {$x0 + $xd - $pitch}]
+vw m2 [expr {$x0 + $xd - $pitch}] 0.38 [expr {$yres + 0.5}] 0.26
+v1 [expr {$x0 + $xd - $pitch}] 0.38
 set ox 0.0
 set width [expr {2 * $x0 + 8 * $pitch}]
 
@@ -233,11 +290,12 @@ R li 0.14 0.295 [expr {$width - 0.14}] 0.465
 for {set x 0.5} {$x < $width - 0.3} {set x [expr {$x + 1.0}]} { mc $x 0.38 }
 hw m1 0.0 $width 0.38 0.36
 hw m1 0.0 $width 1.04 0.36
+hw m3 0.0 $width -0.4 0.44
 hw m3 0.0 $width 0.4 0.44
 hw m3 0.0 $width 1.14 0.44
-# the bottom plates' sheet over every slice
+# the bottom plates' sheet over every slice, down over the resistors' lower ends
 set ca0 [cellbox ca0]
-R m3 0.0 $ysheet $width [lindex $ca0 3]
+R m3 0.0 8.45 $width [lindex $ca0 3]
 
 # ports in the schematic's order
 set i 0
@@ -250,14 +308,14 @@ proc pin {net layer x1 y1 x2 y2} {
 pin vdd metal1 0.0 0.86 0.3 1.22
 pin vss metal1 0.0 0.2 0.3 0.56
 for {set k 0} {$k < 8} {incr k} {
-    set xs [expr {$x0 + $k * $pitch + ([xf 6] + [xf 7]) / 2}]
-    pin s$k metal2 [expr {$xs - 0.1}] 0.0 [expr {$xs + 0.1}] 0.2
+    set xs [expr {$x0 + $k * $pitch + ([xf 12] + [xf 13]) / 2}]
+    pin s$k metal2 [expr {$xs - 0.1}] -0.8 [expr {$xs + 0.1}] -0.6
 }
-pin fel metal3 0.0 0.2 0.3 0.6
-pin kel metal3 0.0 0.95 0.3 1.33
+pin fel metal3 0.0 0.95 0.3 1.33
+pin kel metal3 0.0 -0.6 0.3 -0.2
 for {set k 0} {$k < 8} {incr k} {
     set xe [expr {$x0 + $k * $pitch + 7.3}]
-    pin e$k metal2 [expr {$xe - 0.1}] 0.0 [expr {$xe + 0.1}] 0.2
+    pin e$k metal2 [expr {$xe - 0.1}] -0.8 [expr {$xe + 0.1}] -0.6
 }
 
 select top cell

@@ -22,10 +22,12 @@ proc R {layer x1 y1 x2 y2} {
         [g [expr {max($x1, $x2)}]]um [g [expr {max($y1, $y2)}]]um
     paint $layer
 }
-# a rectangle and its mirror about the clamps' shared drain at x = 1.45
+# a rectangle and its mirror about the clamps' shared drain at x = xc, the block's centre
+set xc [expr {$width / 2}]
 proc M {layer x1 y1 x2 y2} {
-    R $layer $x1 $y1 $x2 $y2
-    R $layer [expr {2.9 - $x1}] $y1 [expr {2.9 - $x2}] $y2
+    global xc
+    R $layer [expr {$xc - $x1}] $y1 [expr {$xc - $x2}] $y2
+    R $layer [expr {$xc + $x1}] $y1 [expr {$xc + $x2}] $y2
 }
 proc ct {type x y1 y2} {
     R $type [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
@@ -67,31 +69,23 @@ for {set x 0.5} {$x < $width - 0.3} {set x [expr {$x + 1.0}]} { mc $x 0.4 }
 hw m1 0.0 $width 0.4 0.36
 
 # MCE [fel | vss] and its mirror MCR [vss | fref]: W = 2, L = 0.5, the drain shared, both gates
-# tied to it above the row
-R nwell 0.2 1.1 3.4 3.7
-M pdiff 0.455 1.4 1.45 3.4
-M poly 0.775 1.27 1.275 3.915
-ct pdc 0.6 1.46 3.34
-ct pdc 2.3 1.46 3.34
-ct pdc 1.45 1.46 3.34
-pcon 1.025 3.75
-pcon 1.875 3.75
-R li 0.94 3.665 1.96 3.835
-R li 1.365 3.42 1.535 3.665
-R li 1.365 0.4 1.535 1.38
-# the well's tap
-R nsd 2.75 1.6 3.15 3.2
-ct nsc 2.95 1.75 3.05
-
-# fel and fref out on metal2 at their own edges, vdd on metal1
-mc 0.6 1.8
-v1 0.6 1.8
-hw m2 0.0 0.6 1.8 0.26
-mc 2.3 1.8
-v1 2.3 1.8
-hw m2 2.3 $width 1.8 0.26
-mc 2.95 3.0
-hw m1 2.95 $width 3.0 0.3
+# tied to it above the row, a well tap at each end, fel and fref out to their own edges alike
+R nwell [expr {$xc - 1.9}] 1.1 [expr {$xc + 1.9}] 3.7
+M pdiff 0.0 1.4 0.995 3.4
+M poly 0.175 1.27 0.675 3.915
+foreach x {-0.85 0.0 0.85} { ct pdc [expr {$xc + $x}] 1.46 3.34 }
+M poly 0.29 3.585 0.56 3.915
+foreach x {-0.425 0.425} {
+    R pc [expr {$xc + $x - 0.085}] 3.665 [expr {$xc + $x + 0.085}] 3.835
+}
+R li [expr {$xc - 0.51}] 3.575 [expr {$xc + 0.51}] 3.925
+R li [expr {$xc - 0.085}] 0.4 [expr {$xc + 0.085}] 3.575
+M nsd 1.3 1.6 1.65 3.2
+foreach x {-1.475 1.475} { ct nsc [expr {$xc + $x}] 1.75 3.05; mc [expr {$xc + $x}] 3.0 }
+hw m1 0.0 $width 3.0 0.3
+foreach x {-0.85 0.85} { mc [expr {$xc + $x}] 1.8; v1 [expr {$xc + $x}] 1.8 }
+hw m2 0.0 [expr {$xc - 0.85}] 1.8 0.26
+hw m2 [expr {$xc + 0.85}] $width 1.8 0.26
 
 # RD: a serpentine of twelve fingers, both ends at the bottom
 set top [expr {$yres + $rl - 0.155 + 4.32}]

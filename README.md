@@ -205,12 +205,12 @@ schematic's.
 
 ## The drawn blocks
 
-Five blocks are drawn, each by a short Magic script in `layout/` (four of them sharing the row
+Seven blocks are drawn, each by a short Magic script in `layout/` (four of them sharing the row
 and channel procedures of `layout/rows.tcl`), and each is checked alone by a configuration of its own that
 ends SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched in Netgen against the schematic,
 capacitance extracted, its LEF abstract, and one row on the block at the three corners. Every
-bench of the channel simulates the five extracted blocks, with baize_bias and baize_pwr as
-schematics. Floorplans, matching, ports and figures are in `doc/layout.md`.
+bench of the channel now simulates the seven extracted blocks, with baize_bias and baize_pwr as
+schematics; the results above predate the drawn mux and clamp. Floorplans, matching, ports and figures are in `doc/layout.md`.
 
 | block | configuration | area | row on the block alone |
 |---|---|---|---|
@@ -219,6 +219,8 @@ schematics. Floorplans, matching, ports and figures are in `doc/layout.md`.
 | baize_cmp | `signoff/cmp.toml` | 224 um² | right decisions of +-1 mV about 7/36 of the supply |
 | baize_refz | `signoff/refz.toml` | 4 990 um² | voltage after 5 us at 2.5 uA within 1% of the kit's devices of its sizes |
 | baize_vth | `signoff/vth.toml` | 5 587 um² | vth within 0.5% of 7/36 of the supply, settled to 0.1% within 5 us |
+| baize_mux | `signoff/mux.toml` | 6 118 um² | the selected force gate of every slice at most 10 kOhm from 0 to 0.6 V |
+| baize_clamp | `signoff/clamp.toml` | 265 um² | either clamp's leakage from 0 to 0.6 V at 85 C at most 0.1% of 0.7 uA |
 
 ![baize_core, drawn layout](doc/core_layout.png)
 
@@ -330,7 +332,7 @@ not met or not built yet is `signoff/pending`, and `make test` prints it.
 | `flow/` | the OpenROAD flow's configuration, constraints and its two report hooks |
 | `layout/` | the Magic scripts of the drawn blocks and their shared procedures (`rows.tcl`) |
 | `benches/` | decks, command benches and the records kept outside CI |
-| `signoff/` | configurations (`baize.toml` for the channel, `core.toml`, `isrc.toml`, `cmp.toml`, `refz.toml` and `vth.toml` for the drawn blocks), the locked limits and the pending list |
+| `signoff/` | configurations (`baize.toml` for the channel, `core.toml`, `isrc.toml`, `cmp.toml`, `refz.toml`, `vth.toml`, `mux.toml` and `clamp.toml` for the drawn blocks), the locked limits and the pending list |
 | `tests/` | own tests, with `tests/cases/` for inputs the project writes and `tests/faults/` for planted faults |
 | `model/` | the model of the trip (`baize.py`) |
 | `tools/` | the records' writers and the plots |

@@ -1,22 +1,22 @@
 # Layout
 
-Five blocks are drawn, each by one short Magic script in `layout/`: baize_core (the
-bootstrapped switch, the 2.5 pF hold cap and the buffer), baize_isrc, baize_cmp, baize_refz and
-baize_vth. Four of them use the kit's device generators and share `layout/rows.tcl`, which places
+Seven blocks are drawn, each by one short Magic script in `layout/`: baize_core (the
+bootstrapped switch, the 2.5 pF hold cap and the buffer), baize_isrc, baize_cmp, baize_refz,
+baize_vth, baize_mux and baize_clamp. Four of them use the kit's device generators and share `layout/rows.tcl`, which places
 devices in rows left to right, drops each source and drain on metal1 into a channel of metal3
 tracks below its row and each gate into the channel above, joins the tracks of a net by metal4
 spines beside the rows, and labels the ports on metal4. Each script places its own devices and
-draws its own wires. baize_cmp is painted shape by shape instead, with diffusion shared between
-devices, its inner nets on local interconnect, metal1 and metal2, and its ports on metal2 at its
-edges. `make layout` writes `build/layout/NAME.gds` and the LEF abstract `build/lef/NAME.lef`
+draws its own wires. baize_cmp, baize_mux and baize_clamp are painted shape by shape instead, with
+diffusion shared between devices and their inner nets on local interconnect, metal1 and metal2;
+the mux and the clamp place the kit's res_high_po and MIM drawings as subcells. `make layout` writes `build/layout/NAME.gds` and the LEF abstract `build/lef/NAME.lef`
 (every pin on its own metal, every other shape under OBS) for each block, and `make layout-png`
 draws `doc/NAME_layout.png` from the GDS (`tools/layout_png.py`, KLayout).
 
 Each block is signed off alone by a configuration of kind analog (`signoff/core.toml`,
-`isrc.toml`, `cmp.toml`, `refz.toml`, `vth.toml`): DRC in KLayout and Magic, LVS in Magic and
+`isrc.toml`, `cmp.toml`, `refz.toml`, `vth.toml`, `mux.toml`, `clamp.toml`): DRC in KLayout and Magic, LVS in Magic and
 Netgen against the xschem netlist, capacitance extraction, the LEF, and one row on the block
 alone at the three corners. In `signoff/baize.toml` every drawn block has its layout key, so
-every bench of the channel simulates the five extracted blocks, with baize_bias and baize_pwr as
+every bench of the channel simulates the seven extracted blocks, with baize_bias and baize_pwr as
 schematics. No drawn block keeps a wire-load estimate in its schematic.
 
 | block | size | area | devices (dummies included) | wiring | picture |
@@ -26,9 +26,12 @@ schematics. No drawn block keeps a wire-load estimate in its schematic.
 | baize_cmp | 9.7 x 23.2 um | 224 um² | 38 transistors | 53 fF | `cmp_layout.png` |
 | baize_refz | 79.7 x 62.5 um | 4 990 um² | 4 resistor units and 2 dummies, 4 MIM units | 305 fF | `refz_layout.png` |
 | baize_vth | 88.7 x 62.9 um | 5 587 um² | 36 resistor units and 2 dummies, 1 transistor, 1 MIM | 192 fF | `vth_layout.png` |
+| baize_mux | 132.0 x 46.2 um | 6 118 um² | 56 transistors, 144 resistor fingers and 9 grounded fingers, 24 MIM | 707 fF | `mux_layout.png` |
+| baize_clamp | 10.1 x 25.2 um | 265 um² | 2 transistors, 12 resistor fingers, 1 MIM | 21 fF | `clamp_layout.png` |
 
 Areas and wiring are the figures `CELL.area_um2` and `CELL.wiring_fF` of each block's own
-`signoff run signoff/NAME.toml` (2026-12-23, baize_cmp's 2026-12-24), each ending SIGNOFF PASS.
+`signoff run signoff/NAME.toml` (2026-12-23, baize_cmp's 2026-12-24, baize_mux's and
+baize_clamp's 2026-12-25), each ending SIGNOFF PASS.
 
 Note that Magic counts the metal4 over metal3 overlap inside each MIM as wiring capacitance,
 which the kit's MIM model already holds: about 71 fF for each 28.35 um unit. Of the 301 fF that
@@ -132,10 +135,114 @@ alike (the two groups' centroids lie 0.09 of a unit pitch apart). The foot switc
 (W = 8, L = 0.5, two fingers) sits at the right end of the row, and the 30 um decoupling MIM is
 tabbed to the vth spine.
 
+## baize_mux
+
+![baize_mux](mux_layout.png)
+
+The eight slices stand in a row at a pitch of 16.2 um, each drawn by the same procedure, along
+the buses that run under them at the row's lower edge. The replica in the channel is a second
+instance of the same cell, so its force and sense wires carry the same load as the electrode
+buses. Every schematic size is kept. Each 199 um resistor is drawn as six 33.165 um fingers in
+series, which LVS merges, so in the extracted netlist it carries five more contact heads, about
+4.5 kOhm (2.5%) more than the schematic's single device.
+
+| band, bottom up | contents |
+|---|---|
+| buses | kel on metal3 at the lower edge, a grounded metal3 line over the vss rail, fel over the vdd rail |
+| gates | the transmission gates, n row `fel MFN e MKN kel` over p row `fel MFP e MKP kel` with their diffusion shared, the hold MH beside them, the inverter MIN and the hvt MIP at the slice's right, one well for every pfet |
+| resistors | 18 fingers: RS (1 to 6), RG (7 to 12), RA (13 to 18), each a serpentine with both ends at the bottom; a grounded finger between neighbouring slices |
+| caps | over the resistors: CS (gp) at the bottom, CG (gn) mirrored above it, CA (in) on top, their bottom plates joined into one grounded metal3 sheet over the whole row |
+
+gp is held at a rail only through RS, so wiring from a node that moves while gp is held lifts it
+past the rail, by about 5 mV for each fF from in and 10 mV for each fF from gn
+(`doc/failures/mux-drawn-gate-drive-coupling.md`). gp therefore has no wire of its own: CS lies
+at the bottom of the stack and reaches the p gates and RS's end by two short drops. The lanes of
+gn and in pass CS behind its grounded edge, grounded metal4 lines run between the plates of CS
+and CG and at each slice's right edge, and the select and gn cross inv on metal1 under grounded
+metal2 patches. RS's gp end is the array's outer finger, and its inv end lies beside RG's gn end,
+where coupling does no harm.
+
+| port | layer | place |
+|---|---|---|
+| vdd, vss | metal1 | rails along the lower edge, labelled at the left end |
+| fel, kel | metal3 | buses along the lower edge, labelled at the left end |
+| s0..s7 | metal2 | lower edge, x = 11.345 + 16.2 k um |
+| e0..e7 | metal2 | lower edge, x = 8.5 + 16.2 k um |
+
+The drawn buses hold part of the wire load that the channel's netlist estimates for the buses
+along the slices. Extracted, from `signoff extract signoff/mux.toml baize_mux` (2026-12-25):
+
+| net | wiring in the cell | to vss | to vdd | to e0..e7 | to the gate drive (gn, inv, s, gp) | channel estimate |
+|---|---|---|---|---|---|---|
+| fel (and fref_i in the replica) | 32.3 fF | 20.0 fF | 3.2 fF | 4.7 fF | 3.9 fF | cw_fel, cw_frefi 250 fF |
+| kel (and kref_i in the replica) | 29.3 fF | 22.1 fF | 0.9 fF | 3.8 fF | 1.9 fF | cw_kel, cw_krefi 250 fF |
+
+fel and kel couple 0.46 fF to each other. Each electrode carries 1.8 fF inside the cell.
+
+`signoff run signoff/mux.toml` (2026-12-25) ends SIGNOFF PASS: 6 118 um² (132.0 x 46.2 um),
+707 fF of extracted wiring. Its row, mux_slice_ron (`benches/mux_alone.sp`), selects each slice
+in turn and reads the force gate's largest resistance from 0 to 0.6 V: 1.845 kOhm at tt, 5.202
+at ss_cold and 1.260 at ff_hot, at most 10, with all eight slices equal to four digits. The
+schematic reads 5.362 kOhm at ss_cold in the same deck (`signoff sim signoff/mux.toml mux_alone
+--schematic`). Its devices carry nrd and nrs of 0.29 squares that the extracted ones do not.
+
+The channel's rows on the mux, from `signoff sim signoff/baize.toml mux_ron` and `stress --corner
+ff_hot` and `--corner ss_cold` (2026-12-25), before with the mux and the clamp as schematics and
+after with both extracted, the rest of the configuration unchanged:
+
+| row | corner | before | after |
+|---|---|---|---|
+| mux_ron, at most 10 kOhm | tt / ss_cold / ff_hot | 2.005 / 5.362 / 1.418 kOhm | 1.845 / 5.202 / 1.260 kOhm |
+| mux_open_high, at least 1 | tt / ss_cold / ff_hot | 1.5055 / 1.4074 / 1.4570 | 1.5023 / 1.4029 / 1.4572 |
+| mux_stress, at most 1.98 V | ff_hot | 1.98010 V (min2, 11.0002 us) | 1.98125 V (min2, 11.0001 us) |
+| mux_stress, at most 1.98 V | ss_cold | 1.98007 V (min1, 5.0201 us) | 1.98121 V (min2, 11.0001 us) |
+
+mux_stress stays missed and out of reach (see the failure note). The benches keep their own
+wire-load estimates of the buses (250 fF each), so the drawn part is counted twice there.
+
+## baize_clamp
+
+![baize_clamp](clamp_layout.png)
+
+MCE and MCR (W = 2, L = 0.5) share their drain at the block's centre, MCR drawn as the mirror of
+MCE, with both gates tied to the drain above the row and a well tap at each end. fel leaves at the
+left edge and fref at the right on metal2, alike: 0.81 and 0.74 fF of wiring, fel's extra being
+to vdd and fref's 0.07 fF to disg. RD's 199 um are twelve 16.585 um fingers in series above the
+pair, both ends at the bottom, about 10 kOhm (5%) over the schematic's single device in the
+extracted netlist. CD (7 x 7 um) lies over RD's upper half, its top plate dropped to disg and its
+bottom plate tied to vss along the left edge.
+
+| port | layer | place |
+|---|---|---|
+| fel, dis | metal2 | left edge |
+| fref, disg | metal2 | right edge |
+| vdd | metal1 | right edge, on the taps' line across the block |
+| vss | metal1 | rail along the lower edge |
+
+The schematic's wire-load estimate (10 fF on disg) is removed. The wire from disg to the charge
+source's two discharge gates lies between the blocks and belongs in the channel's netlist: for
+about 100 um of minimum-width metal2 about 10 fF. Inside the cell disg carries 8.0 fF, most of it
+CD's plate edge.
+
+`signoff run signoff/clamp.toml` (2026-12-25) ends SIGNOFF PASS: 265 um² (10.1 x 25.2 um),
+21 fF of extracted wiring. Its row, clamp_leak_fixed (`benches/clamp_alone.sp`), reads the larger
+current of the two clamps from 0 to 0.6 V at 85 C against a fixed 0.7 uA, at most 0.1%:
+
+| corner | 1.62 V | 1.98 V | level at 0.7 uA, 1.62 V | level at 6 uA, 1.98 V |
+|---|---|---|---|---|
+| tt | 0.0084% | 0.0012% | 1.004 V | 1.222 V |
+| ss_cold | 0.0054% | 0.0007% | 1.018 V | 1.238 V |
+| ff_hot | 0.0132% | 0.0020% | 0.990 V | 1.208 V |
+
+The two clamps leak the same current at every point (0.092 nA at ff_hot and 1.62 V). In the
+channel's configuration, clamp_leakage (`signoff sim signoff/baize.toml clamp_leak`, 2026-12-25)
+reads 0.00443% of the smallest charge current at ff_hot and 1.62 V with the clamp extracted, the
+same to three digits as on its schematic before, against at most 0.1%.
+
 ## Rows on each block alone
 
-Each figure is from the configuration's own `signoff run` (2026-12-23, cmp.toml's 2026-12-24), on
-the extracted block.
+Each figure is from the configuration's own `signoff run` (2026-12-23, cmp.toml's 2026-12-24,
+mux.toml's and clamp.toml's 2026-12-25), on the extracted block.
 
 | configuration | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -145,6 +252,8 @@ the extracted block.
 | refz.toml | refz_charge_err (refz_charge.err_pct), 5 us at 2.5 uA against the kit's devices | +-1% | -0.118 | -0.225 | -0.046 |
 | vth.toml | vth_ratio (vth_settle.ratio_err_pct), vth/vdd against 7/36 | +-0.5% | +0.148 | +0.142 | +0.178 |
 | vth.toml | vth_settling (vth_settle.t_settle_us), to 0.1% | <= 5 us | 1.84 | 2.23 | 1.49 |
+| mux.toml | mux_slice_ron (mux_alone.ron_kohm), the selected force gate from 0 to 0.6 V, every slice | <= 10 kOhm | 1.845 | 5.202 | 1.260 |
+| clamp.toml | clamp_leak_fixed (clamp_alone.leak_pct), either clamp from 0 to 0.6 V at 85 C against 0.7 uA, the worse supply | <= 0.1% | 0.0084 | 0.0054 | 0.0132 |
 
 The isrc_alone bench feeds the drawn charge source from ideal PTAT currents in place of
 baize_bias, which is not drawn, and loads it with the extracted core. It runs the code sweep of

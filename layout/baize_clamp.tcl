@@ -118,7 +118,6 @@ identify cd
 select cell cd
 move to 0.3um [g $ycap]um
 select clear
-set cb [cellbox cd]
 set yp [expr {$ycap - 1.8}]
 R m4 6.5 [expr {$yp - 0.3}] 7.1 [expr {$ycap + 0.7}]
 v3 6.8 $yp

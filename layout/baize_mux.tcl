@@ -7,11 +7,10 @@ set x0 1.2
 set xd 15.755
 set rl 33.165
 set fp 0.83
-set ybus 0.0
 set yres 8.0
 set ysheet 9.2
 
-# the slice's two cells, drawn once and placed in every slice
+# the caps, the resistor array and the grounded finger, each drawn once as a cell
 mim baize_mux_c14 14 14
 mim baize_mux_c10 10 10
 load baize_mux_d -force
@@ -77,7 +76,7 @@ proc place {name inst x y {flip 0}} {
     select clear
     return [cellbox $inst]
 }
-# finger centres of the resistor array and the two ends of finger i
+# finger centres, the array's lower and upper ends
 proc xf {i} { global fp; expr {0.6 + ($i - 1) * $fp} }
 proc bot {} { global yres; return $yres }
 proc top {} { global yres rl; expr {$yres + $rl - 0.155 + 4.32} }
@@ -241,12 +240,13 @@ proc slice {k} {
         R via3 [expr {$x - 0.16}] [expr {$yg - 0.16}] [expr {$x + 0.16}] [expr {$yg + 0.16}]
         R m4 [expr {$x - 0.2}] [expr {$yg - 0.2}] [expr {$x + 0.2}] [expr {$yg + 0.2}]
     }
+    # gn's lane from CG's tab, in's from CA
     R m4 11.5 [expr {$ym - 0.5}] 12.9 [expr {$ym + 0.5}]
     R m4 12.4 7.45 12.9 [expr {$ym + 0.5}]
     R m4 13.3 7.45 13.9 [expr {[lindex $ca 1] + 0.8}]
     # a grounded line between the lanes and the next slice, on the sheet
     R m4 15.24 [expr {$ysheet + 0.3}] 15.6 [expr {[lindex $ca 1] + 0.8}]
-    foreach y [list [expr {$ysheet + 1.0}] [expr {[lindex $cg 1] - 0.0}] [expr {[lindex $ca 1] - 0.3}]] {
+    foreach y [list [expr {$ysheet + 1.0}] [lindex $cg 1] [expr {[lindex $ca 1] - 0.3}]] {
         R via3 15.26 [expr {$y - 0.16}] 15.58 [expr {$y + 0.16}]
     }
 
@@ -273,17 +273,16 @@ proc dummy {x} {
 }
 set nd 0
 
-
 for {set k 0} {$k < 8} {incr k} { slice $k }
 # the first slice's grounded finger on its left, tied down the row's left edge
 set ox 0.0
 dummy [expr {$x0 + $xd - $pitch}]
 vw m2 [expr {$x0 + $xd - $pitch}] 0.38 [expr {$yres + 0.5}] 0.26
 v1 [expr {$x0 + $xd - $pitch}] 0.38
-set ox 0.0
 set width [expr {2 * $x0 + 8 * $pitch}]
 
-# rails and buses along the row
+# rails and buses along the row: kel at the lower edge, a grounded line over the vss rail, fel
+# over the vdd rail
 R psd 0.1 0.18 [expr {$width - 0.1}] 0.58
 R psc 0.22 0.295 [expr {$width - 0.22}] 0.465
 R li 0.14 0.295 [expr {$width - 0.14}] 0.465

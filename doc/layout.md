@@ -144,7 +144,7 @@ the buses that run under them at the row's lower edge. The replica in the channe
 instance of the same cell, so its force and sense wires carry the same load as the electrode
 buses. Every schematic size is kept. Each 199 um resistor is drawn as six 33.165 um fingers in
 series, which LVS merges, so in the extracted netlist it carries five more contact heads, about
-4.5 kOhm (2.5%) more than the schematic's single device.
+4.8 kOhm (2.5%) more than the schematic's single device by the kit's model at tt.
 
 | band, bottom up | contents |
 |---|---|
@@ -184,7 +184,8 @@ fel and kel couple 0.46 fF to each other. Each electrode carries 1.8 fF inside t
 in turn and reads the force gate's largest resistance from 0 to 0.6 V: 1.845 kOhm at tt, 5.202
 at ss_cold and 1.260 at ff_hot, at most 10, with all eight slices equal to four digits. The
 schematic reads 5.362 kOhm at ss_cold in the same deck (`signoff sim signoff/mux.toml mux_alone
---schematic`). Its devices carry nrd and nrs of 0.29 squares that the extracted ones do not.
+--schematic`). The schematic's devices carry nrd and nrs of 0.29 squares and the extracted ones
+none; with them set to zero the schematic read 4.78 kOhm in a run of the same deck, not kept.
 
 The channel's rows on the mux, from `signoff sim signoff/baize.toml mux_ron` and `stress --corner
 ff_hot` and `--corner ss_cold` (2026-12-25), before with the mux and the clamp as schematics and
@@ -206,10 +207,10 @@ wire-load estimates of the buses (250 fF each), so the drawn part is counted twi
 
 MCE and MCR (W = 2, L = 0.5) share their drain at the block's centre, MCR drawn as the mirror of
 MCE, with both gates tied to the drain above the row and a well tap at each end. fel leaves at the
-left edge and fref at the right on metal2, alike: 0.81 and 0.74 fF of wiring, fel's extra being
-to vdd and fref's 0.07 fF to disg. RD's 199 um are twelve 16.585 um fingers in series above the
-pair, both ends at the bottom, about 10 kOhm (5%) over the schematic's single device in the
-extracted netlist. CD (7 x 7 um) lies over RD's upper half, its top plate dropped to disg and its
+left edge and fref at the right on metal2, alike: 0.81 and 0.74 fF of wiring, 0.55 and 0.43 fF
+of it to vss, and fref's 0.07 fF to disg. RD's 199 um are twelve 16.585 um fingers in series above the
+pair, both ends at the bottom, about 10.6 kOhm (5.4%) over the schematic's single device in the
+extracted netlist by the kit's model at tt. CD (7 x 7 um) lies over RD's upper half, its top plate dropped to disg and its
 bottom plate tied to vss along the left edge.
 
 | port | layer | place |

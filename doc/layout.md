@@ -206,12 +206,12 @@ wire-load estimates of the buses (250 fF each), so the drawn part is counted twi
 ![baize_clamp](clamp_layout.png)
 
 MCE and MCR (W = 2, L = 0.5) share their drain at the block's centre, MCR drawn as the mirror of
-MCE, with both gates tied to the drain above the row and a well tap at each end. fel leaves at the
-left edge and fref at the right on metal2, alike: 0.81 and 0.74 fF of wiring, 0.55 and 0.43 fF
-of it to vss, and fref's 0.07 fF to disg. RD's 199 um are twelve 16.585 um fingers in series above the
-pair, both ends at the bottom, about 10.6 kOhm (5.4%) over the schematic's single device in the
-extracted netlist by the kit's model at tt. CD (7 x 7 um) lies over RD's upper half, its top plate dropped to disg and its
-bottom plate tied to vss along the left edge.
+MCE, with both gates tied to the drain above the row and a well tap at each end. fel leaves at
+the left edge and fref at the right on metal2, alike: 0.81 and 0.74 fF of wiring, 0.55 and 0.43
+fF of it to vss, and fref's 0.07 fF to disg. RD's 199 um are twelve 16.585 um fingers in series
+above the pair, both ends at the bottom, about 10.6 kOhm (5.4%) over the schematic's single
+device in the extracted netlist by the kit's model at tt. CD (7 x 7 um) lies over RD's upper
+half, its top plate dropped to disg and its bottom plate tied to vss along the left edge.
 
 | port | layer | place |
 |---|---|---|

@@ -464,7 +464,7 @@ foreach key [array names mspan] {
     if {$n eq "ibn"} { v1 [expr {$xe + 0.6}] $y; lappend ibny $y }
 }
 set xibn [expr {$xe + 0.6}]
-vw m2 $xibn 16.3 [tcl::mathfunc::max {*}$ibny] 0.26
+vw m2 $xibn 15.85 [tcl::mathfunc::max {*}$ibny] 0.26
 vw m2 $xvpg 21.05 [expr {$yvpg + 0.17}] 0.26
 vw m2 $xvcas [expr {$yp0 - 0.4}] [expr {$ycb + 0.15}] 0.26
 vw m2 $xvcas 29.15 [expr {$yp0 - 0.4}] 0.26
@@ -563,7 +563,7 @@ mc 0.825 28.9
 R nwell 0.35 27.0 24.3 29.6
 
 # inputs from the bottom edge
-set ybot 15.5
+set ybot 15.1
 foreach {tag i net} {I1 0 t0 I1 1 t1 I2 0 t2 I2 1 t3 I3 0 t4 I3 1 half} {
     set x [gx $tag $i]
     gcon $x $lv_in
@@ -687,7 +687,7 @@ gcon [gx K1 1] $lc_p
 foreach {tag i} {SD 0 SD 2 K1 1} { lv [rx $tag $i] 19.7 22.3 }
 # sum down from the p row
 set ysum 16.75
-set yibn 16.3
+set yibn 15.85
 lv [rx SD 1] [expr {$ysum - 0.1}] 19.7
 lv [rx MM 0] [expr {$ysum - 0.1}] 19.7
 
@@ -755,7 +755,7 @@ foreach {net xn xp yp} [list kel $xa $xb 19.35 kref $xb $xa 18.0] {
 }
 
 # sum and ibn along the bottom, under the mirror, and up the right edge
-set xsumr [expr {$xibn + 0.5}]
+set xsumr [expr {$xibn + 1.0}]
 hw m1 [expr {[rx MM 0] - 0.145}] [expr {$xsumr + 0.17}] $ysum
 foreach x [list [rx MM 0] [rx SD 1]] { mc $x $ysum }
 v1 $xsumr $ysum
@@ -785,6 +785,13 @@ foreach yt {17.25 25.25} {
     v1 $xsh $yt
 }
 set port(vss) $xsh
+# a grounded line between sum and ibn, which runs to the mirror's gates
+set yshb [expr {($ysum + $yibn) / 2}]
+hw m1 [expr {[rx MM 0] + 0.4}] [expr {$xibn + 0.67}] $yshb
+v1 $xsh $yshb
+# and between the two up the right edge
+v1 [expr {$xibn + 0.5}] $yshb
+vw m2 [expr {$xibn + 0.5}] $yshb 29.6 0.26
 
 # vdd: a riser at the left edge for the lines of the switches, the logic and the cluster's
 # tap, the array's tap bars, and MPB's source by metal3 up to the array's lower bar

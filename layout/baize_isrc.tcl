@@ -187,8 +187,24 @@ foreach {yt yp} [list $ytap $ypb $ytapt $ypt] {
 }
 # vpg: the units' gates, one poly column a slot joined by a bar under the array
 R poly [expr {[X 1] + 0.29}] $yvpg [expr {[X 8] + 4.29}] [expr {$yvpg + 0.4}]
+# a dummy inside the array (at a row's end) gets a poly piece of its own, bridged to the
+# dummy column beside it; the vpg column above it is bridged to its inner neighbour
 for {set c 1} {$c <= 8} {incr c} {
-    R poly [expr {[X $c] + 0.29}] $yvpg [expr {[X $c] + 4.29}] [expr {$yb(8) + 1.13}]
+    set y1 $yvpg
+    for {set r 1} {$r <= 8} {incr r} {
+        if {[lindex $cellnets($r,$c) 0] ne "vdd"} continue
+        if {$c != 1 && $c != 8} { error "a dummy inside the array must stand at a row's end" }
+        set x [X $c]
+        if {$r > 1} { R poly [expr {$x + 0.29}] $y1 [expr {$x + 4.29}] [expr {$yb($r) - 0.34}] }
+        R poly [expr {$x + 0.29}] [expr {$yb($r) - 0.13}] [expr {$x + 4.29}] [expr {$yb($r) + 1.3}]
+        set xo [expr {$c == 1 ? [X 0] + 4.0 : [X 9] + 0.58}]
+        R poly [expr {$c == 1 ? $xo : $x + 4.0}] [expr {$yb($r) + 1.075}] [expr {$c == 1 ? $x + 0.58 : $xo}] [expr {$yb($r) + 1.3}]
+        set y1 [expr {$yb($r) + 1.51}]
+        set yr [expr {$yb([expr {$r + 1}]) - 0.3}]
+        set xi [expr {$c == 1 ? [X 2] + 0.58 : [X 7] + 4.0}]
+        R poly [expr {min($x + 2.29, $xi)}] $yr [expr {max($x + 2.29, $xi)}] [expr {$yr + 0.22}]
+    }
+    R poly [expr {[X $c] + 0.29}] $y1 [expr {[X $c] + 4.29}] [expr {$yb(8) + 1.13}]
 }
 
 # bus lines: sources left of the array, drains right of it
@@ -205,7 +221,7 @@ for {set r 1} {$r <= 8} {incr r} {
         lassign $cellnets($r,$c) ns nd
         if {$ns eq "vdd"} {
             # a dummy inside the array stands at a row's end: both contacts on the dummy column
-            # beside it, its gate on vpg with the units' above and below
+            # beside it
             set x1 [expr {$c == 1 ? [X 0] + 4.35 : $x + 0.06}]
             set x2 [expr {$c == 1 ? $x + 4.52 : [X 9] + 0.23}]
             R li $x1 [expr {$yb($r) + 0.35}] $x2 [expr {$yb($r) + 0.65}]

@@ -2,13 +2,13 @@
 
 Five blocks are drawn, each by one short Magic script in `layout/`: baize_core (the
 bootstrapped switch, the 2.5 pF hold cap and the buffer), baize_isrc, baize_cmp, baize_refz and
-baize_vth. Four of them use the kit's device generators and share `layout/rows.tcl`, which places
+baize_vth. Three of them use the kit's device generators and share `layout/rows.tcl`, which places
 devices in rows left to right, drops each source and drain on metal1 into a channel of metal3
 tracks below its row and each gate into the channel above, joins the tracks of a net by metal4
 spines beside the rows, and labels the ports on metal4. Each script places its own devices and
-draws its own wires. baize_cmp is painted shape by shape instead, with diffusion shared between
-devices, its inner nets on local interconnect, metal1 and metal2, and its ports on metal2 at its
-edges. `make layout` writes `build/layout/NAME.gds` and the LEF abstract `build/lef/NAME.lef`
+draws its own wires. baize_cmp and baize_isrc are painted shape by shape instead, with diffusion
+shared between devices, their inner nets on local interconnect, metal1 and metal2 (baize_isrc's
+gathered sources and drains on metal3), and their ports on metal2 at their edges. `make layout` writes `build/layout/NAME.gds` and the LEF abstract `build/lef/NAME.lef`
 (every pin on its own metal, every other shape under OBS) for each block, and `make layout-png`
 draws `doc/NAME_layout.png` from the GDS (`tools/layout_png.py`, KLayout).
 
@@ -22,13 +22,14 @@ schematics. No drawn block keeps a wire-load estimate in its schematic.
 | block | size | area | devices (dummies included) | wiring | picture |
 |---|---|---|---|---|---|
 | baize_core | 164.2 x 140.1 um | 22 999 um² | 94 transistors, 3 MIM caps, 1 resistor | 1 529 fF | `core_layout.png` |
-| baize_isrc | 203.9 x 197.8 um | 40 317 um² | 196 transistors | 3 415 fF | `isrc_layout.png` |
+| baize_isrc | 62.9 x 49.8 um | 3 133 um² | 213 transistors | 652 fF | `isrc_layout.png` |
 | baize_cmp | 9.7 x 23.2 um | 224 um² | 38 transistors | 53 fF | `cmp_layout.png` |
 | baize_refz | 79.7 x 62.5 um | 4 990 um² | 4 resistor units and 2 dummies, 4 MIM units | 305 fF | `refz_layout.png` |
 | baize_vth | 88.7 x 62.9 um | 5 587 um² | 36 resistor units and 2 dummies, 1 transistor, 1 MIM | 192 fF | `vth_layout.png` |
 
 Areas and wiring are the figures `CELL.area_um2` and `CELL.wiring_fF` of each block's own
-`signoff run signoff/NAME.toml` (2026-12-23, baize_cmp's 2026-12-24), each ending SIGNOFF PASS.
+`signoff run signoff/NAME.toml` (2026-12-23, baize_cmp's 2026-12-24, baize_isrc's 2026-12-25),
+each ending SIGNOFF PASS.
 
 Note that Magic counts the metal4 over metal3 overlap inside each MIM as wiring capacitance,
 which the kit's MIM model already holds: about 71 fF for each 28.35 um unit. Of the 301 fF that
@@ -41,26 +42,57 @@ and it is common to calibration and decision only through the trip's small Cox t
 
 ![baize_isrc](isrc_layout.png)
 
-The 62 current units (W = 1, L = 4: the 21 base units, the five binary groups of 1 to 16 units,
-the two series units of the half unit and the eight units of the reference branch) stand in a
-4 x 16 array with a dummy at each end of every row and a row of 18 dummies above and below, so
-every unit has a unit or a dummy on all four sides. The array is point-symmetric about its
-centre, so each group, the base units and the reference branch share one centroid. The two
-exceptions are the single unit of g0, which shares the centre pair with a base unit, and the
-half unit, whose two units sit either side of the centre. Every unit is drawn once, so each
-keeps its own mismatch in the extracted netlist.
+The charge source measures 62.87 x 49.84 um (3 133 um²), of which 16% is the gate area of
+its devices (20% with the dummies). The 62 current units (W = 1, L = 4: the 21 base units, the five binary groups of 1
+to 16 units, the two series units of the half unit and the eight units of the reference branch)
+stand in an 8 x 8 array with a dummy column at each end and a dummy row above and below, so every
+unit has a unit or a dummy on all four sides. Each row is the point image of its partner about
+the array's centre, so each group, the base units, the half unit and the reference branch share
+one centroid. The single unit of g0 shares the centre pair with a base unit, and the two units of
+the half unit sit on the other diagonal of the centre. The two slots left over hold dummies at
+the ends of the middle rows. Every unit is drawn once, so each keeps its own mismatch in the
+extracted netlist.
 
-| row, bottom up | contents |
+| row, bottom up | units (F base, 0 to 4 group, R reference branch, H half unit, D dummy) |
 |---|---|
-| 1 | the nfet mirror (7 : 4 : 1, L = 8) interleaved between dummies, the discharge nfets |
-| 2 | the trim and control inverters' nfets, the Kelvin sense nfets at the left end |
-| 3 | the Kelvin pfets, the inverters' hvt pfets in a well of their own, the group switches and the steering |
-| 4 | the cascodes, one device for each group, in a row of their own under the array |
-| 5 to 10 | the unit array with its dummy rows |
+| 1, 8 | F 4 F 4 4 F 4 F |
+| 2, 7 | 4 F 4 F F 4 F 4 |
+| 3, 6 | 3 R 3 R R 3 R 3 |
+| 4 | D F 2 H 0 1 2 F |
+| 5 | F 2 1 F H 2 F D |
 
-The sense wires (kref, kel, sense) run at the top edge of their channels between grounded
-shields, away from the steering and trim gates. The wide L = 0.15 switches are drawn as
-parallel devices of equal width, which LVS merges.
+The units' gates are one poly column a slot, joined by a poly bar under the array, and form vpg.
+The dummies' poly, the two inner dummies' included, is tied to vdd through the n-tap bars above
+and below the array. Each unit's source and drain rise on local interconnect to the lines over
+its row, the sources on metal1 to the array's left edge and the drains on metal2 to its right
+edge. There each net has one metal3 bus line, which takes it down to the switches and the
+cascodes.
+
+| band, top down | contents |
+|---|---|
+| 1 | n-tap and vdd bar, the upper dummy row |
+| 2 | the unit array between its dummy columns, the source buses left of it and the drain buses right of it |
+| 3 | the lower dummy row, the vpg bar, the vdd bar and n-tap |
+| 4 | left: the switches in strips of W = 0.5, 1 and 2 um fingers, each device's fingers sharing vdd, their lines above and one gate bar a device below; right: MPCR and the cascodes in strips sharing sum, their lines above, one vcas bar below |
+| 5 | left: the inverters, the two NAND gates and MEP1/MEP2 (hvt p row over n row); right: MPB and the nfet mirror (7 : 4 : 1, L = 8) in three strips with shared sources |
+| 6 | left: the steering pfets, the discharge nfets, the Kelvin switches and MEN1; every port along the bottom edge on metal2 |
+
+vpg and vcas run down a channel between the switches and the cascodes, with a grounded metal2
+line between the channel and the logic. The switches' gate bars face the logic, the vcas bar
+faces the mirror, and sum and ibn run along the bottom and up the right edge with grounded
+lines between them. The largest extracted capacitance from any switched net (t0 to t4 and their
+inverses, half, halfb, chg, dis, sel, selb, en, enb, ge, gr, nge, ngr) to vpg or vcas is 0.060 fF,
+from en to vcas at MEP2's gate (row isrc_bias_coupling, at most 1 fF; `signoff sim
+signoff/baize.toml isrc_coupling`, 2026-12-25). The units' own sources and drains are not
+counted: sfix carries 7.9 fF to vpg and sg4 4.8 fF. fref's largest coupling to a switched net
+is 0.35 fF (dis, the discharge nfet's own gate), and gr's 0.07 fF.
+
+The charge current does not yet settle within 1 us after a code step that switches groups off
+(row isrc_settling, at most 0.1%): `signoff sim signoff/baize.toml isrc_settle` (2026-12-25)
+gives 2.45% at tt, 3.16% at ss_cold and 0.41% at ff_hot after the step from 31 to 0, against
+1.71% at tt on the schematic. An off group's floating source decays slowly and pulls vpg with
+it (`doc/failures/isrc-settling-source-decay.md`). The step from 0 to 31 lifts vpg by 80 mV and
+settles within 0.06% at tt.
 
 ## baize_cmp
 
@@ -134,13 +166,13 @@ tabbed to the vth spine.
 
 ## Rows on each block alone
 
-Each figure is from the configuration's own `signoff run` (2026-12-23, cmp.toml's 2026-12-24), on
-the extracted block.
+Each figure is from the configuration's own `signoff run` (2026-12-23, cmp.toml's 2026-12-24,
+isrc.toml's 2026-12-25), on the extracted block.
 
 | configuration | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | core.toml | sample_error (core_err.max_abs_mv) | <= 5 mV | 0.50 | 0.33 | 0.76 |
-| isrc.toml | isrc_dnl (isrc_alone.dnl_lsb) | <= 0.5 LSB | 0.003 | 0.004 | 0.009 |
+| isrc.toml | isrc_dnl (isrc_alone.dnl_lsb) | <= 0.5 LSB | 0.001 | 0.001 | 0.003 |
 | cmp.toml | cmp_decides_1mv (cmp_od.ok), decisions of +-1 mV | 1 | 1 | 1 | 1 |
 | refz.toml | refz_charge_err (refz_charge.err_pct), 5 us at 2.5 uA against the kit's devices | +-1% | -0.118 | -0.225 | -0.046 |
 | vth.toml | vth_ratio (vth_settle.ratio_err_pct), vth/vdd against 7/36 | +-0.5% | +0.148 | +0.142 | +0.178 |

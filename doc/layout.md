@@ -42,10 +42,10 @@ and it is common to calibration and decision only through the trip's small Cox t
 
 ![baize_isrc](isrc_layout.png)
 
-The charge source measures 62.87 x 49.84 um (3 133 um²), of which 16% is the gate area of
-its devices (20% with the dummies). The 62 current units (W = 1, L = 4: the 21 base units, the five binary groups of 1
-to 16 units, the two series units of the half unit and the eight units of the reference branch)
-stand in an 8 x 8 array with a dummy column at each end and a dummy row above and below, so every
+The charge source measures 62.87 x 49.84 um (3 133 um²), of which 16% is the gate area of its
+devices (20% with the dummies), and its extracted wiring is 652 fF. The 62 current units (W = 1,
+L = 4: the 21 base units, the five binary groups of 1 to 16 units, the two series units of the
+half unit and the eight units of the reference branch) stand in an 8 x 8 array with a dummy column at each end and a dummy row above and below, so every
 unit has a unit or a dummy on all four sides. Each row is the point image of its partner about
 the array's centre, so each group, the base units, the half unit and the reference branch share
 one centroid. The single unit of g0 shares the centre pair with a base unit, and the two units of
@@ -84,8 +84,9 @@ lines between them. The largest extracted capacitance from any switched net (t0 
 inverses, half, halfb, chg, dis, sel, selb, en, enb, ge, gr, nge, ngr) to vpg or vcas is 0.060 fF,
 from en to vcas at MEP2's gate (row isrc_bias_coupling, at most 1 fF; `signoff sim
 signoff/baize.toml isrc_coupling`, 2026-12-25). The units' own sources and drains are not
-counted: sfix carries 7.9 fF to vpg and sg4 4.8 fF. fref's largest coupling to a switched net
-is 0.35 fF (dis, the discharge nfet's own gate), and gr's 0.07 fF.
+counted: sfix carries 7.8 fF to vpg and sg4 4.8 fF. In the same netlist fref's largest coupling
+to a switched net is 0.38 fF (dis, the discharge nfet's own gate), then 0.07 fF to gr, and fel's
+is 0.10 fF (ge).
 
 The charge current does not yet settle within 1 us after a code step that switches groups off
 (row isrc_settling, at most 0.1%): `signoff sim signoff/baize.toml isrc_settle` (2026-12-25)
@@ -93,6 +94,17 @@ gives 2.45% at tt, 3.16% at ss_cold and 0.41% at ff_hot after the step from 31 t
 1.71% at tt on the schematic. An off group's floating source decays slowly and pulls vpg with
 it (`doc/failures/isrc-settling-source-decay.md`). The step from 0 to 31 lifts vpg by 80 mV and
 settles within 0.06% at tt.
+
+The source's other rows in the channel's configuration, on the extracted block behind
+baize_bias (`signoff sim signoff/baize.toml isrc_dc` and `isrc_step --corner tt --samples 30`,
+2026-12-25), are all met:
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| isrc_dnl (isrc_dc.dnl_lsb) | <= 0.5 LSB | 0.0011 | 0.0016 | 0.0024 |
+| isrc_half_unit (isrc_dc.half_lsb) | 0.4 to 0.6 LSB | 0.516 | 0.517 | 0.512 |
+| trim_unit_spread (isrc_step.iu_na, sigma/mean of 30 samples) | <= 0.039 | 0.0297 | | |
+| trim_step_mismatch (isrc_step.carry_lsb, mean +- 3 sigma of 30 samples) | +-1 LSB | -0.676 to +0.811 | | |
 
 ## baize_cmp
 

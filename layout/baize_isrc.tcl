@@ -538,7 +538,6 @@ proc lv {x y1 y2} { R li [expr {$x - 0.085}] [expr {min($y1, $y2)}] [expr {$x + 
 proc gcon {x y} { pcon $x $y; mc $x $y }
 
 # logic tier: n row (top 25.0) under an hvt p row (27.46 to 28.3), gate contacts between them
-set ln {25.0}
 set lp {27.46 28.3 hvt}
 set lv_in 25.3; set lv_sel 25.75; set lv_selb 26.2; set lv_chg 26.65; set lv_en 27.1
 set nq [list 24.58 25.0 n]
@@ -764,7 +763,6 @@ foreach {net xn xp yp} [list kel $xa $xb 19.35 kref $xb $xa 18.0] {
     v1 $xn 22.7
     vw m2 $xn $ybot 22.7 0.26
     mc $xp $yp
-    hw m1 $xa $xb $yp
     R m1 [expr {$xa - 0.17}] [expr {$yp - 0.12}] [expr {$xb + 0.17}] [expr {$yp + 0.12}]
     v1 $xn $yp
     set port($net) $xn
@@ -775,7 +773,6 @@ set xsumr [expr {$xibn + 1.0}]
 hw m1 [expr {[rx MM 0] - 0.145}] [expr {$xsumr + 0.17}] $ysum
 foreach x [list [rx MM 0] [rx SD 1]] { mc $x $ysum }
 v1 $xsumr $ysum
-vw m2 $xsumr $ysum $ysum 0.26
 set ysumt [expr {$ytop - 2.85}]
 hw m1 [tcl::mathfunc::min {*}$sumx] [expr {$xsumr + 0.17}] $ysumt
 v1 $xsumr $ysumt

@@ -89,12 +89,12 @@ set pattern {
     F4F44F4F
 }
 array set unit {
-    F {MUfix_ sfix ufix} 0 {MUg0_ sg0 ug0} 1 {MUg1_ sg1 ug1} 2 {MUg2_ sg2 ug2}
-    3 {MUg3_ sg3 ug3} 4 {MUg4_ sg4 ug4} R {MPR sr ra}
+    F {MUfix_ vdd ufix} 0 {MUg0_ vdd ug0} 1 {MUg1_ vdd ug1} 2 {MUg2_ vdd ug2}
+    3 {MUg3_ vdd ug3} 4 {MUg4_ vdd ug4} R {MPR vdd ra}
 }
-set half {{shalf uh1} {uh1 uhalf}}
-# sources leave the array to the left on metal1, drains to the right on metal2
-set m1nets {sfix sg4 sg3 sr sg2 sg1 sg0 shalf}
+set half {{vdd uh1} {uh1 uhalf}}
+# sources on one vdd line a row to the array's left edge, drains to the right on metal2
+set m1nets {vdd}
 set m2nets {ufix ug4 ug3 ra ug2 ug1 ug0 uhalf uh1}
 
 set px 4.85
@@ -111,12 +111,14 @@ foreach row $pattern {
     set lines2 {}
     foreach k [split $row ""] {
         incr c
+        set kind($r,$c) $k
         switch $k {
             D { set nets {vdd vdd} }
             H { set nets [lindex $half 0]; set half [lrange $half 1 end] }
             default { set nets [lrange $unit($k) 1 2] }
         }
         set cellnets($r,$c) $nets
+        if {$k eq "D"} continue
         foreach n $nets {
             if {$n in $m1nets && $n ni $lines1} { lappend lines1 $n }
             if {$n in $m2nets && $n ni $lines2} { lappend lines2 $n }
@@ -126,7 +128,7 @@ foreach row $pattern {
 }
 
 # heights: tap and bar, dummy row, vpg bar, unit rows, dummy row, bar and tap
-set ytap 40.0
+set ytap 44.3
 set ypb [expr {$ytap + 0.65}]
 set yb(0) [expr {$ypb + 0.6}]
 set yvpg [expr {$yb(0) + 1.34}]
@@ -138,7 +140,10 @@ for {set r 1} {$r <= 8} {incr r} {
         incr i
     }
     set top [expr {$yb($r) + 0.2 + $pitch * ($i - 1)}]
-    set yb([expr {$r + 1}]) [expr {max($yb($r) + 1.27, $top + 0.3, $r == 8 ? $yb($r) + 1.47 : 0)}]
+    # 1.47 at least, so the gate under an inner dummy still overhangs its diffusion by 0.13,
+    # and 1.85 in a row with a dummy, above which the vpg column is bridged in the gap
+    set hmin [expr {[string first D [lindex $pattern [expr {$r - 1}]]] >= 0 ? 1.85 : 1.47}]
+    set yb([expr {$r + 1}]) [expr {max($yb($r) + $hmin, $top + 0.3)}]
 }
 set ypt [expr {$yb(9) + 1.2}]
 set ytapt [expr {$ypt + 0.6}]
@@ -192,7 +197,7 @@ R poly [expr {[X 1] + 0.29}] $yvpg [expr {[X 8] + 4.29}] [expr {$yvpg + 0.4}]
 for {set c 1} {$c <= 8} {incr c} {
     set y1 $yvpg
     for {set r 1} {$r <= 8} {incr r} {
-        if {[lindex $cellnets($r,$c) 0] ne "vdd"} continue
+        if {$kind($r,$c) ne "D"} continue
         if {$c != 1 && $c != 8} { error "a dummy inside the array must stand at a row's end" }
         set x [X $c]
         if {$r > 1} { R poly [expr {$x + 0.29}] $y1 [expr {$x + 4.29}] [expr {$yb($r) - 0.34}] }
@@ -219,7 +224,7 @@ for {set r 1} {$r <= 8} {incr r} {
     for {set c 1} {$c <= 8} {incr c} {
         set x [X $c]
         lassign $cellnets($r,$c) ns nd
-        if {$ns eq "vdd"} {
+        if {$kind($r,$c) eq "D"} {
             # a dummy inside the array stands at a row's end: both contacts on the dummy column
             # beside it
             set x1 [expr {$c == 1 ? [X 0] + 4.35 : $x + 0.06}]
@@ -249,36 +254,34 @@ for {set r 1} {$r <= 8} {incr r} {
     }
 }
 
-# switches and cascodes under the array, each in strips that share their supply or output
-# region between fingers of one device; their lines above them, their gates below
-set ytop [expr {$ytap - 4.55}]
-proc bandy {i} { global ytap pitch; expr {$ytap - 0.6 - $pitch * $i} }
-set sband {vdd sfix sr sg4 sg3 sg2 sg1 sg0 shalf}
-set cband {ufix ug4 ug3 ug2 ug1 ug0 ra uhalf vpg}
-
-# switch regions: each drain region with its device's gate on both sides
-proc sw_items {seq} {
-    array set gate {sg0 t0b sg1 t1b sg2 t2b sg3 t3b sg4 t4b sfix vss sr vss shalf halfb}
-    set items {}
-    set prev {}
-    foreach n $seq {
-        if {$prev ne ""} {
-            lappend items [list 0.15 $gate([expr {$n eq "vdd" ? $prev : $n}])]
-        }
-        lappend items $n
-        set prev $n
-    }
-    return $items
+# vdd bus of the array's source lines, joined to both tap bars
+foreach yt [list [expr {$ytap + 0.2}] [expr {$ytapt + 0.2}]] {
+    v12 $bx(vdd) $yt
+    bus vdd $yt
 }
-set seq {sg1 vdd sg2 vdd sg3 vdd sg3 vdd sg4 vdd sg4 vdd sg4 vdd sg4 vdd}
-foreach k {1 2 3 4 5} { lappend seq sfix vdd }
-lappend seq sr vdd sr vdd
-set x 8.6
-set x [expr {[strip swh p $x [expr {$ytop - 0.5}] 0.5 [sw_items {shalf vdd}]] + 0.4}]
-set x [expr {[strip sw1 p $x [expr {$ytop - 1}] 1 [sw_items {sg0 vdd sfix}]] + 0.4}]
-set xsw [strip sw2 p $x [expr {$ytop - 2}] 2 [sw_items $seq]]
 
-# cascode regions: each unit group's drain between two fingers, sum shared
+# steering pfets and cascodes under the array, in strips with their lines above them; the
+# cascodes' lines run right on metal2, the steering lines on metal1 over to the cascodes' drains
+set ytop [expr {$ytap - 7.7}]
+proc bandy {i} { global ytap pitch; expr {$ytap - 0.6 - $pitch * $i} }
+set cband {ufix ug4 ug3 ug2 ug1 ug0 ra uhalf vpg}
+set sband {vss sum dg4 dg3 dg2 dg1 dg0 dhalf}
+proc slot {n} {
+    global cband sband
+    set i [lsearch $cband $n]
+    if {$i < 0} { set i [expr {[lsearch $sband $n] + 8}] }
+    bandy $i
+}
+
+# steering: each group's drain between its switch to sum and its switch to the dump (vss)
+set items {
+    vss {0.15 t0} dg0 {0.15 t0b} sum {0.15 t1b} dg1 {0.15 t1} vss {0.15 t2} dg2 {0.15 t2b}
+    sum {0.15 t3b} dg3 {0.15 t3} vss {0.15 t4} dg4 {0.15 t4b} sum {0.15 halfb} dhalf {0.15 half}
+    vss
+}
+set xsw [strip st p 8.6 [expr {$ytop - 1}] 1 $items]
+
+# cascode regions: a group's own drain between two fingers; the base group's drain is sum
 proc cas_items {seq} {
     set items {}
     set prev {}
@@ -289,43 +292,50 @@ proc cas_items {seq} {
     }
     return $items
 }
-set seq {ra vpg ra vpg ra}
 set x 27.0
 set xcas0 $x
-set x [expr {[strip mpcr p $x [expr {$ytop - 2}] 2 [cas_items $seq]] + 0.4}]
-set seq {ug1 sum ug2 sum ug3 sum ug3 sum}
-foreach k {1 2 3 4} { lappend seq ug4 sum }
-foreach k {1 2 3 4 5} { lappend seq ufix sum }
-set x [expr {[strip cas2 p $x [expr {$ytop - 2}] 2 [cas_items $seq]] + 0.4}]
-set x [expr {[strip cas1 p $x [expr {$ytop - 1}] 1 [cas_items {ug0 sum ufix}]] + 0.4}]
-set xcas [strip cash p $x [expr {$ytop - 0.5}] 0.5 [cas_items {uhalf sum}]]
-puts "switches end $xsw, cascodes $xcas0 to $xcas"
+set cstrips {
+    mpcr 2 {ra vpg ra vpg ra}
+    fix2 2 {ufix sum ufix sum ufix sum ufix sum ufix sum ufix}
+    fix1 1 {ufix sum}
+    g4 2 {ug4 dg4 ug4 dg4 ug4 dg4 ug4 dg4 ug4}
+    g3 2 {ug3 dg3 ug3 dg3 ug3}
+    g2 2 {ug2 dg2 ug2}
+    g1 2 {ug1 dg1}
+    g0 1 {ug0 dg0}
+    gh 0.5 {uhalf dhalf}
+}
+set ctags {}
+foreach {tag w seq} $cstrips {
+    lappend ctags $tag
+    set xcas [strip $tag p $x [expr {$ytop - $w}] $w [cas_items $seq]]
+    set x [expr {$xcas + 0.4}]
+}
+puts "steering ends $xsw, cascodes $xcas0 to $xcas"
 
-# regions up to their lines
-foreach tag {swh sw1 sw2 mpcr cas2 cas1 cash} {
+# regions up to their lines; sum leaves the base group's first region upwards, the rest below
+foreach tag [concat st $ctags] {
     foreach {xc n} $reg($tag) {
-        if {$n eq "sum"} continue
-        set band [expr {[string match sw* $tag] ? $sband : $cband}]
-        set y [bandy [lsearch $band $n]]
+        if {$n eq "sum" && $tag ne "st" && $xc != [lindex $reg(fix2) 2]} continue
+        set y [slot $n]
         R li [expr {$xc - 0.085}] [expr {$ytop - 0.3}] [expr {$xc + 0.085}] [expr {$y + 0.1}]
         mc $xc $y
-        if {[string match sw* $tag]} { lappend sspan($n) $xc } else { v1 $xc $y; lappend cspan($n) $xc }
+        if {$n in $cband} { v1 $xc $y }
+        lappend span($n) $xc
     }
 }
+set xsh 24.8
 foreach n $sband {
-    set y [bandy [lsearch $sband $n]]
-    if {$n eq "vdd"} {
-        set xa 0.6
-    } else {
-        set xa [expr {$bx($n) - 0.17}]
-        v12 $bx($n) $y
-        bus $n $y
-    }
-    hw m1 $xa [expr {[tcl::mathfunc::max {*}$sspan($n)] + 0.145}] $y
+    set y [slot $n]
+    set xs $span($n)
+    set xz [expr {$n eq "vss" ? $xsh + 0.17 : [tcl::mathfunc::max {*}$xs] + 0.145}]
+    hw m1 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}] $xz $y
 }
+set yvssband [slot vss]
+v1 $xsh $yvssband
 foreach n $cband {
-    set y [bandy [lsearch $cband $n]]
-    set xs $cspan($n)
+    set y [slot $n]
+    set xs $span($n)
     if {$n eq "vpg"} {
         set xvpg [expr {$xcas0 - 1.2}]
         hw m2 [expr {$xvpg - 0.13}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] $y 0.26
@@ -337,8 +347,8 @@ foreach n $cband {
     }
 }
 
-# switch gates: one poly bar a device under its fingers, contacted at its middle, every other
-# device's contact lower so that neighbours' contacts keep apart
+# steering gates: each contacted below its finger, every other one lower so that neighbours'
+# contacts keep apart
 proc combs {tag y0} {
     global gat comb
     set groups {}
@@ -363,18 +373,16 @@ proc combs {tag y0} {
         set level [expr {1 - $level}]
     }
 }
-combs swh [expr {$ytop - 0.5}]
-combs sw1 [expr {$ytop - 1}]
-combs sw2 [expr {$ytop - 2}]
+combs st [expr {$ytop - 1}]
 
 # cascode gates: one bar under every strip; sum below it
 set ycb [expr {$ytop - 2.5}]
 R poly $xcas0 $ycb [expr {$xcas - 0.29}] [expr {$ycb + 0.3}]
-foreach {tag w} {mpcr 2 cas2 2 cas1 1 cash 0.5} {
+foreach {tag w seq} $cstrips {
     foreach {a b net} $gat($tag) { R poly $a $ycb $b [expr {$ytop - $w}] }
 }
 set ysum [expr {$ytop - 2.85}]
-foreach tag {cas2 cas1 cash} {
+foreach tag {fix2 fix1} {
     foreach {xc n} $reg($tag) {
         if {$n ne "sum"} continue
         R li [expr {$xc - 0.085}] [expr {$ysum - 0.1}] [expr {$xc + 0.085}] [expr {$ytop - 0.3}]
@@ -577,23 +585,16 @@ R li 0.74 28.62 0.91 29.28
 mc 0.825 28.9
 R nwell 0.35 27.0 24.3 29.6
 
-# inputs from the bottom edge
+# steering gates: one metal1 track a net over the vdd line, a metal2 riser to each gate; the
+# inputs come up from the bottom edge, their inverses from the inverters' outputs
 set ybot 15.1
-foreach {tag i net} {I1 0 t0 I1 1 t1 I2 0 t2 I2 1 t3 I3 0 t4 I3 1 half} {
-    set x [gx $tag $i]
-    gcon $x $lv_in
-    v1 $x $lv_in
-    vw m2 $x $ybot $lv_in 0.26
-    set port($net) $x
+set gtrack {
+    halfb 29.15 t0b 29.6 t1b 30.05 t2b 30.5 t3b 30.95 t4b 31.4
+    t0 31.85 t1 32.3 t2 32.75 t3 33.2 t4 33.65 half 34.1
 }
-# outputs up to the switch gates: one metal1 track each over the vdd line, a riser to its gate
-set utrack {halfb 29.15 t0b 29.6 t1b 30.05 t2b 30.5 t3b 30.95 t4b 31.4 vss 31.85}
-foreach {tag i net} {I1 0 t0b I1 2 t1b I2 0 t2b I2 2 t3b I3 0 t4b I3 2 halfb} {
-    set x [rx $tag $i]
-    set y [dict get $utrack $net]
-    lv $x 24.7 [expr {$y + 0.1}]
-    mc $x $y
-    set xs [list $x]
+proc gtrack {net xs} {
+    global comb gtrack
+    set y [dict get $gtrack $net]
     foreach {xg yg} $comb($net) {
         lappend xs $xg
         v1 $xg $y
@@ -602,16 +603,23 @@ foreach {tag i net} {I1 0 t0b I1 2 t1b I2 0 t2b I2 2 t3b I3 0 t4b I3 2 halfb} {
     }
     hw m1 [expr {[tcl::mathfunc::min {*}$xs] - 0.17}] [expr {[tcl::mathfunc::max {*}$xs] + 0.17}] $y
 }
-# the vss-gated switches to the shield
-set xsh 24.8
-set y [dict get $utrack vss]
-foreach {xg yg} $comb(vss) {
-    v1 $xg $y
-    v1 $xg $yg
-    vw m2 $xg $y $yg 0.26
+foreach {tag i net} {I1 0 t0 I1 1 t1 I2 0 t2 I2 1 t3 I3 0 t4 I3 1 half} {
+    set x [gx $tag $i]
+    set y [dict get $gtrack $net]
+    gcon $x $lv_in
+    v1 $x $lv_in
+    v1 $x $y
+    vw m2 $x $ybot $y 0.26
+    set port($net) $x
+    gtrack $net [list $x]
 }
-hw m1 [expr {[lindex $comb(vss) 0] - 0.17}] [expr {$xsh + 0.17}] $y
-v1 $xsh $y
+foreach {tag i net} {I1 0 t0b I1 2 t1b I2 0 t2b I2 2 t3b I3 0 t4b I3 2 halfb} {
+    set x [rx $tag $i]
+    set y [dict get $gtrack $net]
+    lv $x 24.7 [expr {$y + 0.1}]
+    mc $x $y
+    gtrack $net [list $x]
+}
 
 # gate tracks between the rows, each leaving on a riser between the logic and the bias pfets
 set xexit {en 17.4 chg 18.0 selb 18.6 sel 19.2}
@@ -789,8 +797,8 @@ vw m2 $xibn $ybot $yibn 0.26
 set port(ibn) $xibn
 
 # vss: the shield beside the channel joins the logic's line, the mirror's taps and the
-# vss-gated switches, and leaves at the bottom edge
-vw m2 $xsh $ybot [dict get $utrack vss] 0.26
+# steering pfets' dump line, and leaves at the bottom edge
+vw m2 $xsh $ybot $yvssband 0.26
 v1 $xsh $yvss
 foreach yt {17.25 25.25} {
     mc [expr {$xm0 + 0.2}] $yt
@@ -806,10 +814,10 @@ v1 $xsh $yshb
 v1 [expr {$xibn + 0.5}] $yshb
 vw m2 [expr {$xibn + 0.5}] $yshb 29.6 0.26
 
-# vdd: a riser at the left edge for the lines of the switches, the logic and the cluster's
-# tap, the array's tap bars, and MPB's source by metal3 up to the array's lower bar
+# vdd: a riser at the left edge for the lines of the logic and the cluster's tap, the array's
+# tap bars, and MPB's source by metal3 up to the array's lower bar
 set xvdd 0.75
-foreach y [list [bandy 0] $yvdd 18.75] { v1 $xvdd $y }
+foreach y [list $yvdd 18.75] { v1 $xvdd $y }
 foreach yt [list [expr {$ytap + 0.2}] [expr {$ytapt + 0.2}]] {
     foreach x [list [expr {$xl + 1.0}] [expr {($xl + $xr) / 2}] [expr {$xr - 1.0}]] { mc $x $yt }
     hw m1 [expr {$xvdd - 0.17}] [expr {$xr - 0.8}] $yt

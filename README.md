@@ -215,7 +215,7 @@ schematics. Floorplans, matching, ports and figures are in `doc/layout.md`.
 | block | configuration | area | row on the block alone |
 |---|---|---|---|
 | baize_core | `signoff/core.toml` | 22 999 um² | sampled error at most 5 mV, and the planted layout fault caught by LVS |
-| baize_isrc | `signoff/isrc.toml` | 3 133 um² | step error over the 32 codes at most 0.5 LSB |
+| baize_isrc | `signoff/isrc.toml` | 3 091 um² | step error over the 32 codes at most 0.5 LSB |
 | baize_cmp | `signoff/cmp.toml` | 224 um² | right decisions of +-1 mV about 7/36 of the supply |
 | baize_refz | `signoff/refz.toml` | 4 990 um² | voltage after 5 us at 2.5 uA within 1% of the kit's devices of its sizes |
 | baize_vth | `signoff/vth.toml` | 5 587 um² | vth within 0.5% of 7/36 of the supply, settled to 0.1% within 5 us |

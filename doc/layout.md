@@ -22,7 +22,7 @@ schematics. No drawn block keeps a wire-load estimate in its schematic.
 | block | size | area | devices (dummies included) | wiring | picture |
 |---|---|---|---|---|---|
 | baize_core | 164.2 x 140.1 um | 22 999 um² | 94 transistors, 3 MIM caps, 1 resistor | 1 529 fF | `core_layout.png` |
-| baize_isrc | 62.9 x 49.8 um | 3 133 um² | 213 transistors | 652 fF | `isrc_layout.png` |
+| baize_isrc | 62.9 x 49.2 um | 3 091 um² | 193 transistors | 555 fF | `isrc_layout.png` |
 | baize_cmp | 9.7 x 23.2 um | 224 um² | 38 transistors | 53 fF | `cmp_layout.png` |
 | baize_refz | 79.7 x 62.5 um | 4 990 um² | 4 resistor units and 2 dummies, 4 MIM units | 305 fF | `refz_layout.png` |
 | baize_vth | 88.7 x 62.9 um | 5 587 um² | 36 resistor units and 2 dummies, 1 transistor, 1 MIM | 192 fF | `vth_layout.png` |
@@ -42,16 +42,16 @@ and it is common to calibration and decision only through the trip's small Cox t
 
 ![baize_isrc](isrc_layout.png)
 
-The charge source measures 62.87 x 49.84 um (3 133 um²), of which 16% is the gate area of its
-devices (20% with the dummies), and its extracted wiring is 652 fF. The 62 current units (W = 1,
+The charge source measures 62.87 x 49.16 um (3 091 um²), of which 16% is the gate area of its
+devices (21% with the dummies), and its extracted wiring is 555 fF. The 62 current units (W = 1,
 L = 4: the 21 base units, the five binary groups of 1 to 16 units, the two series units of the
-half unit and the eight units of the reference branch) stand in an 8 x 8 array with a dummy column at each end and a dummy row above and below, so every
-unit has a unit or a dummy on all four sides. Each row is the point image of its partner about
-the array's centre, so each group, the base units, the half unit and the reference branch share
-one centroid. The single unit of g0 shares the centre pair with a base unit, and the two units of
-the half unit sit on the other diagonal of the centre. The two slots left over hold dummies at
-the ends of the middle rows. Every unit is drawn once, so each keeps its own mismatch in the
-extracted netlist.
+half unit and the eight units of the reference branch) stand in an 8 x 8 array with a dummy
+column at each end and a dummy row above and below, so every unit has a unit or a dummy on all
+four sides. Each row is the point image of its partner about the array's centre, so each group,
+the base units, the half unit and the reference branch share one centroid. The single unit of g0
+shares the centre pair with a base unit, and the two units of the half unit sit on the other
+diagonal of the centre. The two slots left over hold dummies at the ends of the middle rows.
+Every unit is drawn once, so each keeps its own mismatch in the extracted netlist.
 
 | row, bottom up | units (F base, 0 to 4 group, R reference branch, H half unit, D dummy) |
 |---|---|
@@ -63,48 +63,50 @@ extracted netlist.
 
 The units' gates are one poly column a slot, joined by a poly bar under the array, and form vpg.
 The dummies' poly, the two inner dummies' included, is tied to vdd through the n-tap bars above
-and below the array. Each unit's source and drain rise on local interconnect to the lines over
-its row, the sources on metal1 to the array's left edge and the drains on metal2 to its right
-edge. There each net has one metal3 bus line, which takes it down to the switches and the
-cascodes.
+and below the array. Every unit's source is on vdd: it rises on local interconnect to one metal1
+line over its row, which runs to a metal3 line at the array's left edge joined to both tap bars.
+Each unit's drain rises to a metal2 line over its row, which runs to the array's right edge.
+There each drain net has one metal3 bus line, which takes it down to the cascodes.
 
 | band, top down | contents |
 |---|---|
 | 1 | n-tap and vdd bar, the upper dummy row |
-| 2 | the unit array between its dummy columns, the source buses left of it and the drain buses right of it |
+| 2 | the unit array between its dummy columns, the vdd line left of it and the drain buses right of it |
 | 3 | the lower dummy row, the vpg bar, the vdd bar and n-tap |
-| 4 | left: the switches in strips of W = 0.5, 1 and 2 um fingers, each device's fingers sharing vdd, their lines above and one gate bar a device below; right: MPCR and the cascodes in strips sharing sum, their lines above, one vcas bar below |
-| 5 | left: the inverters, the two NAND gates and MEP1/MEP2 (hvt p row over n row); right: MPB and the nfet mirror (7 : 4 : 1, L = 8) in three strips with shared sources |
-| 6 | left: the steering pfets, the discharge nfets, the Kelvin switches and MEN1; every port along the bottom edge on metal2 |
+| 4 | left: the twelve steering pfets (W = 1, L = 0.15) in one strip, `vss t0 dg0 t0b sum t1b dg1 t1 vss`, and so on to the half unit, each group's drain between its switch to sum and its switch to the dump, their lines above and their gates contacted below; right: MPCR and the cascodes, the base group's in two strips sharing sum, each trim group's in a strip of its own with its drain between two fingers, their lines above and one vcas bar below |
+| 5 | left: twelve metal1 tracks taking t0 to t4, half and their inverses to the steering gates, then the inverters, the two NAND gates and MEP1/MEP2 (hvt p row over n row); right: MPB and the nfet mirror (7 : 4 : 1, L = 8) in three strips with shared sources |
+| 6 | left: MSR, MSE, MSD, the discharge nfets, the Kelvin switches and MEN1; every port along the bottom edge on metal2 |
 
-vpg and vcas run down a channel between the switches and the cascodes, with a grounded metal2
-line between the channel and the logic. The switches' gate bars face the logic, the vcas bar
-faces the mirror, and sum and ibn run along the bottom and up the right edge with grounded
-lines between them. The largest extracted capacitance from any switched net (t0 to t4 and their
-inverses, half, halfb, chg, dis, sel, selb, en, enb, ge, gr, nge, ngr) to vpg or vcas is 0.060 fF,
-from en to vcas at MEP2's gate (row isrc_bias_coupling, at most 1 fF; `signoff sim
-signoff/baize.toml isrc_coupling`, 2026-12-25). The units' own sources and drains are not
-counted: sfix carries 7.8 fF to vpg and sg4 4.8 fF. In the same netlist fref's largest coupling
-to a switched net is 0.38 fF (dis, the discharge nfet's own gate), then 0.07 fF to gr, and fel's
-is 0.10 fF (ge).
+The cascodes' lines run on metal2 to the buses at the right. Below them, the steered drains
+(dg0 to dg4, dhalf) and sum run on metal1 from the steering strip across the channel to the
+cascodes. vpg and vcas run down that channel between the steering strip and the cascodes, with a
+grounded metal2 line between the channel and the logic, which also takes the dump line to vss.
+The steering gates face the logic, the vcas bar faces the mirror, and sum and ibn run along the
+bottom and up the right edge with grounded lines between them. The largest extracted capacitance
+from any switched net (t0 to t4 and their inverses, half, halfb, chg, dis, sel, selb, en, enb, ge,
+gr, nge, ngr) to vpg or vcas is 0.060 fF, from en to vcas at MEP2's gate (row isrc_bias_coupling,
+at most 1 fF; `signoff sim signoff/baize.toml isrc_coupling`, 2026-12-25). The units' own drains
+are not counted: ufix carries 4.5 fF to vpg and ug4 2.6 fF. A steered drain carries at most
+0.14 fF to vpg and 0.66 fF to vcas (dhalf), and sum 0.55 fF to vpg. In the same netlist fref's
+largest coupling to a switched net is 0.38 fF (dis, the discharge nfet's own gate), then 0.07 fF
+to gr, and fel's is 0.10 fF (ge).
 
-The charge current does not yet settle within 1 us after a code step that switches groups off
-(row isrc_settling, at most 0.1%): `signoff sim signoff/baize.toml isrc_settle` (2026-12-25)
-gives 2.45% at tt, 3.16% at ss_cold and 0.41% at ff_hot after the step from 31 to 0, against
-1.71% at tt on the schematic. An off group's floating source decays slowly and pulls vpg with
-it (`doc/failures/isrc-settling-source-decay.md`). The step from 0 to 31 lifts vpg by 80 mV and
-settles within 0.06% at tt.
-
-The source's other rows in the channel's configuration, on the extracted block behind
-baize_bias (`signoff sim signoff/baize.toml isrc_dc` and `isrc_step --corner tt --samples 30`,
-2026-12-25), are all met:
+The source's rows in the channel's configuration, on the extracted block behind baize_bias, are
+all met (`signoff sim signoff/baize.toml isrc_settle --corner X` for each corner, `isrc_dc`,
+and `isrc_step --corner tt --samples 30`, 2026-12-25):
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| isrc_dnl (isrc_dc.dnl_lsb) | <= 0.5 LSB | 0.0011 | 0.0016 | 0.0024 |
-| isrc_half_unit (isrc_dc.half_lsb) | 0.4 to 0.6 LSB | 0.516 | 0.517 | 0.512 |
-| trim_unit_spread (isrc_step.iu_na, sigma/mean of 30 samples) | <= 0.039 | 0.0297 | | |
-| trim_step_mismatch (isrc_step.carry_lsb, mean +- 3 sigma of 30 samples) | +-1 LSB | -0.676 to +0.811 | | |
+| isrc_settling (isrc_settle.err_pct, worst of four steps) | <= 0.1% | 0.00007 | 0.00023 | 0.00005 |
+| isrc_dnl (isrc_dc.dnl_lsb) | <= 0.5 LSB | 0.0016 | 0.0021 | 0.0011 |
+| isrc_half_unit (isrc_dc.half_lsb) | 0.4 to 0.6 LSB | 0.516 | 0.517 | 0.514 |
+| trim_unit_spread (isrc_step.iu_na, sigma/mean of 30 samples) | <= 0.039 | 0.0321 | | |
+| trim_step_mismatch (isrc_step.carry_lsb, mean +- 3 sigma of 30 samples) | +-1 LSB | -0.630 to +0.620 | | |
+
+The step from 0 to 31 moves vpg by 0.34 mV at tt, because no source node floats when a group
+turns off (`doc/failures/isrc-settling-source-decay.md`). Every unit flows at every code, so the
+source draws 4.76 uA at tt (isrc_dc), above the block's 3.5 uA budget
+(`doc/failures/isrc-trim-dump-current.md`).
 
 ## baize_cmp
 
@@ -184,7 +186,7 @@ isrc.toml's 2026-12-25), on the extracted block.
 | configuration | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | core.toml | sample_error (core_err.max_abs_mv) | <= 5 mV | 0.50 | 0.33 | 0.76 |
-| isrc.toml | isrc_dnl (isrc_alone.dnl_lsb) | <= 0.5 LSB | 0.001 | 0.001 | 0.003 |
+| isrc.toml | isrc_dnl (isrc_alone.dnl_lsb) | <= 0.5 LSB | 0.002 | 0.002 | 0.001 |
 | cmp.toml | cmp_decides_1mv (cmp_od.ok), decisions of +-1 mV | 1 | 1 | 1 | 1 |
 | refz.toml | refz_charge_err (refz_charge.err_pct), 5 us at 2.5 uA against the kit's devices | +-1% | -0.118 | -0.225 | -0.046 |
 | vth.toml | vth_ratio (vth_settle.ratio_err_pct), vth/vdd against 7/36 | +-0.5% | +0.148 | +0.142 | +0.178 |

@@ -54,8 +54,8 @@ Ce5 e5 vss 5p
 Ce6 e6 vss 5p
 Ce7 e7 vss 5p
 * wire-load estimates of the channel's buses
-Cwf fel vss 250f
-Cwk kel vss 250f
+Cwf fel vss 40f
+Cwk kel vss 40f
 Cwe e0 vss 60f
 
 .control

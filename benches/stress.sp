@@ -65,8 +65,8 @@ Ce5 e5 vss 5p
 Ce6 e6 vss 5p
 Ce7 e7 vss 5p
 * buses, and the Kelvin side through the charge source's sense gate to the sampling capacitor
-Cwf fel vss 250f
-Cwk kel vss 250f
+Cwf fel vss 40f
+Cwk kel vss 40f
 Rkel kel ksmp 5k
 Cksmp ksmp vss 2.5p
 

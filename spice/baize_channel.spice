@@ -71,10 +71,12 @@ xd4 c_chg3 vss vss vdd vdd c_chgd sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * wire-load estimates
 cw_sense sense vss 40f  $ sense mux to the sampler, about 200 um of met2
-cw_fel   fel   vss 250f $ force bus along the eight slices to the pads, about 2 mm
-cw_kel   kel   vss 250f $ sense bus beside it
-cw_frefi fref_i vss 250f $ replica's force wire, run beside the buses for their length
-cw_krefi kref_i vss 250f $ replica's sense wire, alike
+* the buses along the slices are in the drawn mux; these are the wires from the charge source
+* to each mux, about 200 um of met3, the replica's drawn to the same length
+cw_fel   fel   vss 40f
+cw_kel   kel   vss 40f
+cw_frefi fref_i vss 40f
+cw_krefi kref_i vss 40f
 cw_fref  fref  vss 30f  $ force and sense wires at the reference
 cw_e0    e0    vss 60f  $ force and sense wires from the mux to each electrode pad
 cw_e1    e1    vss 60f
@@ -89,4 +91,5 @@ cw_vth   vth   vss 20f  $ divider to the comparator
 cw_strb  c_strobe vss 10f $ strobe to the comparator
 cw_smp   c_smp vss 10f  $ smp to the sampling switch
 cw_iso   iso_n vss 60f  $ iso_n to every isolation gate, about 300 um of met1 and met2
+cw_disg  c_disg vss 10f $ the clamp's disg to the charge source's two discharge gates, about 100 um of met2
 .ends baize_channel

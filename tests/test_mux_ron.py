@@ -33,9 +33,9 @@ def test_ron_takes_the_worst_slice_at_the_top_of_the_range(tmp_path, worst):
 def test_open_ratio_of_an_ideal_charge(tmp_path):
     proc, f = run_deck(tmp_path, BASE)
     assert proc.returncode == 0, proc.stdout + proc.stderr
-    # code 31 and the half unit into 400 kOhm with 8 pF, the pad's 60 fF and both buses' 250 fF
+    # code 31 and the half unit into 400 kOhm with 8 pF, the pad's 60 fF and both buses' 40 fF
     i = 77e-9 * (21 + 31 + 0.5)
-    tau = 400e3 * (8e-12 + 60e-15 + 2 * 250e-15)
+    tau = 400e3 * (8e-12 + 60e-15 + 2 * 40e-15)
     v_end = i * 400e3 * (1 - math.exp(-5e-6 / tau))
     assert f["open_ratio"] == pytest.approx(v_end / (2 * 7 / 36 * 1.8), rel=0.01)
 

@@ -25,3 +25,8 @@ layout-png: $(foreach c,$(DRAWN),$(LAYOUT)/$(c).gds)
 	@set -e; for c in $(DRAWN); do \
 	  $(PYTHON_EXE) tools/layout_png.py $(LAYOUT)/$$c.gds doc/$${c#baize_}_layout.png 1000; \
 	done
+
+# doc/floorplan.png: the channel's blocks where a drawn top would place them
+.PHONY: floorplan
+floorplan: layout flow
+	python3 tools/floorplan.py $(LEF) $(BUILD)/flow/results/sky130hd/baize_ctrl/base/6_final.def doc/floorplan.png

@@ -9,13 +9,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.patches import Rectangle  # noqa: E402
 
 GAP = 10.0
-
-# shelves bottom up, blocks left to right; the logic stands right of them all
-SHELVES = [
-    ["baize_mux:replica", "baize_refz", "baize_mux:electrodes"],
-    ["baize_bias", "baize_isrc", "baize_clamp"],
-    ["baize_vth", "baize_cmp", "baize_core"],
-]
+BLOCKS = ["baize_refz", "baize_mux", "baize_isrc", "baize_clamp", "baize_bias", "baize_core",
+          "baize_cmp", "baize_vth"]
 LOGIC = ["baize_ctrl", "baize_pwr"]
 
 BUSES = [
@@ -55,16 +50,33 @@ def def_size(path):
 
 
 def place(sizes):
-    """name -> (x, y, w, h)."""
+    """name -> (x, y, w, h): the muxes side by side under the charge source, which stands over
+    the gap between them so that both buses run alike; the sense path above it, the logic right."""
+    def size(name):
+        return sizes[name.split(":")[0]]
+
     at = {}
-    y = 0.0
-    for shelf in SHELVES:
-        x = 0.0
-        for name in shelf:
-            w, h = sizes[name.split(":")[0]]
-            at[name] = (x, y, w, h)
-            x += w + GAP
-        y += max(sizes[n.split(":")[0]][1] for n in shelf) + GAP
+    x = 0.0
+    for name in ["baize_refz", "baize_mux:replica", "baize_mux:electrodes"]:
+        w, h = size(name)
+        at[name] = (x, 0.0, w, h)
+        x += w + GAP
+    y = max(h for _, _, _, h in at.values()) + GAP
+    gap = at["baize_mux:electrodes"][0] - GAP / 2
+    w, h = size("baize_isrc")
+    xi = gap - w / 2
+    at["baize_isrc"] = (xi, y, w, h)
+    at["baize_clamp"] = (xi + w + GAP, y, *size("baize_clamp"))
+    wb, hb = size("baize_bias")
+    at["baize_bias"] = (xi - GAP - wb, y, wb, hb)
+    y2 = y + max(h, hb, size("baize_clamp")[1]) + GAP
+    x = xi
+    w, h = size("baize_core")
+    at["baize_core"] = (x, y2, w, h)
+    for name in ["baize_cmp", "baize_vth"]:
+        w, h = size(name)
+        x -= GAP + w
+        at[name] = (x, y2, w, h)
     x0 = max(x + w for x, _, w, _ in at.values()) + GAP
     y = 0.0
     for name in LOGIC:
@@ -76,7 +88,7 @@ def place(sizes):
 
 def main(lef_dir, def_path, png):
     sizes = {}
-    for name in {n.split(":")[0] for shelf in SHELVES for n in shelf} | set(LOGIC) - {"baize_ctrl"}:
+    for name in BLOCKS + ["baize_pwr"]:
         sizes[name] = lef_size(Path(lef_dir) / f"{name}.lef")
     sizes["baize_ctrl"] = def_size(def_path)
     at = place(sizes)

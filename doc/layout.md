@@ -1,23 +1,29 @@
 # Layout
 
-Seven blocks are drawn, each by one short Magic script in `layout/`: baize_core (the
-bootstrapped switch, the 2.5 pF hold cap and the buffer), baize_isrc, baize_cmp, baize_refz,
-baize_vth, baize_mux and baize_clamp. Four of them use the kit's device generators and share `layout/rows.tcl`, which places
-devices in rows left to right, drops each source and drain on metal1 into a channel of metal3
-tracks below its row and each gate into the channel above, joins the tracks of a net by metal4
-spines beside the rows, and labels the ports on metal4. Each script places its own devices and
-draws its own wires. baize_cmp, baize_mux and baize_clamp are painted shape by shape instead, with
-diffusion shared between devices and their inner nets on local interconnect, metal1 and metal2;
-the mux and the clamp place the kit's res_high_po and MIM drawings as subcells. `make layout` writes `build/layout/NAME.gds` and the LEF abstract `build/lef/NAME.lef`
-(every pin on its own metal, every other shape under OBS) for each block, and `make layout-png`
-draws `doc/NAME_layout.png` from the GDS (`tools/layout_png.py`, KLayout).
+Every analog leaf of the channel is drawn, each by one short Magic script in `layout/`:
+baize_core (the bootstrapped switch, the 2.5 pF hold cap and the buffer), baize_isrc,
+baize_cmp, baize_refz, baize_vth, baize_bias, baize_pwr, baize_mux and baize_clamp. The compact
+blocks paint their devices shape by shape with diffusion shared between neighbours, their inner
+nets on local interconnect, metal1 and metal2: baize_cmp, baize_isrc, baize_core, baize_mux and
+baize_clamp each by procedures of its own, baize_bias and baize_pwr by the strips of
+`layout/strips.tcl` (below). The MIMs and res_high_po units are the kit's drawings, placed as
+subcells. baize_refz and baize_vth, drawn first, place the kit's device generators in rows with
+channels of metal3 tracks and metal4 spines (`layout/rows.tcl`, whose cap, resistor and
+coordinate procedures the others borrow). `make layout` writes `build/layout/NAME.gds` and the
+LEF abstract `build/lef/NAME.lef` (every pin on its own metal, every other shape under OBS) for
+each block, and `make layout-png` draws `doc/NAME_layout.png` from the GDS
+(`tools/layout_png.py`, KLayout).
 
 Each block is signed off alone by a configuration of kind analog (`signoff/core.toml`,
-`isrc.toml`, `cmp.toml`, `refz.toml`, `vth.toml`, `mux.toml`, `clamp.toml`): DRC in KLayout and Magic, LVS in Magic and
-Netgen against the xschem netlist, capacitance extraction, the LEF, and one row on the block
-alone at the three corners. In `signoff/baize.toml` every drawn block has its layout key, so
-every bench of the channel simulates the seven extracted blocks, with baize_bias and baize_pwr as
-schematics. No drawn block keeps a wire-load estimate in its schematic.
+`isrc.toml`, `cmp.toml`, `refz.toml`, `vth.toml`, `bias.toml`, `pwr.toml`, `mux.toml`,
+`clamp.toml`): DRC in KLayout and Magic, LVS in Magic and Netgen against the xschem netlist,
+capacitance extraction, the LEF, and one row on the block alone at the three corners. In
+`signoff/baize.toml` every drawn block has its layout key, and so do the four kit cells of the
+channel (isolation cells, delay cells and the comparator's output buffer, from the kit's own
+drawing), so every bench of the channel simulates every cell extracted, with the logic in
+d_cosim. No drawn block keeps a wire-load estimate in its schematic. The wires between blocks
+keep theirs in the channel's netlist (`spice/baize_channel.spice`), sized from the floorplan
+below.
 
 | block | size | area | devices (dummies included) | wiring | picture |
 |---|---|---|---|---|---|
@@ -28,6 +34,8 @@ schematics. No drawn block keeps a wire-load estimate in its schematic.
 | baize_vth | 88.7 x 62.9 um | 5 587 um² | 36 resistor units and 2 dummies, 1 transistor, 1 MIM | 192 fF | `vth_layout.png` |
 | baize_mux | 132.0 x 46.2 um | 6 118 um² | 56 transistors, 144 resistor fingers and 9 grounded fingers, 24 MIM | 707 fF | `mux_layout.png` |
 | baize_clamp | 10.1 x 25.2 um | 265 um² | 2 transistors, 12 resistor fingers, 1 MIM | 21 fF | `clamp_layout.png` |
+| baize_bias | 85.9 x 39.7 um | 3 432 um² | 32 transistors and 4 of them dummies, 6 resistor units and 2 of them dummies | 275 fF | `bias_layout.png` |
+| baize_pwr | 37.9 x 27.0 um | 1 023 um² | 14 transistors, 2 MIM caps | 147 fF | `pwr_layout.png` |
 
 Areas and wiring are the figures `CELL.area_um2` and `CELL.wiring_fF` of each block's own
 `signoff run signoff/NAME.toml` (2026-12-23, baize_cmp's 2026-12-24, the others'
@@ -39,6 +47,48 @@ baize_refz's p carries to vss, about 283 fF is this overlap and about 18 fF is w
 99 fF on baize_vth's vth about 79 fF. The extra 4.6% on the reference's capacitance moves its
 voltage after a 5 us charge by only 0.1%, because the reference is then within 0.5% of settled,
 and it is common to calibration and decision only through the trip's small Cox term.
+
+## Channel floorplan
+
+![floorplan](floorplan.png)
+
+`doc/floorplan.png` is drawn by `tools/floorplan.py` (`make floorplan`) from each block's LEF and
+the logic's routed die. It places each block where a drawn top would: the two instances of
+baize_mux side by side at the bottom, the electrode mux at the right towards the pads and the
+replica at the left beside baize_refz, the charge source over the gap between them so that its
+force and sense wires to both muxes run alike, the clamp beside the charge source's outputs and
+the bias beside its input, and the sense path (core, comparator, divider) above. The logic
+(105.4 x 105.4 um at 20% use, the flow's own die) and the power cell stand at the right.
+
+| block | x, y (um) | size (um) |
+|---|---|---|
+| baize_refz | 0.0, 0.0 | 79.7 x 62.5 |
+| baize_mux, replica | 89.7, 0.0 | 132.0 x 46.2 |
+| baize_mux, electrodes | 231.7, 0.0 | 132.0 x 46.2 |
+| baize_bias | 99.3, 72.5 | 85.9 x 39.7 |
+| baize_isrc | 195.3, 72.5 | 62.9 x 49.2 |
+| baize_clamp | 268.2, 72.5 | 10.1 x 25.2 |
+| baize_vth | 76.9, 131.7 | 88.7 x 62.9 |
+| baize_cmp | 175.6, 131.7 | 9.7 x 23.2 |
+| baize_core | 195.3, 131.7 | 72.6 x 74.5 |
+| baize_ctrl (logic) | 373.7, 0.0 | 105.4 x 105.4 |
+| baize_pwr | 373.7, 115.4 | 37.9 x 27.0 |
+
+The buses between the blocks keep wire-load estimates in `spice/baize_channel.spice`. From this
+floorplan the force and sense wires from the charge source to each mux are about 200 um of
+metal3 (40 fF each, the replica's drawn to the same length as the electrode mux's). The buses
+along the eight slices are inside the drawn mux (32 fF on fel, 29 fF on kel), and the wire from
+the clamp's disg to the charge source's discharge gates is about 100 um (10 fF).
+
+The drawn area of the channel's analog blocks, each block's figure from its own configuration:
+
+| | drawn blocks | area |
+|---|---|---|
+| before the compact redraw (2026-12-24) | core 22 999, isrc 40 317, cmp 224, refz 4 990, vth 5 587 um² (bias, pwr, mux and clamp not drawn) | 74 117 um² |
+| now (2026-12-25) | core 5 418, isrc 3 091, cmp 224, refz 4 990, vth 5 587, bias 3 432, pwr 1 023, mux 2 x 6 118, clamp 265 um² | 36 266 um² |
+
+With the logic's die (11 109 um²) the blocks cover 47 375 um², and the floorplan's outline with
+its 10 um gaps is 479 x 206 um. The next step is a drawn top of this floorplan with its LEF.
 
 ## baize_isrc
 

@@ -205,12 +205,14 @@ schematic's.
 
 ## The drawn blocks
 
-Seven blocks are drawn, each by a short Magic script in `layout/` (four of them sharing the row
-and channel procedures of `layout/rows.tcl`), and each is checked alone by a configuration of its own that
-ends SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched in Netgen against the schematic,
-capacitance extracted, its LEF abstract, and one row on the block at the three corners. Every
-bench of the channel now simulates the seven extracted blocks, with baize_bias and baize_pwr as
-schematics; the results above predate the drawn mux and clamp. Floorplans, matching, ports and figures are in `doc/layout.md`.
+Every analog leaf is drawn, each by a short Magic script in `layout/`, and each is checked
+alone by a configuration of its own that ends SIGNOFF PASS: DRC clean in KLayout and Magic, LVS
+matched in Netgen against the schematic, capacitance extracted, its LEF abstract, and one row on
+the block at the three corners. Every bench of the channel simulates every block extracted, the
+kit's cells of the channel from the kit's own drawing, and the logic in d_cosim. The drawn
+blocks cover 36 266 um² (74 117 um² for the five drawn before the compact redraw), and
+`doc/floorplan.png` places them as a drawn top would. Floorplans, matching, ports and figures
+are in `doc/layout.md`.
 
 | block | configuration | area | row on the block alone |
 |---|---|---|---|
@@ -221,6 +223,8 @@ schematics; the results above predate the drawn mux and clamp. Floorplans, match
 | baize_vth | `signoff/vth.toml` | 5 587 um² | vth within 0.5% of 7/36 of the supply, settled to 0.1% within 5 us |
 | baize_mux | `signoff/mux.toml` | 6 118 um² | the selected force gate of every slice at most 10 kOhm from 0 to 0.6 V |
 | baize_clamp | `signoff/clamp.toml` | 265 um² | either clamp's leakage from 0 to 0.6 V at 85 C at most 0.1% of 0.7 uA |
+| baize_bias | `signoff/bias.toml` | 3 432 um² | its two output currents apart by at most 1% |
+| baize_pwr | `signoff/pwr.toml` | 1 023 um² | the logic's rail at most 100 mV under vdd at a clock edge |
 
 ![baize_core, drawn layout](doc/core_layout.png)
 
@@ -332,7 +336,7 @@ not met or not built yet is `signoff/pending`, and `make test` prints it.
 | `flow/` | the OpenROAD flow's configuration, constraints and its two report hooks |
 | `layout/` | the Magic scripts of the drawn blocks and their shared procedures (`rows.tcl`) |
 | `benches/` | decks, command benches and the records kept outside CI |
-| `signoff/` | configurations (`baize.toml` for the channel, `core.toml`, `isrc.toml`, `cmp.toml`, `refz.toml`, `vth.toml`, `mux.toml` and `clamp.toml` for the drawn blocks), the locked limits and the pending list |
+| `signoff/` | configurations (`baize.toml` for the channel, `core.toml`, `isrc.toml`, `cmp.toml`, `refz.toml`, `vth.toml`, `bias.toml`, `pwr.toml`, `mux.toml` and `clamp.toml` for the drawn blocks), the locked limits and the pending list |
 | `tests/` | own tests, with `tests/cases/` for inputs the project writes and `tests/faults/` for planted faults |
 | `model/` | the model of the trip (`baize.py`) |
 | `tools/` | the records' writers and the plots |

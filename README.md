@@ -318,6 +318,7 @@ Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FL
 | `make demo` | one wake each at tt for 50 and 400 kOhm and one scan wake at tt and 8 pF, with their timelines drawn into `build/demo/timeline.png` and `build/demo/scan_timeline.png` |
 | `make layout` | each drawn block into `build/layout/NAME.gds` and its LEF into `build/lef/NAME.lef` (also part of `make`) |
 | `make layout-png` | `doc/NAME_layout.png` for each drawn block |
+| `make floorplan` | `doc/floorplan.png`, the channel's blocks where a drawn top would place them |
 | `make crossings` | each block's shortest bench at the four crossings, written into `doc/corners.md` (outside CI) |
 | `make offsets` | the trip with and without calibration over 8 seeds, written into `doc/corners.md` (outside CI) |
 | `make schematic-record` | the channel's main rows at the three corners with every cell as a schematic, into `build/records/schematic/` (outside CI; the schematic column of the datasheet) |
@@ -334,7 +335,7 @@ not met or not built yet is `signoff/pending`, and `make test` prints it.
 | `spice/` | the SPICE levels above them and the logic's two views |
 | `rtl/` | logic |
 | `flow/` | the OpenROAD flow's configuration, constraints and its two report hooks |
-| `layout/` | the Magic scripts of the drawn blocks and their shared procedures (`rows.tcl`) |
+| `layout/` | the Magic scripts of the drawn blocks and their shared procedures (`rows.tcl`, `strips.tcl`) |
 | `benches/` | decks, command benches and the records kept outside CI |
 | `signoff/` | configurations (`baize.toml` for the channel, `core.toml`, `isrc.toml`, `cmp.toml`, `refz.toml`, `vth.toml`, `bias.toml`, `pwr.toml`, `mux.toml` and `clamp.toml` for the drawn blocks), the locked limits and the pending list |
 | `tests/` | own tests, with `tests/cases/` for inputs the project writes and `tests/faults/` for planted faults |

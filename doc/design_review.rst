@@ -354,13 +354,19 @@ Review of the third landing and of the compact-drawing amendment
        (0), ``logic_wake`` (0 bad seeds of 64), row ``trip_flows_held_alike``: -0.014% at one
        point at tt in a partial trip run, then -0.0056% at tt, -0.0092% at ss_cold and +0.0065%
        at ff_hot in run G (``doc/ci-time.md``).
-       The bias lines' shielding waits for the compact charge source.
+       The compact charge source shields vpg and vcas from the logic's tracks (row
+       ``isrc_bias_coupling``: 0.060 fF at most from a switched net, limit 1 fF) and steers each
+       trim group at its cascode's drain, so the current settles within 0.1% 1 us after any code
+       step (row ``isrc_settling``: under 0.0003% at the three corners, ``signoff sim``,
+       2026-12-25, ``doc/failures/isrc-settling-source-decay.md``).
    * - R21
      - ``layout/baize_cmp.tcl`` redrawn compact: 9.66 x 23.20 um (224 um2, against 4,284), the
        input pair a common-centroid quad with dummies, op, xp, on and xn on local interconnect
        and metal1 (op with xp 3.6 fF, on with xn 3.5 fF, against 51.8 fF). The fine window
        follows it: from each rising strobe edge until the latch has decided, at most 100 ns,
-       and ``flow/baize_ctrl.sdc`` lets cmp arrive 120 ns after the edge. The charge source and core are not redrawn yet.
+       and ``flow/baize_ctrl.sdc`` lets cmp arrive 120 ns after the edge. The charge source
+       (3 091 um2), the core (5 418 um2), the bias, the power cell, the mux and the clamp are
+       drawn compact too (``doc/layout.md``).
      - ``signoff run signoff/cmp.toml``: SIGNOFF PASS. Rows ``cmp_decision_time`` (17.8 ns at
        tt, 10.2 ns at ff_hot, limit 25 ns) and ``cmp_decision_time_ss_cold`` (39.6 ns, limit
        50 ns) on the extracted comparator, ``signoff sim`` of ``cmp_od`` at each corner.

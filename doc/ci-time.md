@@ -134,6 +134,12 @@ deck gave +0.1397 mV with a 0.2 ns ring period, +0.1393 mV with 0.5 ns a step th
 0.1 ns. The former figure was the step's, by 0.155 mV, about four of the bisection's 0.04 mV
 steps; the threshold (vth_ratio 0.19473, 0.19472, 0.19479) did not move.
 
+The comparator's mismatch deck (`benches/cmp_offset.sp`, 30 samples of the same bisection)
+carries the same ring since. A sample at tt without mismatch took 6.5 s against 20.8 s
+(`signoff sim signoff/baize.toml cmp_offset --corner tt --samples 0 -j 1`, 2026-12-25), with
+the offset at +0.652 mV against +0.593 mV, and the 30 samples gave cmp_offset_mismatch from
+-18.9 to +21.5 mV (3 sigma about the mean) against -19.4 to +22.2 mV in run J, limit +-25 mV.
+
 ## Measured with the compact comparator
 
 Run H, `.ci/run` on a clean clone with an empty HOME on 8 cores (2026-12-24), on the commit that

@@ -88,5 +88,5 @@ set ytop [channel 3 $y3 $below {}]
 
 wire_all
 port_labels {vdd vss en ib_chg ib_ota} $ytop
-finish_cell $cell
+finish_block $cell
 quit -noprompt

@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] rows.tcl]
+source [file join [file dirname [info script]] paint.tcl]
 set cell baize_clamp
 
 # RD as twelve 16.585 um fingers in series, CD over them
@@ -29,36 +30,6 @@ proc M {layer x1 y1 x2 y2} {
     R $layer [expr {$xc - $x1}] $y1 [expr {$xc - $x2}] $y2
     R $layer [expr {$xc + $x1}] $y1 [expr {$xc + $x2}] $y2
 }
-proc ct {type x y1 y2} {
-    R $type [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
-    R li [expr {$x - 0.085}] [expr {$y1 - 0.08}] [expr {$x + 0.085}] [expr {$y2 + 0.08}]
-}
-proc pcon {x y} {
-    R poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-    R pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    R li [expr {$x - 0.085}] [expr {$y - 0.175}] [expr {$x + 0.085}] [expr {$y + 0.175}]
-}
-proc mc {x y} {
-    R mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    R m1 [expr {$x - 0.145}] [expr {$y - 0.13}] [expr {$x + 0.145}] [expr {$y + 0.13}]
-}
-proc v1 {x y} {
-    R m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    R via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    R m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-}
-proc v2 {x y} {
-    R m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    R via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    R m3 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
-}
-proc v3 {x y} {
-    R m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    R via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    R m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-}
-proc hw {layer x1 x2 y {w 0.26}} { R $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}] }
-proc vw {layer x y1 y2 {w 0.26}} { R $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2 }
 proc xf {i} { global fp; expr {0.5 + ($i - 1) * $fp} }
 
 # substrate tap and vss rail
@@ -142,15 +113,5 @@ pin disg metal2 [expr {$width - 0.3}] 4.12 $width 4.38
 pin fel metal2 0.0 1.67 0.3 1.93
 pin fref metal2 [expr {$width - 0.3}] 1.67 $width 1.93
 
-select top cell
-puts "$cell: [lmap v [box values] { expr {$v / 200.0} }] um"
-drc on
-drc check
-drc catchup
-set n [drc listall count total]
-puts "$cell DRC: $n"
-if {$n > 0} { puts [drc listall why] }
-writeall force
-gds write $cell
-lef write $cell -hide
+finish_block $cell
 quit -noprompt

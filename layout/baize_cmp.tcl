@@ -1,3 +1,4 @@
+source [file join [file dirname [info script]] paint.tcl]
 set cell baize_cmp
 drc off
 snap internal
@@ -25,30 +26,7 @@ proc M {layer x1 y1 x2 y2} {
     R $layer $x1 $y1 $x2 $y2
     R $layer [expr {-$x1}] $y1 [expr {-$x2}] $y2
 }
-# diffusion contact column at x from y1 to y2, with its local interconnect
-proc ct {type x y1 y2} {
-    R $type [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
-    R li [expr {$x - 0.085}] [expr {$y1 - 0.08}] [expr {$x + 0.085}] [expr {$y2 + 0.08}]
-}
-# poly contact at x y with its poly pad and local interconnect
-proc pcon {x y} {
-    R poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-    R pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    R li [expr {$x - 0.085}] [expr {$y - 0.175}] [expr {$x + 0.085}] [expr {$y + 0.175}]
-}
-# local interconnect to metal1
-proc mc {x y} {
-    R mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    R m1 [expr {$x - 0.145}] [expr {$y - 0.13}] [expr {$x + 0.145}] [expr {$y + 0.13}]
-}
-# metal1 to metal2
-proc v1 {x y} {
-    R m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    R via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    R m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-}
-# horizontal and vertical wires of a given width
-proc hw {layer x1 x2 y {w 0.26}} { R $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}] }
+# vertical wires, narrower here than the shared default
 proc vw {layer x y1 y2 {w 0.14}} { R $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2 }
 proc lab {net layer x y} {
     set y [Y $y]
@@ -388,15 +366,5 @@ foreach {net x y} {
     port make [incr i]
 }
 
-select top cell
-puts "$cell: [lmap v [box values] { expr {$v / 200.0} }] um"
-drc on
-drc check
-drc catchup
-set n [drc listall count total]
-puts "$cell DRC: $n"
-if {$n > 0} { puts [drc listall why] }
-writeall force
-gds write $cell
-lef write $cell -hide
+finish_block $cell
 quit -noprompt

@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] rows.tcl]
+source [file join [file dirname [info script]] paint.tcl]
 set cell baize_core
 
 # a dry pass places nothing, so that the stubs are known before the channels are sized
@@ -891,15 +892,5 @@ foreach n $ports {
     port make [incr k]
 }
 
-select top cell
-puts "$cell: [lmap v [box values] { expr {$v / 200.0} }] um, li clashes $bad"
-drc on
-drc check
-drc catchup
-set n [drc listall count total]
-puts "$cell DRC: $n"
-if {$n > 0} { puts [drc listall why] }
-writeall force
-gds write $cell
-lef write $cell -hide
+finish_block $cell ", li clashes $bad"
 quit -noprompt

@@ -73,5 +73,5 @@ rise_to a1 $xa $ytab2
 via2_pad $xa $ytab2
 set ytop [expr {$ytab2 + 1.0}]
 port_labels {vdd vss en vdd_d iso_n} $ytop
-finish_cell $cell
+finish_block $cell
 quit -noprompt

@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] rows.tcl]
+source [file join [file dirname [info script]] paint.tcl]
 
 # islands of shared diffusion in strips, each terminal on a metal1 track in the channel beside
 # its strip, tracks of one net joined by metal2 risers. Sources and drains leave a strip on
@@ -211,18 +212,4 @@ proc resistor {name l x yb chan_bottom net_bottom chan_top net_top} {
     column [expr {([lindex $b 0] + [lindex $b 2]) / 2}] [expr {[lindex $b 3] - 0.1}] $net_bottom $chan_bottom down li
     column [expr {([lindex $t 0] + [lindex $t 2]) / 2}] [expr {[lindex $t 1] + 0.1}] $net_top $chan_top up li
     return $cb
-}
-
-proc finish_cell {cell} {
-    select top cell
-    puts "$cell: [lmap v [box values] { expr {$v / 200.0} }] um"
-    drc on
-    drc check
-    drc catchup
-    set n [drc listall count total]
-    puts "$cell DRC: $n"
-    if {$n > 0} { puts [drc listall why] }
-    writeall force
-    gds write $cell
-    lef write $cell -hide
 }

@@ -11,7 +11,7 @@ all: layout
 layout: $(foreach c,$(DRAWN),$(LAYOUT)/$(c).gds)
 
 # each block in a folder of its own, so that blocks can be drawn side by side
-$(LAYOUT)/%.gds: layout/%.tcl layout/rows.tcl layout/strips.tcl
+$(LAYOUT)/%.gds: layout/%.tcl layout/rows.tcl layout/strips.tcl layout/paint.tcl
 	@rm -rf $(LAYOUT)/$* && mkdir -p $(LAYOUT)/$* $(LEF)
 	cd $(LAYOUT)/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) \
 	  > magic.log 2>&1 < /dev/null || { tail -30 magic.log; exit 1; }

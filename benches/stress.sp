@@ -76,7 +76,7 @@ tran 0.2n 13u 0 0.5n
 * nets for benches/stress_post.py
 set wr_singlescale
 set wr_vecnames
-wrdata stress_nets.txt v(vdd) v(en) v(smp) v(vin) v(xcore.vh) v(xcore.xx1.x1) v(xcore.xx1.sb) v(xcore.xx1.st) v(xcore.xx1.sbd) v(xcore.xx1.d1) v(xcore.xx1.d2) v(xcore.xx1.d3) v(xcore.xx1.d4) v(xcore.xx1.d5) v(xcore.xx1.sbdd) v(xcore.xx1.vg) v(xcore.xx1.cbot) v(xcore.xx1.ctop) v(xcore.xx1.z) v(xcore.xx1.pp)
+wrdata stress_nets.txt v(vdd) v(en) v(smp) v(vin) v(xcore.vh) v(xcore.xx1.x1) v(xcore.xx1.sb) v(xcore.xx1.st) v(xcore.xx1.sbd) v(xcore.xx1.d1) v(xcore.xx1.d2) v(xcore.xx1.d3) v(xcore.xx1.d4) v(xcore.xx1.d5) v(xcore.xx1.sbdd) v(xcore.xx1.vg) v(xcore.xx1.cbot) v(xcore.xx1.ctop) v(xcore.xx1.z) v(xcore.xx1.pp) v(xcore.xx1.pdm)
 * nets of the mux
 wrdata stress_mux_nets.txt v(vdd) v(disg) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7) v(fel) v(kel) v(e0) v(e1) v(e2) v(e3) v(e4) v(e5) v(e6) v(e7) v(xmux.in0) v(xmux.gn0) v(xmux.inv0) v(xmux.gp0) v(xmux.in1) v(xmux.gn1) v(xmux.inv1) v(xmux.gp1) v(xmux.in2) v(xmux.gn2) v(xmux.inv2) v(xmux.gp2) v(xmux.in3) v(xmux.gn3) v(xmux.inv3) v(xmux.gp3) v(xmux.in4) v(xmux.gn4) v(xmux.inv4) v(xmux.gp4) v(xmux.in5) v(xmux.gn5) v(xmux.inv5) v(xmux.gp5) v(xmux.in6) v(xmux.gn6) v(xmux.inv6) v(xmux.gp6) v(xmux.in7) v(xmux.gn7) v(xmux.inv7) v(xmux.gp7)
 .endc

@@ -91,7 +91,7 @@ set rowsB(1) {
         {0.5 0.84 {st vss} {st vdd} {{0.15 0.35 sb H}}}
         {0.42 0.42 {<vin z} {vdd >z} {{0.5 0.15 st L}}}
         {0.5 1 {vss sbd} {vdd >sbd} {{0.15 0.15 st L}}}
-        {0.42 0.42 {d1 vss d2} {d1 vdd d2} {{0.15 0.15 sbd H} {0.15 0.15 d1 L}}}
+        {0.42 0.42 {d1 vss d2} {d1 vdd >d2} {{0.15 0.15 sbd H} {0.15 0.15 d1 L}}}
         {0.42 0.42 {d3 vss d4} {d3 vdd d4} {{0.15 0.15 d2 H} {0.15 0.15 d3 L}}}
         {0.42 0.42 {d5 vss sbdd} {d5 vdd >sbdd} {{0.15 0.15 d4 H} {0.15 0.15 d5 L}}}
     }}
@@ -99,7 +99,7 @@ set rowsB(1) {
     {tap p vss}
     {mos n 1 {vss {M4 0.15 sbdd} cbot}}
     {mos n 0.5 {cbot {Mb 0.15 vg} vin}}
-    {mos n 1 {vss {Mpd 0.15 sbd} - {Mprot 0.15 vdd} vg}}
+    {mos n 1 {vss {Mdl 0.15 d2} - {Mpd 0.15 sbd} - {Mprot 0.15 vdd} vg}}
     {tap p vss}
     {gap 0.3}
     {nwell}
@@ -112,7 +112,7 @@ set rowsB(1) {
 
 set ports {vdd vss en ibn smp vin vout}
 # nets of the switch's drive: kept apart from each other and from vh
-set drive {smp sb st sbd sbdd z vg ctop cbot}
+set drive {smp sb st sbd d2 sbdd z vg ctop cbot}
 
 # terminal count of every net, so that a net met once gets no track
 proc count_terms {rows} {

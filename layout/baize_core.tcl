@@ -99,7 +99,8 @@ set rowsB(1) {
     {tap p vss}
     {mos n 1 {vss {M4 0.15 sbdd} cbot}}
     {mos n 0.5 {cbot {Mb 0.15 vg} vin}}
-    {mos n 1 {vss {Mdl 0.15 d2} - {Mpd 0.15 sbd} - {Mprot 0.15 vdd} vg}}
+    {mos n 0.5 {vss {Mdl 0.15 d2} pdm}}
+    {mos n 1 {pdm {Mpd 0.15 sbd} - {Mprot 0.15 vdd} vg}}
     {tap p vss}
     {gap 0.3}
     {nwell}
@@ -781,7 +782,7 @@ proc label_at {net layer x y} {
 # the switch's column beside it, the compensation cap right of the buffer and the
 # bootstrap cap right of the switch
 set order(A:3) {cz vdd vout vh}
-set order(B:0) {vh vss vin cbot vg ctop vdd}
+set order(B:0) {vh vss vin cbot vg pdm ctop vdd}
 foreach col {A B} {
     upvar #0 rows$col rows
     foreach r [array names rows] { count_terms $rows($r) }

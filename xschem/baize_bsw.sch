@@ -214,13 +214,13 @@ C {lab_pin.sym} 80 1100 0 0 {name=l114 lab=sbd}
 C {lab_pin.sym} 120 1130 0 0 {name=l115 lab=pdm}
 C {lab_pin.sym} 120 1100 0 0 {name=l116 lab=vss}
 T {gate pull-down, with Mprot and Mdl discharges vg (about 15 fF) in well under 1 ns. Gated by sbd so that it lets go of vg at the track edge as early as before} 140 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1100 0 0 {name=Mdl L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1100 0 0 {name=Mdl L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1120 1070 0 0 {name=l119 lab=pdm}
 C {lab_pin.sym} 1080 1100 0 0 {name=l120 lab=d2}
 C {lab_pin.sym} 1120 1130 0 0 {name=l121 lab=vss}
 C {lab_pin.sym} 1120 1100 0 0 {name=l122 lab=vss}
-T {in series with Mpd, gated by d2 two stages after sbd, so that vg starts to fall at the hold edge only two stages ahead of M4. With Mpd on sbd alone vg reached vss while Cb still held ctop above vdd, over 2.1 V across Mtop and Mchg on the compact core.} 1140 1040 0 0 0.2 0.2 {}
+T {in series with Mpd, gated by d2 two stages after sbd, so that vg starts to fall at the hold edge only two stages ahead of M4. With Mpd on sbd alone vg reached vss while Cb still held ctop above vdd, over 2.1 V across Mtop and Mchg on the compact core. W=0.5 because at W=1 the channel charge of Mpd and Mdl, released together at the track edge, kicked vg 0.27 V under vss at ff} 1140 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1100 0 0 {name=Cb model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 1070 0 0 {name=l117 lab=ctop}
 C {lab_pin.sym} 600 1130 0 0 {name=l118 lab=cbot}

@@ -220,7 +220,7 @@ C {lab_pin.sym} 1120 1070 0 0 {name=l119 lab=pdm}
 C {lab_pin.sym} 1080 1100 0 0 {name=l120 lab=d2}
 C {lab_pin.sym} 1120 1130 0 0 {name=l121 lab=vss}
 C {lab_pin.sym} 1120 1100 0 0 {name=l122 lab=vss}
-T {in series with Mpd, gated by d2 two stages after sbd, so that vg starts to fall at the hold edge only two stages ahead of M4. With Mpd on sbd alone vg reached vss while Cb still held ctop above vdd, over 2.1 V across Mtop and Mchg on the compact core. W=0.5 because at W=1 the channel charge of Mpd and Mdl, released together at the track edge, kicked vg 0.27 V under vss at ff} 1140 1040 0 0 0.2 0.2 {}
+T {in series with Mpd, gated by d2 two stages after sbd, so that vg starts to fall at the hold edge only two stages ahead of M4. With Mpd on sbd alone vg reached vss while Cb still held ctop above vdd, over 2.1 V across Mtop and Mchg on the compact core. W=0.5 because at W=1 the channel charge of Mpd and Mdl, released together at the track edge, kicked vg 0.26 V under vss at ff} 1140 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1100 0 0 {name=Cb model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 1070 0 0 {name=l117 lab=ctop}
 C {lab_pin.sym} 600 1130 0 0 {name=l118 lab=cbot}

@@ -22,7 +22,7 @@ schematics. No drawn block keeps a wire-load estimate in its schematic.
 
 | block | size | area | devices (dummies included) | wiring | picture |
 |---|---|---|---|---|---|
-| baize_core | 72.6 x 74.5 um | 5 418 um² | 93 transistors, 3 MIM caps, 1 resistor | 519 fF | `core_layout.png` |
+| baize_core | 73.8 x 74.5 um | 5 511 um² | 94 transistors, 3 MIM caps, 1 resistor | 523 fF | `core_layout.png` |
 | baize_isrc | 203.9 x 197.8 um | 40 317 um² | 196 transistors | 3 415 fF | `isrc_layout.png` |
 | baize_cmp | 9.7 x 23.2 um | 224 um² | 38 transistors | 53 fF | `cmp_layout.png` |
 | baize_refz | 79.7 x 62.5 um | 4 990 um² | 4 resistor units and 2 dummies, 4 MIM units | 305 fF | `refz_layout.png` |
@@ -196,7 +196,7 @@ isrc_dc (`benches/isrc_codes.inc`), which the channel's configuration runs behin
 
 ![baize_core](core_layout.png)
 
-The core measures 72.6 x 74.5 um (5 418 um²). The buffer is drawn as three rows at the bottom,
+The core measures 73.8 x 74.5 um (5 511 um²). The buffer is drawn as three rows at the bottom,
 the hold cap Ch sits above its left part and the switch's row above its right part, beside Ch,
 with the compensation cap Cc and the bootstrap cap Cb above the switch. The script paints every
 transistor itself. Devices on one diffusion share their sources and drains, each source and drain
@@ -213,14 +213,14 @@ would.
 | buffer row 2 | in an n-well at vdd: MPe/Mx2, and the pfet mirror on one diffusion, the diode unit Mp0 first, then output and tail units in drain-sharing pairs and a dummy; an n-tap body strip |
 | buffer row 3 | in an n-well at vdd: the input pair as eight W = 10, L = 5 units on one diffusion between two dummies of the same size; an n-tap body strip; Rz outside the well at the right end |
 | Ch | 35.2 um MIM above the buffer's left part; top plate vh, bottom plate vss |
-| switch row | Msw at the left end beside Ch, the gate-drive logic, M4, Mb, Mpd/Mprot, and Mchg/Mtop in an n-well on ctop |
+| switch row | Msw at the left end beside Ch, the gate-drive logic, M4, Mb, Mdl, Mpd/Mprot, and Mchg/Mtop in an n-well on ctop |
 | Cc and Cb | above the switch's row; Cc's top plate cz and bottom plate vout leave at the right edge, Cb's plates drop straight to their spines |
 
 The gate-drive logic (the nand MN1/MN2/MP1/MP2, INV1 and INV2, the level shifter's M8/M6 and the six
 delay inverters to sbdd) is drawn as in a standard cell: the nfets below, the pfets above, one
 vertical poly for each gate, every output on a local interconnect strap across the 1.3 um gap
-and every input on metal1 at one of two levels in the gap. Only smp, en, sbd, sbdd, z and the
-supplies leave it. The body strips keep every device within the kit's 15 um of a tap.
+and every input on metal1 at one of two levels in the gap. Only smp, en, sbd, d2, sbdd, z and
+the supplies leave it. The body strips keep every device within the kit's 15 um of a tap.
 
 ### Matching and shielding
 
@@ -243,7 +243,7 @@ Extracted couplings, from `signoff extract signoff/core.toml baize_core` (2026-1
 |---|---|---|
 | vh | 127.7 fF | vss 120.0 fF (about 109 fF of it Ch's own metal4 over metal3), vdd 3.2, the buffer's tail and o1 1.8 each, vout 0.5, vin 0.24 (Msw's terminals) fF |
 | vh to the switch's drive | 0.02 fF | vg 0.019 fF, every other drive net under 0.005 fF |
-| vg | 11.3 fF | vss 7.1, vdd 2.5, ctop 0.6 fF |
+| vg | 11.5 fF | vss 6.6, vdd 2.6, ctop 0.9 fF |
 | successive delay stages (d1 to d2) | 0.09 fF | against 3 fF with the shielded channels of the earlier core |
 
 ### Ports
@@ -261,37 +261,41 @@ PTAT bias of 1.07 uA at 27 C and a 20 fF load in place of the comparator.
 
 | figure | value |
 |---|---|
-| area | 5 418 um² (72.6 x 74.5 um), against 22 999 um² for the row-and-channel core |
-| extracted wiring | 519 fF in all, against 1 529 fF |
-| devices | 93 transistors (5 dummies), 3 MIM caps, 1 resistor |
-| core_err, worst of 0.1 to 0.6 V | 0.48 mV (tt), 0.35 mV (ss_cold), 0.68 mV (ff_hot), at most 5 |
+| area | 5 511 um² (73.8 x 74.5 um), against 22 999 um² for the row-and-channel core |
+| extracted wiring | 523 fF in all, against 1 529 fF |
+| devices | 94 transistors (5 dummies), 3 MIM caps, 1 resistor |
+| core_err, worst of 0.1 to 0.6 V | 0.48 mV (tt), 0.33 mV (ss_cold), 0.68 mV (ff_hot), at most 5 |
 
 The core's rows of `signoff/baize.toml`, each from `signoff sim signoff/baize.toml BENCH` at the
 row's corners (2026-12-25) with the extracted core and baize_bias as a schematic. The schematic
-column is from `make schematic-record` (2026-12-23) but for stress (`--schematic`, 2026-12-25),
+column is from `make schematic-record` (2026-12-23, before Mdl) but for stress (`--schematic`,
+2026-12-25, with Mdl),
 and the row-and-channel column from run H but for stress at ff_hot (`signoff sim` on that core,
 2026-12-25).
 
 | row (bench figure) | corner | schematic | row-and-channel core | compact core |
 |---|---|---|---|---|
 | sample_error (sample_err.max_abs_mv) | tt | 0.56 | 0.50 | 0.48 |
-| | ss_cold | 0.46 | 0.34 | 0.35 |
-| | ff_hot | 0.75 | 0.76 | 0.67 |
+| | ss_cold | 0.46 | 0.34 | 0.33 |
+| | ff_hot | 0.75 | 0.76 | 0.68 |
 | droop (droop.droop_mv, 85 C) | tt | 0.003 | 0.029 | 0.023 |
 | | ss_cold | 0.002 | 0.026 | 0.021 |
 | | ff_hot | 0.006 | 0.034 | 0.027 |
-| buffer_phase_margin (ota_ac.pm_deg) | tt / ss_cold / ff_hot | | 70.4 / 72.8 / 66.5 | 73.7 / 74.5 / 70.0 |
+| buffer_phase_margin (ota_ac.pm_deg) | tt / ss_cold / ff_hot | | 70.4 / 72.8 / 66.5 | 73.8 / 74.9 / 70.0 |
 | buffer_gain_low (ota_ac.a0_db_mv100) | tt / ss_cold / ff_hot | | 57.2 / 59.0 / 52.7 | 57.2 / 59.0 / 52.7 |
 | buffer_gain_low, ff_hot at 1.62 V | ff_hot | | 50.8 | 50.8 |
 | buffer_gain_high (ota_ac.a0_db_mv600) | tt / ss_cold / ff_hot | | 68.4 / 69.8 / 68.1 | 68.4 / 69.8 / 68.1 |
-| buffer_offset_mismatch (core_offset, 30 seeds, mean +- 3 sigma) | tt | | -10.1 to +9.1 | -9.5 to +10.1 (sigma 3.27) |
-| pedestal_mismatch (core_offset, 30 seeds, mean +- 3 sigma) | tt | | -0.47 to -0.43 | -0.49 to -0.41 |
-| sampler_stress (stress.vmax_v, 1.98 V) | ff_hot | 2.0341 | 2.0147 | 2.0482 |
-| | ss_cold | 2.0472 | 2.0195 | 2.1607 |
+| buffer_offset_mismatch (core_offset, 30 seeds, mean +- 3 sigma) | tt | | -10.1 to +9.1 | -8.4 to +8.5 (sigma 2.81) |
+| pedestal_mismatch (core_offset, 30 seeds, mean +- 3 sigma) | tt | | -0.47 to -0.43 | -0.53 to -0.38 |
+| sampler_stress (stress.vmax_v, 1.98 V) | ff_hot | 2.0269 | 2.0147 | 2.0491 |
+| | ss_cold | 2.0393 | 2.0195 | 2.0544 |
 
-Every row is met but sampler_stress, which stays open and out of reach. On the compact core the
-boosted node is left above vdd for about 0.15 ns at the hold edge
-(`doc/failures/core-compact-hold-edge-stress.md`). The charge source's own bench, which loads it
+Every row is met but sampler_stress, which stays open and out of reach. The figures are those of
+the switch with the gate pull-down gated by d2 through Mdl. Before that change the compact core
+read 2.0482 and 2.1607 V, the boosted node being left above vdd at the hold edge
+(`doc/failures/core-compact-hold-edge-stress.md`), and the schematic 2.0341 and 2.0472 V. What
+is left is the delay inverters' overshoot beyond the rails and vg kicked under vss as Mpd lets go
+at the track edge. The charge source's own bench, which loads it
 with the extracted core, gives the same isrc_dnl on the compact core (0.003, 0.004 and 0.009 LSB,
 `signoff sim signoff/isrc.toml isrc_alone`, 2026-12-25). The whole-channel benches (decide, trip,
 trip_drift, scan, model, carry, wake_faults, pd) were not rerun on the compact core.

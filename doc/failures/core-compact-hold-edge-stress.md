@@ -29,7 +29,12 @@ The third draft was taken back: a lighter vg and a faster z leave ctop higher wh
 
 **Fix.** None in the layout. Slowing vg with added wire would buy the figure back by lowering the
 boost, which is a change of the switch's design and belongs in its schematic (the pull-down's
-timing against M4's), not in the drawing.
+timing against M4's), not in the drawing. In the schematic, Mpd now pulls vg down through an nfet
+on d2 (Mdl), so the gate starts to fall two stages after sbd, four ahead of M4
+(`sampler-stress-attempt-5.md`). At ss_cold cbot is then down before vg reaches vss.
 
-**Result.** The row stays open and out of reach (`sampler-stress-edges.md`), now at 2.0482 V at
-ff_hot and 2.1607 V at ss_cold on the compact core. Every other row that reads the core is met.
+**Result.** The hold edge no longer sets the figure. With Mdl, `signoff sim signoff/baize.toml
+stress` (1.98 V, extracted core, 2026-12-25) reads 2.0491 V at ff_hot and 2.0544 V at ss_cold, and
+mtop and mchg reach 2.0049 and 2.013 V at ss_cold. The row stays open and out of reach
+(`sampler-stress-edges.md`), now set by the delay inverters' overshoot beyond the rails and by vg
+kicked under vss as Mpd lets go at the track edge. Every other row that reads the core is met.

@@ -71,3 +71,18 @@ row stays out of reach. The largest junction voltage is the protecting nfet's dr
 ss_cold (`signoff sim signoff/baize.toml stress`, 2026-12-25), mtop and mchg at the hold edge:
 with 11 fF on vg in place of 46 fF the gate falls to vss while Cb still holds ctop above vdd
 (`core-compact-hold-edge-stress.md`). The schematic reads 2.0341 and 2.0472 V the same day.
+
+**The gate pull-down gated later.** Mpd now pulls vg down through Mdl, an nfet on d2, so vg falls
+two stages after sbd and four ahead of M4 (`sampler-stress-attempt-5.md`). On the compact core
+`signoff sim signoff/baize.toml stress` at 1.98 V (2026-12-25, extracted core) reads:
+
+| corner | vmax_v | worst devices |
+|---|---|---|
+| ff_hot | 2.0491 V | mprot and mchg, vg under vss as Mpd lets go at the track edge (8.0013 us) |
+| ss_cold | 2.0544 V | m4 at the track edge (11.0016 us), mn9 and mn10 of the delay chain at the hold edge (9.0017 us) |
+
+The schematic reads 2.0269 and 2.0393 V (`--schematic`, the same day). mtop and mchg, which set
+2.1607 V at ss_cold, now reach 2.013 V. Every figure left over is again
+an edge: the delay inverters overshoot their rails by up to 72 mV at ss_cold, more than on the
+row-and-channel core, whose wiring loaded every stage, and the row stays out of reach.
+

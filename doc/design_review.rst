@@ -365,7 +365,7 @@ Review of the third landing and of the compact-drawing amendment
        and metal1 (op with xp 3.6 fF, on with xn 3.5 fF, against 51.8 fF). The fine window
        follows it: from each rising strobe edge until the latch has decided, at most 100 ns,
        and ``flow/baize_ctrl.sdc`` lets cmp arrive 120 ns after the edge. The charge source
-       (3 091 um2), the core (5 418 um2), the bias, the power cell, the mux and the clamp are
+       (3 091 um2), the core (5 511 um2), the bias, the power cell, the mux and the clamp are
        drawn compact too (``doc/layout.md``).
      - ``signoff run signoff/cmp.toml``: SIGNOFF PASS. Rows ``cmp_decision_time`` (17.8 ns at
        tt, 10.2 ns at ff_hot, limit 25 ns) and ``cmp_decision_time_ss_cold`` (39.6 ns, limit

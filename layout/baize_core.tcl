@@ -92,7 +92,7 @@ set rowsB(1) {
         {0.5 0.84 {st vss} {st vdd} {{0.15 0.35 sb H}}}
         {0.42 0.42 {<vin z} {vdd >z} {{0.5 0.15 st L}}}
         {0.5 1 {vss sbd} {vdd >sbd} {{0.15 0.15 st L}}}
-        {0.42 0.42 {d1 vss d2} {d1 vdd d2} {{0.15 0.15 sbd H} {0.15 0.15 d1 L}}}
+        {0.42 0.42 {d1 vss d2} {d1 vdd >d2} {{0.15 0.15 sbd H} {0.15 0.15 d1 L}}}
         {0.42 0.42 {d3 vss d4} {d3 vdd d4} {{0.15 0.15 d2 H} {0.15 0.15 d3 L}}}
         {0.42 0.42 {d5 vss sbdd} {d5 vdd >sbdd} {{0.15 0.15 d4 H} {0.15 0.15 d5 L}}}
     }}
@@ -100,7 +100,8 @@ set rowsB(1) {
     {tap p vss}
     {mos n 1 {vss {M4 0.15 sbdd} cbot}}
     {mos n 0.5 {cbot {Mb 0.15 vg} vin}}
-    {mos n 1 {vss {Mpd 0.15 sbd} - {Mprot 0.15 vdd} vg}}
+    {mos n 0.5 {vss {Mdl 0.15 d2} pdm}}
+    {mos n 1 {pdm {Mpd 0.15 sbd} - {Mprot 0.15 vdd} vg}}
     {tap p vss}
     {gap 0.3}
     {nwell}
@@ -113,7 +114,7 @@ set rowsB(1) {
 
 set ports {vdd vss en ibn smp vin vout}
 # nets of the switch's drive: kept apart from each other and from vh
-set drive {smp sb st sbd sbdd z vg ctop cbot}
+set drive {smp sb st sbd d2 sbdd z vg ctop cbot}
 
 # terminal count of every net, so that a net met once gets no track
 proc count_terms {rows} {
@@ -782,7 +783,7 @@ proc label_at {net layer x y} {
 # the switch's column beside it, the compensation cap right of the buffer and the
 # bootstrap cap right of the switch
 set order(A:3) {cz vdd vout vh}
-set order(B:0) {vh vss vin cbot vg ctop vdd}
+set order(B:0) {vh vss vin cbot vg pdm ctop vdd}
 foreach col {A B} {
     upvar #0 rows$col rows
     foreach r [array names rows] { count_terms $rows($r) }

@@ -210,13 +210,13 @@ alone by a configuration of its own that ends SIGNOFF PASS: DRC clean in KLayout
 matched in Netgen against the schematic, capacitance extracted, its LEF abstract, and one row on
 the block at the three corners. Every bench of the channel simulates every block extracted, the
 kit's cells of the channel from the kit's own drawing, and the logic in d_cosim. The drawn
-blocks cover 36 266 um² (74 117 um² for the five drawn before the compact redraw), and
+blocks cover 36 359 um² (74 117 um² for the five drawn before the compact redraw), and
 `doc/floorplan.png` places them as a drawn top would. Floorplans, matching, ports and figures
 are in `doc/layout.md`.
 
 | block | configuration | area | row on the block alone |
 |---|---|---|---|
-| baize_core | `signoff/core.toml` | 5 418 um² | sampled error at most 5 mV, and the planted layout fault caught by LVS |
+| baize_core | `signoff/core.toml` | 5 511 um² | sampled error at most 5 mV, and the planted layout fault caught by LVS |
 | baize_isrc | `signoff/isrc.toml` | 3 091 um² | step error over the 32 codes at most 0.5 LSB |
 | baize_cmp | `signoff/cmp.toml` | 224 um² | right decisions of +-1 mV about 7/36 of the supply |
 | baize_refz | `signoff/refz.toml` | 4 990 um² | voltage after 5 us at 2.5 uA within 1% of the kit's devices of its sizes |

@@ -23,12 +23,21 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 -include mk/*.mk
 
 # only a SIGNOFF PASS line counts as signed off
+# the blocks' configurations side by side first, each into a log of its own, then the channel's
 test: all
 	python3 -m pytest -q tests
-	@set -e; for c in signoff/*.toml; do \
-	  case $$c in *.limits.toml) continue;; esac; \
-	  echo "==== signoff run $$c"; signoff run $$c; \
-	done
+	@mkdir -p $(BUILD)/test
+	@rc=0; blocks=""; for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml|signoff/baize.toml) continue;; esac; \
+	  blocks="$$blocks $$c"; n=$$(basename $$c .toml); \
+	  { signoff run $$c > $(BUILD)/test/$$n.log 2>&1; echo $$? > $(BUILD)/test/$$n.rc; } & \
+	done; wait; \
+	for c in $$blocks; do \
+	  n=$$(basename $$c .toml); echo "==== signoff run $$c"; cat $(BUILD)/test/$$n.log; \
+	  [ "$$(cat $(BUILD)/test/$$n.rc)" = 0 ] || rc=1; \
+	done; \
+	echo "==== signoff run signoff/baize.toml"; signoff run signoff/baize.toml || rc=1; \
+	exit $$rc
 	@echo "==== signoff/pending: what is not met or not built yet"; cat signoff/pending
 
 # decide runs at tt and the timeline of two of them, and one scan wake at tt

@@ -101,37 +101,35 @@ costs about a quarter of the energy of a single-mode wake (see the results).
 
 ## Results
 
-Figures from run J, `.ci/run` on a clean clone (2026-12-25) on the commit that made the benches
-lean, after the comparator was drawn compact and the compliance clamps added: `signoff run signoff/baize.toml` ended
-SIGNOFF OPEN, with the two rows that fail (sampler_stress and mux_stress, out of reach) and the
-listed miss in `signoff/pending`, and `core.toml`, `isrc.toml`, `cmp.toml`, `refz.toml` and
-`vth.toml` each ended SIGNOFF PASS; CI took 39 minutes (`doc/ci-time.md`). Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
-0 C, res and cap high), ff_hot (ff, 1.98 V, 85 C, res and cap low). Every bench simulates the
-five drawn blocks (baize_core, baize_isrc, baize_cmp, baize_refz, baize_vth) extracted from
-their layouts (Magic, capacitance only), with baize_bias, baize_pwr, baize_mux and baize_clamp as schematics: the column
-"from" says "extracted blocks" there. signoff labels such a row "met on the schematic" because
-the bias, the power switch, the mux and the clamps are not drawn. "Schematic" means xschem leaf cells with junction
-areas and estimated wire loads, transistors throughout, with the logic in d_cosim (Verilator).
-The rows model_agreement and model_trim_error use the model (`doc/model.md`). "Flow" means the
-stock OpenROAD flow's own reports of the routed logic. What is not met or not built is in
-`signoff/pending`.
+Figures from run L, `.ci/run` on a clean clone (2026-12-25) on the commit that drew every
+analog leaf compact: `signoff run signoff/baize.toml` ended SIGNOFF OPEN, with the two rows that
+fail (sampler_stress and mux_stress, out of reach) and the listed miss in `signoff/pending`, and
+the nine blocks' configurations in `signoff/` each ended SIGNOFF PASS; CI took the time given in
+`doc/ci-time.md`. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high), ff_hot
+(ff, 1.98 V, 85 C, res and cap low). Every bench simulates every analog block extracted from its
+layout (Magic, capacitance only) and the kit's cells extracted from the kit's own drawing, with
+the logic in d_cosim (Verilator): the column "from" says "every cell extracted" there. The wires between
+blocks carry the channel netlist's wire-load estimates, sized from the floorplan in
+`doc/layout.md`. The rows model_agreement and model_trim_error use the model (`doc/model.md`).
+"Flow" means the stock OpenROAD flow's own reports of the routed logic. What is not met or not
+built is in `signoff/pending`.
 
 | row | limit | figure (worst over the row's runs) | where | from | status |
 |---|---|---|---|---|---|
-| decide_typ: right decision, 50/400 kOhm at 5/8 pF | 1 | 1 (4 of 4) | tt | extracted blocks | met |
-| decide: the same at every corner | 1 | 1 (12 of 12) | all | extracted blocks | met |
-| wake_to_decision | <= 120 us | 54.75 us | all | extracted blocks | met |
-| wake_to_decision_stretch | <= 60 us | 54.75 us | all | extracted blocks | met (stretch) |
-| trip: Rtrip / Rref - 1 at 7 pF | +-10% | +1.75% (tt code 12 +1.75, ss_cold code 14 -1.72, ff_hot code 9 -0.74) | all | extracted blocks | met |
-| trip_mismatch: 8 seeds | +-10% | +1.75% (-1.23 to +1.75) | tt | extracted blocks | met |
-| trip_mismatch_stretch | +-5% | +1.75% | tt | extracted blocks | met (stretch) |
-| sample_error, 0.1 to 0.6 V | <= 5 mV | 0.76 mV (0.50 tt, 0.34 ss_cold) | ff_hot | extracted blocks | met |
-| droop, 5 us at 85 C | <= 2 mV | 0.034 mV (0.029 tt, 0.026 ss_cold) | ff_hot | extracted blocks | met |
-| powerdown_current at 85 C, settled | <= 200 nA | 18.9 nA (3.4 tt, 1.4 ss_cold) | ff_hot | extracted blocks | met |
-| active_power: the transistors, without the logic's own supply | <= 180 uW | 47.1 uW; with the flow's estimate of the logic (at most 7.65 uW) about 55 uW (estimate) | tt | extracted blocks | met |
-| buffer_phase_margin, 0.1 to 0.6 V | >= 60 deg | 66.5 deg (70.4 tt, 72.8 ss_cold) | ff_hot | extracted blocks | met |
-| reference_startup (en edge, supply ramp, preset states) | <= 10 us | 4.64 us (4.05 tt, 3.60 ff_hot) | ss_cold | extracted blocks | met |
-| model_agreement: trip at 5 and 8 pF, model against transistors | <= 5% | 3.75% at ff_hot, where the model calibrates to code 8 and the transistors to 9 (0.07% with the transistors' code); 0.25% at tt and ss_cold (the transistors' bracket is 0.50%) | ff_hot | model, its parameters from the extracted blocks; transistors, extracted blocks | met |
+| decide_typ: right decision, 50/400 kOhm at 5/8 pF | 1 | 1 (4 of 4) | tt | every cell extracted | met |
+| decide: the same at every corner | 1 | 1 (12 of 12) | all | every cell extracted | met |
+| wake_to_decision | <= 120 us | 54.75 us | all | every cell extracted | met |
+| wake_to_decision_stretch | <= 60 us | 54.75 us | all | every cell extracted | met (stretch) |
+| trip: Rtrip / Rref - 1 at 7 pF | +-10% | -2.20% (tt code 12 +1.25, ss_cold code 14 -2.20, ff_hot code 9 -0.74) | ss_cold | every cell extracted | met |
+| trip_mismatch: 8 seeds | +-10% | +1.75% (-1.23 to +1.75, codes 11 to 14) | tt | every cell extracted | met |
+| trip_mismatch_stretch | +-5% | +1.75% | tt | every cell extracted | met (stretch) |
+| sample_error, 0.1 to 0.6 V | <= 5 mV | 0.68 mV (0.48 tt, 0.33 ss_cold) | ff_hot | every cell extracted | met |
+| droop, 5 us at 85 C | <= 2 mV | 0.027 mV (0.023 tt, 0.021 ss_cold) | ff_hot | every cell extracted | met |
+| powerdown_current at 85 C, settled | <= 200 nA | 19.0 nA (3.3 tt, 1.1 ss_cold) | ff_hot | every cell extracted | met |
+| active_power: the transistors, without the logic's own supply | <= 180 uW | 50.0 uW; with the flow's estimate of the logic (at most 7.65 uW) about 58 uW (estimate) | tt | every cell extracted | met |
+| buffer_phase_margin, 0.1 to 0.6 V | >= 60 deg | 70.0 deg (73.8 tt, 74.9 ss_cold) | ff_hot | every cell extracted | met |
+| reference_startup (en edge, supply ramp, preset states) | <= 10 us | 4.96 us (4.27 tt, 3.78 ff_hot) | ss_cold | every cell extracted | met |
+| model_agreement: trip at 5 and 8 pF, model against transistors | <= 5% | 3.24% at ss_cold, where the model calibrates to code 13 and the transistors to 14 (0.38% with the transistors' code); 0.25% at tt and ff_hot (the transistors' bracket is 0.50%) | ss_cold | model, its parameters from the extracted blocks; transistors, every cell extracted | met |
 | logic_bench_failures / cases | 0 / >= 32 | 0 / 77 | RTL and gates | RTL | met |
 | logic_reset: unknown outputs | 0 | 0 | RTL and gates | RTL | met |
 | logic_route_violations | 0 | 0 | flow | flow | met |
@@ -143,52 +141,53 @@ The project's own rows (design reviews, crossings and mismatch):
 
 | row | limit | figure | where | from | status |
 |---|---|---|---|---|---|
-| wake_faults_decide: supply ramp with en high, en glitch, shorted electrode | 1 | 1 (9 of 9) | all | extracted blocks | met |
-| wake_faults_no_early_valid | 0 | 0 | all | extracted blocks | met |
+| wake_faults_decide: supply ramp with en high, en glitch, shorted electrode | 1 | 1 (9 of 9) | all | every cell extracted | met |
+| wake_faults_no_early_valid | 0 | 0 | all | every cell extracted | met |
 | wake_random_state: bad seeds of 64, the flow's gate netlist from random flip-flop states | 0 | 0 (64 run) | Icarus | flow's netlist | met |
-| pd_settled: two successive 2 us averages of the power-down current | <= 10% | 0.61% (0.35 tt, 0.03 ff_hot) | ss_cold | extracted blocks | met |
-| pd_nets_at_rails: crossing controls and the outputs powered down | <= 50 mV from a rail | 0.0007 mV | all | extracted blocks | met |
-| trip_flows_agree: stored-code and calibrated flows at 3% outside the trip's bracket | 1 | 1 (3 of 3) | all | extracted blocks | met |
-| trip_flows_held_alike: held voltage, stored-code against calibrated flow | +-0.1% | -0.0080% (-0.0056 tt, +0.0068 ff_hot), the stored code loaded at the wake's start (+0.126% in run F before) | ss_cold | extracted blocks | met |
-| trip_range_slow_cold_high_supply (ss, 0 C, 1.98 V) | +-10% | -1.72% | ss_cold | extracted blocks | met |
-| trip_range_fast_hot_low_supply (ff, 85 C, 1.62 V) | +-10% | +0.25% | ff_hot | extracted blocks | met |
-| stored_code_* : a stored code read at supply +-3%, temperature +-10 C | 1 | 1 (12 of 12) | all | extracted blocks | met |
-| model_trim_error: the model's largest trim error | <= 0.25 LSB | 0.004 LSB (0.002 tt, 0.003 ss_cold) | ff_hot | model, its parameters from the extracted blocks | met |
-| buffer_gain_low: loop gain at 0.1 V | >= 50 dB | 52.7 dB (57.2 tt, 59.0 ss_cold) | ff_hot | extracted blocks | met |
-| buffer_gain_high: loop gain at 0.6 V | >= 66 dB | 68.1 dB (68.4 tt, 69.8 ss_cold) | ff_hot | extracted blocks | met |
-| buffer_gain_low_fast_hot_low_supply | >= 50 dB | 50.8 dB | ff, 85 C, 1.62 V | extracted blocks | met |
-| sampler_stress: any device of the switch at 1.98 V | <= 1.98 V | 2.0195 V (2.0147 at ff_hot), the open electrode stopped by the compliance clamp | ss_cold | extracted blocks | unmet, out of reach after the recorded attempts, pending |
-| scan_decides: the scan pattern at 5 and 8 pF, eight right decisions | 1 | 1 (6 of 6) | all | extracted blocks | met |
-| scan_wake_to_valid | <= 120 us | 103.75 us | all | extracted blocks | met |
-| scan_energy_per_decision | <= 1.3 nJ | 0.88 nJ (0.60 tt, 0.44 ss_cold) | ff_hot | extracted blocks | met |
-| scan_mismatch: the scan pattern at 8 pF, 8 seeds | 1 | 1 (8 of 8) | ss_cold | extracted blocks | met |
-| scan_carry_over: e1's trip after an open e0 against e0's own | +-0.5% | +0.10% at ss_cold, 0.00% at ff_hot (bracket 0.1%) | ss_cold | extracted blocks | met |
-| mux_ron: force gate, 0 to 0.6 V | <= 10 kOhm | 5.36 kOhm (2.00 tt, 1.42 ff_hot) | ss_cold | schematic | met |
-| mux_open_high: open 400 kOhm at code 31 over twice vth | >= 1 | 1.41 (1.51 tt, 1.46 ff_hot) | ss_cold | schematic | met |
-| mux_stress: any device of the mux at 1.98 V | <= 1.98 V | 1.98010 V (1.98007 at ss_cold) | ff_hot | schematic | unmet, out of reach after three recorded attempts, pending |
-| cmp_decides (+-2 mV about vth) | 1 | 1 | all | extracted blocks | met |
+| pd_settled: two successive 2 us averages of the power-down current | <= 10% | 0.21% (0.05 tt, 0.004 ff_hot) | ss_cold | every cell extracted | met |
+| pd_nets_at_rails: crossing controls and the outputs powered down | <= 50 mV from a rail | 0.005 mV | all | every cell extracted | met |
+| trip_flows_agree: stored-code and calibrated flows at 3% outside the trip's bracket | 1 | 1 (3 of 3) | all | every cell extracted | met |
+| trip_flows_held_alike: held voltage, stored-code against calibrated flow | +-0.1% | +0.0101% (+0.0086 tt, +0.0048 ff_hot), the stored code loaded at the wake's start | ss_cold | every cell extracted | met |
+| trip_range_slow_cold_high_supply (ss, 0 C, 1.98 V) | +-10% | +0.25% | ss_cold | every cell extracted | met |
+| trip_range_fast_hot_low_supply (ff, 85 C, 1.62 V) | +-10% | +0.25% | ff_hot | every cell extracted | met |
+| stored_code_* : a stored code read at supply +-3%, temperature +-10 C | 1 | 1 (12 of 12) | all | every cell extracted | met |
+| model_trim_error: the model's largest trim error | <= 0.25 LSB | 0.0011 LSB (0.0008 tt, 0.0006 ff_hot) | ss_cold | model, its parameters from the extracted blocks | met |
+| buffer_gain_low: loop gain at 0.1 V | >= 50 dB | 52.7 dB (57.2 tt, 59.0 ss_cold) | ff_hot | every cell extracted | met |
+| buffer_gain_high: loop gain at 0.6 V | >= 66 dB | 68.1 dB (68.4 tt, 69.8 ss_cold) | ff_hot | every cell extracted | met |
+| buffer_gain_low_fast_hot_low_supply | >= 50 dB | 50.8 dB | ff, 85 C, 1.62 V | every cell extracted | met |
+| sampler_stress: any device of the switch at 1.98 V | <= 1.98 V | 2.0522 V (2.0507 at ff_hot), the open electrode stopped by the compliance clamp | ss_cold | every cell extracted | unmet, out of reach after the recorded attempts, pending |
+| scan_decides: the scan pattern at 5 and 8 pF, eight right decisions | 1 | 1 (6 of 6) | all | every cell extracted | met |
+| scan_wake_to_valid | <= 120 us | 103.75 us | all | every cell extracted | met |
+| scan_energy_per_decision | <= 1.3 nJ | 0.94 nJ (0.64 tt, 0.46 ss_cold) | ff_hot | every cell extracted | met |
+| scan_mismatch: the scan pattern at 8 pF, 8 seeds | 1 | 1 (8 of 8) | ss_cold | every cell extracted | met |
+| scan_carry_over: e1's trip after an open e0 against e0's own | +-0.5% | -0.08% at ss_cold, 0.00% at ff_hot (bracket 0.1%) | ss_cold | every cell extracted | met |
+| mux_ron: force gate, 0 to 0.6 V | <= 10 kOhm | 5.20 kOhm (1.85 tt, 1.26 ff_hot) | ss_cold | every cell extracted | met |
+| mux_open_high: open 400 kOhm at code 31 over twice vth | >= 1 | 1.44 (1.54 tt, 1.46 ff_hot) | ss_cold | every cell extracted | met |
+| mux_stress: any device of the mux at 1.98 V | <= 1.98 V | 1.9812 V at ff_hot and at ss_cold | ff_hot | every cell extracted | unmet, out of reach after three recorded attempts, pending |
+| cmp_decides (+-2 mV about vth) | 1 | 1 | all | every cell extracted | met |
 | cmp_decision_time at 1 mV overdrive, strobe to out | <= 25 ns (tt, ff_hot), <= 50 ns (ss_cold) | 39.6 ns at ss_cold (17.8 tt, 10.2 ff_hot) | all | extracted comparator | met |
-| clamp_leakage: either clamp from 0 to 0.6 V, 85 C, 1.62 and 1.98 V | <= 0.1% of the smallest charge current | 0.0044% | ff_hot, 1.62 V | schematic | met |
-| isrc_half_unit | 0.4 to 0.6 LSB | 0.511 to 0.517 | all | extracted blocks | met |
-| isrc_dnl | <= 0.5 LSB | 0.008 | ff_hot | extracted blocks | met |
-| cmp_offset_mismatch, mean +- 3 sigma | +-25 mV | -19.4 to +22.2 mV | tt, 30 seeds | extracted blocks | met |
-| buffer_offset_mismatch at 0.35 V, mean +- 3 sigma | +-12.5 mV | -10.1 to +9.1 mV | tt, 30 seeds | extracted blocks | met |
-| pedestal_mismatch at 0.35 V, mean +- 3 sigma | +-6 mV | -0.47 to -0.43 mV | tt, 30 seeds | extracted blocks | met |
-| trim_unit_spread, sigma/mean | <= 3.9% | 2.98% | tt, 30 seeds | extracted blocks | met |
-| trim_step_mismatch at the 15-to-16 carry, mean +- 3 sigma | +-1 LSB | -0.49 to +0.62 LSB | tt, 30 seeds | extracted blocks | met |
+| clamp_leakage: either clamp from 0 to 0.6 V, 85 C, 1.62 and 1.98 V | <= 0.1% of the smallest charge current | 0.0045% | ff_hot, 1.62 V | every cell extracted | met |
+| isrc_half_unit | 0.4 to 0.6 LSB | 0.514 to 0.517 | all | every cell extracted | met |
+| isrc_dnl | <= 0.5 LSB | 0.002 | ss_cold | every cell extracted | met |
+| isrc_bias_coupling: largest switched net to vpg or vcas | <= 1 fF | 0.060 fF (en to vcas) | extraction | extracted charge source | met |
+| isrc_settling: charge current 1 us after the largest code step | <= 0.1% | 0.00025% (0.00007 tt, 0.00005 ff_hot) | ss_cold | every cell extracted | met |
+| cmp_offset_mismatch, mean +- 3 sigma | +-25 mV | -18.9 to +21.5 mV | tt, 30 seeds | every cell extracted | met |
+| buffer_offset_mismatch at 0.35 V, mean +- 3 sigma | +-12.5 mV | -8.4 to +8.5 mV | tt, 30 seeds | every cell extracted | met |
+| pedestal_mismatch at 0.35 V, mean +- 3 sigma | +-6 mV | -0.53 to -0.38 mV | tt, 30 seeds | every cell extracted | met |
+| trim_unit_spread, sigma/mean | <= 3.9% | 2.43% | tt, 30 seeds | every cell extracted | met |
+| trim_step_mismatch at the 15-to-16 carry, mean +- 3 sigma | +-1 LSB | -0.61 to +0.51 LSB | tt, 30 seeds | every cell extracted | met |
 
-How each figure moved from the run with only the core drawn, and from the run before the mux was
-placed, is in the datasheet. The trip moved
-by up to one code (`doc/failures/trip-code-drawn-blocks.md`), and the power-down current is now
-taken once settled (design review R12).
+How each figure moved as the blocks were drawn is in the datasheet. The charge source now steers
+each trim group at its cascode's drain, so it draws 4.76 uA at tt at every code against its
+3.5 uA budget and the active power rose by 3 uW (`doc/failures/isrc-trim-dump-current.md`).
 
 The limits of the mismatch rows are shares of the trim range's margin, derived in
 `doc/corners.md` with the crossings and the trip with and without calibration. The review's
 findings and their results are in `doc/design_review.rst`. The planted faults of
 `signoff/baize.toml` are caught in the same run (4 of 4): the bias's start-up device with its
-gate at vss (reference_startup), the charge source's MSB group with 15 units in its schematic and
-its layout (isrc_dnl 0.996 LSB, and the model's trim error, model_trim_error, 0.498 LSB at tt
-against 0.002 clean), and the trim search keeping its bit on the wrong comparator polarity
+gate at vss in its schematic and its drawing (reference_startup, 1000 us: no start), the charge
+source's MSB group with 15 units in its schematic and its layout (isrc_dnl 0.999 LSB, and the
+model's trim error, model_trim_error, 0.500 LSB at ff_hot against 0.001 clean), and the trim search keeping its bit on the wrong comparator polarity
 (logic_bench_failures). A gate of the buffer's input pair on the wrong track in the layout is
 caught by LVS in `signoff/core.toml`.
 

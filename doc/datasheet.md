@@ -22,13 +22,13 @@ corner.
 | clock | 2 MHz from the host |
 | sensor | Rsol 50 kOhm (clean) or 400 kOhm (bead), parallel to Cox of 5 to 8 pF |
 | wake to decision | 54.75 us at every corner (limit 120 us) |
-| trip | within 2.2% of the reference resistor at 7 pF, calibrated (+2.15% at tt, the worst corner; limit 10%) |
-| active power | 46.9 uW at tt without the logic's own supply, which the simulation does not draw; with the flow's estimate of the logic (7.2 to 7.7 uW, run H) about 55 uW (estimate) |
-| power-down current | at most 28.2 nA at 85 C (limit 200 nA) |
-| drawn core | baize_core, 5 511 um² (`signoff run signoff/core.toml`, 2026-12-25) |
+| trip | within 2.2% of the reference resistor at 7 pF, calibrated (-2.20% at ss_cold, the worst corner; limit 10%) |
+| active power | 50.0 uW at tt without the logic's own supply, which the simulation does not draw; with the flow's estimate of the logic (7.2 to 7.7 uW, run H) about 58 uW (estimate) |
+| power-down current | at most 19.0 nA at 85 C (limit 200 nA) |
+| drawn blocks | every analog leaf, 36 359 um² in all (`doc/layout.md`) |
 
-The figures above are from run A, the sign-off run with the core extracted from its layout
-(the runs are listed at the end of this page).
+The figures above are from run L, the sign-off run with every analog block extracted from its
+layout (the runs are listed at the end of this page).
 
 ## Block diagram
 
@@ -294,6 +294,34 @@ with the same codes, and at ff_hot the calibration keeps code 9, as in run A. Th
 current rose by 0.5 nA at tt and 2.3 nA at ff_hot with the mux and its isolation cells placed;
 how much of that each one draws was not measured.
 
+## With every leaf drawn
+
+Run L places every analog block extracted from its compact layout (the charge source steered at
+its cascodes' drains, the core with its switch's new pull-down order, the bias, the power cell,
+the mux and the clamp drawn) and the kit's cells from the kit's own drawing, against run F with
+the five first drawings and the rest as schematics.
+
+| parameter | unit | limit | tt (F) | tt (L) | ss_cold (F) | ss_cold (L) | ff_hot (F) | ff_hot (L) |
+|---|---|---|---|---|---|---|---|---|
+| right decisions, 50 and 400 kOhm at 5 and 8 pF |  | all | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 |
+| calibrated code |  |  | 12 | 12 | 14 | 14 | 9 | 9 |
+| trip at 7 pF, Rtrip / Rref - 1 | % | +-10 | +1.75 | +1.25 | -1.72 | -2.20 | -0.74 | -0.74 |
+| trip over 8 seeds at tt | % | +-10 | -1.23 to +1.75 | -1.23 to +1.75 | | | | |
+| model against transistors, 5 and 8 pF | % | <= 5 | 0.25 | 0.25 | 0.25 | 3.24 | 0.25 | 0.25 |
+| active power, without the logic | uW | <= 180 | 47.1 | 50.0 | | | | |
+| power-down current at 85 C, settled | nA | <= 200 | 3.4 | 3.3 | 1.4 | 1.1 | 18.9 | 19.0 |
+| reference start-up | us | <= 10 | 4.05 | 4.27 | 4.64 | 4.96 | 3.60 | 3.78 |
+| sampled error, worst of 0.1 to 0.6 V | mV | <= 5 | 0.50 | 0.48 | 0.34 | 0.33 | 0.76 | 0.68 |
+| buffer phase margin | deg | >= 60 | 70.4 | 73.8 | 72.8 | 74.9 | 66.5 | 70.0 |
+| scan energy per decision | nJ | <= 1.3 | 0.60 | 0.64 | 0.44 | 0.46 | 0.88 | 0.94 |
+
+At ss_cold the model calibrates to code 13 where the transistors keep 14; with the transistors'
+code the model's trips lie 0.38% and 0.28% from theirs at 5 and 8 pF. The active power and scan
+energy rose with the charge source's steering, which keeps every unit flowing (about 1.5 uA more
+at tt), and the reference starts about 7% later with the drawn bias's wiring on its mirror
+nodes. The figures of run F come from the run F column above; those of run L from its
+`build/signoff/baize/spec/values.csv`.
+
 ## Offsets before and after calibration
 
 The offsets between the impedance and the decision cancel at the trip point. Before
@@ -398,6 +426,8 @@ die, no routing or antenna violation, worst setup slack +17.77 ns (slow) and wor
 | D | `make model-sweep` (2026-12-23) | the model at tt; transistors with the extracted core |
 | E | `.ci/run` on a clean clone (2026-12-23) after the four blocks were drawn: `signoff run signoff/baize.toml` | the five drawn blocks extracted; the model bench's model and its transistor bisections |
 | F | `.ci/run` on a clean clone (2026-12-23) after the scan mode was built: `signoff run` on each configuration in `signoff/` | the five drawn blocks extracted, baize_mux, baize_bias and baize_pwr as schematics; the model bench's model and its transistor searches |
+
+| L | `.ci/run` on a clean clone (2026-12-25) after every analog leaf was drawn compact: `signoff run` on each configuration in `signoff/` | every analog block extracted, the kit's cells extracted from the kit's drawing; the model bench's model and its transistor searches |
 
 Runs B to D are kept outside CI. Every run simulates the logic through d_cosim (Verilator) in
 the whole channel.

@@ -5,6 +5,58 @@ through the stock OpenROAD flow, the Icarus benches of the logic and the drawn c
 project's own tests, then `signoff run signoff/baize.toml` and `signoff run signoff/core.toml`.
 The aim is 30 minutes on 8 cores (design review R8). The limit of CI is 120 minutes.
 
+## Measured with every leaf drawn
+
+Run L, `.ci/run` on a clean clone with an empty HOME on 8 cores with nothing else running
+(2026-12-25), on the commit that drew every analog leaf compact, was green and took 2 486 s
+(41.4 min). `signoff run signoff/baize.toml` ended SIGNOFF OPEN with sampler_stress and
+mux_stress (out of reach as recorded) and the listed miss in `signoff/pending`, its four planted
+faults caught, and the nine blocks' configurations each ended SIGNOFF PASS. The 40 minutes of
+the plan are missed by 1.4 minutes, and the aim of 30 by 11.4.
+
+| part | minutes |
+|---|---|
+| installs, `make -j` (netlists, layouts, logic, flow) and the own tests | 2.2 |
+| the nine blocks' configurations, side by side | 0.6 |
+| `signoff run signoff/baize.toml`, its rows | 36.4 |
+| its four planted faults | 2.3 |
+| all | 41.4 |
+
+The rows by bench (`python3 tools/bench_time.py build/signoff/baize/spec` on that run's folders,
+minutes of simulation under the load of the others, 9.0 at a time on average):
+
+| bench | runs | minutes of simulation | longest run | its minutes |
+|---|---|---|---|---|
+| trip | 11 | 73.1 | ss_cold | 8.2 |
+| scan | 14 | 58.2 | ss_cold, 8 pF | 4.6 |
+| model | 3 | 38.9 | ss_cold | 8.4 |
+| trip_drift | 3 | 33.7 | ss_cold | 13.3 |
+| carry | 2 | 31.8 | ss_cold | 12.7 |
+| wake_faults | 9 | 26.2 | tt, case 2 | 3.5 |
+| decide | 12 | 19.5 | tt, 8 pF, 50 kOhm | 1.9 |
+| trip_range | 2 | 12.1 | ss_cold, 1.98 V | 6.1 |
+| isrc_step, core_offset, cmp_offset | 90 | 11.0 | | 0.3 |
+| the other 20 benches | 47 | 21.8 | pd, ff_hot | 1.9 |
+| all | 193 | 326.3 | | |
+
+No run of a bench took over 15 minutes; the longest was a drift chain at ss_cold, 13.3 minutes.
+Run K, the clean-clone run before it on the same design with the blocks' configurations one
+after another after the channel's and the build on one job, took 2 479 s (41.3 min), its rows
+2 086 s and 311.5 minutes of simulation. Both gave the same figure in every row. Against run J
+the blocks' configurations were moved ahead of the channel's and run side by side (34 s for the
+nine against 86 s one after another for five and more), and the comparator's mismatch deck took
+the ring (9.2 minutes of simulation to 1.3), but the wakes grew dearer.
+
+A calibrated wake at tt, 8 pF and 50 kOhm, run alone from run K's folder, took 65.4 s of one
+core; the same deck with the mux's extracted cell swapped for its schematic took 59.7 s, and the
+deck of run J (mux and bias as schematics, first-drawn charge source and core) 60.1 s
+(2026-12-25). The drawn mux costs about 9% a wake: each of its 199 kOhm resistors is six
+res_high_po fingers in series, and a channel carries two muxes, so the extracted netlist holds
+288 resistor devices of the kit's model (each two resistors and two capacitor subcircuits)
+where the schematic held 48. A mux drawn with each resistor as one bent device, which LVS takes
+as one, is the next step towards 40 minutes; the aim of 30 needs about 70% of run L's
+simulation.
+
 ## Measured with the lean benches
 
 Run J, `.ci/run` on a clean clone with an empty HOME on 8 cores with nothing else running

@@ -36,16 +36,16 @@ minutes of simulation under the load of the others, 9.0 at a time on average):
 | decide | 12 | 19.5 | tt, 8 pF, 50 kOhm | 1.9 |
 | trip_range | 2 | 12.1 | ss_cold, 1.98 V | 6.1 |
 | isrc_step, core_offset, cmp_offset | 90 | 11.0 | | 0.3 |
-| the other 20 benches | 47 | 21.8 | pd, ff_hot | 1.9 |
+| the other 18 benches | 47 | 21.8 | pd, ff_hot | 1.9 |
 | all | 193 | 326.3 | | |
 
 No run of a bench took over 15 minutes; the longest was a drift chain at ss_cold, 13.3 minutes.
 Run K, the clean-clone run before it on the same design with the blocks' configurations one
 after another after the channel's and the build on one job, took 2 479 s (41.3 min), its rows
-2 086 s and 311.5 minutes of simulation. Both gave the same figure in every row. Against run J
-the blocks' configurations were moved ahead of the channel's and run side by side (34 s for the
-nine against 86 s one after another for five and more), and the comparator's mismatch deck took
-the ring (9.2 minutes of simulation to 1.3), but the wakes grew dearer.
+2 086 s and 311.5 minutes of simulation. Both gave the same figure in every row. In run L the
+blocks' configurations ran side by side ahead of the channel's (34 s for the nine, against 86 s
+one after another in run K), and against run J the comparator's mismatch deck took the ring
+(9.2 minutes of simulation to 1.3), but the wakes grew dearer.
 
 A calibrated wake at tt, 8 pF and 50 kOhm, run alone from run K's folder, took 65.4 s of one
 core; the same deck with the mux's extracted cell swapped for its schematic took 59.7 s, and the

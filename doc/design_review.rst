@@ -375,8 +375,10 @@ Review of the third landing and of the compact-drawing amendment
        agreement; a 50 ns step outside the fine windows; the long chains listed first.
      - ``make step-record``: held voltages moved by at most 0.028 mV with the same codes and
        decisions at the three corners. Run J: the rows in 32.1 minutes (51.8 in run H, 77 in run
-       F), CI in 38.7 minutes, the longest run 10.2 minutes (trip_drift at ss_cold); the aim of
-       30 minutes still open (``doc/ci-time.md``).
+       F), CI in 38.7 minutes, the longest run 10.2 minutes (trip_drift at ss_cold). With every
+       leaf drawn, run L: CI in 41.4 minutes, the longest run 13.3 minutes; the drawn mux costs
+       about 9% a wake, so 40 minutes is missed by 1.4 and the aim of 30 is open
+       (``doc/ci-time.md``).
    * - R23
      - ``baize_clamp``: a pfet on fel and one on fref_i (W = 2, L = 0.5, gate on vss, well on
        vdd), and a 199 kOhm, 0.1 pF rc that slows the release of the discharge gates
@@ -413,7 +415,7 @@ Review of the third landing and of the compact-drawing amendment
        by ``tools/bench_time.py``; a chain's wakes in one ngspice tried and left out, since it
        saved 2.5% (``doc/failures/wake-chain-one-ngspice.md``).
      - ``tests/test_bench_time.py``. Run J's budget table: 38.7 minutes, within the plan's 40;
-       the aim of 30 open.
+       run L's with every leaf drawn: 41.4 minutes, over it. The aim of 30 open.
    * - R28
      - The random-state wake checks the new rule for trim (loaded on the first edge of the wake
        count with cal_skip = 1, held while trim_in changes).

@@ -9,11 +9,7 @@ set yres 4.6
 set width 10.1
 
 mim baize_clamp_c 7 7
-load baize_clamp_r -force
-box 0 0 0 0
-sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
-    [list l $rl nx 12 guard 0]]
-save baize_clamp_r
+fingers baize_clamp_r $rl 12
 
 load $cell -force
 box 0 0 0 0

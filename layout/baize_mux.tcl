@@ -14,16 +14,8 @@ set ysheet 9.2
 # the caps, the resistor array and the grounded finger, each drawn once as a cell
 mim baize_mux_c14 14 14
 mim baize_mux_c10 10 10
-load baize_mux_d -force
-box 0 0 0 0
-sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
-    [list l $rl nx 1 guard 0]]
-save baize_mux_d
-load baize_mux_r -force
-box 0 0 0 0
-sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
-    [list l $rl nx 18 guard 0]]
-save baize_mux_r
+fingers baize_mux_d $rl 1
+fingers baize_mux_r $rl 18
 
 load $cell -force
 box 0 0 0 0

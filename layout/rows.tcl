@@ -32,6 +32,15 @@ proc mim {name w l} {
     save $name
 }
 
+# a cell of nx res_high_po fingers of length l side by side, from the kit's drawing routine
+proc fingers {name l nx} {
+    load $name -force
+    box 0 0 0 0
+    sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
+        [list l $l nx $nx guard 0]]
+    save $name
+}
+
 # geometry defaults; a script may set its own after sourcing
 set pitch 0.9
 set spine_pitch 1.4

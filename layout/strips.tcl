@@ -1,10 +1,9 @@
 source [file join [file dirname [info script]] rows.tcl]
 source [file join [file dirname [info script]] paint.tcl]
 
-# islands of shared diffusion in strips, each terminal on a metal1 track in the channel beside
-# its strip, tracks of one net joined by metal2 risers. Sources and drains leave a strip on
-# local interconnect on one side and its gates on poly on the other, so in a channel the tracks
-# of the strip below lie under those of the strip above and no column meets another's pad.
+# sources and drains leave a strip on local interconnect on one side and its gates on poly on
+# the other, so in a channel the tracks of the strip below must lie under those of the strip
+# above: no column then crosses another's pad
 
 proc sn {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
 proc paint_box {layer x1 y1 x2 y2} {

@@ -58,7 +58,8 @@ baize_mux side by side at the bottom, the electrode mux at the right towards the
 replica at the left beside baize_refz, the charge source over the gap between them so that its
 force and sense wires to both muxes run alike, the clamp beside the charge source's outputs and
 the bias beside its input, and the sense path (core, comparator, divider) above. The logic
-(105.4 x 105.4 um at 20% use, the flow's own die) and the power cell stand at the right.
+(105.4 x 105.4 um at 20% use, the flow's own die) and the power cell stand at the right. The table is the
+script's own print of `make floorplan` (2026-12-25).
 
 | block | x, y (um) | size (um) |
 |---|---|---|
@@ -243,7 +244,8 @@ different channels are joined by a metal2 riser at the strips' right end, where 
 labelled at the top edge. Every island has a substrate or well tap beside it, so no diffusion
 lies more than 15 um from a tap.
 
-baize_bias measures 85.9 x 39.7 um (3 432 um2, 275 fF of wiring). Its schematic gained the
+baize_bias measures 85.9 x 39.7 um (3 432 um2, 275 fF of wiring, `signoff run
+signoff/bias.toml`, 2026-12-25). Its schematic gained the
 dummies that the drawing places: two nfets of the mirror's size on vss, two pfets of the
 mirror's size on vdd and two sections of Rb on vss.
 
@@ -259,7 +261,8 @@ row. In the pfet row MP1 and the diode MP2 stand in the middle, with the charge 
 left of them and the buffer's right, so each output pair lies one pair's width off the diode's
 centre, on opposite sides.
 
-baize_pwr measures 37.9 x 27.0 um (1 023 um2, 147 fF of wiring). Its fourteen transistors
+baize_pwr measures 37.9 x 27.0 um (1 023 um2, 147 fF of wiring, `signoff run signoff/pwr.toml`,
+2026-12-25). Its fourteen transistors
 take one nfet and one pfet strip (the header M3, hvt, W = 4, at the right end), and the 22 um
 decoupling MIM (vdd_d) stands over them with the 10 um delay MIM (a1) beside it. The bottom
 plates reach vss through a metal2 line under the block's lower edge, and each top plate leaves

@@ -104,8 +104,8 @@ costs about a quarter of the energy of a single-mode wake (see the results).
 Figures from run L, `.ci/run` on a clean clone (2026-12-25) on the commit that drew every
 analog leaf compact: `signoff run signoff/baize.toml` ended SIGNOFF OPEN, with the two rows that
 fail (sampler_stress and mux_stress, out of reach) and the listed miss in `signoff/pending`, and
-the nine blocks' configurations in `signoff/` each ended SIGNOFF PASS; CI took the time given in
-`doc/ci-time.md`. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high), ff_hot
+the nine blocks' configurations in `signoff/` each ended SIGNOFF PASS; CI took 41.4 minutes, and
+38.9 in run M on the same design with the same figures (`doc/ci-time.md`). Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high), ff_hot
 (ff, 1.98 V, 85 C, res and cap low). Every bench simulates every analog block extracted from its
 layout (Magic, capacitance only) and the kit's cells extracted from the kit's own drawing, with
 the logic in d_cosim (Verilator): the column "from" says "every cell extracted" there. The wires between

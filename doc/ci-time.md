@@ -7,6 +7,16 @@ The aim is 30 minutes on 8 cores (design review R8). The limit of CI is 120 minu
 
 ## Measured with every leaf drawn
 
+Run M, `.ci/run` on a clean clone with an empty HOME on 8 cores with nothing else running
+(2026-12-25), on the last commit that touched a source (the resistor finger arrays drawn by one
+procedure, the geometry unchanged), was green and took 2 335 s (38.9 min): `make -j`, the own
+tests and the nine blocks' configurations side by side 2.4 minutes, the channel's rows 34.5
+minutes (313.3 minutes of simulation), its four planted faults 2.0 minutes. Every row gave the
+figure of run L, and the longest run was a drift chain at ss_cold, 12.9 minutes. Runs K, L and M
+of the same design thus took 41.3, 41.4 and 38.9 minutes: the plan's 40 minutes are met in the
+last and missed in the two before by the run-to-run spread of about 1.5 minutes, and the aim of
+30 is missed in all three.
+
 Run L, `.ci/run` on a clean clone with an empty HOME on 8 cores with nothing else running
 (2026-12-25), on the commit that drew every analog leaf compact, was green and took 2 486 s
 (41.4 min). `signoff run signoff/baize.toml` ended SIGNOFF OPEN with sampler_stress and

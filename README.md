@@ -56,7 +56,7 @@ through ngspice's d_cosim with Verilator, and as the kit's standard cells for po
 | port | dir | meaning |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, one supply |
-| en | in | 1 = awake, its rising edge is wake-up; 0 = powered down (the clock may stop, the logic rail is clamped off) |
+| en | in | 1 = awake, its rising edge is wake-up; 0 = powered down (the clock may stop, the logic rail is clamped off). Raise en only once vdd is within 1.62 to 1.98 V. A wake that begins on a rising supply calibrates below that range and keeps a wrong code, and tr0..tr4 then report it. |
 | clk | in | 2 MHz from the host |
 | e0..e7 | inout | the electrodes (sensor between ek and vss), each forced and sensed on separate wires through the mux; e0 is the electrode of single mode |
 | scan | in | 0 = one decision, on e0; 1 = eight decisions, e0 to e7, after one calibration |
@@ -82,7 +82,8 @@ of the supply while the charge current hardly moves with it, so the trip point m
 supply and the temperature between calibration and reading. A stored code may be used with
 cal_skip = 1 only while the supply is within 3% and the temperature within 10 C of those at its
 calibration. Otherwise the host wakes with cal_skip = 0 and the channel calibrates, which takes
-about 35 us more. The bench `trip_drift` checks the trip window at those limits at every corner
+about 35 us more. A code kept by a wake that began before the supply was in range must not be
+stored. The bench `trip_drift` checks the trip window at those limits at every corner
 (see the results).
 
 **Scan mode.** With scan = 1 the channel calibrates once and then decides on the eight
@@ -141,7 +142,7 @@ The project's own rows (design reviews, crossings and mismatch):
 
 | row | limit | figure | where | from | status |
 |---|---|---|---|---|---|
-| wake_faults_decide: supply ramp with en high, en glitch, shorted electrode | 1 | 1 (9 of 9) | all | every cell extracted | met |
+| wake_faults_decide: a 10 us supply ramp with en high, en glitch, shorted electrode | 1 | 1 (9 of 9) | all | every cell extracted | met |
 | wake_faults_no_early_valid | 0 | 0 | all | every cell extracted | met |
 | wake_random_state: bad seeds of 64, the flow's gate netlist from random flip-flop states | 0 | 0 (64 run) | Icarus | flow's netlist | met |
 | pd_settled: two successive 2 us averages of the power-down current | <= 10% | 0.21% (0.05 tt, 0.004 ff_hot) | ss_cold | every cell extracted | met |

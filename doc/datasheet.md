@@ -60,7 +60,7 @@ isolation gate that holds the analog blocks in their safe state while the rail i
 |---|---|---|---|---|
 | vdd | power | inout | 1.62 to 1.98 V | the only supply |
 | vss | ground | inout | 0 V | |
-| en | digital | input | 0 or vdd | 1 = awake; its rising edge is wake-up. 0 = powered down, clock may stop |
+| en | digital | input | 0 or vdd | 1 = awake; its rising edge is wake-up. 0 = powered down, clock may stop. Raise en only once vdd is within 1.62 to 1.98 V. A wake that begins on a rising supply calibrates below that range and keeps a wrong code, and tr0..tr4 then report it. |
 | clk | digital | input | 0 or vdd, 2 MHz | conversion clock from the host |
 | e0..e7 | analog | inout | 0 to vdd | electrodes, each forced and sensed on separate wires through the mux; the sensor lies between ek and vss. e0 is the electrode of single mode. An electrode not selected, or powered down, is held at vss |
 | scan | digital | input | 0 or vdd | 0 = one decision, on e0; 1 = eight decisions, e0 to e7, after one calibration. Read once a wake |
@@ -116,7 +116,8 @@ from two decide runs of run A (extracted core).
 The threshold follows the supply while the charge current hardly does, so the trip moves with the
 supply and the temperature after calibration. A stored code may be used (cal_skip = 1, the code on
 ti0..ti4) only while the supply is within 3% and the temperature within 10 C of those at its
-calibration. Otherwise the host wakes with cal_skip = 0. In stored-code mode valid rises about
+calibration. Otherwise the host wakes with cal_skip = 0. A code kept by a wake that began before
+the supply was in range must not be stored. In stored-code mode valid rises about
 20 us after en. The rule is checked by `trip_drift` at every corner: a code calibrated at the
 corner, read 3% of supply or 10 C away, reads no bead at 0.9 Rref and a bead at 1.1 Rref
 (12 of 12 cases right, run A).

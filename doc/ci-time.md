@@ -5,6 +5,45 @@ through the stock OpenROAD flow, the Icarus benches of the logic and the drawn c
 project's own tests, then `signoff run signoff/baize.toml` and `signoff run signoff/core.toml`.
 The aim is 30 minutes on 8 cores (design review R8). The limit of CI is 120 minutes.
 
+## Measured on a slower machine
+
+Run N, `.ci/run` on a clean clone with an empty HOME on 8 cores with nothing else running
+(2026-12-25), on a commit that changed documents only (the design of run M), was green and took
+3 273 s (54.6 min). `signoff run signoff/baize.toml` ended SIGNOFF OPEN with spec 57 of 59, the
+two unmet rows sampler_stress (2.0522 V) and mux_stress (1.98125 V) as in run M, its four
+planted faults caught, and the nine blocks' configurations each ended SIGNOFF PASS.
+
+| part | minutes |
+|---|---|
+| installs, `make -j`, the own tests and the nine blocks' configurations side by side | 2.7 |
+| `signoff run signoff/baize.toml`, its rows | 49.5 |
+| its four planted faults | 2.3 |
+| all | 54.6 |
+
+The rows by bench, from `python3 tools/bench_time.py build/signoff/baize/spec` on that run's
+folders (9.1 simulations at a time on average):
+
+| bench | runs | minutes of simulation | longest run | its minutes |
+|---|---|---|---|---|
+| trip | 11 | 118.6 | ss_cold, 7 pF | 12.6 |
+| scan | 14 | 71.1 | ss_cold, 8 pF | 5.5 |
+| model | 3 | 58.9 | ss_cold | 12.4 |
+| trip_drift | 3 | 47.8 | ss_cold | 18.1 |
+| carry | 2 | 42.6 | ss_cold, 8 pF | 16.2 |
+| wake_faults | 9 | 33.7 | ss_cold, case 2 | 4.3 |
+| decide | 12 | 21.6 | ss_cold, 8 pF, 400 kOhm | 2.1 |
+| trip_range | 2 | 16.0 | ff_hot, 7 pF, 1.62 V | 8.1 |
+| isrc_step, core_offset, cmp_offset | 90 | 12.1 | | 0.3 |
+| the other 18 benches | 47 | 28.3 | pd, ff_hot | 2.6 |
+| all | 193 | 451.0 | | |
+
+Two runs took over 15 minutes under full load: the drift chain at ss_cold (18.1) and the
+carry-over search at ss_cold (16.2). The calibrated wake at tt, 8 pF and 50 kOhm, run alone on
+one core from run N's folder, took 107.3 s against 65.4 s from run K's folder on the machine of
+runs J to M, and gave the same decision and code: the same decks run about 1.6 times slower a
+core on this machine, and the 451.0 minutes of simulation against run M's 313.3 follow from it.
+Neither the aim of 30 minutes nor the 15 minutes a run is met here.
+
 ## Measured with every leaf drawn
 
 Run M, `.ci/run` on a clean clone with an empty HOME on 8 cores with nothing else running

@@ -34,9 +34,10 @@ Review of the plan
      - Met on the extracted core: the right decision in all three cases at all three corners
        (9 of 9), and valid low for 50 us after each wake-up. From 64 seeded random flip-flop
        states, the flow's gate netlist in Icarus kept every output at its reset value up to the
-       first conversion and decided right in each (0 bad seeds, bench ``logic_wake``). With en
-       high through a 100 us supply ramp, the calibration ran on the rising supply and kept a
-       code that is wrong once the supply has settled, so en must rise only once vdd is in range.
+       first conversion and decided right in each (0 bad seeds, bench ``logic_wake``). In a run
+       outside the project's benches (tt, every analog block extracted), with en high through a
+       100 us supply ramp, the calibration ran on the rising supply and kept a code that is wrong
+       once the supply has settled, so en must rise only once vdd is in range.
    * - R2
      - Power-down at ff, 85 C, 1.98 V: controls from the gated rail float to mid-rail and
        always-on inputs draw about 1 uA.
